@@ -1,0 +1,21 @@
+* kulna-biquad function: selectivity between 15.625 kHz and 125 kHz, whole filter
+
+.include supplies.spice
+.include dut.spice
+
+* SIGNAL
+* Two tones of 0.2 V peak on signal ground from the mixer's 1 kOhm; one record of 64 us holds
+* one period of the low tone and eight of the high one.
+vin vin_source vin_mid sin(0 0.2 125k)
+vlow vin_mid 0 sin(0.9 0.2 15.625k)
+rin vin_source vin 1k
+.include mode00.spice
+
+.tran 2n 104.5u 0 2n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt v(vout) v(vin_source)
+.endc
+.end

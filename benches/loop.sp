@@ -1,0 +1,75 @@
+* kulna-biquad loop: phase margin of each op-amp in every phase, mode and under reset
+
+.include supplies.spice
+
+* CLOCK, MODE AND RESET HELD
+* The clock is held high (P1) or low (P2) and the mode pins are set for each of ten states.
+vclk clk_source 0 0
+rclk clk_source clk 50
+vmode1 mode1_source 0 0
+rmode1 mode1_source mode1 1k
+vmode0 mode0_source 0 0
+rmode0 mode0_source mode0 1k
+virst irst_source 0 0
+rirst irst_source irst 1k
+
+* SIGNAL AND LOADS
+rin sg_source vin 1k
+cadc load2 0 2p
+ctester tout 0 10p
+
+xdut vdd 0 vin load2 sg vb iref clk mode1 mode0 irst tout a1out load1 a2out vg1 vg2 kulna_core
+.include ../spice/kulna_biquad.spice
+
+* LOOP PROBES
+* Each op-amp's output is opened from the net it drives (load1 is V1, load2 is VOUT)
+* by a 0 V source (voltage injection)
+* with a current source into the driven side (current injection).
+vprobe1 a1out load1 dc 0 ac 0
+iprobe1 0 load1 dc 0 ac 0
+vprobe2 a2out load2 dc 0 ac 0
+iprobe2 0 load2 dc 0 ac 0
+
+* OPERATING POINT
+* With the switches held, an integrator has no DC feedback. 1 GOhm from each output to its
+* virtual ground, with 0.3 nA drawn from the virtual ground, holds the output at 0.9 V; the
+* pole this adds lies below 1 Hz.
+rdc1 load1 vg1 1g
+idc1 vg1 0 0.3n
+rdc2 load2 vg2 1g
+idc2 vg2 0 0.3n
+
+.control
+op
+let high = v(vdd)
+compose clocks values 1 1 1 1 1 0 0 0 0 0
+compose modes1 values 0 0 1 1 0 0 0 1 1 0
+compose modes0 values 0 1 0 1 0 0 1 0 1 0
+compose resets values 0 0 0 0 1 0 0 0 0 1
+set wr_singlescale
+set wr_vecnames
+let state = 0
+while state < 10
+  let level = clocks[state] * high
+  alter vclk dc = level
+  let level = modes1[state] * high
+  alter vmode1 dc = level
+  let level = modes0[state] * high
+  alter vmode0 dc = level
+  let level = resets[state] * high
+  alter virst dc = level
+  set tag = "$&state"
+  foreach amp 1 2
+    alter vprobe$amp acmag = 1
+    ac dec 20 1k 1g
+    wrdata loop_{$tag}_{$amp}_v.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
+    alter vprobe$amp acmag = 0
+    alter iprobe$amp acmag = 1
+    ac dec 20 1k 1g
+    wrdata loop_{$tag}_{$amp}_i.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
+    alter iprobe$amp acmag = 0
+  end
+  let state = state + 1
+end
+.endc
+.end

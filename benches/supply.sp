@@ -1,0 +1,18 @@
+* kulna-biquad supply: average supply current with the clock running
+
+.include supplies.spice
+.include dut.spice
+
+* SIGNAL
+vin vin_source 0 sin(0.9 0.4 7.8125k)
+rin vin_source vin 1k
+.include mode00.spice
+
+.tran 2n 20.5u 0 2n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt i(vdd)
+.endc
+.end

@@ -1,0 +1,128 @@
+# Prints a bench's figures as "name = number" from the table that its deck wrote.
+# Usage: tclsh tcl/figures.tcl BENCH ?-option value ...?, in the run folder $SIGNOFF_DIR
+# (or the folder given by -dir). Every sampling instant is an option, so the deck and the
+# configuration that runs it say them once.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+namespace import ::kulna::measure::*
+
+proc option {options name} {
+    if {![dict exists $options -$name]} {
+        error "figures: option -$name is missing"
+    }
+    return [dict get $options -$name]
+}
+
+proc table {options name} {
+    set folder [expr {[dict exists $options -dir] ? [dict get $options -dir] : $::env(SIGNOFF_DIR)}]
+    set path [file join $folder $name]
+    return [expr {[string match loop_* $name] ? [read_complex $path] : [read_table $path]}]
+}
+
+proc say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Samples of a column once a clock, from clock -skip on, -count of them.
+proc clocked {options table name {offset 0.0}} {
+    set first [expr {[option $options first] + $offset + [option $options skip] * [option $options period]}]
+    set at [instants $first [option $options period] [option $options count]]
+    return [sample [column $table time] [column $table $name] $at]
+}
+
+# BENCHES
+
+proc tone {options} {
+    set table [table $options tone.txt]
+    set output [clocked $options $table v(vout)]
+    set input [clocked $options $table v(vin_source)]
+    set bin [option $options bin]
+    say gain_db [gain_db $input $output $bin]
+    say thd_db [thd $output $bin]
+    say vout_min [tcl::mathfunc::min {*}$output]
+    say vout_max [tcl::mathfunc::max {*}$output]
+}
+
+proc function {options} {
+    set table [table $options function.txt]
+    set output [clocked $options $table v(vout)]
+    set input [clocked $options $table v(vin_source)]
+    set low [option $options low]
+    set high [option $options high]
+    say gain_low_db [gain_db $input $output $low]
+    say gain_high_db [gain_db $input $output $high]
+    say selectivity_db [selectivity_db $input $output $low $high]
+}
+
+proc corner50 {options} {
+    set table [table $options corner50.txt]
+    set output [clocked $options $table v(vout)]
+    set input [clocked $options $table v(vin_source)]
+    say gain_db [gain_db $input $output [option $options bin]]
+}
+
+# One window a mode: integrator 1 read at the end of P2, integrator 2 at the end of P1,
+# each on TOUT. -ratio1 and -ratio2 are the capacitor ratios C1/CA and C2/CB, -volts the
+# input step from signal ground.
+proc step {options} {
+    set table [table $options step.txt]
+    set volts [option $options volts]
+    set count [option $options clocks]
+    foreach integrator {1 2} {
+        set samples [clocked $options $table v(tout) [option $options offset$integrator]]
+        set plus [option $options plus]
+        set measured [step_per_clock $samples $plus [expr {$plus + $count}] $count]
+        set ideal [expr {[option $options ratio$integrator] * $volts}]
+        say int${integrator}_step_mv [expr {1e3 * $measured}]
+        say int${integrator}_error_pct [expr {100.0 * ($measured / $ideal - 1.0)}]
+        say int${integrator}_low [tcl::mathfunc::min {*}$samples]
+        say int${integrator}_high [tcl::mathfunc::max {*}$samples]
+    }
+}
+
+proc startup {options} {
+    set table [table $options startup.txt]
+    set output [clocked $options $table v(vout)]
+    set first [expr {[option $options first] + [option $options skip] * [option $options period]}]
+    set at [instants $first [option $options period] [option $options count]]
+    set settled [settle_time $at $output [option $options target] [option $options tolerance] [option $options ramp]]
+    say settle_us [expr {1e6 * $settled}]
+}
+
+# Average supply current over whole clocks, in mA; the source's current is negative when it delivers.
+proc supply {options} {
+    set table [table $options supply.txt]
+    set start [option $options start]
+    set stop [expr {$start + [option $options clocks] * [option $options period]}]
+    say idd_ma [expr {-1e3 * [average [column $table time] [column $table i(vdd)] $start $stop]}]
+}
+
+# Phase margin of each op-amp in each held state; the worst over the states is the figure.
+proc loop {options} {
+    set states [option $options states]
+    foreach amp {1 2} {
+        set margins {}
+        for {set state 0} {$state < [llength $states]} {incr state} {
+            set voltage [table $options loop_${state}_${amp}_v.txt]
+            set current [table $options loop_${state}_${amp}_i.txt]
+            set gains [loop_gain [dict get $voltage v(a${amp}out)] [dict get $voltage v(load${amp})] \
+                [dict get $voltage i(vprobe${amp})] [dict get $current i(vprobe${amp})]]
+            lassign [phase_margin [dict get $voltage frequency] $gains] margin crossover
+            say pm${amp}_[lindex $states $state]_deg $margin
+            say fc${amp}_[lindex $states $state]_mhz [expr {1e-6 * $crossover}]
+            lappend margins $margin
+        }
+        say pm${amp}_deg [tcl::mathfunc::min {*}$margins]
+    }
+}
+
+set bench [lindex $argv 0]
+set options [lrange $argv 1 end]
+if {$bench ni {tone function corner50 step startup supply loop} || [llength $options] % 2} {
+    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|startup|supply|loop ?-option value ...?"
+    exit 2
+}
+if {[catch {$bench $options} message]} {
+    puts stderr "Error: $message"
+    exit 1
+}

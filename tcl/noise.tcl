@@ -1,0 +1,257 @@
+# Dynamic-range estimate of kulna_biquad: per-phase .noise of each op-amp plus kT/C.
+#
+# ngspice has no periodic noise analysis, so this is an estimate. Each op-amp's output noise
+# is taken from .noise with the clock held in the phase at whose end its output is sampled
+# (A1 in P1, A2 in P2). Its broadband part is integrated over the whole band, sampled, and
+# spread evenly over 0 to fs/2, so 2 x 50 kHz / fs of it falls in band; its in-band spectrum
+# (flicker) is added again unfolded, which counts the in-band white part twice. Every sampling
+# capacitor adds 2 kT/C a clock, spread the same way. Each source reaches VOUT through the
+# filter's own transfer from the point where it enters the loop.
+#
+# Run by signoff as a command bench: tclsh tcl/noise.tcl, with SIGNOFF_DIR, SIGNOFF_HEADER,
+# SIGNOFF_NETLIST and SIGNOFF_TEMP set.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval ::kulna::noise {
+    variable boltzmann 1.380649e-23
+    variable fs 2e6
+    variable band 50e3
+    variable swing_rms [expr {0.8 / (2.0 * sqrt(2.0))}]
+}
+
+# CAPACITORS
+
+# Unit counts of each capacitor of the array, from the instance names XCC<branch>_<n> of its
+# netlist, and the unit's W and L. Every unit must be the same size.
+proc ::kulna::noise::counts {netlist} {
+    set stream [open $netlist r]
+    set text [read $stream]
+    close $stream
+    set counts [dict create]
+    set sizes {}
+    foreach {whole branch values} [regexp -all -inline -nocase -line \
+            {^xcc([0-9a-z]+)_[0-9]+\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1(\s.*)$} $text] {
+        if {![regexp -nocase {\mw=(\S+)} $values -> width] || ![regexp -nocase {\ml=(\S+)} $values -> length]} {
+            error "noise: a unit of C$branch has no W and L"
+        }
+        dict incr counts [string toupper $branch]
+        lappend sizes [list $width $length]
+    }
+    foreach branch {1 2 3 4 A B} {
+        if {![dict exists $counts $branch]} {
+            error "noise: the netlist has no unit of C$branch"
+        }
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        error "noise: the units are not all one size: [lsort -unique $sizes]"
+    }
+    return [list $counts [lindex $sizes 0]]
+}
+
+# TRANSFER TO VOUT
+
+proc ::kulna::noise::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+proc ::kulna::noise::cscale {k a} {list [expr {$k * [lindex $a 0]}] [expr {$k * [lindex $a 1]}]}
+
+# VOUT for charges q1 into integrator 1 and q2 into integrator 2 at clock k, from
+#   (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] + q1[k]
+#   CB V2[k] = CB V2[k-1] + C2 V1[k] + q2[k]
+# so V2 = (C2 Q1 + a Q2) / (a b + C2 C3 z^-1), a = CA + C4 - CA z^-1, b = CB (1 - z^-1).
+# q1 and q2 are {coefficient delayed} pairs: delayed 1 multiplies by z^-1.
+proc ::kulna::noise::transfer {counts frequency q1 q2} {
+    variable fs
+    foreach name {1 2 3 4 A B} {
+        set c$name [dict get $counts $name]
+    }
+    set angle [expr {-2.0 * acos(-1.0) * $frequency / $fs}]
+    set delay [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    set a [cadd [list [expr {$cA + $c4}] 0.0] [cscale [expr {-$cA}] $delay]]
+    set b [cadd [list $cB 0.0] [cscale [expr {-$cB}] $delay]]
+    set charges {}
+    foreach charge [list $q1 $q2] {
+        lassign $charge coefficient delayed
+        lappend charges [expr {$delayed ? [cscale $coefficient $delay] : [list $coefficient 0.0]}]
+    }
+    lassign $charges first second
+    set numerator [cadd [cscale $c2 $first] [::kulna::measure::complex_multiply $a $second]]
+    set denominator [cadd [::kulna::measure::complex_multiply $a $b] [cscale [expr {$c2 * $c3}] $delay]]
+    lassign [::kulna::measure::complex_divide $numerator $denominator] re im
+    return [expr {$re * $re + $im * $im}]
+}
+
+# Where each source enters: the charge it puts into each integrator, per volt.
+proc ::kulna::noise::entries {counts} {
+    dict create \
+        input [list [list [dict get $counts 1] 1] {0 0}] \
+        c1 [list [list [dict get $counts 1] 1] {0 0}] \
+        c3 [list [list [dict get $counts 3] 1] {0 0}] \
+        c4 [list [list [dict get $counts 4] 0] {0 0}] \
+        c2 [list {0 0} [list [dict get $counts 2] 0]] \
+        a1 [list [list [expr {[dict get $counts A] + [dict get $counts 4]}] 0] {0 0}] \
+        a2 [list {0 0} [list [dict get $counts B] 0]]
+}
+
+# Integral of |G|^2 over 0 to the band's edge, by the trapezoid rule on 400 steps.
+proc ::kulna::noise::band_power {counts entry} {
+    variable band
+    lassign $entry q1 q2
+    set steps 400
+    set total 0.0
+    for {set index 0} {$index <= $steps} {incr index} {
+        set weight [expr {$index == 0 || $index == $steps ? 0.5 : 1.0}]
+        set total [expr {$total + $weight * [transfer $counts [expr {$band * $index / $steps}] $q1 $q2]}]
+    }
+    return [expr {$total * $band / $steps}]
+}
+
+# SPECTRA
+
+# {full in_band} of a .noise output spectrum: its integral over all of it, and its in-band
+# integral weighted by |G|^2 (the unfolded part), both by trapezoids.
+proc ::kulna::noise::spectrum {path counts entry} {
+    variable band
+    set table [::kulna::measure::read_table $path]
+    set frequencies [::kulna::measure::column $table frequency]
+    set density [::kulna::measure::column $table onoise_spectrum]
+    lassign $entry q1 q2
+    set full 0.0
+    set in_band 0.0
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set f0 [lindex $frequencies $index-1]
+        set f1 [lindex $frequencies $index]
+        set s0 [expr {[lindex $density $index-1] ** 2}]
+        set s1 [expr {[lindex $density $index] ** 2}]
+        set full [expr {$full + 0.5 * ($s0 + $s1) * ($f1 - $f0)}]
+        if {$f1 <= $band} {
+            set g0 [transfer $counts $f0 $q1 $q2]
+            set g1 [transfer $counts $f1 $q1 $q2]
+            set in_band [expr {$in_band + 0.5 * ($s0 * $g0 + $s1 * $g1) * ($f1 - $f0)}]
+        }
+    }
+    return [list $full $in_band]
+}
+
+# ESTIMATE
+
+proc ::kulna::noise::deck {header netlist root size} {
+    lassign $size width length
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @W@ $width @L@ $length] {* kulna-biquad noise: per-phase .noise of each op-amp, and one unit capacitor
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/spice/kulna_biquad.spice"
+
+vdd vdd 0 {vdd}
+vsg sg_source 0 0.9
+rsg sg_source sg 10
+vvb vb_source 0 0.6
+rvb vb_source vb 10
+iref iref 0 10u
+vclk clk_source 0 0
+rclk clk_source clk 50
+vmode mode_source 0 0
+rmode1 mode_source mode1 1k
+rmode0 mode_source mode0 1k
+rirst mode_source irst 1k
+vin vin_source 0 0.9
+rin vin_source vin 1k
+cadc vout 0 2p
+ctester tout 0 10p
+xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout v1 v1 vout vg1 vg2 kulna_core
+
+* With the switches held an integrator has no DC feedback: a noiseless 1 GOhm from each output
+* to its virtual ground, with 0.3 nA drawn from the virtual ground, holds the output at 0.9 V.
+rdc1 v1 vg1 1g noisy=0
+idc1 vg1 0 0.3n
+rdc2 vout vg2 1g noisy=0
+idc2 vg2 0 0.3n
+
+vunit unit 0 dc 0 ac 1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=@W@ L=@L@
+
+.control
+op
+let high = v(vdd)
+ac lin 1 1meg 1meg
+let unit_ff = 1e15 * abs(i(vunit)) / (2 * pi * 1e6)
+echo "unit_ff = $&unit_ff"
+set wr_singlescale
+set wr_vecnames
+alter vclk dc = high
+noise v(v1) vin dec 20 1 1g
+setplot noise1
+wrdata noise_a1.txt onoise_spectrum
+alter vclk dc = 0
+noise v(vout) vin dec 20 1 1g
+setplot noise3
+wrdata noise_a2.txt onoise_spectrum
+.endc
+.end
+}]
+}
+
+proc ::kulna::noise::estimate {folder header netlist temperature root} {
+    variable boltzmann
+    variable fs
+    variable band
+    variable swing_rms
+    lassign [counts $netlist] counts size
+    set path [file join $folder noise.sp]
+    set stream [open $path w]
+    puts $stream [deck $header $netlist $root $size]
+    close $stream
+    if {[catch {exec ngspice -b $path > [file join $folder noise.log] 2>@1}]} {
+        error "noise: ngspice failed; see [file join $folder noise.log]"
+    }
+    set stream [open [file join $folder noise.log] r]
+    set log [read $stream]
+    close $stream
+    if {![regexp -line {^unit_ff = (\S+)} $log -> unit_ff] || ![string is double -strict $unit_ff]} {
+        error "noise: the unit capacitor was not measured; see [file join $folder noise.log]"
+    }
+    if {[regexp -line {^\s*(Error|ERROR).*} $log line]} {
+        error "noise: ngspice said '$line'"
+    }
+    set kt [expr {$boltzmann * ($temperature + 273.15)}]
+    set entries [entries $counts]
+    set share [expr {1.0 / ($fs / 2.0)}]
+
+    # kT/C of each sampling capacitor, 2 kT/C a clock
+    set ktc 0.0
+    foreach branch {1 2 3 4} {
+        set capacitance [expr {[dict get $counts $branch] * $unit_ff * 1e-15}]
+        set power [expr {2.0 * $kt / $capacitance * $share * [band_power $counts [dict get $entries c$branch]]}]
+        set ktc [expr {$ktc + $power}]
+    }
+
+    # Op-amps: folded broadband part plus unfolded in-band part
+    foreach amp {1 2} {
+        set entry [dict get $entries a$amp]
+        lassign [spectrum [file join $folder noise_a$amp.txt] $counts $entry] full in_band
+        set amp$amp [expr {$full * $share * [band_power $counts $entry] + $in_band}]
+        set sampled$amp $full
+    }
+    set total [expr {$ktc + $amp1 + $amp2}]
+    puts [format "unit_ff = %.4g" $unit_ff]
+    puts [format "noise_ktc_uv = %.4g" [expr {1e6 * sqrt($ktc)}]]
+    puts [format "noise_a1_sampled_uv = %.4g" [expr {1e6 * sqrt($sampled1)}]]
+    puts [format "noise_a2_sampled_uv = %.4g" [expr {1e6 * sqrt($sampled2)}]]
+    puts [format "noise_a1_uv = %.4g" [expr {1e6 * sqrt($amp1)}]]
+    puts [format "noise_a2_uv = %.4g" [expr {1e6 * sqrt($amp2)}]]
+    puts [format "noise_uv = %.4g" [expr {1e6 * sqrt($total)}]]
+    puts [format "dr_db = %.4g" [expr {20.0 * log10($swing_rms / sqrt($total))}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+        if {![info exists env($name)]} {
+            puts stderr "Error: $name is not set; this runs as a signoff command bench"
+            exit 1
+        }
+    }
+    if {[catch {::kulna::noise::estimate $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+            $env(SIGNOFF_TEMP) [pwd]} message]} {
+        puts stderr "Error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,57 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl noise.tcl]
+
+proc near {expected actual tolerance} {
+    expr {abs($expected - $actual) <= $tolerance}
+}
+
+# The plan's starting set, in units.
+set start [dict create 1 4 2 4 3 4 4 4 A 16 B 36]
+
+proc gain_db {counts frequency} {
+    set entry [dict get [::kulna::noise::entries $counts] input]
+    expr {10.0 * log10([::kulna::noise::transfer $counts $frequency {*}$entry])}
+}
+
+test transfer-1 {the input's transfer is the filter: 0 dB at DC, -2.97 dB at 50 kHz} -body {
+    list [format %.3f [gain_db $start 0.0]] [format %.2f [gain_db $start 50e3]]
+} -result {0.000 -2.97}
+
+test transfer-2 {selectivity of the starting set, worked from H(z) by hand, is 15.82 dB} -body {
+    format %.2f [expr {[gain_db $start 15.625e3] - [gain_db $start 125e3]}]
+} -result 15.82
+
+test transfer-3 {C3's kT/C reaches VOUT as C1's does, for equal counts} -body {
+    set entries [::kulna::noise::entries $start]
+    near [::kulna::noise::transfer $start 10e3 {*}[dict get $entries c1]] \
+        [::kulna::noise::transfer $start 10e3 {*}[dict get $entries c3]] 1e-12
+} -result 1
+
+test transfer-4 {a noise held on V1 reaches VOUT at DC as C4/C3 of itself times (CA + C4)/C4} -body {
+    # At DC V1 must settle so that C4 V1 + C3 V2 balance: q1 = (CA + C4) n gives V2 = (CA + C4)/C3 n.
+    set entry [dict get [::kulna::noise::entries $start] a1]
+    format %.3f [expr {sqrt([::kulna::noise::transfer $start 0.0 {*}$entry])}]
+} -result 5.000
+
+test band-1 {an all-pass entry integrates to the band's width} -body {
+    set flat [dict create 1 1 2 1 3 1 4 1 A 0 B 1]
+    # With CA = 0 and C4 = C3 = C2 = CB = 1 the loop is a delay: |G| = 1 for q1 = C1 z^-1.
+    format %.1f [::kulna::noise::band_power $flat [list {1 1} {0 0}]]
+} -result 50000.0
+
+test counts-1 {counts by branch and the unit's size} -body {
+    ::kulna::noise::counts [file join $here cases array_netlist.spice]
+} -result {{1 1 2 2 3 1 4 1 A 3 B 1} {9.85 9.85}}
+
+test counts-2 {units of two sizes are refused} -body {
+    ::kulna::noise::counts [file join $here cases array_netlist_mixed.spice]
+} -returnCodes error -match glob -result {*not all one size*}
+
+test counts-3 {a netlist with no array is refused} -body {
+    ::kulna::noise::counts [file join $here cases table_small.txt]
+} -returnCodes error -match glob -result {*no unit of C1*}
+
+cleanupTests
