@@ -14,12 +14,13 @@ all: netlist
 # NETLISTS
 netlist: $(NETLISTS)
 
-# xschem leaves the top cell's .subckt commented out; restoring it lets a deck include the file directly.
+# xschem leaves the top cell's .subckt and its continuation lines commented out; restoring them
+# lets a deck include the file directly.
 # A missing ~/.xschem makes some batch runs exit 1 with no netlist, so it is made first.
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/netlist/$*.raw.spice > $@
+	sed -e '/^\*\*\.subckt /{s/^\*\*//;:more' -e 'n;s/^\*+/+/;t more' -e '}' -e 's/^\*\*\.ends/.ends/' build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 

@@ -11,7 +11,8 @@ vlow vin_mid 0 sin(0.9 0.2 15.625k)
 rin vin_source vin 1k
 .include mode00.spice
 
-.tran 2n 104.5u 0 2n
+.option klu
+.tran 5n 104.5u 0 5n
 .control
 run
 set wr_singlescale

@@ -19,7 +19,8 @@ rmode1 mode_source mode1 1k
 rmode0 mode_source mode0 1k
 rirst mode_source irst 1k
 
-.tran 2n 60.5u 0 2n
+.option klu
+.tran 5n 60.5u 0 5n
 .control
 run
 set wr_singlescale

@@ -17,7 +17,8 @@ rmode0 mode0_source mode0 1k
 virst irst_source 0 pwl(0 {vdd} 2.125u {vdd} 2.126u 0 6.375u 0 6.376u {vdd} 9.375u {vdd} 9.376u 0)
 rirst irst_source irst 1k
 
-.tran 2n 13.6u 0 2n
+.option klu
+.tran 5n 13.6u 0 5n
 .control
 run
 set wr_singlescale

@@ -8,7 +8,8 @@ vin vin_source 0 sin(0.9 0.4 7.8125k)
 rin vin_source vin 1k
 .include mode00.spice
 
-.tran 2n 20.5u 0 2n
+.option klu
+.tran 5n 20.5u 0 5n
 .control
 run
 set wr_singlescale
