@@ -40,8 +40,11 @@ rdc2 load2 vg2 1g
 idc2 vg2 0 0.3n
 
 .control
+* Loop counters and state tables live in the const plot, which every analysis leaves alone.
 op
-let high = v(vdd)
+let supply = v(vdd)
+setplot const
+let high = op1.supply
 compose clocks values 1 1 1 1 1 0 0 0 0 0
 compose modes1 values 0 0 1 1 0 0 0 1 1 0
 compose modes0 values 0 1 0 1 0 0 1 0 1 0
@@ -68,6 +71,7 @@ while state < 10
     ac dec 20 1k 1g
     wrdata loop_{$tag}_{$amp}_i.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
     alter iprobe$amp acmag = 0
+    setplot const
   end
   let state = state + 1
 end

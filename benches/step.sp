@@ -23,6 +23,6 @@ rirst irst_source irst 1k
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(tout) v(xdut.xcore.v1) v(vout)
+wrdata step.txt v(tout) v(xdut.v1) v(vout)
 .endc
 .end

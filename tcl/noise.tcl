@@ -2,7 +2,7 @@
 #
 # ngspice has no periodic noise analysis, so this is an estimate. Each op-amp's output noise
 # is taken from .noise with the clock held in the phase at whose end its output is sampled
-# (A1 in P1, A2 in P2). Its broadband part is integrated over the whole band, sampled, and
+# (A1 in P1, A2 in P2); the switches' own noise in that phase comes with it. Its broadband part is integrated over the whole band, sampled, and
 # spread evenly over 0 to fs/2, so 2 x 50 kHz / fs of it falls in band; its in-band spectrum
 # (flicker) is added again unfolded, which counts the in-band white part twice. Every sampling
 # capacitor adds 2 kT/C a clock, spread the same way. Each source reaches VOUT through the
@@ -54,11 +54,11 @@ proc ::kulna::noise::counts {netlist} {
 proc ::kulna::noise::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
 proc ::kulna::noise::cscale {k a} {list [expr {$k * [lindex $a 0]}] [expr {$k * [lindex $a 1]}]}
 
-# VOUT for charges q1 into integrator 1 and q2 into integrator 2 at clock k, from
+# |VOUT|^2 for charges q1 into integrator 1 and q2 into integrator 2 at clock k, from
 #   (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] + q1[k]
 #   CB V2[k] = CB V2[k-1] + C2 V1[k] + q2[k]
 # so V2 = (C2 Q1 + a Q2) / (a b + C2 C3 z^-1), a = CA + C4 - CA z^-1, b = CB (1 - z^-1).
-# q1 and q2 are {coefficient delayed} pairs: delayed 1 multiplies by z^-1.
+# q1 and q2 are lists of {coefficient delayed} terms: delayed 1 multiplies by z^-1.
 proc ::kulna::noise::transfer {counts frequency q1 q2} {
     variable fs
     foreach name {1 2 3 4 A B} {
@@ -69,9 +69,13 @@ proc ::kulna::noise::transfer {counts frequency q1 q2} {
     set a [cadd [list [expr {$cA + $c4}] 0.0] [cscale [expr {-$cA}] $delay]]
     set b [cadd [list $cB 0.0] [cscale [expr {-$cB}] $delay]]
     set charges {}
-    foreach charge [list $q1 $q2] {
-        lassign $charge coefficient delayed
-        lappend charges [expr {$delayed ? [cscale $coefficient $delay] : [list $coefficient 0.0]}]
+    foreach terms [list $q1 $q2] {
+        set charge {0.0 0.0}
+        foreach term $terms {
+            lassign $term coefficient delayed
+            set charge [cadd $charge [expr {$delayed ? [cscale $coefficient $delay] : [list $coefficient 0.0]}]]
+        }
+        lappend charges $charge
     }
     lassign $charges first second
     set numerator [cadd [cscale $c2 $first] [::kulna::measure::complex_multiply $a $second]]
@@ -81,15 +85,24 @@ proc ::kulna::noise::transfer {counts frequency q1 q2} {
 }
 
 # Where each source enters: the charge it puts into each integrator, per volt.
+# A capacitor's kT/C enters as that capacitor's own signal would. An op-amp's output noise n
+# at the end of its active phase is e/beta, with e its input noise; charge balance on the
+# virtual ground then gives, for A1, q1 = (CA + C4) n[k] - CA beta1 n[k-1], and for A2,
+# q2 = CB n[k] - CB beta2 n[k-1], beta taken without parasitics (a larger beta, so more noise).
 proc ::kulna::noise::entries {counts} {
+    foreach name {1 2 3 4 A B} {
+        set c$name [dict get $counts $name]
+    }
+    set beta1 [expr {double($cA + $c4) / ($cA + $c4 + $c1 + $c3)}]
+    set beta2 [expr {double($cB) / ($cB + $c2)}]
     dict create \
-        input [list [list [dict get $counts 1] 1] {0 0}] \
-        c1 [list [list [dict get $counts 1] 1] {0 0}] \
-        c3 [list [list [dict get $counts 3] 1] {0 0}] \
-        c4 [list [list [dict get $counts 4] 0] {0 0}] \
-        c2 [list {0 0} [list [dict get $counts 2] 0]] \
-        a1 [list [list [expr {[dict get $counts A] + [dict get $counts 4]}] 0] {0 0}] \
-        a2 [list {0 0} [list [dict get $counts B] 0]]
+        input [list [list [list $c1 1]] {}] \
+        c1 [list [list [list $c1 1]] {}] \
+        c3 [list [list [list $c3 1]] {}] \
+        c4 [list [list [list $c4 0]] {}] \
+        c2 [list {} [list [list $c2 0]]] \
+        a1 [list [list [list [expr {$cA + $c4}] 0] [list [expr {-$cA * $beta1}] 1]] {}] \
+        a2 [list {} [list [list $cB 0] [list [expr {-$cB * $beta2}] 1]]]
 }
 
 # Integral of |G|^2 over 0 to the band's edge, by the trapezoid rule on 400 steps.
@@ -134,9 +147,9 @@ proc ::kulna::noise::spectrum {path counts entry} {
 
 # ESTIMATE
 
-proc ::kulna::noise::deck {header netlist root size} {
+proc ::kulna::noise::deck {folder header netlist root size} {
     lassign $size width length
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @W@ $width @L@ $length] {* kulna-biquad noise: per-phase .noise of each op-amp, and one unit capacitor
+    return [string map [list @DIR@ $folder @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @W@ $width @L@ $length] {* kulna-biquad noise: per-phase .noise of each op-amp, and one unit capacitor
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/kulna_biquad.spice"
@@ -153,7 +166,7 @@ vmode mode_source 0 0
 rmode1 mode_source mode1 1k
 rmode0 mode_source mode0 1k
 rirst mode_source irst 1k
-vin vin_source 0 0.9
+vin vin_source 0 dc 0.9 ac 1
 rin vin_source vin 1k
 cadc vout 0 2p
 ctester tout 0 10p
@@ -171,20 +184,23 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=@W@ L=@L@
 
 .control
 op
-let high = v(vdd)
+let supply = v(vdd)
+setplot const
+let high = op1.supply
 ac lin 1 1meg 1meg
 let unit_ff = 1e15 * abs(i(vunit)) / (2 * pi * 1e6)
 echo "unit_ff = $&unit_ff"
 set wr_singlescale
 set wr_vecnames
+setplot const
 alter vclk dc = high
 noise v(v1) vin dec 20 1 1g
 setplot noise1
-wrdata noise_a1.txt onoise_spectrum
+wrdata @DIR@/noise_a1.txt onoise_spectrum
 alter vclk dc = 0
 noise v(vout) vin dec 20 1 1g
 setplot noise3
-wrdata noise_a2.txt onoise_spectrum
+wrdata @DIR@/noise_a2.txt onoise_spectrum
 .endc
 .end
 }]
@@ -198,7 +214,7 @@ proc ::kulna::noise::estimate {folder header netlist temperature root} {
     lassign [counts $netlist] counts size
     set path [file join $folder noise.sp]
     set stream [open $path w]
-    puts $stream [deck $header $netlist $root $size]
+    puts $stream [deck $folder $header $netlist $root $size]
     close $stream
     if {[catch {exec ngspice -b $path > [file join $folder noise.log] 2>@1}]} {
         error "noise: ngspice failed; see [file join $folder noise.log]"
@@ -230,12 +246,15 @@ proc ::kulna::noise::estimate {folder header netlist temperature root} {
         lassign [spectrum [file join $folder noise_a$amp.txt] $counts $entry] full in_band
         set amp$amp [expr {$full * $share * [band_power $counts $entry] + $in_band}]
         set sampled$amp $full
+        set unfolded$amp $in_band
     }
     set total [expr {$ktc + $amp1 + $amp2}]
     puts [format "unit_ff = %.4g" $unit_ff]
     puts [format "noise_ktc_uv = %.4g" [expr {1e6 * sqrt($ktc)}]]
     puts [format "noise_a1_sampled_uv = %.4g" [expr {1e6 * sqrt($sampled1)}]]
     puts [format "noise_a2_sampled_uv = %.4g" [expr {1e6 * sqrt($sampled2)}]]
+    puts [format "noise_a1_unfolded_uv = %.4g" [expr {1e6 * sqrt($unfolded1)}]]
+    puts [format "noise_a2_unfolded_uv = %.4g" [expr {1e6 * sqrt($unfolded2)}]]
     puts [format "noise_a1_uv = %.4g" [expr {1e6 * sqrt($amp1)}]]
     puts [format "noise_a2_uv = %.4g" [expr {1e6 * sqrt($amp2)}]]
     puts [format "noise_uv = %.4g" [expr {1e6 * sqrt($total)}]]

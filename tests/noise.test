@@ -30,16 +30,16 @@ test transfer-3 {C3's kT/C reaches VOUT as C1's does, for equal counts} -body {
         [::kulna::noise::transfer $start 10e3 {*}[dict get $entries c3]] 1e-12
 } -result 1
 
-test transfer-4 {a noise held on V1 reaches VOUT at DC as C4/C3 of itself times (CA + C4)/C4} -body {
-    # At DC V1 must settle so that C4 V1 + C3 V2 balance: q1 = (CA + C4) n gives V2 = (CA + C4)/C3 n.
+test transfer-4 {A1's output noise reaches VOUT at DC as worked by hand} -body {
+    # beta1 = 20/28; at DC q1 = (20 - 16 x 20/28) n = 8.5714 n and V2 = C2 q1 / (C2 C3) = 2.1429 n.
     set entry [dict get [::kulna::noise::entries $start] a1]
     format %.3f [expr {sqrt([::kulna::noise::transfer $start 0.0 {*}$entry])}]
-} -result 5.000
+} -result 2.143
 
 test band-1 {an all-pass entry integrates to the band's width} -body {
     set flat [dict create 1 1 2 1 3 1 4 1 A 0 B 1]
     # With CA = 0 and C4 = C3 = C2 = CB = 1 the loop is a delay: |G| = 1 for q1 = C1 z^-1.
-    format %.1f [::kulna::noise::band_power $flat [list {1 1} {0 0}]]
+    format %.1f [::kulna::noise::band_power $flat [list {{1 1}} {}]]
 } -result 50000.0
 
 test counts-1 {counts by branch and the unit's size} -body {
