@@ -100,3 +100,19 @@ proc row {frequency args} {
 
 loop_runs loop_one_pole 1e30
 loop_runs loop_two_pole 100e6
+
+# A TONE BENCH'S TABLE
+# 16 clocks of 1 s, sampled at whole seconds: VIN 0.4 V and VOUT 0.2 V on bin 1, with VOUT's
+# third harmonic at -40 dB. Points halfway between clocks hold values that sampling must pass over.
+file mkdir [file join $folder tone_run]
+set lines [list "time v(vout) v(vin_source)"]
+for {set index 0} {$index <= 32} {incr index} {
+    set time [expr {$index / 2.0}]
+    set angle [expr {2.0 * $pi * $time / 16}]
+    if {$index % 2} {
+        lappend lines [format "%.6e %.9e %.9e" $time 5.0 -5.0]
+    } else {
+        lappend lines [format "%.6e %.9e %.9e" $time [expr {0.9 + 0.2 * sin($angle) + 0.002 * sin(3 * $angle)}] [expr {0.9 + 0.4 * sin($angle)}]]
+    }
+}
+write tone_run/tone.txt $lines
