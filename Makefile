@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/kulna_biquad.toml
 CORNER ?= tt
 
-.PHONY: all netlist test signoff tone sim clean
+.PHONY: all netlist test tone sim crossings step-mismatch clean
 
 all: netlist
 
@@ -35,6 +35,20 @@ tone: netlist
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in doc/.
+CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := ota_op ota_ac clkgen_tr tgate_ron testmux_tr settle step loop
+crossings: netlist
+	@mkdir -p build
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || true; \
+	done 2>&1 | tee build/crossings.log
+
+# The step bench under 20 fixed-seed mismatch samples at tt, outside CI; the record is kept in doc/.
+step-mismatch: netlist
+	@mkdir -p build
+	signoff sim signoff/kulna_biquad.toml step --samples 20 --corner tt 2>&1 | tee build/step_mismatch.log
 
 clean:
 	rm -rf build

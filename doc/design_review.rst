@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The unit capacitor's mismatch was six times larger than planned.
      - Medium
      - Unit of 200 fF (9.85 um square).
-     - Not run yet: the recorded make target that runs the step bench under mismatch is on the pending list.
+     - ``make step-mismatch``, 20 fixed-seed samples at tt, record in ``doc/records/step_mismatch.log``: integrator 1 from -0.088 to +0.015 % (sigma 0.028 %), integrator 2 from -0.105 to -0.013 % (sigma 0.026 %), against 1 %. The spread is about a tenth of the plan's capacitor estimate; the run does not separate capacitor from transistor mismatch, and the kit's mismatch section was not read to explain it.
    * - R8
      - The unit named for the 72 dB stretch was too small.
      - Low
@@ -62,3 +62,16 @@ The plan was reviewed before design work by working concrete cases through it, a
      - Low
      - None needed: the limit is 14 dB.
      - tcltest case transfer-2; bench function: 15.82 to 15.83 dB at every corner.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` ran each block's shortest bench once, outside CI, at three crossings that the corners leave out: ff at 85 C and 1.7 V with low passives (ff_hot_low), ss at -40 C and 1.7 V with low passives (ss_cold_passives_low), and ff at 85 C and 1.9 V with high passives (ff_hot_passives_high). The record is ``doc/records/crossings.log`` (the loop bench's A2 margins are read from its run logs, since the summary cuts them). No block stopped working and no row was missed:
+
+- ota_op: DC gain 59.8 dB at ff_hot_low (the lowest), tail margin 0.164 V at ss_cold_passives_low.
+- ota_ac: 69.3 degrees or more in every case, 15.8 V/us or more.
+- clkgen_tr: non-overlap 3.9 ns or more, edges 1.2 to 3.0 ns, skew 0.56 ns at most.
+- testmux_tr: 1.98 kOhm at ss_cold_passives_low, just under the plan's 2 kOhm, and 193 ns of settling at ff_hot_passives_high.
+- settle: residual 0.097 % at most, at ff_hot_passives_high.
+- step: -0.22 % at most, at ff_hot_low.
+- loop (no mismatch): A1 67.8 degrees and A2 68.4 degrees at ff_hot_low, the lowest.
