@@ -30,12 +30,16 @@ proc clocked {options table name {offset 0.0}} {
     return [sample [column $table time] [column $table $name] $at]
 }
 
+# The source's and VOUT's samples of a filter bench's table.
+proc records {options name} {
+    set table [table $options $name]
+    list [clocked $options $table v(vin_source)] [clocked $options $table v(vout)]
+}
+
 # BENCHES
 
 proc tone {options} {
-    set table [table $options tone.txt]
-    set output [clocked $options $table v(vout)]
-    set input [clocked $options $table v(vin_source)]
+    lassign [records $options tone.txt] input output
     set bin [option $options bin]
     say gain_db [gain_db $input $output $bin]
     say thd_db [thd $output $bin]
@@ -44,9 +48,7 @@ proc tone {options} {
 }
 
 proc function {options} {
-    set table [table $options function.txt]
-    set output [clocked $options $table v(vout)]
-    set input [clocked $options $table v(vin_source)]
+    lassign [records $options function.txt] input output
     set low [option $options low]
     set high [option $options high]
     say gain_low_db [gain_db $input $output $low]
@@ -55,9 +57,7 @@ proc function {options} {
 }
 
 proc corner50 {options} {
-    set table [table $options corner50.txt]
-    set output [clocked $options $table v(vout)]
-    set input [clocked $options $table v(vin_source)]
+    lassign [records $options corner50.txt] input output
     say gain_db [gain_db $input $output [option $options bin]]
 }
 

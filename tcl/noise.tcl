@@ -154,12 +154,7 @@ proc ::kulna::noise::deck {folder header netlist root size} {
 .include "@NETLIST@"
 .include "@ROOT@/spice/kulna_biquad.spice"
 
-vdd vdd 0 {vdd}
-vsg sg_source 0 0.9
-rsg sg_source sg 10
-vvb vb_source 0 0.6
-rvb vb_source vb 10
-iref iref 0 10u
+.include "@ROOT@/benches/supplies.spice"
 vclk clk_source 0 0
 rclk clk_source clk 50
 vmode mode_source 0 0
