@@ -13,10 +13,9 @@ proc option {options name} {
     return [dict get $options -$name]
 }
 
-proc table {options name} {
+proc table {options name {reader read_table}} {
     set folder [expr {[dict exists $options -dir] ? [dict get $options -dir] : $::env(SIGNOFF_DIR)}]
-    set path [file join $folder $name]
-    return [expr {[string match loop_* $name] ? [read_complex $path] : [read_table $path]}]
+    return [$reader [file join $folder $name]]
 }
 
 proc say {name value} {
@@ -103,8 +102,8 @@ proc loop {options} {
     foreach amp {1 2} {
         set margins {}
         for {set state 0} {$state < [llength $states]} {incr state} {
-            set voltage [table $options loop_${state}_${amp}_v.txt]
-            set current [table $options loop_${state}_${amp}_i.txt]
+            set voltage [table $options loop_${state}_${amp}_v.txt read_complex]
+            set current [table $options loop_${state}_${amp}_i.txt read_complex]
             set gains [loop_gain [dict get $voltage v(a${amp}out)] [dict get $voltage v(load${amp})] \
                 [dict get $voltage i(vprobe${amp})] [dict get $current i(vprobe${amp})]]
             lassign [phase_margin [dict get $voltage frequency] $gains] margin crossover

@@ -2,9 +2,10 @@
 #
 # ngspice has no periodic noise analysis, so this is an estimate. Each op-amp's output noise
 # is taken from .noise with the clock held in the phase at whose end its output is sampled
-# (A1 in P1, A2 in P2); the switches' own noise in that phase comes with it. Its broadband part is integrated over the whole band, sampled, and
-# spread evenly over 0 to fs/2, so 2 x 50 kHz / fs of it falls in band; its in-band spectrum
-# (flicker) is added again unfolded, which counts the in-band white part twice. Every sampling
+# (A1 in P1, A2 in P2); the switches' own noise in that phase comes with it. Its broadband
+# part is integrated over the whole band, sampled, and spread evenly over 0 to fs/2, so
+# 2 x 50 kHz / fs of it falls in band; its in-band spectrum (flicker) is added again
+# unfolded, which counts the in-band white part twice. Every sampling
 # capacitor adds 2 kT/C a clock, spread the same way. Each source reaches VOUT through the
 # filter's own transfer from the point where it enters the loop.
 #
