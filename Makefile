@@ -5,11 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota bias clkgen modectl sc_array testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/kulna_biquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist test tone sim crossings step-mismatch clean
+.PHONY: all netlist layout test tone sim crossings step-mismatch clean
 
-all: netlist
+all: netlist layout
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -24,16 +25,26 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 	rm -f build/netlist/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic draws the array from its schematic netlist; the GDS is built, never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/sc_array.gds
+
+build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
+
 # TESTS
-test: netlist
+test: netlist layout
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # BENCHES
-tone: netlist
+tone: netlist layout
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in doc/.

@@ -3,7 +3,8 @@
 .include supplies.spice
 
 * CLOCK, MODE AND RESET HELD
-* The clock is held high (P1) or low (P2) and the mode pins are set for each of ten states.
+* The clock is held high (P1) or low (P2) and the mode and reset pins are set for each of
+* sixteen states: the four modes with IRST low and with IRST high, in each phase.
 vclk clk_source 0 0
 rclk clk_source clk 50
 vmode1 mode1_source 0 0
@@ -45,14 +46,14 @@ op
 let supply = v(vdd)
 setplot const
 let high = op1.supply
-compose clocks values 1 1 1 1 1 0 0 0 0 0
-compose modes1 values 0 0 1 1 0 0 0 1 1 0
-compose modes0 values 0 1 0 1 0 0 1 0 1 0
-compose resets values 0 0 0 0 1 0 0 0 0 1
+compose clocks values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
+compose modes1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
+compose modes0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose resets values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 set wr_singlescale
 set wr_vecnames
 let state = 0
-while state < 10
+while state < 16
   let level = clocks[state] * high
   alter vclk dc = level
   let level = modes1[state] * high

@@ -6,16 +6,16 @@ von on 0 {vdd}
 voff off 0 0
 
 * SWEPT NODE
-* Each closed switch has its plate side held 1 mV above the swept node, bodies as in sc_array.
+* Each closed switch has its plate side held 1 mV above the swept node, bodies on the rails as in sc_array.
 vnode node 0 0.9
 
 * SIGNAL SWITCH
 vsignal signalplate node 1m
-xsignal node signalplate on off node node sw_signal
+xsignal node signalplate on off vss vdd sw_signal
 
 * SG SWITCH
 vsgswitch sgplate node 1m
-xsg node sgplate on off node node sw_sg
+xsg node sgplate on off vss vdd sw_sg
 
 * VIRTUAL-GROUND SWITCH
 vvg vgplate node 1m
