@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 320 2440 0 0 {name=l94 lab=mode1_b}
 C {devices/lab_pin.sym} 320 2460 0 0 {name=l95 lab=MODE0}
 C {devices/lab_pin.sym} 320 2480 0 0 {name=l96 lab=gate_sel1}
 T {switch drivers} 720 -60 0 0 0.3 0.3 {}
-C {cells/ck_drive3.sym} 800 0 0 0 {name=x21}
+C {cells/ck_drive2.sym} 800 0 0 0 {name=x21}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 720 40 0 0 {name=l99 lab=gate_k1}
@@ -178,19 +178,19 @@ C {devices/lab_pin.sym} 720 220 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 720 240 0 0 {name=l104 lab=gate_k2}
 C {devices/lab_pin.sym} 720 260 0 0 {name=l105 lab=K2}
 C {devices/lab_pin.sym} 720 280 0 0 {name=l106 lab=K2_B}
-C {cells/ck_drive3.sym} 800 400 0 0 {name=x23}
+C {cells/ck_drive1.sym} 800 400 0 0 {name=x23}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 720 420 0 0 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 720 440 0 0 {name=l109 lab=gate_k1e}
 C {devices/lab_pin.sym} 720 460 0 0 {name=l110 lab=K1E}
 C {devices/lab_pin.sym} 720 480 0 0 {name=l111 lab=K1E_B}
-C {cells/ck_drive3.sym} 800 600 0 0 {name=x24}
+C {cells/ck_drive1.sym} 800 600 0 0 {name=x24}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l112 lab=VDD}
 C {devices/lab_pin.sym} 720 620 0 0 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 720 640 0 0 {name=l114 lab=gate_k2e}
 C {devices/lab_pin.sym} 720 660 0 0 {name=l115 lab=K2E}
 C {devices/lab_pin.sym} 720 680 0 0 {name=l116 lab=K2E_B}
-C {cells/ck_drive2.sym} 800 800 0 0 {name=x25}
+C {cells/ck_drive3.sym} 800 800 0 0 {name=x25}
 C {devices/lab_pin.sym} 720 800 0 0 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 720 820 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 720 840 0 0 {name=l119 lab=gate_l1}
@@ -202,25 +202,25 @@ C {devices/lab_pin.sym} 720 1020 0 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 720 1040 0 0 {name=l124 lab=gate_l2}
 C {devices/lab_pin.sym} 720 1060 0 0 {name=l125 lab=L2}
 C {devices/lab_pin.sym} 720 1080 0 0 {name=l126 lab=L2_B}
-C {cells/ck_drive2.sym} 800 1200 0 0 {name=x27}
+C {cells/ck_drive1.sym} 800 1200 0 0 {name=x27}
 C {devices/lab_pin.sym} 720 1200 0 0 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 720 1220 0 0 {name=l128 lab=VSS}
 C {devices/lab_pin.sym} 720 1240 0 0 {name=l129 lab=gate_l1e}
 C {devices/lab_pin.sym} 720 1260 0 0 {name=l130 lab=L1E}
 C {devices/lab_pin.sym} 720 1280 0 0 {name=l131 lab=L1E_B}
-C {cells/ck_drive2.sym} 800 1400 0 0 {name=x28}
+C {cells/ck_drive1.sym} 800 1400 0 0 {name=x28}
 C {devices/lab_pin.sym} 720 1400 0 0 {name=l132 lab=VDD}
 C {devices/lab_pin.sym} 720 1420 0 0 {name=l133 lab=VSS}
 C {devices/lab_pin.sym} 720 1440 0 0 {name=l134 lab=gate_l2e}
 C {devices/lab_pin.sym} 720 1460 0 0 {name=l135 lab=L2E}
 C {devices/lab_pin.sym} 720 1480 0 0 {name=l136 lab=L2E_B}
-C {cells/ck_drive1.sym} 800 1600 0 0 {name=x29}
+C {cells/ck_drive3.sym} 800 1600 0 0 {name=x29}
 C {devices/lab_pin.sym} 720 1600 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 720 1620 0 0 {name=l138 lab=VSS}
 C {devices/lab_pin.sym} 720 1640 0 0 {name=l139 lab=gate_n1}
 C {devices/lab_pin.sym} 720 1660 0 0 {name=l140 lab=N1}
 C {devices/lab_pin.sym} 720 1680 0 0 {name=l141 lab=N1_B}
-C {cells/ck_drive1.sym} 800 1800 0 0 {name=x30}
+C {cells/ck_drive3.sym} 800 1800 0 0 {name=x30}
 C {devices/lab_pin.sym} 720 1800 0 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 720 1820 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 720 1840 0 0 {name=l144 lab=gate_t1}

@@ -4,6 +4,8 @@ set netlist build/netlist/sc_array.spice
 set gds build/layout/sc_array.gds
 
 # GRID
+# Clock lines sit 1.5 um apart: at 0.9 um each line took about 10 fF from its complement, which
+# switches the other way, and twice that in effect.
 # Column pitch leaves a routing channel of up to 13 tracks beside each unit column; unrelated
 # metal3 stays 1.34 um from every MIM (capm.11).
 set unit_side 9.85
@@ -21,7 +23,7 @@ set bus_pitch 1.4
 set switch_top -28.0
 set switch_pitch 8.0
 set clock_top -85.0
-set clock_pitch 0.9
+set clock_pitch 1.5
 
 # SCHEMATIC
 # Counts, plate nets, switch sizes and switch nets come from the schematic netlist, so the

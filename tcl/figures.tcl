@@ -73,6 +73,7 @@ proc step {options} {
         set measured [step_per_clock $samples $plus [expr {$plus + $count}] $count]
         set ideal [expr {[option $options ratio$integrator] * $volts}]
         say int${integrator}_step_mv [expr {1e3 * $measured}]
+        say int${integrator}_common_mv [expr {1e3 * [step_common $samples $plus [expr {$plus + $count}] $count]}]
         say int${integrator}_error_pct [expr {100.0 * ($measured / $ideal - 1.0)}]
         say int${integrator}_low [tcl::mathfunc::min {*}$samples]
         say int${integrator}_high [tcl::mathfunc::max {*}$samples]

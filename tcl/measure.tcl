@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::kulna::measure {
-    namespace export read_table column instants sample tone thd gain_db selectivity_db \
+    namespace export read_table column instants sample tone thd gain_db selectivity_db step_common \
         step_per_clock average settle_time read_rows read_complex loop_gain phase_margin
 }
 
@@ -192,7 +192,8 @@ proc ::kulna::measure::selectivity_db {input output low high} {
 # Step per clock from one window of samples read once a clock: D+ is the mean step over
 # clocks plus_first .. plus_first + count, D- the same from minus_first; (D+ - D-)/2
 # cancels offset and charge injection.
-proc ::kulna::measure::step_per_clock {samples plus_first minus_first count} {
+# Mean step a clock of each half of a test window: {plus minus}.
+proc ::kulna::measure::half_steps {samples plus_first minus_first count} {
     if {$count < 1} {
         error "measure: a step needs at least one clock"
     }
@@ -203,7 +204,19 @@ proc ::kulna::measure::step_per_clock {samples plus_first minus_first count} {
     }
     set plus [expr {([lindex $samples $plus_first+$count] - [lindex $samples $plus_first]) / double($count)}]
     set minus [expr {([lindex $samples $minus_first+$count] - [lindex $samples $minus_first]) / double($count)}]
+    return [list $plus $minus]
+}
+
+proc ::kulna::measure::step_per_clock {samples plus_first minus_first count} {
+    lassign [half_steps $samples $plus_first $minus_first $count] plus minus
     return [expr {($plus - $minus) / 2.0}]
+}
+
+# The part of a clock's step that both halves share, which the step cancels: charge
+# injection and offset.
+proc ::kulna::measure::step_common {samples plus_first minus_first count} {
+    lassign [half_steps $samples $plus_first $minus_first $count] plus minus
+    return [expr {($plus + $minus) / 2.0}]
 }
 
 # AVERAGES AND SETTLING

@@ -135,6 +135,15 @@ test step-4 {a window past the record fails} -body {
     step_per_clock [case staircase_up_down.txt] 3 9 4
 } -returnCodes error -match glob -result {*outside the 12 samples*}
 
+test step-5 {the part both halves share: +52 mV up and -48 mV down leave 2 mV a clock} -body {
+    format %.6f [step_common [case staircase_up_down.txt] 3 7 4]
+} -result 0.002000
+
+test step-6 {the shared part does not depend on which half comes first} -body {
+    list [format %.6f [step_common [case staircase_up_down.txt] 7 3 4]] \
+        [format %.6f [step_common [case staircase_down_up.txt] 7 3 4]]
+} -result {0.002000 0.002000}
+
 # AVERAGE AND SETTLING
 test average-1 {trapezoids over uneven points and a window between them} -body {
     set table [read_table [file join $here cases table_small.txt]]

@@ -52,6 +52,6 @@ test counts-2 {units of two sizes are refused} -body {
 
 test counts-3 {a netlist with no array is refused} -body {
     ::kulna::noise::counts [file join $here cases table_small.txt]
-} -returnCodes error -match glob -result {*no unit of C1*}
+} -returnCodes error -match glob -result {*no subcircuit sc_array*}
 
 cleanupTests
