@@ -8,7 +8,7 @@ CONFIG := signoff/kulna_biquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout test tone sim crossings step-mismatch clean
+.PHONY: all netlist layout test tone sim crossings step-mismatch noise-check gain-budget clean
 
 all: netlist layout
 
@@ -50,16 +50,36 @@ sim: netlist layout
 # Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in doc/.
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
 CROSSING_BENCHES := ota_op ota_ac clkgen_tr tgate_ron testmux_tr settle step loop
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || true; \
 	done 2>&1 | tee build/crossings.log
 
-# The step bench under 20 fixed-seed mismatch samples at tt, outside CI; the record is kept in doc/.
-step-mismatch: netlist
+# The step bench under 20 fixed-seed mismatch samples at every corner, outside CI, once with
+# every device's mismatch and once with the MIM units' held off; the record is kept in doc/.
+step-mismatch: netlist layout
 	@mkdir -p build
-	signoff sim signoff/kulna_biquad.toml step --samples 20 --corner tt 2>&1 | tee build/step_mismatch.log
+	{ signoff sim signoff/kulna_biquad.toml step --samples 20 --corner tt,ss_cold,ff_hot; \
+	  echo "== MIM mismatch held off (sw_mm_cmim = 0)"; \
+	  signoff sim benches/transistor_mismatch.toml step --samples 20 --corner tt,ss_cold,ff_hot; } 2>&1 | tee build/step_mismatch.log
+
+# The count search at the op-amp gains the corners really give (ota_op: 60.4 dB at ff_hot,
+# 59.8 dB at ff_hot and 1.7 V), against the 66 dB it assumed; the record is kept in doc/.
+GAINS := 66 60.4 59.8
+gain-budget:
+	@mkdir -p build
+	for gain in $(GAINS); do \
+		echo "== A0 = $$gain dB: the drawn counts, then the search's best three"; \
+		tclsh tcl/sizing.tcl evaluate 4 4 4 4 16 36 -a0_db $$gain; \
+		tclsh tcl/sizing.tcl -a0_db $$gain -keep 3; \
+	done 2>&1 | tee build/gain_budget.log
+
+# The noise estimate's transient cross-check at tt and ff_hot, outside CI (about an hour);
+# the record is kept in doc/.
+noise-check: netlist layout
+	@mkdir -p build
+	NOISE_CHECK_MS=2 signoff sim benches/noise_check.toml noise_check --corner tt,ff_hot --samples 0 2>&1 | tee build/noise_check.log
 
 clean:
 	rm -rf build

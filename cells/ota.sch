@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=VBP}
 T {TAIL AND SECOND-STAGE SOURCES} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MT
 L=1
-W=192
+W=384
 nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {3 x bias unit (8 um fingers), 30 uA: wide for a low vdsat, since the pair leaves it about 0.23 V at ss_cold} 60 -320 0 0 0.2 0.2 {}
+T {6 x bias unit (8 um fingers), 60 uA: wide for a low vdsat, since the pair leaves it about 0.23 V at ss_cold} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M5
 L=1
 W=1280
@@ -53,7 +53,7 @@ T {20 x bias unit, 200 uA: L = 1 for output resistance} 60 -220 0 0 0.2 0.2 {}
 T {INPUT PAIR} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=M1
 L=0.18
-W=300
+W=600
 nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,10 +69,10 @@ C {devices/lab_pin.sym} 20 -20 0 0 {name=l9 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l11 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l12 sig_type=std_logic lab=common}
-T {300/0.18 in weak inversion: VSG 0.87 V at ss_cold; 0.18 um gives 2.3 times the gm/gds of 0.15 um} 60 -70 0 0 0.2 0.2 {}
+T {600/0.18 in weak inversion at 30 uA a side: VSG 0.87 V at ss_cold; 0.18 um gives 2.3 times the gm/gds of 0.15 um} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=M2
 L=0.18
-W=300
+W=600
 nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 20 50 0 0 {name=l16 sig_type=std_logic lab=common}
 T {MIRROR LOAD AND SECOND STAGE} 0 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3
 L=3
-W=9
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +107,10 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {long for gain; 15 uA at the current density of M6} 60 180 0 0 0.2 0.2 {}
+T {long for gain; 30 uA at the current density of M6; a longer mirror cut its flicker but its pole cost 9 degrees} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M4
 L=3
-W=9
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {13.3 x M3: same current density, so its gate sits at the mirror's VGS (offset under 0.4 mV)} 60 380 0 0 0.2 0.2 {}
+T {6.7 x M3: same current density, so its gate sits at the mirror's VGS (offset about 0.4 mV)} 60 380 0 0 0.2 0.2 {}
 T {COMPENSATION} 600 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RZ
 W=1.41
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 600 -330 0 0 {name=l29 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l30 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {about 1.6 kOhm, several times 1/gm6: puts the zero in the left half-plane (about 50 MHz by hand), for the 10 pF mux case at ff_hot} 660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l32 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l33 sig_type=std_logic lab=OUT}
-T {2.5 pF: slew 12 V/us on the 30 uA tail, fu about 12 MHz at tt} 660 -170 0 0 0.2 0.2 {}
+T {5 pF with twice the pair current of a 2.5 pF design: the same unity-gain frequency and half the sampled white noise; slew 12 V/us} 660 -170 0 0 0.2 0.2 {}

@@ -6,15 +6,12 @@ set gds build/layout/sc_array.gds
 # GRID
 # Clock lines sit 1.5 um apart: at 0.9 um each line took about 10 fF from its complement, which
 # switches the other way, and twice that in effect.
-# Column pitch leaves a routing channel of up to 13 tracks beside each unit column; unrelated
-# metal3 stays 1.34 um from every MIM (capm.11).
-set unit_side 9.85
-set plate_side 10.25
-set column_pitch 24.0
-set row_pitch 11.75
+# The channel beside each unit column holds up to 13 tracks; unrelated metal3 stays 1.34 um
+# from every MIM (capm.11). The unit's side comes from the schematic.
+set column_channel 13.75
+set row_gap 1.5
 set active_columns 6
 set active_rows 12
-set track_start 12.0
 set track_pitch 0.8
 set bottom_stub 3.0
 set top_stub 7.0
@@ -29,6 +26,7 @@ set clock_pitch 1.5
 # Counts, plate nets, switch sizes and switch nets come from the schematic netlist, so the
 # drawing follows it.
 set units {}
+set sides {}
 set switches {}
 set cell ""
 set stream [open $netlist]
@@ -40,6 +38,9 @@ foreach line [split [read $stream] \n] {
         XC* {
             if {$cell eq "sc_array" && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
                 lappend units [lrange $words 1 2]
+                regexp {W=([0-9.]+)} $line -> width
+                regexp {L=([0-9.]+)} $line -> length
+                lappend sides $width $length
             }
         }
         XS* {
@@ -56,6 +57,14 @@ close $stream
 if {[llength $units] > $active_columns * $active_rows || [llength $units] % 2 || [llength $switches] == 0} {
     error "sc_array: [llength $units] units and [llength $switches] switches do not fit the grid"
 }
+if {[llength [lsort -unique $sides]] != 1} {
+    error "sc_array: the units are not all one square size: [lsort -unique $sides]"
+}
+set unit_side [lindex $sides 0]
+set plate_side [expr {$unit_side + 0.4}]
+set column_pitch [expr {$plate_side + $column_channel}]
+set row_pitch [expr {$plate_side + $row_gap}]
+set track_start [expr {$plate_side + 1.75}]
 
 # DRAWING
 proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }

@@ -285,6 +285,16 @@ proc ::kulna::sizing::table {candidates} {
     join $lines \n
 }
 
+# tclsh tcl/sizing.tcl ?-name value ...? searches; tclsh tcl/sizing.tcl evaluate C1 C2 C3 C4 CA CB
+# ?-name value ...? prints one set of counts.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    puts [::kulna::sizing::table [::kulna::sizing::search {*}$::argv]]
+    if {[lindex $::argv 0] eq "evaluate"} {
+        set counts [dict create]
+        foreach name {c1 c2 c3 c4 ca cb} value [lrange $::argv 1 6] {
+            dict set counts $name $value
+        }
+        puts [::kulna::sizing::table [list [::kulna::sizing::evaluate $counts {*}[lrange $::argv 7 end]]]]
+    } else {
+        puts [::kulna::sizing::table [::kulna::sizing::search {*}$::argv]]
+    }
 }
