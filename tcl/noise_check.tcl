@@ -173,6 +173,9 @@ proc ::kulna::check::samples {path name count} {
 proc ::kulna::check::in_band_rms {samples} {
     variable period
     set count [llength $samples]
+    if {$count < 2} {
+        error "noise check: $count samples are too few for a spectrum"
+    }
     set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
     set last [expr {int(floor($::kulna::noise::band * $count * $period))}]
     set power 0.0

@@ -36,6 +36,32 @@ test transfer-4 {A1's output noise reaches VOUT at DC as worked by hand} -body {
     format %.3f [expr {sqrt([::kulna::noise::transfer $start 0.0 {*}$entry])}]
 } -result 2.143
 
+test transfer-5 {A2's hold-phase noise on V1 reaches VOUT at DC as (CA + C4) / C3} -body {
+    # q1 = (CA + C4) m, and at DC V2 = C2 q1 / (C2 C3) = 20 m / 4 = 5 m.
+    set entry [dict get [::kulna::noise::entries $start] v1]
+    format %.3f [expr {sqrt([::kulna::noise::transfer $start 0.0 {*}$entry])}]
+} -result 5.000
+
+test blocks-1 {a device's own column counts once, its components never, in power} -body {
+    # A1: 3 uV and 4 uV add to 5 uV; A2 has one device; the switch is in no block.
+    set spectra [::kulna::noise::blocks [file join $here cases noise_devices.txt] {a1 .xa1. a2 .xa2.}]
+    list [format %.3g [expr {sqrt([lindex [dict get $spectra a1] 0])}]] \
+        [format %.3g [expr {sqrt([lindex [dict get $spectra a2] 1])}]]
+} -result {5e-06 2e-06}
+
+test blocks-2 {a block with no device fails} -body {
+    ::kulna::noise::blocks [file join $here cases noise_devices.txt] {bias .xbias.}
+} -returnCodes error -match glob -result {*no device of bias*}
+
+test blocks-3 {a repeated device column fails} -body {
+    ::kulna::noise::blocks [file join $here cases noise_devices_twice.txt] {a1 .xa1.}
+} -returnCodes error -match glob -result {*repeats a column name*}
+
+test counts-4 {units are counted by their plates, as in an extracted netlist, and dummies left out} -body {
+    lassign [::kulna::noise::counts [file join $here cases array_extracted.spice]] counts size
+    list [lmap branch {1 2 3 4 A B} {dict get $counts $branch}] $size
+} -result {{1 1 1 1 1 2} {9.85 9.85}}
+
 test band-1 {an all-pass entry integrates to the band's width} -body {
     set flat [dict create 1 1 2 1 3 1 4 1 A 0 B 1]
     # With CA = 0 and C4 = C3 = C2 = CB = 1 the loop is a delay: |G| = 1 for q1 = C1 z^-1.

@@ -11,10 +11,16 @@ Each entry is a failure met while building kulna-biquad, with its cause and the 
 
 ## Switches, array and test mux
 
+- **Junctions forward while a switch is off.** Signal-side switches had their bodies on one fixed signal node, so with the switch off and its terminals elsewhere a junction went forward: THD -79.8 dB at ff_hot and 0.89 uA through the mux's off leg. Fixed with every body on a rail (nfets in the substrate, pfets in n-wells on VDD) and gates wide enough for the dead zone near 1.0 V at ss_cold: sw_signal 24/48 (4.5 kOhm peak in tgate_ron), sw_sg 8/16 (2.9 kOhm at SG). Bench tone then gave -84.5 dB at ss_cold and -89.9 dB at ff_hot on the schematic, and step_int2 at ff_hot went from -0.20 % to -0.08 %.
+- **Test mux too slow with rail bodies.** The 40/80 gate settled TOUT to 0.1 % in 275 ns at ss_cold (testmux_tr, a step through 1.0 V). Fixed with a 160/320 gate on the TOUT side of the poly, so its junctions load the tester pin and not the op-amp: 236 ns at ss_cold, 2025 Ohm at ff_hot.
+
 - **Test mux out of range at one corner or the other.** An 8/16 gate with 2 kOhm of poly gave 1.81 kOhm at ff_hot and 250 ns of settling at ss_cold. Fixed with a 40/80 gate and a res_high_po of 1 x 5.8 um, so the poly sets the resistance at both corners (2.05 kOhm at ff_hot, 199 ns at ss_cold in testmux_tr).
 - **Switches netlisted as ngspice S elements.** Instances named S1 and up became voltage-controlled switches. Fixed by naming them XS1 and up.
 
 ## Clock and mode logic
+
+- **Edges of 5 to 7 ns after the switches grew.** The drivers had been sized for light loads with long channels; with the rail-body switches, L1 rose in 7.0 ns and N1 in 6.6 ns at ss_cold (bench edges, in the whole filter). Fixed by sorting the lines into three driver sizes by load (VG-plate and reset lines, 8/16 to 16/32 um of gates, 24/48 to 48/96 um) and sizing each for 1 to 4 ns: 1.12 to 2.83 ns over tt, ss_cold and ff_hot, with at least 6.2 ns of non-overlap.
+- **Clock lines loaded by their complements.** At 0.9 um pitch in the drawn array each clock line took about 10 fF from its neighbour, which switches the other way. The lines were moved to 1.5 um pitch.
 
 - **Edges of 0.66 ns.** Minimum-length final drivers were faster than the 1 ns lower edge budget. Fixed with long-channel last stages (nfet L = 0.75 to 2.2 um, pfet L = 0.3 to 0.6 um), which hold edges near 2 ns.
 - **0.46 to 0.63 ns of skew on L2.** Taking L2 from the swapped outputs of a NAND driver put its light load on the two-inverter path. Fixed by gating L2 and L2E as NOR(P2, not loop), so their true outputs come through the transmission-gate path like every other output.
@@ -29,3 +35,24 @@ Each entry is a failure met while building kulna-biquad, with its cause and the 
 - **Step bench found no vector.** It probed `v(xdut.xcore.v1)`, but V1 is a net of kulna_biquad that reaches the core through a port, so its name is `v(xdut.v1)`.
 - **Noise estimate of 56.5 dB at tt.** The first estimate treated an op-amp's sampled output noise as charge that stays on the integrating capacitor every clock, which gave A2's noise a gain of 9 to VOUT at low frequencies. Charge balance on the virtual ground shows that the next transfer takes back beta times the previous sample, so only about (1 - beta) of it accumulates. With that model the estimate is 67.5 dB at tt.
 - **Noise decks wrote into the project's root.** ngspice was started from the root, so its wrdata files landed there. Fixed by writing them under the run's own folder by absolute path.
+
+## Layout and extraction
+
+- **gain_50k of -2.2 dB with the extracted array.** Channel and bus tracks of driven nets ran beside top-plate tracks: 66 fF from V2 to VG1 (an unswitched path into integrator 1) and 39 fF from C4's bottom plate to C2's top plate (about 5 % more C2). Fixed by grouping every top-plate track together, since all of them sit near 0.6 V, with an SG track between them and the driven tracks in every channel and in the bus. The largest coupling onto a virtual ground is now 7 fF and gain_50k is -3.01 to -3.03 dB extracted.
+- **Metal1 minimum area.** The kit's transistor generator draws a gate contact at both ends; the unused top ones failed met1.6. Drawn with topc 0.
+- **V1 shorted to VG1 with a larger unit.** The first channel track sat at a fixed offset that a 12 um unit's plate covered. The track start now follows the plate side.
+
+## Noise
+
+- **Cross-check transient stopped at the first clock edge.** The seeded source's 5 ns steps fell on the clock's edges, and ngspice stopped with a timestep too small. The source now steps half a step after them.
+- **The loop bench lost phase margin with the extracted array.** A1 and A2 fell to 63.7 and 64.2 degrees at ff_hot (nominal), under the 65-degree design target, from the array's parasitics at the virtual grounds. A longer mirror (12/4 with a 160/4 second stage) to cut flicker made it worse, 54 degrees, through the mirror's pole. Fixed with the tail at 60 uA, the pair at 600/0.18 um, the mirror at 18/3 and Cc at 5 pF: 72.9 and 72.1 degrees, settling residual 0.062 % at ss_cold, dynamic range 68.4 dB at ff_hot (estimate).
+
+## Dynamic-range stretch (72 dB), three attempts
+
+Each attempt is one design change on the kept design (tail 60 uA, Cc 5 pF, 200 fF unit), run with the noise, loop (nominal) and settle benches at tt, ss_cold and ff_hot with the extracted array. Figures are the noise bench's estimate at ff_hot, the worst corner. The kept design gives 68.41 dB there. The stretch needs the output noise under 71 uV rms, and kT/C alone is 50 uV at ff_hot, so the op-amps would have to reach about 50 uV together from the 92 uV they give now. Flicker of the NMOS mirror is most of A1's in-band share.
+
+1. **More Cc and pair current** (tail 75 uA, pair 750/0.18 um, mirror 22.5/3, Cc 6.25 pF): 68.76 dB, phase margins 76.5 and 75.2 degrees, settling residual 0.074 % at ss_cold, 14 uA more per op-amp. Missed by 3.2 dB. The folded white part falls as 1/Cc, but the mirror's flicker referred to the input does not change when the current and widths scale together.
+2. **A longer mirror** (24/4 with the second stage at 160/4 to keep its current density): 68.51 dB, and the margins fall to 64.1 degrees at ff_hot through the mirror's pole, under the 65-degree design target. Missed by 3.5 dB and rejected for its margin.
+3. **A 300 fF unit** (12.05 um square, the same counts): 69.06 dB, kT/C from 50 to 41 uV, margins 69.9 and 71.3 degrees. Missed by 2.9 dB, at 50 % more array area.
+
+None reaches 72 dB, so the kept design is the one with the most settling margin and the least current. It stays printed as missed in the dynamic_range_stretch row. Reaching the stretch needs the mirror's flicker out of the signal path (chopping or correlated double sampling), which is an architecture change.
