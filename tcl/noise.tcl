@@ -1,15 +1,16 @@
 # Dynamic-range estimate of kulna_biquad: per-phase .noise of each op-amp plus kT/C.
 #
 # ngspice has no periodic noise analysis, so this is an estimate. The clock is held in each
-# phase in turn and .noise is taken at the node sampled at that phase's end: V1 in P1 and
-# VOUT in P2. Each device's spectrum is kept and summed by block (A1, A2, bias); the
-# switches' noise is left out there, since each capacitor's 2 kT/C a clock already holds it.
-# A block's broadband part is integrated over the whole band, sampled, and spread evenly over
-# 0 to fs/2, so 2 x 50 kHz / fs of it falls in band; its in-band spectrum (flicker) is added
-# again unfolded, which counts the in-band white part twice. Each source reaches VOUT through
-# the filter's own transfer from the point where it enters the loop. Whatever shows on a node
-# in its active phase enters as that op-amp's output noise; A2's output noise in its hold phase
-# (P1) reaches V1 through C3 and enters as a charge.
+# phase in turn and .noise is taken at the nodes sampled at that phase's end: V1 in P1, VOUT
+# in P2, and VOUT in P1, where C3 samples it. Each device's spectrum is kept and summed by
+# block (A1, A2, bias); the switches' noise is left out there, since each capacitor's 2 kT/C a
+# clock already holds it. A block's broadband part is integrated over the whole band, sampled,
+# and spread evenly over 0 to fs/2, so 2 x 50 kHz / fs of it falls in band; its in-band
+# spectrum (flicker) is added again unfolded, which counts the in-band white part twice. Each
+# source reaches VOUT through the filter's own transfer from the point where it enters the
+# loop. Whatever shows on a node in its active phase enters as that op-amp's output noise, with
+# the feedback factor each op-amp really has (its noise gain from a source in series with its
+# non-inverting input). A2's output noise in P1 enters as the charge C3 takes from VOUT.
 #
 # Run by signoff as a command bench: tclsh tcl/noise.tcl, with SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST and SIGNOFF_TEMP set.
@@ -103,25 +104,34 @@ proc ::kulna::noise::transfer {counts frequency q1 q2} {
 
 # Where each source enters: the charge it puts into each integrator, per volt.
 # A capacitor's kT/C enters as that capacitor's own signal would. An op-amp's output noise n
-# at the end of its active phase is e/beta, with e its input noise; charge balance on the
-# virtual ground then gives, for A1, q1 = (CA + C4) n[k] - CA beta1 n[k-1], and for A2,
-# q2 = CB n[k] - CB beta2 n[k-1], beta taken without parasitics (a larger beta, so more noise).
-# Noise that a switched capacitor carries onto V1 by the end of P1 is charge left on the
-# integrator: q1 = (CA + C4) m (entry v1), and likewise q2 = CB m on VOUT (entry vout).
-proc ::kulna::noise::entries {counts} {
+# at the end of its active phase is e/beta, with e the error on its virtual ground. Charge
+# balance on that node, parasitic included, gives for A1
+#   q1 = (CA + C4) (n[k] - n[k-1]) + (C1 + C3 + C4) beta1 n[k-1]
+# and for A2 q2 = CB (n[k] - n[k-1]) + C2 beta2 n[k-1]: each switched capacitor carries e
+# once a clock. Without measured feedback factors the parasitic-free ones are taken. Noise
+# that C3 carries from VOUT in P1 enters as C3's signal does (entry c3); anything else left on
+# V1 at the end of P1 is charge on the integrator: q1 = (CA + C4) m (entry v1), likewise q2 =
+# CB m on VOUT (entry vout).
+proc ::kulna::noise::entries {counts {beta1 ""} {beta2 ""}} {
     foreach name {1 2 3 4 A B} {
         set c$name [dict get $counts $name]
     }
-    set beta1 [expr {double($cA + $c4) / ($cA + $c4 + $c1 + $c3)}]
-    set beta2 [expr {double($cB) / ($cB + $c2)}]
+    if {$beta1 eq ""} {
+        set beta1 [expr {double($cA + $c4) / ($cA + $c4 + $c1 + $c3)}]
+    }
+    if {$beta2 eq ""} {
+        set beta2 [expr {double($cB) / ($cB + $c2)}]
+    }
+    set back1 [expr {$cA + $c4 - ($c1 + $c3 + $c4) * $beta1}]
+    set back2 [expr {$cB - $c2 * $beta2}]
     dict create \
         input [list [list [list $c1 1]] {}] \
         c1 [list [list [list $c1 1]] {}] \
         c3 [list [list [list $c3 1]] {}] \
         c4 [list [list [list $c4 0]] {}] \
         c2 [list {} [list [list $c2 0]]] \
-        a1 [list [list [list [expr {$cA + $c4}] 0] [list [expr {-$cA * $beta1}] 1]] {}] \
-        a2 [list {} [list [list $cB 0] [list [expr {-$cB * $beta2}] 1]]] \
+        a1 [list [list [list [expr {$cA + $c4}] 0] [list [expr {-$back1}] 1]] {}] \
+        a2 [list {} [list [list $cB 0] [list [expr {-$back2}] 1]]] \
         v1 [list [list [list [expr {$cA + $c4}] 0]] {}] \
         vout [list {} [list [list $cB 0]]]
 }
@@ -225,25 +235,53 @@ proc ::kulna::noise::blocks {path groups} {
 
 # ESTIMATE
 
-proc ::kulna::noise::deck {folder header netlist root size} {
-    lassign $size width length
-    return [string map [list @DIR@ $folder @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @W@ $width @L@ $length] {* kulna-biquad noise: per-phase .noise with every device's summary, and one unit capacitor
-.include "@HEADER@"
+# The filter's core with a source in series with each op-amp's non-inverting input.
+proc ::kulna::noise::core {root sources} {
+    set stream [open [file join $root spice kulna_biquad.spice] r]
+    set text [read $stream]
+    close $stream
+    if {![regexp {(?s)\.subckt kulna_core .*?\.ends kulna_core} $text core]} {
+        error "noise: no kulna_core in spice/kulna_biquad.spice"
+    }
+    set core [string map {"kulna_core" "kulna_core_probed"} $core]
+    foreach amp {1 2} {
+        set old "xa$amp VDD VSS VB VG$amp A${amp}OUT VBP ota"
+        if {[string first $old $core] < 0} {
+            error "noise: kulna_core has no line '$old'"
+        }
+        set core [string map [list $old "vnoise$amp VB INP$amp [dict get $sources $amp]\nxa$amp VDD VSS INP$amp VG$amp A${amp}OUT VBP ota"] $core]
+    }
+    return $core
+}
+
+# The supplies, input and loads that every noise deck shares, and the probed core.
+proc ::kulna::noise::common {header netlist root sources} {
+    set text [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {.include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/kulna_biquad.spice"
-
 .include "@ROOT@/benches/supplies.spice"
+vin vin_source 0 dc 0.9 ac 0
+rin vin_source vin 1k
+cadc vout 0 2p
+ctester tout 0 10p
+}]
+    append text [core $root $sources]\n
+}
+
+# Clock held in each phase: each op-amp's transfer from its source to V1 and VOUT, every
+# device's noise at V1 and VOUT in P1 and at VOUT in P2, and one unit capacitor at 1 MHz.
+proc ::kulna::noise::deck {folder header netlist root size} {
+    lassign $size width length
+    set text "* kulna-biquad noise: per-phase .noise with every device's summary, transfers and one unit\n"
+    append text [common $header $netlist $root {1 {dc 0 ac 0} 2 {dc 0 ac 0}}]
+    append text [string map [list @DIR@ $folder @W@ $width @L@ $length] {
 vclk clk_source 0 0
 rclk clk_source clk 50
 vmode mode_source 0 0
 rmode1 mode_source mode1 1k
 rmode0 mode_source mode0 1k
 rirst mode_source irst 1k
-vin vin_source 0 dc 0.9 ac 1
-rin vin_source vin 1k
-cadc vout 0 2p
-ctester tout 0 10p
-xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout v1 v1 vout vg1 vg2 kulna_core
+xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout v1 v1 vout vg1 vg2 kulna_core_probed
 
 * With the switches held an integrator has no DC feedback: a noiseless 1 GOhm from each output
 * to its virtual ground, with 0.3 nA drawn from the virtual ground, holds the output at 0.9 V.
@@ -263,13 +301,33 @@ let high = op1.supply
 ac lin 1 1meg 1meg
 let unit_ff = 1e15 * abs(i(vunit)) / (2 * pi * 1e6)
 echo "unit_ff = $&unit_ff"
+alter vunit acmag = 0
 set wr_singlescale
 set wr_vecnames
 setplot const
+foreach phase 1 2
+  if $phase = 1
+    alter vclk dc = high
+  else
+    alter vclk dc = 0
+  end
+  foreach amp 1 2
+    alter v.xdut.vnoise$amp acmag = 1
+    ac dec 20 1 1g
+    wrdata @DIR@/transfer_p{$phase}_a{$amp}.txt v(v1) v(vout)
+    alter v.xdut.vnoise$amp acmag = 0
+    setplot const
+  end
+end
+alter vin acmag = 1
 alter vclk dc = high
 noise v(v1) vin dec 20 1 1g 1
 setplot previous
 wrdata @DIR@/noise_p1.txt all
+setplot const
+noise v(vout) vin dec 20 1 1g 1
+setplot previous
+wrdata @DIR@/noise_p1_vout.txt all
 setplot const
 alter vclk dc = 0
 noise v(vout) vin dec 20 1 1g 1
@@ -280,12 +338,8 @@ wrdata @DIR@/noise_p2.txt all
 }]
 }
 
-proc ::kulna::noise::estimate {folder header netlist temperature root} {
-    variable boltzmann
-    variable fs
-    variable band
-    variable swing_rms
-    lassign [counts $netlist] counts size
+# Writes and runs the deck in the folder; returns the unit's capacitance in fF.
+proc ::kulna::noise::simulate {folder header netlist root size} {
     set path [file join $folder noise.sp]
     set stream [open $path w]
     puts $stream [deck $folder $header $netlist $root $size]
@@ -296,14 +350,55 @@ proc ::kulna::noise::estimate {folder header netlist temperature root} {
     set stream [open [file join $folder noise.log] r]
     set log [read $stream]
     close $stream
-    if {![regexp -line {^unit_ff = (\S+)} $log -> unit_ff] || ![string is double -strict $unit_ff]} {
-        error "noise: the unit capacitor was not measured; see [file join $folder noise.log]"
-    }
     if {[regexp -line {^\s*(Error|ERROR).*} $log line]} {
         error "noise: ngspice said '$line'"
     }
+    if {![regexp -line {^unit_ff = (\S+)} $log -> unit_ff] || ![string is double -strict $unit_ff]} {
+        error "noise: the unit capacitor was not measured; see [file join $folder noise.log]"
+    }
+    return $unit_ff
+}
+
+# |H|^2 of a node in a transfer table: {frequencies powers}.
+proc ::kulna::noise::gain_squared {path node} {
+    set table [::kulna::measure::read_complex $path]
+    if {![dict exists $table v($node)]} {
+        error "noise: $path has no v($node)"
+    }
+    list [dict get $table frequency] [lmap value [dict get $table v($node)] {
+        expr {[lindex $value 0] ** 2 + [lindex $value 1] ** 2}
+    }]
+}
+
+# Feedback factor of each op-amp in its active phase: 1 / noise gain at 10 kHz, where the loop
+# gain is high and the hold servo's pole long past.
+proc ::kulna::noise::betas {folder} {
+    set result {}
+    foreach {amp phase node} {1 1 v1 2 2 vout} {
+        lassign [gain_squared [file join $folder transfer_p${phase}_a$amp.txt] $node] frequencies gain
+        set at [lsearch -real -sorted -bisect $frequencies 1e4]
+        if {$at < 0 || abs([lindex $frequencies $at] / 1e4 - 1.0) > 0.01} {
+            error "noise: no 10 kHz point in the transfer of A$amp"
+        }
+        set value [expr {1.0 / sqrt([lindex $gain $at])}]
+        if {$value <= 0.3 || $value > 1.0} {
+            error "noise: A$amp's feedback factor came out $value"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+proc ::kulna::noise::estimate {folder header netlist temperature root} {
+    variable boltzmann
+    variable fs
+    variable band
+    variable swing_rms
+    lassign [counts $netlist] counts size
+    set unit_ff [simulate $folder $header $netlist $root $size]
     set kt [expr {$boltzmann * ($temperature + 273.15)}]
-    set entries [entries $counts]
+    lassign [betas $folder] beta1 beta2
+    set entries [entries $counts $beta1 $beta2]
     set share [expr {1.0 / ($fs / 2.0)}]
 
     # kT/C of each sampling capacitor, 2 kT/C a clock
@@ -319,11 +414,11 @@ proc ::kulna::noise::estimate {folder header netlist temperature root} {
 
     # Blocks in each phase: folded broadband part plus unfolded in-band part
     set groups {a1 .xa1. a2 .xa2. bias .xbias.}
-    # A2's noise on V1 at the end of P1 came through C3, a charge that stays on CA; anything
-    # else on a node in its active phase disturbs that op-amp's own loop and enters as its noise.
-    set phases {p1 {a1 a1 a2 v1 bias a1} p2 {a2 a2 a1 a2 bias a2}}
-    foreach {phase roles} $phases {
-        set spectra [blocks [file join $folder noise_$phase.txt] $groups]
+    # A2's noise on VOUT in P1 is what C3 takes; anything else on a node in its active phase
+    # disturbs that op-amp's own loop and enters as its noise.
+    set phases {p1 noise_p1.txt {a1 a1 bias a1} p1 noise_p1_vout.txt {a2 c3} p2 noise_p2.txt {a2 a2 a1 a2 bias a2}}
+    foreach {phase table roles} $phases {
+        set spectra [blocks [file join $folder $table] $groups]
         foreach {group entry_name} $roles {
             set entry [dict get $entries $entry_name]
             lassign [spectrum [dict get $spectra frequency] [dict get $spectra $group] $counts $entry] full in_band
@@ -334,11 +429,17 @@ proc ::kulna::noise::estimate {folder header netlist temperature root} {
         }
     }
     foreach group {a1 a2 bias} {
-        lappend lines noise_${group}_uv [expr {[dict get $block $group p1] + [dict get $block $group p2]}]
+        set power 0.0
+        foreach phase [dict keys [dict get $block $group]] {
+            set power [expr {$power + [dict get $block $group $phase]}]
+        }
+        lappend lines noise_${group}_uv $power
     }
     lappend lines noise_uv $total
 
     puts [format "unit_ff = %.4g" $unit_ff]
+    puts [format "beta1 = %.4g" $beta1]
+    puts [format "beta2 = %.4g" $beta2]
     foreach {name power} $lines {
         puts [format "%s = %.4g" $name [expr {1e6 * sqrt($power)}]]
     }

@@ -10,7 +10,8 @@
 #
 # Run by signoff as a command bench (benches/noise_check.toml), with SIGNOFF_DIR,
 # SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set. NOISE_CHECK_MS sets the sampled
-# length (default 2 ms).
+# length (default 2 ms). NOISE_CHECK_REUSE names a folder holding a finished run's transient
+# tables (tran_*.txt of this corner), which are then read instead of simulated again.
 
 source [file join [file dirname [file normalize [info script]]] noise.tcl]
 
@@ -22,92 +23,6 @@ namespace eval ::kulna::check {
     variable seeds {rc 101 a1 211 a2 307}
 }
 
-# The filter's core with a source in series with each op-amp's non-inverting input.
-proc ::kulna::check::core {root sources} {
-    set stream [open [file join $root spice kulna_biquad.spice] r]
-    set text [read $stream]
-    close $stream
-    if {![regexp {(?s)\.subckt kulna_core .*?\.ends kulna_core} $text core]} {
-        error "noise check: no kulna_core in spice/kulna_biquad.spice"
-    }
-    set core [string map {"kulna_core" "kulna_core_probed"} $core]
-    foreach amp {1 2} {
-        set old "xa$amp VDD VSS VB VG$amp A${amp}OUT VBP ota"
-        if {[string first $old $core] < 0} {
-            error "noise check: kulna_core has no line '$old'"
-        }
-        set core [string map [list $old "vnoise$amp VB INP$amp [dict get $sources $amp]\nxa$amp VDD VSS INP$amp VG$amp A${amp}OUT VBP ota"] $core]
-    }
-    return $core
-}
-
-proc ::kulna::check::common {header netlist root} {
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {.include "@HEADER@"
-.include "@NETLIST@"
-.include "@ROOT@/spice/kulna_biquad.spice"
-.include "@ROOT@/benches/supplies.spice"
-vin vin_source 0 dc 0.9
-rin vin_source vin 1k
-cadc vout 0 2p
-ctester tout 0 10p
-}]
-}
-
-# Held clock: each op-amp's transfer from its source to V1 in P1 and to VOUT in P2, and each
-# block's .noise at those nodes.
-proc ::kulna::check::ac_deck {folder header netlist root} {
-    set text "* kulna-biquad noise check: transfers from each op-amp's input\n"
-    append text [common $header $netlist $root]
-    append text [core $root {1 {dc 0 ac 0} 2 {dc 0 ac 0}}]\n
-    append text [string map [list @DIR@ $folder] {
-vclk clk_source 0 0
-rclk clk_source clk 50
-vmode mode_source 0 0
-rmode1 mode_source mode1 1k
-rmode0 mode_source mode0 1k
-rirst mode_source irst 1k
-xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout v1 v1 vout vg1 vg2 kulna_core_probed
-rdc1 v1 vg1 1g noisy=0
-idc1 vg1 0 0.3n
-rdc2 vout vg2 1g noisy=0
-idc2 vg2 0 0.3n
-
-.control
-op
-let supply = v(vdd)
-setplot const
-let high = op1.supply
-set wr_singlescale
-set wr_vecnames
-foreach phase 1 2
-  if $phase = 1
-    alter vclk dc = high
-  else
-    alter vclk dc = 0
-  end
-  foreach amp 1 2
-    alter v.xdut.vnoise$amp acmag = 1
-    ac dec 20 1 1g
-    wrdata @DIR@/transfer_p{$phase}_a{$amp}.txt v(v1) v(vout)
-    alter v.xdut.vnoise$amp acmag = 0
-    setplot const
-  end
-end
-alter vin acmag = 1
-alter vclk dc = high
-noise v(v1) vin dec 20 1 1g 1
-setplot previous
-wrdata @DIR@/noise_p1.txt all
-setplot const
-alter vclk dc = 0
-noise v(vout) vin dec 20 1 1g 1
-setplot previous
-wrdata @DIR@/noise_p2.txt all
-.endc
-.end
-}]
-}
-
 # Running filter, one op-amp's source live.
 proc ::kulna::check::tran_deck {folder header netlist root amp sigma seed stop} {
     variable step
@@ -116,8 +31,7 @@ proc ::kulna::check::tran_deck {folder header netlist root amp sigma seed stop} 
     set sources {1 {dc 0} 2 {dc 0}}
     dict set sources $amp "dc 0 trrandom(2 $step [expr {$step / 2.0}] $sigma 0)"
     set text "* kulna-biquad noise check: seeded white noise on A$amp's input\n"
-    append text [common $header $netlist $root]
-    append text [core $root $sources]\n
+    append text [::kulna::noise::common $header $netlist $root $sources]
     append text [string map [list @DIR@ $folder @AMP@ $amp @STOP@ $stop @STEP@ $step @SEED@ $seed] {
 vclk clk_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 rclk clk_source clk 50
@@ -205,18 +119,6 @@ proc ::kulna::check::rms {samples} {
     return [expr {sqrt($sum / $count)}]
 }
 
-# |H|^2 of a transfer table's column.
-proc ::kulna::check::gain_squared {path node} {
-    set table [::kulna::measure::read_complex $path]
-    if {![dict exists $table v($node)]} {
-        error "noise check: $path has no v($node)"
-    }
-    list [dict get $table frequency] [lmap value [dict get $table v($node)] {
-        expr {[lindex $value 0] ** 2 + [lindex $value 1] ** 2}
-    }]
-}
-
-
 proc ::kulna::check::main {folder header netlist temperature root} {
     variable step
     variable period
@@ -225,23 +127,22 @@ proc ::kulna::check::main {folder header netlist temperature root} {
     set count [expr {int(round($milliseconds * 1e-3 / $period))}]
     set stop [expr {$::kulna::check::first + ($::kulna::check::settle_clocks + $count + 1) * $period}]
     lassign [::kulna::noise::counts $netlist] counts size
-    set entries [::kulna::noise::entries $counts]
     set share [expr {2.0 / $::kulna::noise::fs}]
 
-    # transfers and each op-amp's white level
-    set path [file join $folder ac.sp]
-    set stream [open $path w]
-    puts $stream [ac_deck $folder $header $netlist $root]
-    close $stream
-    if {[catch {exec ngspice -b $path > [file join $folder ac.log] 2>@1}]} {
-        error "noise check: the AC deck failed; see [file join $folder ac.log]"
-    }
-    set blocks1 [::kulna::noise::blocks [file join $folder noise_p1.txt] {a1 .xa1. a2 .xa2.}]
-    set blocks2 [::kulna::noise::blocks [file join $folder noise_p2.txt] {a1 .xa1. a2 .xa2.}]
+    # transfers, feedback factors and each op-amp's white level, from the estimate's own deck
+    ::kulna::noise::simulate $folder $header $netlist $root $size
+    lassign [::kulna::noise::betas $folder] beta1 beta2
+    puts [format "beta1 = %.4g" $beta1]
+    puts [format "beta2 = %.4g" $beta2]
+    set mended [::kulna::noise::entries $counts $beta1 $beta2]
+    set landed [::kulna::noise::entries $counts]
+    set groups {a1 .xa1. a2 .xa2.}
+    set blocks1 [::kulna::noise::blocks [file join $folder noise_p1.txt] $groups]
+    set blocks2 [::kulna::noise::blocks [file join $folder noise_p2.txt] $groups]
     set frequencies [dict get $blocks1 frequency]
     set at [lsearch -real -sorted -bisect $frequencies 2e6]
     foreach {amp phase node blocks} [list 1 1 v1 $blocks1 2 2 vout $blocks2] {
-        lassign [gain_squared [file join $folder transfer_p${phase}_a$amp.txt] $node] transfer_frequencies gain
+        lassign [::kulna::noise::gain_squared [file join $folder transfer_p${phase}_a$amp.txt] $node] - gain
         if {[llength $gain] != [llength $frequencies]} {
             error "noise check: transfer and noise grids differ"
         }
@@ -250,21 +151,23 @@ proc ::kulna::check::main {folder header netlist temperature root} {
         puts [format "e_n_a%d_at_mhz = %.4g" $amp [expr {1e-6 * [lindex $frequencies $at]}]]
     }
 
-    # the estimate's method on the white sources: each path is {phase node entry}
-    set paths {1 {{1 v1 a1} {2 vout a2}} 2 {{2 vout a2} {1 v1 v1}}}
+    # the estimate's method on the white sources, each route {phase node entry}; the landed
+    # method took A2 in its active phase alone and parasitic-free feedback factors
+    set routes {1 {{1 v1 a1} {2 vout a2}} 2 {{2 vout a2} {1 vout c3}}}
     foreach amp {1 2} {
         set estimate($amp) 0.0
-        set landed($amp) 0.0
-        foreach route [dict get $paths $amp] {
+        set before($amp) 0.0
+        foreach route [dict get $routes $amp] {
             lassign $route phase node entry_name
-            lassign [gain_squared [file join $folder transfer_p${phase}_a$amp.txt] $node] - gain
+            lassign [::kulna::noise::gain_squared [file join $folder transfer_p${phase}_a$amp.txt] $node] - gain
             set power [lmap value $gain {expr {$value * $density($amp) ** 2}}]
-            set entry [dict get $entries $entry_name]
-            lassign [::kulna::noise::spectrum $frequencies $power $counts $entry] full in_band
-            set part [expr {$full * $share * [::kulna::noise::band_power $counts $entry] + $in_band}]
-            set estimate($amp) [expr {$estimate($amp) + $part}]
-            if {$entry_name eq "a$amp"} {
-                set landed($amp) [expr {$landed($amp) + $part}]
+            foreach {name entries} [list estimate $mended before $landed] {
+                set entry [dict get $entries $entry_name]
+                lassign [::kulna::noise::spectrum $frequencies $power $counts $entry] full in_band
+                set part [expr {$full * $share * [::kulna::noise::band_power $counts $entry] + $in_band}]
+                if {$name eq "estimate" || $entry_name eq "a$amp"} {
+                    set ${name}($amp) [expr {[set ${name}($amp)] + $part}]
+                }
             }
         }
     }
@@ -277,24 +180,36 @@ proc ::kulna::check::main {folder header netlist temperature root} {
         set sigma($amp) [expr {$density($amp) / sqrt(2.0 * $step)}]
         lappend decks a$amp [tran_deck $folder $header $netlist $root $amp $sigma($amp) [dict get $seeds a$amp] $stop]
     }
-    set runs {}
-    foreach {name text} $decks {
-        set path [file join $folder tran_$name.sp]
-        set stream [open $path w]
-        puts $stream $text
-        close $stream
-        lappend runs $name [open "|ngspice -b $path > [file join $folder tran_$name.log] 2>@1" w]
-    }
-    foreach {name channel} $runs {
-        set log [file join $folder tran_$name.log]
-        if {[catch {close $channel}]} {
-            error "noise check: the $name transient failed; see $log"
+    if {[info exists ::env(NOISE_CHECK_REUSE)]} {
+        set corner [file tail $folder]
+        foreach {name text} $decks {
+            set earlier [file join $::env(NOISE_CHECK_REUSE) $corner tran_$name.txt]
+            if {![file exists $earlier]} {
+                error "noise check: no earlier table $earlier"
+            }
+            file copy -force $earlier [file join $folder tran_$name.txt]
         }
-        set stream [open $log r]
-        set text [read $stream]
-        close $stream
-        if {[regexp -line {^.*(Error|too small|aborted).*$} $text line]} {
-            error "noise check: the $name transient said '$line'; see $log"
+        puts "transients = read from $::env(NOISE_CHECK_REUSE)"
+    } else {
+        set runs {}
+        foreach {name text} $decks {
+            set path [file join $folder tran_$name.sp]
+            set stream [open $path w]
+            puts $stream $text
+            close $stream
+            lappend runs $name [open "|ngspice -b $path > [file join $folder tran_$name.log] 2>@1" w]
+        }
+        foreach {name channel} $runs {
+            set log [file join $folder tran_$name.log]
+            if {[catch {close $channel}]} {
+                error "noise check: the $name transient failed; see $log"
+            }
+            set stream [open $log r]
+            set text [read $stream]
+            close $stream
+            if {[regexp -line {^.*(Error|too small|aborted).*$} $text line]} {
+                error "noise check: the $name transient said '$line'; see $log"
+            }
         }
     }
 
@@ -316,7 +231,7 @@ proc ::kulna::check::main {folder header netlist temperature root} {
         puts [format "a%d_sigma_uv = %.4g" $amp [expr {1e6 * $sigma($amp)}]]
         puts [format "a%d_transient_uv = %.4g" $amp [expr {1e6 * $measured}]]
         puts [format "a%d_estimate_uv = %.4g" $amp [expr {1e6 * sqrt($estimate($amp))}]]
-        puts [format "a%d_active_only_uv = %.4g" $amp [expr {1e6 * sqrt($landed($amp))}]]
+        puts [format "a%d_landed_method_uv = %.4g" $amp [expr {1e6 * sqrt($before($amp))}]]
         puts [format "a%d_difference_db = %.3g" $amp [expr {20.0 * log10($measured / sqrt($estimate($amp)))}]]
     }
     puts [format "samples = %d" $count]
