@@ -8,7 +8,7 @@ CONFIG := signoff/kulna_biquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout test tone sim crossings step-mismatch noise-check gain-budget clean
+.PHONY: all netlist layout layout-png test tone sim crossings step-mismatch noise-check gain-budget clean
 
 all: netlist layout
 
@@ -35,6 +35,11 @@ build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
 
+# The picture of the drawn array in doc/, from KLayout's Python module.
+PYTHON_EXE ?= python3
+layout-png: build/layout/sc_array.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/sc_array_layout.png 700
+
 # TESTS
 test: netlist layout
 	tclsh tests/all.tcl
@@ -47,14 +52,17 @@ tone: netlist layout
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in doc/.
+# Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in
+# doc/. tgate_ron runs on the schematic, since the drawn array's extraction has no switch cells.
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := ota_op ota_ac clkgen_tr tgate_ron testmux_tr settle step loop
+CROSSING_BENCHES := ota_op ota_ac clkgen_tr edges testmux_tr settle step loop
 crossings: netlist layout
 	@mkdir -p build
-	for bench in $(CROSSING_BENCHES); do \
+	{ for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || true; \
-	done 2>&1 | tee build/crossings.log
+	done; \
+	signoff sim benches/crossings.toml tgate_ron --corner $(CROSSINGS) --samples 0 --schematic || true; } \
+		2>&1 | tee build/crossings.log
 
 # The step bench under 20 fixed-seed mismatch samples at every corner, outside CI, once with
 # every device's mismatch and once with the MIM units' held off; the record is kept in doc/.

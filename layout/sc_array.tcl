@@ -54,7 +54,7 @@ foreach line [split [read $stream] \n] {
     }
 }
 close $stream
-if {[llength $units] > $active_columns * $active_rows || [llength $units] % 2 || [llength $switches] == 0} {
+if {[llength $units] > $active_columns * $active_rows || [llength $switches] == 0} {
     error "sc_array: [llength $units] units and [llength $switches] switches do not fit the grid"
 }
 if {[llength [lsort -unique $sides]] != 1} {
@@ -100,6 +100,7 @@ box 0 0 0 0
 # PLACEMENT
 # Every capacitor's units sit in pairs mirrored through the array's centre, the small ones
 # nearest it and CA and CB interleaved outwards; leftover sites and the ring are dummies on SG.
+# An odd count leaves one unit without a partner, placed after every pair.
 set pairs {}
 for {set row 0} {$row < $active_rows / 2} {incr row} {
     for {set column 0} {$column < $active_columns} {incr column} {
@@ -124,12 +125,13 @@ foreach {net members} $by_net {
 }
 foreach round {0 1 2 3} {
     foreach net $small {
-        if {[llength [dict get $by_net $net]] > 2 * $round} { lappend order $net }
+        if {[llength [dict get $by_net $net]] / 2 > $round} { lappend order $net }
     }
 }
 # Larger capacitors share out the remaining pairs in proportion to their counts.
 set large [lsort -integer -index 0 $large]
-set remaining [expr {([llength $units] - 2 * [llength $order]) / 2}]
+set remaining 0
+foreach entry $large { incr remaining [expr {[lindex $entry 0] / 2}] }
 set given [lrepeat [llength $large] 0]
 for {set index 0} {$index < $remaining} {incr index} {
     set best -1
@@ -143,7 +145,14 @@ for {set index 0} {$index < $remaining} {incr index} {
     lappend order [lindex $large $best 1]
 }
 foreach entry $large share $given {
-    if {2 * $share != [lindex $entry 0]} { error "sc_array: [lindex $entry 1] got $share pairs" }
+    if {$share != [lindex $entry 0] / 2} { error "sc_array: [lindex $entry 1] got $share pairs" }
+}
+set singles {}
+foreach {net members} $by_net {
+    if {[llength $members] % 2} { lappend singles $net }
+}
+if {[llength $order] + [llength $singles] > [llength $pairs]} {
+    error "sc_array: [llength $units] units do not fit the grid"
 }
 
 set sites {}
@@ -153,10 +162,15 @@ for {set column 0} {$column < $active_columns + 2} {incr column} {
     }
 }
 foreach pair $pairs net $order {
-    if {$net eq ""} { continue }
+    if {$net eq ""} { break }
     lassign $pair distance column row
     dict set sites [expr {$column + 1}],[expr {$row + 1}] $net
     dict set sites [expr {$active_columns - $column}],[expr {$active_rows - $row}] $net
+}
+foreach pair [lrange $pairs [llength $order] end] net $singles {
+    if {$net eq ""} { break }
+    lassign $pair distance column row
+    dict set sites [expr {$column + 1}],[expr {$row + 1}] $net
 }
 
 # BUS ORDER

@@ -76,8 +76,9 @@ proc ::kulna::noise::cscale {k a} {list [expr {$k * [lindex $a 0]}] [expr {$k * 
 #   (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] + q1[k]
 #   CB V2[k] = CB V2[k-1] + C2 V1[k] + q2[k]
 # so V2 = (C2 Q1 + a Q2) / (a b + C2 C3 z^-1), a = CA + C4 - CA z^-1, b = CB (1 - z^-1).
-# q1 and q2 are lists of {coefficient delayed} terms: delayed 1 multiplies by z^-1.
-proc ::kulna::noise::transfer {counts frequency q1 q2} {
+# q1 and q2 are lists of {coefficient delayed} terms: delayed 1 multiplies by z^-1. A direct
+# term adds that many volts to VOUT at clock k outside the loop.
+proc ::kulna::noise::transfer {counts frequency q1 q2 {direct 0.0}} {
     variable fs
     foreach name {1 2 3 4 A B} {
         set c$name [dict get $counts $name]
@@ -99,6 +100,7 @@ proc ::kulna::noise::transfer {counts frequency q1 q2} {
     set numerator [cadd [cscale $c2 $first] [::kulna::measure::complex_multiply $a $second]]
     set denominator [cadd [::kulna::measure::complex_multiply $a $b] [cscale [expr {$c2 * $c3}] $delay]]
     lassign [::kulna::measure::complex_divide $numerator $denominator] re im
+    set re [expr {$re + $direct}]
     return [expr {$re * $re + $im * $im}]
 }
 
@@ -108,7 +110,9 @@ proc ::kulna::noise::transfer {counts frequency q1 q2} {
 # balance on that node, parasitic included, gives for A1
 #   q1 = (CA + C4) (n[k] - n[k-1]) + (C1 + C3 + C4) beta1 n[k-1]
 # and for A2 q2 = CB (n[k] - n[k-1]) + C2 beta2 n[k-1]: each switched capacitor carries e
-# once a clock. Without measured feedback factors the parasitic-free ones are taken. Noise
+# once a clock. A2's n[k] is on VOUT when it is sampled, but A2's hold phase replaces it on V2
+# before C3 takes V2, so n[k] reaches VOUT directly and only C2 beta2 n[k-1] goes round the
+# loop. Without measured feedback factors the parasitic-free ones are taken. Noise
 # that C3 carries from VOUT in P1 enters as C3's signal does (entry c3); anything else left on
 # V1 at the end of P1 is charge on the integrator: q1 = (CA + C4) m (entry v1), likewise q2 =
 # CB m on VOUT (entry vout).
@@ -123,7 +127,7 @@ proc ::kulna::noise::entries {counts {beta1 ""} {beta2 ""}} {
         set beta2 [expr {double($cB) / ($cB + $c2)}]
     }
     set back1 [expr {$cA + $c4 - ($c1 + $c3 + $c4) * $beta1}]
-    set back2 [expr {$cB - $c2 * $beta2}]
+
     dict create \
         input [list [list [list $c1 1]] {}] \
         c1 [list [list [list $c1 1]] {}] \
@@ -131,7 +135,7 @@ proc ::kulna::noise::entries {counts {beta1 ""} {beta2 ""}} {
         c4 [list [list [list $c4 0]] {}] \
         c2 [list {} [list [list $c2 0]]] \
         a1 [list [list [list [expr {$cA + $c4}] 0] [list [expr {-$back1}] 1]] {}] \
-        a2 [list {} [list [list $cB 0] [list [expr {-$back2}] 1]]] \
+        a2 [list {} [list [list [expr {$c2 * $beta2}] 1]] 1.0] \
         v1 [list [list [list [expr {$cA + $c4}] 0]] {}] \
         vout [list {} [list [list $cB 0]]]
 }
@@ -139,12 +143,15 @@ proc ::kulna::noise::entries {counts {beta1 ""} {beta2 ""}} {
 # Integral of |G|^2 over 0 to the band's edge, by the trapezoid rule on 400 steps.
 proc ::kulna::noise::band_power {counts entry} {
     variable band
-    lassign $entry q1 q2
+    lassign $entry q1 q2 direct
+    if {$direct eq ""} {
+        set direct 0.0
+    }
     set steps 400
     set total 0.0
     for {set index 0} {$index <= $steps} {incr index} {
         set weight [expr {$index == 0 || $index == $steps ? 0.5 : 1.0}]
-        set total [expr {$total + $weight * [transfer $counts [expr {$band * $index / $steps}] $q1 $q2]}]
+        set total [expr {$total + $weight * [transfer $counts [expr {$band * $index / $steps}] $q1 $q2 $direct]}]
     }
     return [expr {$total * $band / $steps}]
 }
@@ -155,7 +162,10 @@ proc ::kulna::noise::band_power {counts entry} {
 # and its in-band integral weighted by |G|^2 (the unfolded part), both by trapezoids.
 proc ::kulna::noise::spectrum {frequencies power counts entry} {
     variable band
-    lassign $entry q1 q2
+    lassign $entry q1 q2 direct
+    if {$direct eq ""} {
+        set direct 0.0
+    }
     set full 0.0
     set in_band 0.0
     for {set index 1} {$index < [llength $frequencies]} {incr index} {
@@ -165,8 +175,8 @@ proc ::kulna::noise::spectrum {frequencies power counts entry} {
         set s1 [lindex $power $index]
         set full [expr {$full + 0.5 * ($s0 + $s1) * ($f1 - $f0)}]
         if {$f1 <= $band} {
-            set g0 [transfer $counts $f0 $q1 $q2]
-            set g1 [transfer $counts $f1 $q1 $q2]
+            set g0 [transfer $counts $f0 $q1 $q2 $direct]
+            set g1 [transfer $counts $f1 $q1 $q2 $direct]
             set in_band [expr {$in_band + 0.5 * ($s0 * $g0 + $s1 * $g1) * ($f1 - $f0)}]
         }
     }

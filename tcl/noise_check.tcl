@@ -10,8 +10,8 @@
 #
 # Run by signoff as a command bench (benches/noise_check.toml), with SIGNOFF_DIR,
 # SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set. NOISE_CHECK_MS sets the sampled
-# length (default 2 ms). NOISE_CHECK_REUSE names a folder holding a finished run's transient
-# tables (tran_*.txt of this corner), which are then read instead of simulated again.
+# length (default 2 ms). NOISE_CHECK_REUSE names a folder of earlier transient tables
+# (CORNER/tran_NAME.txt, same design and length); those found are read, the rest simulated.
 
 source [file join [file dirname [file normalize [info script]]] noise.tcl]
 
@@ -38,7 +38,8 @@ rclk clk_source clk 50
 .include "@ROOT@/benches/mode00.spice"
 xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout v1 v1 vout vg1 vg2 kulna_core_probed
 
-.option klu
+* Gear integration: with the trapezoid rule one 2 ms run stalled at SG with a timestep too small.
+.option klu method=gear
 .control
 set rndseed = @SEED@
 save v(vout)
@@ -180,36 +181,32 @@ proc ::kulna::check::main {folder header netlist temperature root} {
         set sigma($amp) [expr {$density($amp) / sqrt(2.0 * $step)}]
         lappend decks a$amp [tran_deck $folder $header $netlist $root $amp $sigma($amp) [dict get $seeds a$amp] $stop]
     }
-    if {[info exists ::env(NOISE_CHECK_REUSE)]} {
-        set corner [file tail $folder]
-        foreach {name text} $decks {
-            set earlier [file join $::env(NOISE_CHECK_REUSE) $corner tran_$name.txt]
-            if {![file exists $earlier]} {
-                error "noise check: no earlier table $earlier"
+    set runs {}
+    foreach {name text} $decks {
+        if {[info exists ::env(NOISE_CHECK_REUSE)]} {
+            set earlier [file join $::env(NOISE_CHECK_REUSE) [file tail $folder] tran_$name.txt]
+            if {[file exists $earlier]} {
+                file copy -force $earlier [file join $folder tran_$name.txt]
+                puts "transient_$name = read from $earlier"
+                continue
             }
-            file copy -force $earlier [file join $folder tran_$name.txt]
         }
-        puts "transients = read from $::env(NOISE_CHECK_REUSE)"
-    } else {
-        set runs {}
-        foreach {name text} $decks {
-            set path [file join $folder tran_$name.sp]
-            set stream [open $path w]
-            puts $stream $text
-            close $stream
-            lappend runs $name [open "|ngspice -b $path > [file join $folder tran_$name.log] 2>@1" w]
+        set path [file join $folder tran_$name.sp]
+        set stream [open $path w]
+        puts $stream $text
+        close $stream
+        lappend runs $name [open "|ngspice -b $path > [file join $folder tran_$name.log] 2>@1" w]
+    }
+    foreach {name channel} $runs {
+        set log [file join $folder tran_$name.log]
+        if {[catch {close $channel}]} {
+            error "noise check: the $name transient failed; see $log"
         }
-        foreach {name channel} $runs {
-            set log [file join $folder tran_$name.log]
-            if {[catch {close $channel}]} {
-                error "noise check: the $name transient failed; see $log"
-            }
-            set stream [open $log r]
-            set text [read $stream]
-            close $stream
-            if {[regexp -line {^.*(Error|too small|aborted).*$} $text line]} {
-                error "noise check: the $name transient said '$line'; see $log"
-            }
+        set stream [open $log r]
+        set text [read $stream]
+        close $stream
+        if {[regexp -line {^.*(Error|too small|aborted).*$} $text line]} {
+            error "noise check: the $name transient said '$line'; see $log"
         }
     }
 

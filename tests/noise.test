@@ -42,6 +42,16 @@ test transfer-5 {A2's hold-phase noise on V1 reaches VOUT at DC as (CA + C4) / C
     format %.3f [expr {sqrt([::kulna::noise::transfer $start 0.0 {*}$entry])}]
 } -result 5.000
 
+test transfer-6 {A2's output noise at DC: 1 directly plus C4 C2 beta2 / (C2 C3) = 0.9 round the loop} -body {
+    set entry [dict get [::kulna::noise::entries $start] a2]
+    format %.3f [expr {sqrt([::kulna::noise::transfer $start 0.0 {*}$entry])}]
+} -result 1.900
+
+test transfer-7 {a direct term alone passes every frequency unchanged} -body {
+    list [format %.3f [::kulna::noise::transfer $start 0.0 {} {} 1.0]] \
+        [format %.3f [::kulna::noise::transfer $start 40e3 {} {} 1.0]]
+} -result {1.000 1.000}
+
 test blocks-1 {a device's own column counts once, its components never, in power} -body {
     # A1: 3 uV and 4 uV add to 5 uV; A2 has one device; the switch is in no block.
     set spectra [::kulna::noise::blocks [file join $here cases noise_devices.txt] {a1 .xa1. a2 .xa2.}]
