@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and reviewed again by reading alone. Each finding that held is listed below with the fix that the design carries and the run that covers it. Figures come from ``signoff sim signoff/kulna_biquad.toml BENCH`` runs of 2026-12-24 on the schematics, unless a row says otherwise. The noise figures are estimates, since ngspice has no periodic noise analysis.
+The plan was reviewed before design work by working concrete cases through it, and reviewed again by reading alone. The landed design was then measured against the plan, which gave findings T1 to T5. Each finding that held is listed below with the fix that the design carries and the run that covers it. Figures come from ``signoff run`` and ``signoff sim`` runs of 2026-12-25 on the final design, with the capacitor array extracted from its layout and every other block on its schematic, unless a row says otherwise. The noise figures are estimates, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -15,63 +15,95 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - R1
      - A pfet_01v8 pair biased from VB = 0.6 V has no tail headroom at ss_cold if it is long or strongly inverted.
      - High
-     - Pair 300/0.18 um in weak inversion with its n-well on the common source; gain taken from L = 3 um NMOS devices.
-     - Bench ota_op at ss_cold: tail margin 0.164 V over vdsat, pair VSG 0.868 V, DC gain 68.1 to 69.8 dB for outputs 0.5 to 1.3 V (66 dB floor met, 70 dB design target missed). The margin is thin and has not been run under mismatch.
+     - Pair 600/0.18 um in weak inversion at 30 uA a side with its n-well on the common source; gain taken from L = 3 um NMOS devices.
+     - Bench ota_op at ss_cold: tail margin 0.167 V over vdsat, DC gain 68.1 to 69.7 dB for outputs 0.5 to 1.3 V (66 dB floor met, 70 dB design target missed). Not run under mismatch.
    * - R2
      - A1's feedback factor in P1 must include C4, which joins V1 and VG1 throughout P1.
      - Medium
      - Beta1 = (CA + C4) / (CA + C4 + C1 + C3 + Cp), compensated there.
-     - Bench loop, state p1_m00 with C4 in place: 83.7 to 84.2 degrees at tt, 80.2 to 80.6 at ff_hot over 20 mismatch samples.
+     - Bench noise measures it as the noise gain from A1's input: beta1 0.661 to 0.673 over the corners with the extracted array, so Cp is about 1.8 units. Bench loop, state p1_m00, 20 mismatch samples: 85.4 degrees or more at ff_hot.
    * - R3
      - The 10 pF tester load hangs on A1 or A2 in modes 01, 10, 11 and under IRST.
      - High
-     - Test mux of a 40/80 transmission gate and a res_high_po (2.05 kOhm at ff_hot); op-amp compensated for that case.
-     - Bench loop, ten held states, 20 mismatch samples at each corner: worst 67.8 degrees for A1 (reset in P1) and 68.1 degrees for A2 (mode 11 in P1), both at ff_hot. Bench testmux_tr: TOUT settles to 0.1 % in 199 ns at ss_cold.
+     - Test mux of a 160/320 transmission gate behind a res_high_po (2.02 kOhm at ff_hot); op-amp compensated for that case.
+     - Bench loop, sixteen held states (T1), 20 mismatch samples at each corner: worst 72.5 degrees for A1 and 71.7 degrees for A2, both at ff_hot under IRST. Bench testmux_tr: TOUT settles to 0.1 % in 236 ns at ss_cold.
    * - R4
      - Transmission gates with bodies on the rails have a dead zone in mid-swing at ss_cold and 1.7 V.
      - High
-     - Signal-side gates with bodies on their signal node; virtual-ground gates at 0.6 V, where the nfet conducts.
-     - Bench tgate_ron at ss_cold: sw_signal peaks at 3.68 kOhm over 0.3 to 1.5 V, sw_sg 3.33 kOhm at 0.9 V, sw_vg 2.0 kOhm at 0.6 V. Bench tone at ss_cold: THD -85.1 dB.
+     - Superseded by T2: rail bodies, with gates wide enough for the dead zone (sw_signal 24/48, sw_sg 8/16).
+     - Bench tgate_ron on the schematic at ss_cold: sw_signal peaks at 4.5 kOhm over 0.3 to 1.5 V, sw_sg 2.9 kOhm at 0.9 V, sw_vg 2.0 kOhm at 0.6 V. Bench tone at ss_cold: THD -83.8 dB.
    * - R5
      - After IRST the outputs start at VB, and a -200 mV half ran them out of range while the other integrator kept integrating.
      - High
      - The integrator not under test is held in reset; one window from the same start (4 clocks of IRST, 4 up, 4 down); step = (D+ - D-)/2, read on TOUT.
-     - Bench step at every corner: integrator 1 stays within 0.600 to 0.800 V and integrator 2 within 0.600 to 0.689 V; errors -0.03 to -0.09 % and -0.03 to -0.20 %. tcltest cases step-1 to step-4 on staircases in both orders.
+     - Bench step at every corner: integrator 1 stays within 0.600 to 0.802 V and integrator 2 within 0.600 to 0.690 V; errors -0.07 to -0.14 % and -0.02 to -0.07 %. tcltest cases step-1 to step-6.
    * - R6
      - The settling budget did not add up at ss_cold.
      - Medium
      - fu at a feedback factor of 1 at least 10 MHz at ss_cold; switches given 30 ns.
-     - Bench settle (A1 in mode 01, 0.1 V output steps, 2 MHz against a four-times-slower clock): residual at the fall of P1E 0.038 % at ss_cold and 0.060 % at ff_hot, against 0.15 %.
+     - Bench settle (A1 in mode 01, 0.1 V steps): residual 0.062 % at ss_cold and 0.047 % at ff_hot, against the 0.15 % share. At the crossing ff_hot_passives_high it is 0.162 %, over the share; the step rows hold there (-0.10 %). Listed, not mended.
    * - R7
      - The unit capacitor's mismatch was six times larger than planned.
      - Medium
-     - Unit of 200 fF (9.85 um square).
-     - ``make step-mismatch``, 20 fixed-seed samples at tt, record in ``doc/records/step_mismatch.log``: integrator 1 from -0.088 to +0.015 % (sigma 0.028 %), integrator 2 from -0.105 to -0.013 % (sigma 0.026 %), against 1 %. The spread is about a tenth of the plan's capacitor estimate; the run does not separate capacitor from transistor mismatch, and the kit's mismatch section was not read to explain it.
+     - Unit of 200 fF (9.85 um square); see the correction after the table.
+     - ``make step-mismatch``, 20 fixed-seed samples at tt, ss_cold and ff_hot, record in ``doc/records/step_mismatch.log``: worst -0.194 % (integrator 1) and -0.124 % (integrator 2), both at ff_hot; sigma 0.032 % and 0.021 %. With the MIM mismatch held off (``sw_mm_cmim`` = 0 in ``benches/transistor_mismatch.toml``) sigma falls to 0.001 % and 0.0015 %, so the spread is the capacitors'.
    * - R8
      - The unit named for the 72 dB stretch was too small.
      - Low
      - Sampling capacitors of 0.8 pF.
-     - Bench noise (estimate): 67.5 dB at tt, 68.2 dB at ss_cold, 66.7 dB at ff_hot. The 66 dB limit is met; the 72 dB stretch is not, because op-amp noise folds (second review, case 1).
+     - Bench noise (estimate): 68.64 dB at tt, 69.30 dB at ss_cold, 67.92 dB at ff_hot. The 66 dB limit is met; the 72 dB stretch is not (three attempts in ``doc/failures.md``).
    * - S1
      - The noise bench had no rule for folding op-amp noise, so a bench that integrated .noise to 50 kHz would pass a design that misses 66 dB.
      - High
-     - The estimate integrates each op-amp's .noise over the whole band, keeps 2 x 50 kHz / fs of it, adds the in-band spectrum unfolded, and carries each source to VOUT through the filter's own transfer from where it enters.
-     - Bench noise as in R8: the folded op-amp noise (96 to 110 uV at VOUT) outweighs kT/C (36 to 50 uV). tcltest cases transfer-1 to transfer-4 check the transfers by hand.
+     - The estimate integrates each block's .noise over the whole band, keeps 2 x 50 kHz / fs of it, adds the in-band spectrum unfolded, and carries each source to VOUT from where it enters (see T5).
+     - Bench noise as in R8; tcltest cases transfer-1 to transfer-7 and band-1 check the transfers by hand.
    * - S2
-     - The plan gives 15.86 dB between 15.625 and 125 kHz for the starting counts; its own H(z) gives 15.82 dB (15.86 dB is the attenuation at 125 kHz alone).
+     - The plan gives 15.86 dB between 15.625 and 125 kHz for the starting counts; its own H(z) gives 15.82 dB.
      - Low
      - None needed: the limit is 14 dB.
-     - tcltest case transfer-2; bench function: 15.82 to 15.83 dB at every corner.
+     - tcltest case transfer-2; bench function: 15.83 dB at every corner.
+   * - T1
+     - The stability bench left out IRST in modes 01, 10 and 11.
+     - Medium
+     - All sixteen states (four modes, IRST low and high, both phases) in the loop bench. The extracted array's virtual-ground parasitics took the margins to 63.7 and 64.2 degrees at ff_hot, so the op-amp went to a 60 uA tail with Cc 5 pF.
+     - Bench loop, 20 mismatch samples at every corner: worst A1 72.5 degrees (p1, mode 00, IRST high) and A2 71.7 degrees (p2, modes 10 and 11, IRST high), both at ff_hot, above the 65-degree design target. Crossings: 71.5 degrees or more.
+   * - T2
+     - Signal-side switches held their bodies on one fixed signal node, so junctions went forward while off.
+     - High
+     - One scheme for every switch, the array's and the mux's: nfet bodies in the substrate on VSS, pfets in n-wells on VDD, with wider gates. The drawn array has no well pocket.
+     - Bench tone: THD -90.0 dB at tt, -83.8 dB at ss_cold, -88.4 dB at ff_hot (landed: -79.8 dB at ff_hot). Bench testmux_tr in mode 11 with V1 - V2 at -0.9 V and +0.9 V: TOUT error under 0.2 uV and off-leg current under 20 pA at every corner (landed: -1.8 mV at -0.45 V).
+   * - T3
+     - Clock edges were budgeted on a light bench load.
+     - Medium
+     - Bench edges measures every control line at the array's pins in the whole filter. The wide rail-body switches had made the heavy lines slow (L1 7.0 ns at ss_cold), so the drivers were re-sorted into three sizes by load, and the clock lines spread to 1.5 um pitch.
+     - Bench edges: 1.12 to 2.83 ns over tt, ss_cold, ff_hot and the crossings, non-overlap 6.2 ns or more, early-to-late 1.56 to 2.50 ns. Injection share, bench step with the landed and the new drivers on the same extracted array (op-amp then at 30 uA): the step errors move by at most 0.0015 %, and the part both halves share falls from 0.130 to 0.112 mV a clock (integrator 1, ff_hot).
+   * - T4
+     - The op-amp's gain falls below the 66 dB the count search assumed.
+     - Medium
+     - The count search rerun at the gain each corner gives (``make gain-budget``, record ``doc/records/gain_budget.txt``).
+     - At 59.8 dB (ff_hot at 1.7 V, the lowest) the drawn counts give f0 +0.28 % and Q -0.40 %, gain_50k -3.012 dB (limit -3.0 +/- 0.35 dB); the search's best set there gives 0.47 % against 0.49 %. Bench step at ff_hot: -0.14 % and -0.07 %, inside the 0.15 % finite-gain share for integrator 2.
+   * - T5
+     - The noise estimate omitted A2's noise in its hold phase.
+     - Medium
+     - The cross-check (``make noise-check``) found three terms, each mended in ``tcl/noise.tcl`` with a tcltest case: A2's output noise in P1 reaches VOUT as C3's charge; the takeback uses the feedback factor measured with the parasitic; A2's sampled output noise reaches VOUT directly, since the hold phase replaces it before C3 takes V2.
+     - Record ``doc/records/noise_check.txt``: with seeded white sources on each op-amp's input, the transient's in-band rms at VOUT against the mended estimate: @NOISECHECK@ The 1/f part is not in the transient and stays with the estimate.
 
 Crossings of the ranges
 -----------------------
 
-``make crossings`` ran each block's shortest bench once, outside CI, at three crossings that the corners leave out: ff at 85 C and 1.7 V with low passives (ff_hot_low), ss at -40 C and 1.7 V with low passives (ss_cold_passives_low), and ff at 85 C and 1.9 V with high passives (ff_hot_passives_high). The record is ``doc/records/crossings.log`` (the loop bench's A2 margins are read from its run logs, since the summary cuts them). No block stopped working and no row was missed:
+``make crossings`` ran each block's shortest bench once, outside CI, on the final design at three crossings that the corners leave out: ff at 85 C and 1.7 V with low passives (ff_hot_low), ss at -40 C and 1.7 V with low passives (ss_cold_passives_low), and ff at 85 C and 1.9 V with high passives (ff_hot_passives_high). The record is ``doc/records/crossings.log``; the edges and tgate_ron runs were added to it after the first pass, on the same design. No block stopped working and no row was missed. One budget was missed:
 
-- ota_op: DC gain 59.8 dB at ff_hot_low (the lowest), tail margin 0.164 V at ss_cold_passives_low.
-- ota_ac: 69.3 degrees or more in every case, 15.8 V/us or more.
-- clkgen_tr: non-overlap 3.9 ns or more, edges 1.2 to 3.0 ns, skew 0.56 ns at most.
-- testmux_tr: 1.98 kOhm at ss_cold_passives_low, just under the plan's 2 kOhm, and 193 ns of settling at ff_hot_passives_high.
-- settle: residual 0.097 % at most, at ff_hot_passives_high.
-- step: -0.22 % at most, at ff_hot_low.
-- loop (no mismatch): A1 67.8 degrees and A2 68.4 degrees at ff_hot_low, the lowest.
+- settle: residual 0.162 % at ff_hot_passives_high, over the plan's 0.15 % settling share (0.050 % at ff_hot_low). The step rows hold there (-0.10 % and -0.06 %), so it is listed and not mended.
+
+The rest:
+
+- ota_op: DC gain 59.8 dB at ff_hot_low (the lowest), tail margin 0.167 V at ss_cold_passives_low.
+- ota_ac: 77.7 degrees or more into the mux case, 18.0 V/us or more.
+- edges (the whole filter): 1.12 to 2.83 ns, non-overlap 6.2 ns or more, early-to-late 1.56 to 2.50 ns.
+- clkgen_tr: non-overlap 4.5 ns or more. Its edges (0.58 to 2.3 ns) are into its own light bench load, not the filter's; bench edges gives those.
+- tgate_ron (schematic): sw_signal peaks at 4.97 kOhm at ss_cold_passives_low.
+- testmux_tr: 1.98 kOhm at ss_cold_passives_low, just under the plan's 2 kOhm, and 209 ns of settling at ff_hot_passives_high.
+- step: -0.14 % at most, at ff_hot_low.
+- loop (no mismatch): 71.5 degrees or more, A2 at ff_hot_low the lowest.
+
+Correction to R7, from the kit: the combined models that signoff runs give each cap_mim_m3_1 unit sigma(C)/C = 0.47 % x um / sqrt(area), 0.048 % for the 200 fF unit, about 0.03 % on C1/CA; the plan had used the older model's 2.8 % / sqrt(area). The step-mismatch record agrees: 0.032 % for integrator 1.

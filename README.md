@@ -1,6 +1,6 @@
 # kulna-biquad
 
-kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C.
+kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches is drawn in Magic and signed off extracted; the op-amps, bias, clock generator, mode logic and test mux are schematics so far.
 
 ```
             SG 0.9 V        VB 0.6 V       IREF 10 uA
@@ -14,28 +14,63 @@ kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter fo
 
 ## Results
 
-Every figure below is from the schematic (the leaf cells' xschem netlists with junction areas and the estimated wire loads of `spice/kulna_wires.spice`), made by `signoff run signoff/kulna_biquad.toml` on 2026-12-24. The worst value over the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with the corner in parentheses. No block is drawn yet, so nothing here is from an extracted layout.
+The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone. In every row the capacitor array `sc_array` is its layout extracted by Magic, and the other blocks (ota, bias, clkgen, modectl, testmux) are their xschem netlists with junction areas and the estimated wire loads of `spice/kulna_wires.spice`. signoff labels these rows "on the schematic", since those blocks are not drawn. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
 
-| row | limit | figure | status | run |
-|---|---|---|---|---|
-| function_tt: selectivity 15.625 vs 125 kHz, tt | at least 14 dB | 15.83 dB | met | bench function |
-| function: the same at every corner | at least 14 dB | 15.82 dB (ss_cold) | met | bench function |
-| gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | bench tone |
-| gain_50k | -3.35 to -2.65 dB | -2.984 dB (ss_cold; -3.002 dB at ff_hot) | met on the schematic; the extracted array is not drawn yet | bench corner50 |
-| model_agreement | at most 0.2 dB | none | pending: no model yet | none |
-| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -79.8 dB (ff_hot) | met | bench tone |
-| thd_stretch | at most -70 dB | -79.8 dB (ff_hot) | met (stretch) | bench tone |
-| dynamic_range (estimate) | at least 66 dB | 66.7 dB (ff_hot) | met | bench noise |
-| dynamic_range_stretch (estimate) | at least 72 dB | 66.7 dB (ff_hot) | missed (stretch, gates nothing) | bench noise |
-| phase_margin_1, 20 mismatch samples a corner | at least 60 deg | 67.8 deg (ff_hot) | met | bench loop |
-| phase_margin_2, 20 mismatch samples a corner | at least 60 deg | 68.1 deg (ff_hot) | met | bench loop |
-| startup | at most 40 us | 7.2 us (ss_cold) | met | bench startup |
-| step_int1 | -1 to 1 % | -0.09 % (ff_hot) | met | bench step |
-| step_int2 | -1 to 1 % | -0.20 % (ff_hot) | met | bench step |
-| supply_current at tt | at most 1 mA | 0.468 mA | met | bench supply |
-| sequencer rows (5) | see the limits file | none | pending: no sequencer yet | none |
+| row | limit | figure | status | array | run |
+|---|---|---|---|---|---|
+| function_tt: selectivity 15.625 vs 125 kHz, tt | at least 14 dB | 15.83 dB | met | extracted | bench function |
+| function: the same at every corner | at least 14 dB | 15.83 dB (ss_cold) | met | extracted | bench function |
+| gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | extracted | bench tone |
+| gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.035 dB (ff_hot) | met | extracted | bench corner50 |
+| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.034 dB (ff_hot), -3.010 to -3.019 dB elsewhere | met, SIGNOFF PASS | extracted | bench corner50 |
+| model_agreement | at most 0.2 dB | none | pending: no model yet | | none |
+| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.8 dB (ss_cold) | met | extracted | bench tone |
+| thd_stretch | at most -70 dB | -83.8 dB (ss_cold) | met (stretch) | extracted | bench tone |
+| dynamic_range (estimate) | at least 66 dB | 67.92 dB (ff_hot) | met | extracted | bench noise |
+| dynamic_range_stretch (estimate) | at least 72 dB | 67.92 dB (ff_hot) | missed (stretch, gates nothing) | extracted | bench noise |
+| phase_margin_1, 20 mismatch samples a corner | at least 60 deg | 72.5 deg (ff_hot) | met | extracted | bench loop |
+| phase_margin_2, 20 mismatch samples a corner | at least 60 deg | 71.7 deg (ff_hot) | met | extracted | bench loop |
+| startup | at most 40 us | 7.2 us (ss_cold) | met | extracted | bench startup |
+| step_int1 | -1 to 1 % | -0.14 % (ff_hot) | met | extracted | bench step |
+| step_int2 | -1 to 1 % | -0.07 % (ff_hot) | met | extracted | bench step |
+| supply_current at tt | at most 1 mA | 0.523 mA | met | extracted | bench supply |
+| sequencer rows (5) | see the limits file | none | pending: no sequencer yet | | none |
 
-The dynamic range is an estimate, because ngspice has no periodic noise analysis: per-phase `.noise` of each op-amp, folded into the band, plus 2 kT/C for each sampling capacitor, each carried to VOUT through the filter's own transfer (`tcl/noise.tcl` gives the method). Open items stand in `signoff/pending`, which CI prints.
+Both configurations' planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1) and a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS). CI took 12.5 minutes on 8 cores.
+
+### Noise
+
+The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the same CI run:
+
+| contributor | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kT/C of C1, C2, C3, C4 together | 43.2 uV | 35.7 uV | 50.4 uV |
+| A1, active (P1) | 70.3 uV | 66.8 uV | 75.1 uV |
+| A1, holding (P2) | 3.7 uV | 4.5 uV | 3.5 uV |
+| A2, active (P2) | 57.0 uV | 53.7 uV | 60.8 uV |
+| A2, holding (P1), through C3 | 28.7 uV | 26.9 uV | 30.6 uV |
+| bias | 7.0 uV | 6.1 uV | 7.9 uV |
+| total | 104.6 uV | 97.0 uV | 113.6 uV |
+| dynamic range, 0.8 Vpp | 68.64 dB | 69.30 dB | 67.92 dB |
+
+Each capacitor's own kT/C and each block's sampled and folded parts are printed by the bench too. Most of A1's share is the flicker of its NMOS mirror. A transient cross-check with seeded white sources on each op-amp's input (`make noise-check`, record `doc/records/noise_check.txt`) found the estimate @NOISESUMMARY@ The 72 dB stretch was attempted three times (`doc/failures.md`) and stays missed.
+
+### The drawn array
+
+`layout/sc_array.tcl` draws `sc_array` in Magic from its schematic netlist: 68 units of 9.85 um cap_mim_m3_1 in a common-centroid grid of 6 by 12 (each capacitor's units in pairs mirrored through the centre, C1 to C4 nearest it, CA and CB interleaved outwards), a ring of dummy units tied to SG, top plates on the virtual-ground side, and the 19 switches in a row along the bottom edge with every nfet in the substrate and every pfet in an n-well on VDD. Each unit column has a routing channel in which the top-plate tracks, which all sit near 0.6 V, are kept apart from the driven tracks by an SG track; the same holds in the bus below the array. The clock lines run along the bottom, away from the top plates. Its GDS bounds 200 um by 283 um, and signoff's LVS reports 53,800 um2; Magic's and KLayout's DRC find no error and netgen matches it to the schematic. The extracted wiring adds 2.97 pF in all, about 8.9 fF between the plates of every unit alike, and at most 7 fF from any driven net onto a virtual ground.
+
+![sc_array layout](doc/sc_array_layout.png)
+
+### Records outside CI
+
+| record | made by | what it holds |
+|---|---|---|
+| `doc/records/noise_check.txt` | `make noise-check` | transient against estimate for each op-amp, tt and ff_hot |
+| `doc/records/step_mismatch.log` | `make step-mismatch` | 20 samples at three corners, with and without the MIM mismatch |
+| `doc/records/crossings.log` | `make crossings` | each block's shortest bench at three crossings of the ranges |
+| `doc/records/gain_budget.txt` | `make gain-budget` | the count search at the op-amp gain each corner gives |
+
+The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
 
 ## Use
 
@@ -51,9 +86,9 @@ The tests (tcltest, then `signoff run` on each configuration in `signoff/`), as 
 make test
 ```
 
-Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, tclsh 8.6 and make. `.ci/run` installs the Debian packages and checks that the rest is there.
+Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, tclsh 8.6 and make. `.ci/run` installs the Debian packages and checks that the rest is there.
 
-`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner.
+`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array into `build/layout/sc_array.gds`, and `make layout-png` renews its picture with KLayout's Python module (`$PYTHON_EXE`).
 
 ## Ports
 
@@ -97,9 +132,11 @@ The first row is drawn: 68 units of 9.85 um (200.0 fF at tt). C4/CA cannot come 
 | folder | contents |
 |---|---|
 | `cells/` | xschem schematics and symbols of the leaf cells (ota, bias, clkgen, modectl, sc_array, testmux) and their subcells |
+| `layout/` | the Magic Tcl script that draws sc_array |
 | `spice/` | the filter `kulna_biquad` above the leaf cells, and its estimated wire loads |
 | `benches/` | ngspice decks of the filter; `benches/blocks/` those of single blocks |
 | `tcl/` | measurements, the noise estimate and the count search |
 | `tests/` | tcltest cases; inputs written by the project in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures, the records and the layout picture |
+| `tools/` | the script that writes sc_array's schematic from the count search, and the layout picture's script |

@@ -44,12 +44,14 @@ Each entry is a failure met while building kulna-biquad, with its cause and the 
 
 ## Noise
 
+- **A2's noise under-estimated by 3.7 dB.** The transient cross-check with a seeded white source on A2's input read 3.7 dB above the landed estimate at tt. Three terms were missing or wrong: A2's output noise in its hold phase, which C3 takes into integrator 1 (T5); the takeback of each op-amp's previous sample, which used feedback factors without the virtual ground's parasitic (about 1.8 units with the extracted array); and A2's sampled output noise, which the estimate sent round the loop through C3 although A2's hold phase replaces it on V2 before C3 takes it. Each is mended in `tcl/noise.tcl` with a tcltest case (transfer-5 to transfer-7). A1's estimate moved from +1.2 dB to +0.7 dB above its transient, A2's from -3.7 dB to +0.9 dB.
+
 - **Cross-check transient stopped at the first clock edge.** The seeded source's 5 ns steps fell on the clock's edges, and ngspice stopped with a timestep too small. The source now steps half a step after them.
-- **The loop bench lost phase margin with the extracted array.** A1 and A2 fell to 63.7 and 64.2 degrees at ff_hot (nominal), under the 65-degree design target, from the array's parasitics at the virtual grounds. A longer mirror (12/4 with a 160/4 second stage) to cut flicker made it worse, 54 degrees, through the mirror's pole. Fixed with the tail at 60 uA, the pair at 600/0.18 um, the mirror at 18/3 and Cc at 5 pF: 72.9 and 72.1 degrees, settling residual 0.062 % at ss_cold, dynamic range 68.4 dB at ff_hot (estimate).
+- **The loop bench lost phase margin with the extracted array.** A1 and A2 fell to 63.7 and 64.2 degrees at ff_hot (nominal), under the 65-degree design target, from the array's parasitics at the virtual grounds. A longer mirror (12/4 with a 160/4 second stage) to cut flicker made it worse, 54 degrees, through the mirror's pole. Fixed with the tail at 60 uA, the pair at 600/0.18 um, the mirror at 18/3 and Cc at 5 pF: 72.9 and 72.1 degrees, settling residual 0.062 % at ss_cold, dynamic range 68.4 dB at ff_hot on the estimate as it then stood (67.9 dB on the mended one).
 
 ## Dynamic-range stretch (72 dB), three attempts
 
-Each attempt is one design change on the kept design (tail 60 uA, Cc 5 pF, 200 fF unit), run with the noise, loop (nominal) and settle benches at tt, ss_cold and ff_hot with the extracted array. Figures are the noise bench's estimate at ff_hot, the worst corner. The kept design gives 68.41 dB there. The stretch needs the output noise under 71 uV rms, and kT/C alone is 50 uV at ff_hot, so the op-amps would have to reach about 50 uV together from the 92 uV they give now. Flicker of the NMOS mirror is most of A1's in-band share.
+Each attempt is one design change on the kept design (tail 60 uA, Cc 5 pF, 200 fF unit), run with the noise, loop (nominal) and settle benches at tt, ss_cold and ff_hot with the extracted array. Figures are the noise bench's estimate at ff_hot, the worst corner, as the estimate stood before the cross-check mended it; the kept design gives 68.41 dB on that estimate and 67.92 dB on the mended one, so each attempt's figure would read about 0.5 dB lower now. The attempts were not rerun. The stretch needs the output noise under 71 uV rms, and kT/C alone is 50 uV at ff_hot, so the op-amps would have to reach about 50 uV together from the 92 uV they give now. Flicker of the NMOS mirror is most of A1's in-band share.
 
 1. **More Cc and pair current** (tail 75 uA, pair 750/0.18 um, mirror 22.5/3, Cc 6.25 pF): 68.76 dB, phase margins 76.5 and 75.2 degrees, settling residual 0.074 % at ss_cold, 14 uA more per op-amp. Missed by 3.2 dB. The folded white part falls as 1/Cc, but the mirror's flicker referred to the input does not change when the current and widths scale together.
 2. **A longer mirror** (24/4 with the second stage at 160/4 to keep its current density): 68.51 dB, and the margins fall to 64.1 degrees at ff_hot through the mirror's pole, under the 65-degree design target. Missed by 3.5 dB and rejected for its margin.
