@@ -38,8 +38,9 @@ foreach line [split [read $stream] \n] {
         XC* {
             if {$cell eq "sc_array" && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
                 lappend units [lrange $words 1 2]
-                regexp {W=([0-9.]+)} $line -> width
-                regexp {L=([0-9.]+)} $line -> length
+                if {![regexp {W=([0-9.]+)} $line -> width] || ![regexp {L=([0-9.]+)} $line -> length]} {
+                    error "sc_array: [lindex $words 0] has no W and L"
+                }
                 lappend sides $width $length
             }
         }
