@@ -86,7 +86,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The noise estimate omitted A2's noise in its hold phase.
      - Medium
      - The cross-check (``make noise-check``) found three terms, each mended in ``tcl/noise.tcl`` with a tcltest case: A2's output noise in P1 reaches VOUT as C3's charge; the takeback uses the feedback factor measured with the parasitic; A2's sampled output noise reaches VOUT directly, since the hold phase replaces it before C3 takes V2.
-     - Record ``doc/records/noise_check.txt``: with seeded white sources on each op-amp's input, the transient's in-band rms at VOUT against the mended estimate: @NOISECHECK@ The 1/f part is not in the transient and stays with the estimate.
+     - Record ``doc/records/noise_check.txt``: with seeded white sources on each op-amp's input, the transient's in-band rms at VOUT against the mended estimate: A1 -0.66 dB and A2 -0.91 dB at tt (2 ms), A1 -0.49 dB and A2 -0.85 dB at ff_hot (1.3 ms, as a transient stopped there), so the estimate reads high by under 1 dB. Before the mend A2 read 3.7 dB low at tt. The 1/f part is not in the transient and stays with the estimate.
 
 Crossings of the ranges
 -----------------------

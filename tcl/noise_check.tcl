@@ -135,8 +135,6 @@ proc ::kulna::check::main {folder header netlist temperature root} {
     lassign [::kulna::noise::betas $folder] beta1 beta2
     puts [format "beta1 = %.4g" $beta1]
     puts [format "beta2 = %.4g" $beta2]
-    set mended [::kulna::noise::entries $counts $beta1 $beta2]
-    set landed [::kulna::noise::entries $counts]
     set groups {a1 .xa1. a2 .xa2.}
     set blocks1 [::kulna::noise::blocks [file join $folder noise_p1.txt] $groups]
     set blocks2 [::kulna::noise::blocks [file join $folder noise_p2.txt] $groups]
@@ -152,24 +150,18 @@ proc ::kulna::check::main {folder header netlist temperature root} {
         puts [format "e_n_a%d_at_mhz = %.4g" $amp [expr {1e-6 * [lindex $frequencies $at]}]]
     }
 
-    # the estimate's method on the white sources, each route {phase node entry}; the landed
-    # method took A2 in its active phase alone and parasitic-free feedback factors
+    # the estimate's method on the white sources, each route {phase node entry}
+    set entries [::kulna::noise::entries $counts $beta1 $beta2]
     set routes {1 {{1 v1 a1} {2 vout a2}} 2 {{2 vout a2} {1 vout c3}}}
     foreach amp {1 2} {
         set estimate($amp) 0.0
-        set before($amp) 0.0
         foreach route [dict get $routes $amp] {
             lassign $route phase node entry_name
             lassign [::kulna::noise::gain_squared [file join $folder transfer_p${phase}_a$amp.txt] $node] - gain
             set power [lmap value $gain {expr {$value * $density($amp) ** 2}}]
-            foreach {name entries} [list estimate $mended before $landed] {
-                set entry [dict get $entries $entry_name]
-                lassign [::kulna::noise::spectrum $frequencies $power $counts $entry] full in_band
-                set part [expr {$full * $share * [::kulna::noise::band_power $counts $entry] + $in_band}]
-                if {$name eq "estimate" || $entry_name eq "a$amp"} {
-                    set ${name}($amp) [expr {[set ${name}($amp)] + $part}]
-                }
-            }
+            set entry [dict get $entries $entry_name]
+            lassign [::kulna::noise::spectrum $frequencies $power $counts $entry] full in_band
+            set estimate($amp) [expr {$estimate($amp) + $full * $share * [::kulna::noise::band_power $counts $entry] + $in_band}]
         }
     }
 
@@ -228,7 +220,6 @@ proc ::kulna::check::main {folder header netlist temperature root} {
         puts [format "a%d_sigma_uv = %.4g" $amp [expr {1e6 * $sigma($amp)}]]
         puts [format "a%d_transient_uv = %.4g" $amp [expr {1e6 * $measured}]]
         puts [format "a%d_estimate_uv = %.4g" $amp [expr {1e6 * sqrt($estimate($amp))}]]
-        puts [format "a%d_landed_method_uv = %.4g" $amp [expr {1e6 * sqrt($before($amp))}]]
         puts [format "a%d_difference_db = %.3g" $amp [expr {20.0 * log10($measured / sqrt($estimate($amp)))}]]
     }
     puts [format "samples = %d" $count]

@@ -53,7 +53,7 @@ The dynamic range is an estimate, because ngspice has no periodic noise analysis
 | total | 104.6 uV | 97.0 uV | 113.6 uV |
 | dynamic range, 0.8 Vpp | 68.64 dB | 69.30 dB | 67.92 dB |
 
-Each capacitor's own kT/C and each block's sampled and folded parts are printed by the bench too. Most of A1's share is the flicker of its NMOS mirror. A transient cross-check with seeded white sources on each op-amp's input (`make noise-check`, record `doc/records/noise_check.txt`) found the estimate @NOISESUMMARY@ The 72 dB stretch was attempted three times (`doc/failures.md`) and stays missed.
+Each capacitor's own kT/C and each block's sampled and folded parts are printed by the bench too. Most of A1's share is the flicker of its NMOS mirror. A transient cross-check with seeded white sources on each op-amp's input (`make noise-check`, record `doc/records/noise_check.txt`) found three terms missing or wrong in the landed estimate, now mended; the transient then reads 0.5 to 0.9 dB under the estimate for each op-amp at tt and ff_hot. The 72 dB stretch was attempted three times (`doc/failures.md`) and stays missed.
 
 ### The drawn array
 
