@@ -38,7 +38,8 @@ rclk clk_source clk 50
 .include "@ROOT@/benches/mode00.spice"
 xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout v1 v1 vout vg1 vg2 kulna_core_probed
 
-* Gear integration: with the trapezoid rule one 2 ms run stalled at SG with a timestep too small.
+* Gear integration: with the trapezoid rule 2 ms runs stalled at SG with a timestep too small
+* (one still did with gear, later in the run).
 .option klu method=gear
 .control
 set rndseed = @SEED@

@@ -47,6 +47,7 @@ Each entry is a failure met while building kulna-biquad, with its cause and the 
 - **A2's noise under-estimated by 3.7 dB.** The transient cross-check with a seeded white source on A2's input read 3.7 dB above the landed estimate at tt. Three terms were missing or wrong: A2's output noise in its hold phase, which C3 takes into integrator 1 (T5); the takeback of each op-amp's previous sample, which used feedback factors without the virtual ground's parasitic (about 1.8 units with the extracted array); and A2's sampled output noise, which the estimate sent round the loop through C3 although A2's hold phase replaces it on V2 before C3 takes it. Each is mended in `tcl/noise.tcl` with a tcltest case (transfer-5 to transfer-7). A1's estimate moved from +1.2 dB to +0.7 dB above its transient, A2's from -3.7 dB to +0.9 dB.
 
 - **Cross-check transient stopped at the first clock edge.** The seeded source's 5 ns steps fell on the clock's edges, and ngspice stopped with a timestep too small. The source now steps half a step after them.
+- **Cross-check transients stalled at SG.** At ff_hot, 2 ms runs stopped with a timestep too small at SG, at 0.90 ms with trapezoid integration and again at 1.36 ms (A2) with gear. Not resolved: ff_hot is compared over 1.3 ms, which the record says.
 - **The loop bench lost phase margin with the extracted array.** A1 and A2 fell to 63.7 and 64.2 degrees at ff_hot (nominal), under the 65-degree design target, from the array's parasitics at the virtual grounds. A longer mirror (12/4 with a 160/4 second stage) to cut flicker made it worse, 54 degrees, through the mirror's pole. Fixed with the tail at 60 uA, the pair at 600/0.18 um, the mirror at 18/3 and Cc at 5 pF: 72.9 and 72.1 degrees, settling residual 0.062 % at ss_cold, dynamic range 68.4 dB at ff_hot on the estimate as it then stood (67.9 dB on the mended one).
 
 ## Dynamic-range stretch (72 dB), three attempts
