@@ -53,6 +53,11 @@ proc ::kulna::measure::read_rows {path} {
 # The same table as a dict of name -> list of values, for names that do not repeat.
 proc ::kulna::measure::read_table {path} {
     lassign [read_rows $path] names rows
+    return [table_of $path $names $rows]
+}
+
+# A dict of name -> list of values from column names and rows read from path.
+proc ::kulna::measure::table_of {path names rows} {
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "measure: $path repeats a column name"
     }

@@ -78,7 +78,7 @@ proc ::kulna::noise::cscale {k a} {list [expr {$k * [lindex $a 0]}] [expr {$k * 
 # so V2 = (C2 Q1 + a Q2) / (a b + C2 C3 z^-1), a = CA + C4 - CA z^-1, b = CB (1 - z^-1).
 # q1 and q2 are lists of {coefficient delayed} terms: delayed 1 multiplies by z^-1. A direct
 # term adds that many volts to VOUT at clock k outside the loop.
-proc ::kulna::noise::transfer {counts frequency q1 q2 {direct 0.0}} {
+proc ::kulna::noise::transfer {counts frequency q1 q2 {direct ""}} {
     variable fs
     foreach name {1 2 3 4 A B} {
         set c$name [dict get $counts $name]
@@ -100,7 +100,9 @@ proc ::kulna::noise::transfer {counts frequency q1 q2 {direct 0.0}} {
     set numerator [cadd [cscale $c2 $first] [::kulna::measure::complex_multiply $a $second]]
     set denominator [cadd [::kulna::measure::complex_multiply $a $b] [cscale [expr {$c2 * $c3}] $delay]]
     lassign [::kulna::measure::complex_divide $numerator $denominator] re im
-    set re [expr {$re + $direct}]
+    if {$direct ne ""} {
+        set re [expr {$re + $direct}]
+    }
     return [expr {$re * $re + $im * $im}]
 }
 
@@ -144,9 +146,6 @@ proc ::kulna::noise::entries {counts {beta1 ""} {beta2 ""}} {
 proc ::kulna::noise::band_power {counts entry} {
     variable band
     lassign $entry q1 q2 direct
-    if {$direct eq ""} {
-        set direct 0.0
-    }
     set steps 400
     set total 0.0
     for {set index 0} {$index <= $steps} {incr index} {
@@ -163,9 +162,6 @@ proc ::kulna::noise::band_power {counts entry} {
 proc ::kulna::noise::spectrum {frequencies power counts entry} {
     variable band
     lassign $entry q1 q2 direct
-    if {$direct eq ""} {
-        set direct 0.0
-    }
     set full 0.0
     set in_band 0.0
     for {set index 1} {$index < [llength $frequencies]} {incr index} {
@@ -200,15 +196,7 @@ proc ::kulna::noise::blocks {path groups} {
         set names [lreplace $names 1 1]
         set rows [lmap row $rows {lreplace $row 1 1}]
     }
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "noise: $path repeats a column name"
-    }
-    set table [dict create]
-    set index 0
-    foreach name $names {
-        dict set table $name [lmap row $rows {lindex $row $index}]
-        incr index
-    }
+    set table [::kulna::measure::table_of $path $names $rows]
     set devices {}
     foreach name $names {
         if {![string match onoise?* $name] || $name eq "onoise_spectrum"} {

@@ -85,28 +85,19 @@ proc ::kulna::check::samples {path name count} {
     ::kulna::measure::sample [::kulna::measure::column $table time] [::kulna::measure::column $table $name] $at
 }
 
-# rms of the samples' spectrum from the first bin up to the band's edge, the mean removed.
+# rms of the samples' spectrum from the first bin up to the band's edge; a bin of amplitude A
+# holds A^2 / 2, and no bin from the first on holds the mean.
 proc ::kulna::check::in_band_rms {samples} {
     variable period
     set count [llength $samples]
-    if {$count < 2} {
+    if {$count < 4} {
         error "noise check: $count samples are too few for a spectrum"
     }
-    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
     set last [expr {int(floor($::kulna::noise::band * $count * $period))}]
     set power 0.0
-    set pi [expr {acos(-1.0)}]
     for {set bin 1} {$bin <= $last} {incr bin} {
-        set re 0.0
-        set im 0.0
-        set index 0
-        foreach value $samples {
-            set angle [expr {2.0 * $pi * $bin * $index / $count}]
-            set re [expr {$re + ($value - $mean) * cos($angle)}]
-            set im [expr {$im - ($value - $mean) * sin($angle)}]
-            incr index
-        }
-        set power [expr {$power + 2.0 * ($re * $re + $im * $im) / ($count * $count)}]
+        lassign [::kulna::measure::bin $samples $bin] re im
+        set power [expr {$power + 0.5 * ($re * $re + $im * $im)}]
     }
     return [expr {sqrt($power)}]
 }
