@@ -79,7 +79,7 @@ gain-budget:
 	@mkdir -p build
 	for gain in $(GAINS); do \
 		echo "== A0 = $$gain dB: the drawn counts, then the search's best three"; \
-		tclsh tcl/sizing.tcl evaluate 4 4 4 4 16 36 -a0_db $$gain; \
+		tclsh tcl/sizing.tcl evaluate -a0_db $$gain; \
 		tclsh tcl/sizing.tcl -a0_db $$gain -keep 3; \
 	done 2>&1 | tee build/gain_budget.log
 

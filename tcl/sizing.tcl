@@ -285,15 +285,13 @@ proc ::kulna::sizing::table {candidates} {
     join $lines \n
 }
 
-# tclsh tcl/sizing.tcl ?-name value ...? searches; tclsh tcl/sizing.tcl evaluate C1 C2 C3 C4 CA CB
-# ?-name value ...? prints one set of counts.
+# tclsh tcl/sizing.tcl ?-name value ...? searches; tclsh tcl/sizing.tcl evaluate ?-name value ...?
+# prints the drawn counts (the search's best at its defaults, as tools/gen_sc_array.tcl takes
+# them) under the options given.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[lindex $::argv 0] eq "evaluate"} {
-        set counts [dict create]
-        foreach name {c1 c2 c3 c4 ca cb} value [lrange $::argv 1 6] {
-            dict set counts $name $value
-        }
-        puts [::kulna::sizing::table [list [::kulna::sizing::evaluate $counts {*}[lrange $::argv 7 end]]]]
+        set counts [dict get [lindex [::kulna::sizing::search -keep 1] 0] counts]
+        puts [::kulna::sizing::table [list [::kulna::sizing::evaluate $counts {*}[lrange $::argv 1 end]]]]
     } else {
         puts [::kulna::sizing::table [::kulna::sizing::search {*}$::argv]]
     }
