@@ -7,9 +7,11 @@ source [file join $here .. tcl noise_check.tcl]
 # 400 samples at 500 ns: 5 kHz bins, so the band holds bins 1 to 10.
 proc tone {bin amplitude {offset 0.0}} {
     set pi [expr {acos(-1.0)}]
-    lmap index [lrepeat 400 0] position [lsearch -all [lrepeat 400 x] x] {
-        expr {$offset + $amplitude * sin(2.0 * $pi * $bin * $position / 400.0)}
+    set samples {}
+    for {set index 0} {$index < 400} {incr index} {
+        lappend samples [expr {$offset + $amplitude * sin(2.0 * $pi * $bin * $index / 400.0)}]
     }
+    return $samples
 }
 
 test in-band-1 {a 0.2 V tone in band gives 0.1414 V rms, its offset removed} -body {
