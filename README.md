@@ -40,7 +40,7 @@ Both configurations' planted faults are caught: a CA one unit short (`tests/faul
 
 ### Noise
 
-The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the same CI run:
+The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the same CI run, with the array extracted:
 
 | contributor | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The tests (tcltest, then `signoff run` on each configuration in `signoff/`), as 
 make test
 ```
 
-Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, tclsh 8.6 and make. `.ci/run` installs the Debian packages and checks that the rest is there.
+Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/kulna_biquad.toml` and then `signoff/sc_array.toml`: the first ends SIGNOFF OPEN while rows stand in `signoff/pending`, and the second, the drawn array, ends SIGNOFF PASS, which is the last line CI prints before the open items. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, tclsh 8.6 and make. `.ci/run` installs the Debian packages and checks that the rest is there.
 
 `make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array into `build/layout/sc_array.gds`, and `make layout-png` renews its picture with KLayout's Python module (`$PYTHON_EXE`).
 

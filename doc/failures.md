@@ -39,6 +39,7 @@ Each entry is a failure met while building kulna-biquad, with its cause and the 
 ## Layout and extraction
 
 - **gain_50k of -2.2 dB with the extracted array.** Channel and bus tracks of driven nets ran beside top-plate tracks: 66 fF from V2 to VG1 (an unswitched path into integrator 1) and 39 fF from C4's bottom plate to C2's top plate (about 5 % more C2). Fixed by grouping every top-plate track together, since all of them sit near 0.6 V, with an SG track between them and the driven tracks in every channel and in the bus. The largest coupling onto a virtual ground is now 7 fF and gain_50k is -3.01 to -3.03 dB extracted.
+- **The planted array fault stopped failing.** Once the rows ran on the extracted array, the CA-one-unit-short patch changed only the schematic netlist: its build remade the netlist, not the GDS, so step_int1 still passed. Its build now redraws the layout, which follows the netlist, and the layout script places an odd count's last unit without a partner instead of refusing it.
 - **Metal1 minimum area.** The kit's transistor generator draws a gate contact at both ends; the unused top ones failed met1.6. Drawn with topc 0.
 - **V1 shorted to VG1 with a larger unit.** The first channel track sat at a fixed offset that a 12 um unit's plate covered. The track start now follows the plate side.
 
