@@ -8,7 +8,8 @@ CONFIG := signoff/kulna_biquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-png test tone sim crossings step-mismatch noise-check gain-budget clean
+.PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
+	model-response loop-swing count-search feedthrough thd-spectrum plots clean
 
 all: netlist layout
 
@@ -44,6 +45,14 @@ layout-png: build/layout/sc_array.gds
 test: netlist layout
 	tclsh tests/all.tcl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# LOGIC
+# The sequencer's Icarus benches and its run through the stock OpenROAD flow, as signoff runs them.
+logic:
+	tclsh tcl/logic.tcl build/logic
+
+flow:
+	tclsh flow/run.tcl build/flow
 
 # BENCHES
 tone: netlist layout
@@ -88,6 +97,47 @@ gain-budget:
 noise-check: netlist layout
 	@mkdir -p build
 	NOISE_CHECK_MS=2 signoff sim benches/noise_check.toml noise_check --corner tt,ff_hot --samples 0 2>&1 | tee build/noise_check.log
+
+# MODEL AND DATASHEET RECORDS
+# Outside CI; each record is kept in doc/records/ with the run that made it.
+MODEL_RUNS := build/signoff/kulna_biquad.sim.model/spec/model
+
+# The model's gain from 1 kHz to 995 kHz at each corner's parameters (about 10 minutes).
+model-response: netlist layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot
+	tclsh tcl/response.tcl doc/records/model_response.txt tt $(MODEL_RUNS)/tt/model_parameters.txt \
+		ss_cold $(MODEL_RUNS)/ss_cold/model_parameters.txt ff_hot $(MODEL_RUNS)/ff_hot/model_parameters.txt
+
+# Phase margin with each op-amp's output held at 0.5 V and at 1.3 V, every state, three corners.
+loop-swing: netlist layout
+	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --samples 0 --at level=0.5,1.3 > build/loop_swing.log 2>&1
+	tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop/spec/loop | tee doc/records/loop_swing.txt
+
+# The count search at the virtual-ground parasitic of the drawn array and of bench ratios.
+count-search:
+	@mkdir -p build
+	for parasitic in 60 360 440; do \
+		echo "== $$parasitic fF at each virtual ground: the drawn counts, then the search's best three"; \
+		tclsh tcl/sizing.tcl evaluate -cp_ff $$parasitic; \
+		tclsh tcl/sizing.tcl -cp_ff $$parasitic -keep 3; \
+	done 2>&1 | tee doc/records/count_search_parasitic.txt
+
+# VIN to VOUT past the sampling, through the drawn array's couplings, at three corners.
+feedthrough: netlist layout
+	signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot 2>&1 | tee doc/records/feedthrough.txt
+
+# The THD bench's spectrum at its worst corner, for the datasheet.
+thd-spectrum: netlist layout
+	signoff sim $(CONFIG) tone --corner ss_cold
+	tclsh tools/spectrum.tcl build/signoff/kulna_biquad.sim.tone/spec/tone/ss_cold/tone.txt > doc/records/thd_spectrum_ss_cold.txt
+
+# The datasheet's curves from the records above and the last signoff run (make test).
+plots:
+	@mkdir -p build/plots
+	tclsh tcl/logic.tcl build/plots > /dev/null
+	vvp -n build/plots/seq_tb.vvp +trace=build/plots/tester_trace.txt > /dev/null
+	tclsh tools/transistor_points.tcl build/signoff/kulna_biquad/report.json > build/plots/transistor_points.txt
+	gnuplot -e "response='doc/records/model_response.txt'; points='build/plots/transistor_points.txt'; spectrum='doc/records/thd_spectrum_ss_cold.txt'; trace='build/plots/tester_trace.txt'; folder='doc'" tools/plots.gp
 
 clean:
 	rm -rf build

@@ -33,12 +33,13 @@ iprobe2 0 load2 dc 0 ac 0
 
 * OPERATING POINT
 * With the switches held, an integrator has no DC feedback. 1 GOhm from each output to its
-* virtual ground, with 0.3 nA drawn from the virtual ground, holds the output at 0.9 V; the
-* pole this adds lies below 1 Hz.
+* virtual ground, with (level - 0.6 V) / 1 GOhm drawn from the virtual ground, holds the output
+* at level (0.9 V, 0.3 nA); the pole this adds lies below 1 Hz.
+.param level = 0.9
 rdc1 load1 vg1 1g
-idc1 vg1 0 0.3n
+idc1 vg1 0 {(level - 0.6) * 1n}
 rdc2 load2 vg2 1g
-idc2 vg2 0 0.3n
+idc2 vg2 0 {(level - 0.6) * 1n}
 
 .control
 * Loop counters and state tables live in the const plot, which every analysis leaves alone.
@@ -54,14 +55,14 @@ set wr_singlescale
 set wr_vecnames
 let state = 0
 while state < 16
-  let level = clocks[state] * high
-  alter vclk dc = level
-  let level = modes1[state] * high
-  alter vmode1 dc = level
-  let level = modes0[state] * high
-  alter vmode0 dc = level
-  let level = resets[state] * high
-  alter virst dc = level
+  let setting = clocks[state] * high
+  alter vclk dc = setting
+  let setting = modes1[state] * high
+  alter vmode1 dc = setting
+  let setting = modes0[state] * high
+  alter vmode0 dc = setting
+  let setting = resets[state] * high
+  alter virst dc = setting
   set tag = "$&state"
   foreach amp 1 2
     alter vprobe$amp acmag = 1

@@ -156,7 +156,16 @@ C {devices/lab_pin.sym} 600 -330 0 0 {name=l29 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l30 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {about 1.6 kOhm, several times 1/gm6: puts the zero in the left half-plane (about 50 MHz by hand), for the 10 pF mux case at ff_hot} 660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l32 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l33 sig_type=std_logic lab=OUT}
-T {5 pF with twice the pair current of a 2.5 pF design: the same unity-gain frequency and half the sampled white noise; slew 12 V/us} 660 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -150 0 0 {name=CC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -180 0 0 {name=l34 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 680 -120 0 0 {name=l35 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -150 0 0 {name=CC3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -180 0 0 {name=l36 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 760 -120 0 0 {name=l37 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -150 0 0 {name=CC4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -180 0 0 {name=l38 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 840 -120 0 0 {name=l39 sig_type=std_logic lab=OUT}
+T {Cc: four separate 25 x 25 um MIM cells of 1.25 pF in parallel, 5 pF, each with its own mismatch draw. 5 pF with twice the pair current of a 2.5 pF design: the same unity-gain frequency and half the sampled white noise; slew 12 V/us} 660 -90 0 0 0.2 0.2 {}

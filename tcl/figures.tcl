@@ -116,10 +116,36 @@ proc loop {options} {
     }
 }
 
+# Settling of one integrator over its output range in a test mode: its output read once a
+# clock in its hold phase, in the run at the bench clock and in the reference run at a clock
+# -scale times slower, from clock -skip on, -count of them.
+proc settle {options} {
+    set integrator [option $options integrator]
+    set node [expr {$integrator == 1 ? "v(xdut.v1)" : "v(vout)"}]
+    set scale [option $options scale]
+    set fast [table $options settle_int${integrator}_fast.txt]
+    set slow [table $options settle_int${integrator}_slow.txt]
+    set first [expr {[option $options first] + [option $options skip] * [option $options period]}]
+    set at [instants $first [option $options period] [option $options count]]
+    set fast_samples [sample [column $fast time] [column $fast $node] $at]
+    set slow_samples [sample [column $slow time] [column $slow $node] [lmap instant $at {expr {$instant * $scale}}]]
+    set found [residuals $fast_samples $slow_samples]
+    set worst 0.0
+    foreach value $found {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    say residual_pct [expr {100.0 * [tcl::mathfunc::double [::tcl::mathop::+ {*}$found]] / [llength $found]}]
+    say residual_worst_pct [expr {100.0 * $worst}]
+    say out_low [tcl::mathfunc::min {*}$fast_samples]
+    say out_high [tcl::mathfunc::max {*}$fast_samples]
+}
+
 set bench [lindex $argv 0]
 set options [lrange $argv 1 end]
-if {$bench ni {tone function corner50 step startup supply loop} || [llength $options] % 2} {
-    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|startup|supply|loop ?-option value ...?"
+if {$bench ni {tone function corner50 step startup supply loop settle} || [llength $options] % 2} {
+    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|startup|supply|loop|settle ?-option value ...?"
     exit 2
 }
 if {[catch {$bench $options} message]} {

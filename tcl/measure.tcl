@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::kulna::measure {
     namespace export read_table column instants sample tone thd gain_db selectivity_db step_common \
-        step_per_clock average settle_time read_rows read_complex loop_gain phase_margin
+        step_per_clock average settle_time read_rows read_complex loop_gain phase_margin residuals
 }
 
 # TABLES
@@ -269,6 +269,25 @@ proc ::kulna::measure::settle_time {at samples target tolerance start} {
         }
     }
     return [expr {max(0.0, $settled - $start)}]
+}
+
+# Unsettled share of each clock's step: a run's steps against those of a reference run at a
+# slower clock, both read once a clock at the same point of the clock. Each step is
+# fast / reference - 1, negative where the transfer fell short.
+proc ::kulna::measure::residuals {fast reference} {
+    if {[llength $fast] != [llength $reference] || [llength $fast] < 2} {
+        error "measure: residuals needs two equal records of two or more samples"
+    }
+    set found {}
+    foreach previous [lrange $fast 0 end-1] next [lrange $fast 1 end] \
+            reference_previous [lrange $reference 0 end-1] reference_next [lrange $reference 1 end] {
+        set step [expr {$reference_next - $reference_previous}]
+        if {abs($step) < 1e-6} {
+            error "measure: the reference makes no step from $reference_previous"
+        }
+        lappend found [expr {($next - $previous) / $step - 1.0}]
+    }
+    return $found
 }
 
 # LOOP GAIN

@@ -6,7 +6,11 @@ set here [file dirname [file normalize [info script]]]
 set log [file join [pwd] build tcltest.out]
 file mkdir [file dirname $log]
 file delete $log
-tcltest::configure -testdir $here -singleproc 0 -outfile $log -errfile $log
+# Cases that write files write them here, never in the checkout.
+set scratch [file join [pwd] build tcltest]
+file delete -force $scratch
+file mkdir $scratch
+tcltest::configure -testdir $here -tmpdir $scratch -singleproc 0 -outfile $log -errfile $log
 tcltest::runAllTests
 
 set stream [open $log r]

@@ -162,6 +162,23 @@ test settle-2 {still outside at the end fails} -body {
     settle_time {1 2 3} {0.9 0.9 1.0} 0.9 0.05 0
 } -returnCodes error -match glob -result {*not within*}
 
+# SETTLING RESIDUALS
+test residuals-1 {each step against the reference's, short steps negative} -body {
+    lmap value [residuals {0.6 0.6999 0.8 0.8998} {0.6 0.7 0.8 0.9}] {format %.4f [expr {100 * $value}]}
+} -result {-0.1000 0.1000 -0.2000}
+
+test residuals-2 {falling steps: a short fall is negative too} -body {
+    lmap value [residuals {0.9 0.8002 0.7003} {0.9 0.8 0.7}] {format %.4f [expr {100 * $value}]}
+} -result {-0.2000 -0.1000}
+
+test residuals-3 {records of unequal length fail} -body {
+    residuals {0.6 0.7 0.8} {0.6 0.7}
+} -returnCodes error -match glob -result {*two equal records*}
+
+test residuals-4 {a reference with no step fails} -body {
+    residuals {0.6 0.7} {0.6 0.6}
+} -returnCodes error -match glob -result {*makes no step*}
+
 # LOOP GAIN
 proc margin_of_runs {name} {
     set voltage [read_complex [file join $::here cases ${name}_v.txt]]

@@ -1,0 +1,169 @@
+* kulna-biquad ratios: charge-transfer capacitances of the array and each virtual ground's parasitic
+
+* The array, its clock and mode logic, the op-amps' inputs and the wire estimates, in mode 00,
+* with V1, VOUT, VG1 and VG2 held by bench sources at their operating levels.
+* Each sampling branch is the charge it moves into its virtual ground a clock, per volt of its
+* input from SG, with the clock running: VIN, V1 and VOUT in turn sit 0.2 V above and below SG,
+* and half the difference cancels injection. Couplings that a plate's node keeps to a virtual
+* ground move no net charge over a clock, so they drop out. The integrating capacitors CA and
+* CB are the capacitance from each output onto its virtual ground in its hold phase, and each
+* parasitic is all else on the virtual ground in its active phase; these two come from a
+* 100 kHz AC volt with the clock held.
+
+.include ../supplies.spice
+
+* CLOCK AND MODE
+* Held by vclk for the AC runs, running from brun for the transfers: 2 MHz, rising at 125 ns +
+* k x 500 ns with 1 ns edges. A pulse source's breakpoints drop ngspice to first order at every
+* edge, which with reltol at its default moved the branches' charges by up to 1.5 %.
+vclk clk_source clk_run 0
+brun clk_run 0 v = {vdd} * (0.5 + 0.5 * tanh(100 * sin(2 * pi * 2e6 * (time - 125n))))
+rclk clk_source clk 50
+vmode mode_source 0 0
+rmode1 mode_source mode1 1k
+rmode0 mode_source mode0 1k
+rirst mode_source irst 1k
+
+* BLOCKS
+xclock vdd 0 clk p1 p1_b p2 p2_b p1e p1e_b p2e p2e_b clkgen
+xmode vdd 0 mode1 mode0 irst p1 p1_b p2 p2_b p1e p1e_b p2e p2e_b
++ k1 k1_b k2 k2_b k1e k1e_b k2e k2e_b l1 l1_b l2 l2_b l1e l1e_b l2e l2e_b
++ n1 n1_b t1 t1_b ra ra_b rb rb_b sel1 sel1_b sel2 sel2_b modectl
+xarray vdd 0 vin sg vb v1 vg1 vout vg2
++ k1 k1_b k2 k2_b k1e k1e_b k2e k2e_b l1 l1_b l2 l2_b l1e l1e_b l2e l2e_b
++ n1 n1_b t1 t1_b ra ra_b rb rb_b sc_array
+xbias vdd 0 iref vbp bias
+xa1 vdd 0 vb vg1 v1 vbp ota
+xa2 vdd 0 vb vg2 vout vbp ota
+xmux vdd 0 v1 vout tout sel1 sel1_b sel2 sel2_b testmux
+xwires 0 vin vout sg vb vbp v1 vg1 vg2 tout
++ k1 k1_b k2 k2_b k1e k1e_b k2e k2e_b l1 l1_b l2 l2_b l1e l1e_b l2e l2e_b
++ n1 n1_b t1 t1_b ra ra_b rb rb_b sel1 sel1_b sel2 sel2_b kulna_wires
+.include ../../spice/kulna_wires.spice
+ctester tout 0 10p
+
+* HELD NODES
+* Each level changes in the middle of P2 just before its two measured clocks, which start
+* with P1 and end with P2.
+vin vin_source 0 dc 0.9 ac 0 pwl(0 0.9 1500n 0.9 1501n 1.1 3000n 1.1 3001n 0.7 4500n 0.7 4501n 0.9)
+rin vin_source vin 1k
+vv1 v1 0 dc 0.9 ac 0 pwl(0 0.9 4500n 0.9 4501n 1.1 6000n 1.1 6001n 0.7 7500n 0.7 7501n 0.9)
+vvout vout 0 dc 0.9 ac 0 pwl(0 0.9 7500n 0.9 7501n 1.1 9000n 1.1 9001n 0.7)
+vvg1 vg1 0 dc 0.6 ac 0
+vvg2 vg2 0 dc 0.6 ac 0
+
+.option reltol=1e-4
+.control
+set noaskquit
+op
+let supply = v(vdd)
+setplot const
+let high = op1.supply
+set omega = 628318.530718
+
+* y_NODE_PHASE_GROUND: capacitance from NODE into virtual ground GROUND, in fF
+alter vclk dc = high
+alter vsg acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(sg)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(sg)))
+set y_sg_p1_1 = "$&found1"
+set y_sg_p1_2 = "$&found2"
+alter vsg acmag = 0
+alter vv1 acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(v1)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(v1)))
+set y_v1_p1_1 = "$&found1"
+set y_v1_p1_2 = "$&found2"
+alter vv1 acmag = 0
+alter vvout acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(vout)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(vout)))
+set y_vout_p1_1 = "$&found1"
+set y_vout_p1_2 = "$&found2"
+alter vvout acmag = 0
+alter vvg1 acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(vg1)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(vg1)))
+set y_vg1_p1_1 = "$&found1"
+set y_vg1_p1_2 = "$&found2"
+alter vvg1 acmag = 0
+alter vvg2 acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(vg2)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(vg2)))
+set y_vg2_p1_1 = "$&found1"
+set y_vg2_p1_2 = "$&found2"
+alter vvg2 acmag = 0
+
+alter vclk dc = 0
+alter vsg acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(sg)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(sg)))
+set y_sg_p2_1 = "$&found1"
+set y_sg_p2_2 = "$&found2"
+alter vsg acmag = 0
+alter vv1 acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(v1)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(v1)))
+set y_v1_p2_1 = "$&found1"
+set y_v1_p2_2 = "$&found2"
+alter vv1 acmag = 0
+alter vvout acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(vout)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(vout)))
+set y_vout_p2_1 = "$&found1"
+set y_vout_p2_2 = "$&found2"
+alter vvout acmag = 0
+alter vvg1 acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(vg1)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(vg1)))
+set y_vg1_p2_1 = "$&found1"
+set y_vg1_p2_2 = "$&found2"
+alter vvg1 acmag = 0
+alter vvg2 acmag = 1
+ac lin 1 100k 100k
+let found1 = 1e15 * abs(imag(i(vvg1))) / ($omega * abs(v(vg2)))
+let found2 = 1e15 * abs(imag(i(vvg2))) / ($omega * abs(v(vg2)))
+set y_vg2_p2_1 = "$&found1"
+set y_vg2_p2_2 = "$&found2"
+alter vvg2 acmag = 0
+
+* TRANSFERS
+alter vclk dc = 0
+tran 1n 10.3u
+meas tran q_vin_up integ i(vvg1) from=1625n to=2625n
+meas tran q_vin_down integ i(vvg1) from=3125n to=4125n
+meas tran q_v1_up integ i(vvg1) from=4625n to=5625n
+meas tran q_v1_down integ i(vvg1) from=6125n to=7125n
+meas tran q2_v1_up integ i(vvg2) from=4625n to=5625n
+meas tran q2_v1_down integ i(vvg2) from=6125n to=7125n
+meas tran q_vout_up integ i(vvg1) from=7625n to=8625n
+meas tran q_vout_down integ i(vvg1) from=9125n to=10125n
+
+* two clocks a window, 0.4 V between the windows of a pair
+let c1 = 1e15 * abs(q_vin_up - q_vin_down) / (2 * 0.4)
+let c4 = 1e15 * abs(q_v1_up - q_v1_down) / (2 * 0.4)
+let c2 = 1e15 * abs(q2_v1_up - q2_v1_down) / (2 * 0.4)
+let c3 = 1e15 * abs(q_vout_up - q_vout_down) / (2 * 0.4)
+let ca = $y_v1_p2_1
+let cb = $y_vout_p1_2
+let cp1 = $y_vg1_p1_1 - ca - c4 - c3 - c1
+let cp2 = $y_vg2_p2_2 - cb - c2
+echo "c1_ff = $&c1"
+echo "c2_ff = $&c2"
+echo "c3_ff = $&c3"
+echo "c4_ff = $&c4"
+echo "ca_ff = $&ca"
+echo "cb_ff = $&cb"
+echo "cp1_ff = $&cp1"
+echo "cp2_ff = $&cp2"
+.endc
+.end

@@ -1,0 +1,42 @@
+* kulna-biquad settle_int1: first integrator's settling over its output range, test mode 01
+
+.include ../supplies.spice
+
+* CLOCK, MODE AND INPUT
+* Times scale with the clock period; scale = 2 is a clock at half the rate, whose transfers
+* have settled fully and serve as the reference.
+* Clock k rises at 250 ns + k x 500 ns. Reset ends in the middle of P2 of clock 3. VIN sits at
+* SG + 0.4 V for the samples that end P2 of clocks 3 to 9 and at SG - 0.4 V for clocks 10 to
+* 16, so A1 steps 0.1 V up in P1 of clocks 4 to 10 (0.6 to 1.3 V) and down in 11 to 17.
+.param scale = 1
+vclk clk_source 0 pulse(0 {vdd} {250n * scale} 1n 1n {249n * scale} {500n * scale})
+rclk clk_source clk 50
+vin vin_source 0 pwl(0 0.9 {1875n * scale} 0.9 {1876n * scale} 1.3 {5375n * scale} 1.3
++ {5376n * scale} 0.5 {8875n * scale} 0.5 {8876n * scale} 0.9)
+rin vin_source vin 1k
+vmode1 mode1_source 0 0
+rmode1 mode1_source mode1 1k
+vmode0 mode0_source 0 {vdd}
+rmode0 mode0_source mode0 1k
+virst irst_source 0 pwl(0 {vdd} {2125n * scale} {vdd} {2126n * scale} 0)
+rirst irst_source irst 1k
+
+* LOADS
+cadc vout 0 2p
+ctester tout 0 10p
+
+xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
+.include ../../spice/kulna_biquad.spice
+
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 9.8u
+wrdata settle_int1_fast.txt v(xdut.v1)
+alterparam scale = 2
+reset
+tran 4n 19.6u
+wrdata settle_int1_slow.txt v(xdut.v1)
+.endc
+.end

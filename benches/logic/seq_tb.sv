@@ -1,0 +1,269 @@
+// Self-checking bench of kulna_seq driving the biquad model, with a tester on VIN and TOUT.
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+    localparam real SG = 0.9;
+    localparam real VB = 0.6;
+    localparam real TEST_STEP = 0.2;   // V, the tester's input step from SG
+    localparam real RATIO_1 = 0.25;    // C1/CA, 4/16 units
+    localparam real RATIO_2 = 4.0 / 36.0;  // C2/CB
+    localparam int RUN_CLOCKS = 16 + 16 + 512;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic start = 1'b0;
+    logic mode1, mode0, irst, busy;
+    real vin = SG;
+    real vout, tout;
+
+    kulna_seq sequencer (
+        .CLK(clk), .RST_N(rst_n), .START(start),
+        .MODE1(mode1), .MODE0(mode0), .IRST(irst), .BUSY(busy)
+    );
+
+    kulna_biquad filter (
+        .VIN(vin), .SG(SG), .VB(VB), .CLK(clk), .MODE1(mode1), .MODE0(mode0), .IRST(irst),
+        .VOUT(vout), .TOUT(tout)
+    );
+
+    // 2 MHz
+    always #250 clk = !clk;
+
+    integer checks = 0;
+    integer failures = 0;
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0d ns: %s", $time, what);
+        end
+    endtask
+
+    // OUTPUT RECORD
+    // The sequencer's pins 1 ns after each rising edge, one entry a clock.
+    logic [3:0] pins [$];
+    bit recording = 1'b0;
+    always @(posedge clk) begin
+        #1;
+        if (recording)
+            pins.push_back({mode1, mode0, irst, busy});
+    end
+
+    // Checks that the record holds one whole run: mode 01 for 16 clocks and mode 10 for 16,
+    // each with IRST for its first 4, then mode 11 for 512, then mode 00 with BUSY low.
+    task automatic check_run(input int first, input string name);
+        int clock;
+        logic [3:0] expected, got;
+        int index;
+        int wrong = 0;
+        for (clock = 0; clock < RUN_CLOCKS + 2; clock++) begin
+            if (clock < 16)
+                expected = {2'b01, clock < 4, 1'b1};
+            else if (clock < 32)
+                expected = {2'b10, clock - 16 < 4, 1'b1};
+            else if (clock < RUN_CLOCKS)
+                expected = 4'b1101;
+            else
+                expected = 4'b0000;
+            got = 4'bxxxx;
+            index = first + clock;
+            if (index < pins.size())
+                got = pins[index];
+            if (got !== expected) begin
+                if (wrong < 5)
+                    $display("FAIL: %s clock %0d: MODE1 MODE0 IRST BUSY = %b, not %b", name, clock, got, expected);
+                wrong++;
+            end
+        end
+        check(wrong == 0, {name, ": window order and lengths"});
+    endtask
+
+    // Index of the first recorded clock with BUSY high from a given clock on; -1 if none.
+    function automatic int busy_from(input int from);
+        logic [3:0] entry;
+        for (int clock = from; clock < pins.size(); clock++) begin
+            entry = pins[clock];
+            if (entry[0] === 1'b1)
+                return clock;
+        end
+        return -1;
+    endfunction
+
+    // TESTER
+    // The tester counts clocks from BUSY's rise. Integrator 1 (C1 samples VIN at the end of P2):
+    // VIN changes on falling edges, SG + 200 mV from the last IRST clock for 4 samples, then
+    // SG - 200 mV for 4; TOUT is read 2 ns before the rising edges of clocks 4 to 12.
+    // Integrator 2 (C2 samples VIN at the end of P1): VIN changes on the rising edges of clocks
+    // 20, 24 and 28; TOUT is read 2 ns before the falling edges of clocks 20 to 28.
+    real reads1 [0:8];
+    real reads2 [0:8];
+
+    task automatic tester_window_1();
+        // from the rise of clock 0
+        repeat (3) @(posedge clk);
+        @(negedge clk) vin = SG + TEST_STEP;  // clock 3
+        fork
+            begin
+                repeat (4) @(negedge clk);
+                vin = SG - TEST_STEP;         // clock 7
+                repeat (4) @(negedge clk);
+                vin = SG;                     // clock 11
+            end
+            begin
+                for (int read = 0; read < 9; read++) begin
+                    #248;
+                    reads1[read] = tout;     // 2 ns before the rise of clock 4 + read
+                    @(posedge clk);
+                    #250;
+                end
+            end
+        join
+    endtask
+
+    real step;
+
+    task automatic check_steps();
+        real plus, minus;
+        plus = (reads1[4] - reads1[0]) / 4.0;
+        minus = (reads1[8] - reads1[4]) / 4.0;
+        step = (plus - minus) / 2.0;
+        $display("integrator 1: step %.4f mV a clock, ratio %.5f (C1/CA %.5f)", 1e3 * step, step / TEST_STEP, RATIO_1);
+        check(step / TEST_STEP > 0.99 * RATIO_1 && step / TEST_STEP < 1.01 * RATIO_1, "integrator 1 step within 1 % of C1/CA");
+        plus = (reads2[4] - reads2[0]) / 4.0;
+        minus = (reads2[8] - reads2[4]) / 4.0;
+        step = (plus - minus) / 2.0;
+        $display("integrator 2: step %.4f mV a clock, ratio %.5f (C2/CB %.5f)", 1e3 * step, step / TEST_STEP, RATIO_2);
+        check(step / TEST_STEP > 0.99 * RATIO_2 && step / TEST_STEP < 1.01 * RATIO_2, "integrator 2 step within 1 % of C2/CB");
+    endtask
+
+    task automatic tester_window_2();
+        // from the rise of clock 20
+        vin = SG + TEST_STEP;
+        fork
+            begin
+                repeat (4) @(posedge clk);
+                vin = SG - TEST_STEP;         // clock 24
+                repeat (4) @(posedge clk);
+                vin = SG;                     // clock 28
+            end
+            begin
+                for (int read = 0; read < 9; read++) begin
+                    #248;
+                    reads2[read] = tout;     // 2 ns before the fall of clock 20 + read
+                    @(posedge clk);
+                end
+            end
+        join
+    endtask
+
+    // TRACE
+    // With +trace=PATH, VIN, TOUT and the sequencer's pins every 10 ns through the first 40
+    // clocks of the first run, from 10 ns after BUSY rises, for the datasheet's figure.
+    integer trace = 0;
+    string trace_path;
+    initial begin
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            $fdisplay(trace, "time_us vin tout mode1 mode0 irst busy");
+            @(posedge busy);
+            #10;
+            repeat (4000) begin
+                $fdisplay(trace, "%.3f %.6f %.6f %0d %0d %0d %0d", $realtime * 1.0e-3, vin, tout,
+                    mode1, mode0, irst, busy);
+                #10;
+            end
+            $fclose(trace);
+        end
+    end
+
+    // SEQUENCE
+    int first;
+    int clocks_before;
+
+    initial begin
+        // reset, then one run
+        repeat (3) @(posedge clk);
+        #100 rst_n = 1'b1;
+        recording = 1'b1;
+        repeat (4) @(posedge clk);
+        #2;
+        check(pins.size() == 4 && pins[3] === 4'b0000, "idle after reset: mode 00, IRST and BUSY low");
+
+        @(negedge clk);
+        clocks_before = pins.size();
+        start = 1'b1;
+        @(posedge busy);
+        fork
+            begin
+                #2;
+                first = busy_from(0);
+                // START rose in clock clocks_before - 1; two synchroniser stages, then the window register
+                check(first == clocks_before + 2, "BUSY rises on the third rising edge after START");
+            end
+            tester_window_1();
+            begin
+                repeat (20) @(posedge clk);
+                tester_window_2();
+            end
+        join
+        check_steps();
+
+        // START falls and rises again during the run, and is held high past its end: neither
+        // starts another run
+        start = 1'b0;
+        repeat (100) @(posedge clk);
+        start = 1'b1;
+        wait (busy === 1'b0);
+        repeat (10) @(posedge clk);
+        #2;
+        check_run(first, "run 1");
+        check(busy_from(first + RUN_CLOCKS) == -1, "a START rise during a run, held high past its end, starts no second run");
+
+        // a new rise starts the next run
+        start = 1'b0;
+        repeat (3) @(posedge clk);
+        @(negedge clk) start = 1'b1;
+        @(posedge busy);
+        #2;
+        first = busy_from(first + RUN_CLOCKS);
+        @(negedge clk) start = 1'b0;
+        wait (busy === 1'b0);
+        repeat (4) @(posedge clk);
+        #2;
+        check_run(first, "run 2");
+
+        // reset during a run: every pin drops at once and stays so until a new START rise
+        start = 1'b1;
+        @(posedge busy);
+        start = 1'b0;
+        repeat (20) @(posedge clk);
+        #100 rst_n = 1'b0;
+        #1;
+        check({mode1, mode0, irst, busy} === 4'b0000, "reset during a run drops MODE, IRST and BUSY at once");
+        repeat (2) @(posedge clk);
+        #100 rst_n = 1'b1;
+        repeat (20) @(posedge clk);
+        #1;
+        check({mode1, mode0, irst, busy} === 4'b0000, "after a reset the sequencer stays idle");
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(posedge clk);
+        #1;
+        check(busy === 1'b1 && {mode1, mode0} === 2'b01 && irst === 1'b1, "a START rise after a reset starts a run");
+
+        $display("checks = %0d", checks);
+        $display("bench_failures = %0d", failures);
+        $finish;
+    end
+
+    // A bound on the whole bench, by clocks
+    initial begin
+        repeat (4000) @(posedge clk);
+        $display("FAIL: the bench ran out of clocks");
+        $display("checks = %0d", checks);
+        $display("bench_failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule

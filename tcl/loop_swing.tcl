@@ -1,0 +1,47 @@
+# Worst phase margin of each op-amp in each loop run folder, by state: the loop bench's own
+# figures (post.log) from a run with the outputs held at other levels (make loop-swing).
+# Usage: tclsh tcl/loop_swing.tcl RUNS, where RUNS holds one folder a corner and level.
+
+proc worst {path} {
+    if {![file readable $path]} {
+        error "loop_swing: no $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set result {}
+    foreach amp {1 2} {
+        set found {}
+        foreach {whole state margin} [regexp -all -inline -line "^pm${amp}_(p\[12\]_\\S+)_deg = (\\S+)\$" $text] {
+            if {![string is double -strict $margin]} {
+                error "loop_swing: $path gives A$amp in $state '$margin'"
+            }
+            lappend found [list $state $margin]
+        }
+        if {[llength $found] != 16} {
+            error "loop_swing: $path has [llength $found] states of A$amp, not 16"
+        }
+        lappend result [lindex [lsort -real -index 1 $found] 0]
+    }
+    return $result
+}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh tcl/loop_swing.tcl RUNS"
+    exit 2
+}
+set folders [lsort [glob -nocomplain -type d [file join [lindex $argv 0] *]]]
+if {[llength $folders] == 0} {
+    puts stderr "Error: no run folders in [lindex $argv 0]"
+    exit 1
+}
+puts "# Worst state of each op-amp, nominal devices (no mismatch), from tcl/loop_swing.tcl"
+puts [format "%-22s %-18s %8s %-18s %8s" run A1_state A1_deg A2_state A2_deg]
+foreach folder $folders {
+    if {[catch {worst [file join $folder post.log]} found]} {
+        puts stderr "Error: $found"
+        exit 1
+    }
+    lassign $found one two
+    puts [format "%-22s %-18s %8.2f %-18s %8.2f" [file tail $folder] {*}$one {*}$two]
+}
