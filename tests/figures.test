@@ -69,4 +69,7 @@ test figures-7 {settle: a read past the reference run fails} -body {
     figures settle -dir $folder -integrator 1 -scale 2 -first 0 -period 1 -skip 0 -count 5
 } -returnCodes error -match glob -result {*outside the run*}
 
+foreach name {settle_a settle_b settle_c} {
+    removeDirectory $name
+}
 cleanupTests

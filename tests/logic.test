@@ -5,6 +5,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl logic.tcl]
 source [file join $here .. flow run.tcl]
 
+set scratch [file join [temporaryDirectory] logic_cases]
+file mkdir $scratch
+
 proc write {path text} {
     file mkdir [file dirname $path]
     set stream [open $path w]
@@ -34,7 +37,7 @@ proc flow_folder {name args} {
         report {{"finish__timing__setup__ws": 11.18, "finish__timing__hold__ws": 0.097, "finish__design__instance__area__stdcell": 1098.5, "finish__design__instance__count__stdcell": 112}} \
         final "Corner: slow\nslack 11.18\nCorner: fast\nslack 0.10\n" \
         sdc "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"] $args]
-    set folder [file join [temporaryDirectory] $name]
+    set folder [file join $::scratch $name]
     write [file join $folder logs sky130hd kulna_seq base 5_2_route.json] [dict get $parts route]
     write [file join $folder logs sky130hd kulna_seq base 6_report.json] [dict get $parts report]
     write [file join $folder reports sky130hd kulna_seq base 6_finish.rpt] [dict get $parts final]
@@ -68,4 +71,5 @@ test flow-6 {a missing report fails} -body {
     ::kulna::flow::figures $folder
 } -returnCodes error -match glob -result {*no report*6_report.json}
 
+file delete -force $scratch
 cleanupTests

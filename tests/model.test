@@ -4,6 +4,9 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl response.tcl]
 
+set scratch [file join [temporaryDirectory] model_cases]
+file mkdir $scratch
+
 proc write {path text} {
     file mkdir [file dirname $path]
     set stream [open $path w]
@@ -26,15 +29,15 @@ proc corner50_table {path input output} {
 
 # DECKS
 test deck-1 {the title stays first, the corner's files follow, relative includes become absolute} -body {
-    set folder [makeDirectory decks]
+    set folder [file join $::scratch decks]
     set path [write [file join $folder benches bench.sp] "* a bench\n.include ../supplies.spice\n.include \"/opt/x.spice\"\nr1 a 0 1k\n.end\n"]
     set lines [split [::kulna::model::deck $path /run/header.spice /run/cells.spice] \n]
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] [lindex $lines 5]
 } -result [list "* a bench" {.include "/run/header.spice"} {.include "/run/cells.spice"} \
-    ".include \"[file normalize [file join [temporaryDirectory] decks supplies.spice]]\"" {.include "/opt/x.spice"} {r1 a 0 1k}]
+    ".include \"[file normalize [file join $::scratch decks supplies.spice]]\"" {.include "/opt/x.spice"} {r1 a 0 1k}]
 
 test deck-2 {a missing deck fails} -body {
-    ::kulna::model::deck [file join [temporaryDirectory] no_such.sp] h n
+    ::kulna::model::deck [file join $::scratch no_such.sp] h n
 } -returnCodes error -match glob -result {*no_such.sp*}
 
 test figure-1 {a figure the bench did not print fails} -body {
@@ -47,15 +50,15 @@ test figure-2 {a figure that is no number fails} -body {
 
 # GAIN ON THE CORNER50 RECORD
 test corner50-1 {a tone at 0.7071 of the input reads -3.01 dB} -body {
-    format %.3f [::kulna::model::corner50_gain [corner50_table [file join [temporaryDirectory] c50a.txt] 0.4 0.28284]]
+    format %.3f [::kulna::model::corner50_gain [corner50_table [file join $::scratch c50a.txt] 0.4 0.28284]]
 } -result -3.010
 
 test corner50-2 {input and output the other way round read +3.01 dB} -body {
-    format %.3f [::kulna::model::corner50_gain [corner50_table [file join [temporaryDirectory] c50b.txt] 0.28284 0.4]]
+    format %.3f [::kulna::model::corner50_gain [corner50_table [file join $::scratch c50b.txt] 0.28284 0.4]]
 } -result 3.010
 
 test corner50-3 {a record that ends before the last read fails} -body {
-    set path [file join [temporaryDirectory] c50c.txt]
+    set path [file join $::scratch c50c.txt]
     corner50_table $path 0.4 0.3
     set stream [open $path r]
     set lines [lrange [split [read $stream] \n] 0 120]
@@ -68,16 +71,17 @@ test corner50-3 {a record that ends before the last read fails} -body {
 set good "A1_GAIN 2249\nA2_GAIN 2226\nA1_RESIDUAL -8.4e-5\nA2_RESIDUAL -2.8e-5\nOUT_LOW 0.03\nOUT_HIGH 1.8\nC1 833.9\nC2 832\nC3 833.8\nC4 834.1\nCA 3344.2\nCB 7520.3\nCP1 439.2\nCP2 430.7\n"
 
 test parameters-1 {a whole file reads by name} -body {
-    set parameters [::kulna::response::read_parameters [write [file join [temporaryDirectory] p1.txt] $good]]
+    set parameters [::kulna::response::read_parameters [write [file join $::scratch p1.txt] $good]]
     list [dict get $parameters CA] [dict get $parameters A2_RESIDUAL] [dict size $parameters]
 } -result {3344.2 -2.8e-5 14}
 
 test parameters-2 {a missing parameter fails} -body {
-    ::kulna::response::read_parameters [write [file join [temporaryDirectory] p2.txt] [string map {"CP2 430.7\n" ""} $good]]
+    ::kulna::response::read_parameters [write [file join $::scratch p2.txt] [string map {"CP2 430.7\n" ""} $good]]
 } -returnCodes error -match glob -result {*has no CP2*}
 
 test parameters-3 {a garbled value fails} -body {
-    ::kulna::response::read_parameters [write [file join [temporaryDirectory] p3.txt] [string map {"CA 3344.2" "CA 3344,2"} $good]]
+    ::kulna::response::read_parameters [write [file join $::scratch p3.txt] [string map {"CA 3344.2" "CA 3344,2"} $good]]
 } -returnCodes error -match glob -result {*holds 'CA 3344,2'*}
 
+file delete -force $scratch
 cleanupTests
