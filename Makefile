@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
-	model-response loop-swing count-search feedthrough thd-spectrum plots clean
+	model-response settle-swing loop-swing count-search feedthrough thd-spectrum plots clean
 
 all: netlist layout
 
@@ -99,14 +99,20 @@ noise-check: netlist layout
 	NOISE_CHECK_MS=2 signoff sim benches/noise_check.toml noise_check --corner tt,ff_hot --samples 0 2>&1 | tee build/noise_check.log
 
 # MODEL AND DATASHEET RECORDS
-# Outside CI; each record is kept in doc/records/ with the run that made it.
-MODEL_RUNS := build/signoff/kulna_biquad.sim.model/spec/model
+# Outside CI; each record is kept in doc/records/ with the run that made it. The model's
+# parameters and the transistor benches' tones come from the last make test.
+SPEC_RUNS := build/signoff/kulna_biquad/spec
+MODEL_RUNS := $(SPEC_RUNS)/model
 
-# The model's gain from 1 kHz to 995 kHz at each corner's parameters (about 10 minutes).
-model-response: netlist layout
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot
+# The model's gain from 1 kHz to 995 kHz at each corner's parameters (about 2 minutes).
+model-response:
 	tclsh tcl/response.tcl doc/records/model_response.txt tt $(MODEL_RUNS)/tt/model_parameters.txt \
 		ss_cold $(MODEL_RUNS)/ss_cold/model_parameters.txt ff_hot $(MODEL_RUNS)/ff_hot/model_parameters.txt
+
+# Each integrator's settling over its output range at the largest input step, three corners.
+settle-swing: netlist layout
+	{ signoff sim $(CONFIG) settle_int1 --corner tt,ss_cold,ff_hot; \
+	  signoff sim $(CONFIG) settle_int2 --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/settle_swing.txt
 
 # Phase margin with each op-amp's output held at 0.5 V and at 1.3 V, every state, three corners.
 loop-swing: netlist layout
@@ -127,16 +133,15 @@ feedthrough: netlist layout
 	signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot 2>&1 | tee doc/records/feedthrough.txt
 
 # The THD bench's spectrum at its worst corner, for the datasheet.
-thd-spectrum: netlist layout
-	signoff sim $(CONFIG) tone --corner ss_cold
-	tclsh tools/spectrum.tcl build/signoff/kulna_biquad.sim.tone/spec/tone/ss_cold/tone.txt > doc/records/thd_spectrum_ss_cold.txt
+thd-spectrum:
+	tclsh tools/spectrum.tcl $(SPEC_RUNS)/tone/ss_cold/tone.txt > doc/records/thd_spectrum_ss_cold.txt
 
-# The datasheet's curves from the records above and the last signoff run (make test).
+# The datasheet's curves from the records above and the last make test.
 plots:
 	@mkdir -p build/plots
 	tclsh tcl/logic.tcl build/plots > /dev/null
 	vvp -n build/plots/seq_tb.vvp +trace=build/plots/tester_trace.txt > /dev/null
-	tclsh tools/transistor_points.tcl build/signoff/kulna_biquad/report.json > build/plots/transistor_points.txt
+	tclsh tools/transistor_points.tcl $(SPEC_RUNS) > build/plots/transistor_points.txt
 	gnuplot -e "response='doc/records/model_response.txt'; points='build/plots/transistor_points.txt'; spectrum='doc/records/thd_spectrum_ss_cold.txt'; trace='build/plots/tester_trace.txt'; folder='doc'" tools/plots.gp
 
 clean:

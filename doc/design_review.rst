@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and reviewed again by reading alone. The landed design was then measured against the plan, which gave findings T1 to T5. Each finding that held is listed below with the fix that the design carries and the run that covers it. Figures come from ``signoff run`` and ``signoff sim`` runs of 2026-12-25 on the final design, with the capacitor array extracted from its layout and every other block on its schematic, unless a row says otherwise. The noise figures are estimates, since ngspice has no periodic noise analysis.
+The plan was reviewed before design work by working concrete cases through it, and reviewed again by reading alone. The landed design was then measured against the plan, which gave findings T1 to T5, and the drawn design was reviewed in turn, which gave U1 to U5. Each finding that held is listed below with the fix that the design carries and the run that covers it. Figures come from ``signoff run`` and ``signoff sim`` runs of 2026-12-25 on the final design, with the capacitor array extracted from its layout and every other block on its schematic, unless a row says otherwise. The noise figures are estimates, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,31 @@ The plan was reviewed before design work by working concrete cases through it, a
      - Medium
      - The cross-check (``make noise-check``) found three terms, each mended in ``tcl/noise.tcl`` with a tcltest case: A2's output noise in P1 reaches VOUT as C3's charge; the takeback uses the feedback factor measured with the parasitic; A2's sampled output noise reaches VOUT directly, since the hold phase replaces it before C3 takes V2.
      - Record ``doc/records/noise_check.txt``: with seeded white sources on each op-amp's input, the transient's in-band rms at VOUT against the mended estimate: A1 -0.66 dB and A2 -0.91 dB at tt (2 ms), A1 -0.49 dB and A2 -0.85 dB at ff_hot (1.3 ms, as a transient stopped there), so the estimate reads high by under 1 dB. Before the mend A2 read 3.7 dB low at tt. The 1/f part is not in the transient and stays with the estimate.
+   * - U1
+     - The settling bench described small steps only (0.1 V), while the filter kicks the top plates by up to 0.28 V and moves V1 by up to 0.4 V.
+     - Low
+     - Benches settle_int1 and settle_int2 step each integrator in its test mode over its whole output range (0.6 to 1.3 V) at the largest input step (VIN at SG +/- 0.4 V, 0.1 V and 44 mV a clock), against a clock at half the rate. The model takes the mean residual of each as its settling parameter.
+     - ``make settle-swing``, record ``doc/records/settle_swing.txt``: mean residual 0.008, 0.010 and 0.006 % for integrator 1 and 0.003, 0.004 and 0.003 % for integrator 2 at tt, ss_cold and ff_hot, the worst single step 0.019 % (ff_hot). The filter's own kicks are larger than a test mode's, so a copy of the corner50 deck with its clock and tone at half rate was run once at tt, outside CI and not kept as a target: -3.0196 dB against -3.0195 dB at 2 MHz, so settling moves the 50 kHz gain by under 0.001 dB.
+   * - U2
+     - The count search assumed 60 fF at each virtual ground; the extracted array has about 360 fF.
+     - Low
+     - The search rerun at 360 fF and at 440 fF (bench ratios' figure with the op-amps' inputs and wires). The drawn counts stay.
+     - ``make count-search``, record ``doc/records/count_search_parasitic.txt``: the drawn counts give f0 +0.310 % and Q -0.248 % (0.314 % and -0.249 % at 60 fF). The search's first row becomes 6, 7, 6, 7, 28, 54 units of 133.5 fF at 0.394 % combined error, against 0.397 % for the drawn set; README updated.
+   * - U3
+     - Phase margin was shown with each output at 0.9 V only.
+     - Low
+     - The loop bench takes the output level as a parameter; the servo's current sets it.
+     - ``make loop-swing``, record ``doc/records/loop_swing.txt``, nominal devices: with the outputs held at 0.5 V and 1.3 V the worst states with IRST low give A1 79.5 degrees and A2 76.1 degrees at ff_hot (86.0 and 83.6 at tt, 96.7 and 94.3 at ss_cold). The overall worst states are under IRST, where the output sits at VB whatever the level: 72.9 and 72.1 degrees at ff_hot, as in the locked runs.
+   * - U4
+     - The compensation capacitor carried both MF=4 and m=4, and copies made with m share one mismatch draw.
+     - Low
+     - Cc is four separate 25 x 25 um cap_mim_m3_1 cells of 1.25 pF in parallel (CC1 to CC4), each with MF=1; the cell's note says so.
+     - The op-amp's netlist has four instances with m=1. Bench ota_ac at tt before and after: 91.87 degrees, 8.369 MHz and 63.53 dB loop gain at 1 kHz in the P1 network, unchanged.
+   * - U5
+     - Couplings of the drawn array were not documented: VG1 to VG2 69.6 fF, VIN to V2 12.6 fF.
+     - Low
+     - The datasheet's layout notes say what each does. Both figures were read from the extracted netlist that bench model simulates.
+     - ``make feedthrough``, record ``doc/records/feedthrough.txt``: with the clock held, VIN reaches VOUT at -89 to -91 dB in P1 and -70 to -72 dB in P2 at 125 kHz and 500 kHz over the three corners, against the filter's own -15.9 dB and -38.2 dB there.
 
 Crossings of the ranges
 -----------------------

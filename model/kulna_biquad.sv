@@ -2,31 +2,35 @@
 `timescale 1ns / 1ps
 
 module kulna_biquad #(
-    // Defaults are the tt figures of bench model (signoff run of 2026-12-25); the bench passes
-    // each corner's own.
+    // Defaults are the tt figures of bench model in the signoff run of 2026-12-25 (make test);
+    // the bench passes each corner's own.
 
     // OP-AMPS
-    parameter real A1_GAIN = 1290.0,      // V/V, A1 at its P1 load and 0.9 V out (bench ota_ac)
-    parameter real A2_GAIN = 1290.0,      // V/V, A2 at its P2 load and 0.9 V out (bench ota_ac)
-    parameter real A1_RESIDUAL = 0.0005,  // share of A1's step left unsettled at the end of P1 (bench settle_swing)
-    parameter real A2_RESIDUAL = 0.0005,  // share of A2's step left unsettled at the end of P2 (bench settle_swing)
-    parameter real OUT_LOW = 0.25,        // V, op-amp output limits (bench model, deck swing)
-    parameter real OUT_HIGH = 1.55,
+    parameter real A1_GAIN = 2249.4,      // V/V, A1 at its P1 load and 0.9 V out (bench ota_ac)
+    parameter real A2_GAIN = 2226.6,      // V/V, A2 at its P2 load and 0.9 V out (bench ota_ac)
+    // Share of each step left unsettled at its phase's end (benches settle_int1 and settle_int2);
+    // below zero the step ends just past its settled value.
+    parameter real A1_RESIDUAL = -8.37e-5,
+    parameter real A2_RESIDUAL = -2.84e-5,
+    parameter real OUT_LOW = 0.029,       // V, op-amp output limits (bench ota_swing)
+    parameter real OUT_HIGH = 1.80,
 
     // CAPACITORS
-    // fF, each the charge-transfer capacitance of the extracted array with its couplings, and
-    // CP1 and CP2 all else on each virtual ground in its active phase (bench model, deck ratios)
-    parameter real C1 = 800.0,
-    parameter real C2 = 800.0,
-    parameter real C3 = 800.0,
-    parameter real C4 = 800.0,
-    parameter real CA = 3200.0,
-    parameter real CB = 7200.0,
-    parameter real CP1 = 360.0,
-    parameter real CP2 = 360.0,
+    // fF, each sampling branch the charge it moves a clock per volt, CA and CB each output's
+    // capacitance onto its virtual ground in its hold phase, and CP1 and CP2 all else on each
+    // virtual ground in its active phase, on the extracted array (bench ratios)
+    parameter real C1 = 836.5,
+    parameter real C2 = 835.5,
+    parameter real C3 = 835.9,
+    parameter real C4 = 835.6,
+    parameter real CA = 3344.2,
+    parameter real CB = 7520.3,
+    parameter real CP1 = 433.0,
+    parameter real CP2 = 427.2,
 
-    // P1 and P2 start this long after CLK's edges: the clock generator's delay and non-overlap
-    // (bench clkgen_tr); modes and samples are taken then.
+    // The model takes the mode pins and its samples this long after each CLK edge, where the
+    // phases start behind the clock generator's delay and non-overlap. A round figure, the same
+    // at every corner.
     parameter real PHASE_DELAY = 5.0      // ns
 ) (
     input  real  VIN,

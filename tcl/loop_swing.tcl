@@ -21,7 +21,11 @@ proc worst {path} {
         if {[llength $found] != 16} {
             error "loop_swing: $path has [llength $found] states of A$amp, not 16"
         }
-        lappend result [lindex [lsort -real -index 1 $found] 0]
+        # Under IRST, and in the mode that holds the other integrator in reset, the output sits at
+        # VB whatever the level, so the states held at the level are kept apart.
+        set reset_mode [expr {$amp == 1 ? "*_m10*" : "*_m01*"}]
+        set held [lsearch -all -inline -not -glob [lsearch -all -inline -not -glob $found *_reset*] $reset_mode]
+        lappend result [lindex [lsort -real -index 1 $found] 0] [lindex [lsort -real -index 1 $held] 0]
     }
     return $result
 }
@@ -35,13 +39,14 @@ if {[llength $folders] == 0} {
     puts stderr "Error: no run folders in [lindex $argv 0]"
     exit 1
 }
-puts "# Worst state of each op-amp, nominal devices (no mismatch), from tcl/loop_swing.tcl"
-puts [format "%-22s %-18s %8s %-18s %8s" run A1_state A1_deg A2_state A2_deg]
+puts "# Worst state of each op-amp, and worst with IRST low (output held at the level), nominal"
+puts "# devices (no mismatch), from tcl/loop_swing.tcl (make loop-swing)"
+puts [format "%-18s %-14s %6s %-14s %6s %-14s %6s %-14s %6s" run A1_worst deg A1_held deg A2_worst deg A2_held deg]
 foreach folder $folders {
     if {[catch {worst [file join $folder post.log]} found]} {
         puts stderr "Error: $found"
         exit 1
     }
-    lassign $found one two
-    puts [format "%-22s %-18s %8.2f %-18s %8.2f" [file tail $folder] {*}$one {*}$two]
+    lassign $found one one_held two two_held
+    puts [format "%-18s %-14s %6.2f %-14s %6.2f %-14s %6.2f %-14s %6.2f" [file tail $folder] {*}$one {*}$one_held {*}$two {*}$two_held]
 }

@@ -63,8 +63,8 @@ proc ::kulna::response::run {root output corners} {
         lappend columns [lmap frequency $frequencies {gain $root $folder $parameters $frequency}]
     }
     set stream [open $output w]
-    puts $stream "# Model gain in dB, written by tcl/response.tcl (make model-response) from the"
-    puts $stream "# parameters of bench model at each corner; 4000 coherent samples after 40 us."
+    puts $stream "# Model gain in dB, written by tcl/response.tcl (make model-response) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+    puts $stream "# from the parameters of bench model at each corner; 4000 coherent samples after 40 us."
     puts $stream "frequency_hz [join $names]"
     for {set index 0} {$index < [llength $frequencies]} {incr index} {
         set row [lindex $frequencies $index]

@@ -24,6 +24,6 @@ if {[catch {
     exit 1
 }
 puts "# Tone bench output at ss_cold, 0.8 Vpp at 7.8125 kHz: each bin in dB against the fundamental."
-puts "# Written by tools/spectrum.tcl (make thd-spectrum) from one signoff sim run of bench tone."
+puts "# Written by tools/spectrum.tcl (make thd-spectrum) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from bench tone's table of the last make test."
 puts "frequency_hz level_db"
 puts [join $lines \n]

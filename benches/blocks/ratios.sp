@@ -6,16 +6,17 @@
 * input from SG, with the clock running: VIN, V1 and VOUT in turn sit 0.2 V above and below SG,
 * and half the difference cancels injection. Couplings that a plate's node keeps to a virtual
 * ground move no net charge over a clock, so they drop out. The integrating capacitors CA and
-* CB are the capacitance from each output onto its virtual ground in its hold phase, and each
-* parasitic is all else on the virtual ground in its active phase; these two come from a
-* 100 kHz AC volt with the clock held.
+* CB are the capacitance from each output onto its virtual ground in its hold phase, where no
+* sampling branch is on it, and each parasitic is all else on the virtual ground in its active
+* phase. These come from a 100 kHz AC volt with the clock held.
 
 .include ../supplies.spice
 
 * CLOCK AND MODE
 * Held by vclk for the AC runs, running from brun for the transfers: 2 MHz, rising at 125 ns +
 * k x 500 ns with 1 ns edges. A pulse source's breakpoints drop ngspice to first order at every
-* edge, which with reltol at its default moved the branches' charges by up to 1.5 %.
+* edge, and the charges need a tight reltol too: at ngspice's default the branches read up to
+* 1.5 % apart, at 1e-4 0.2 to 0.4 % under the step bench's ratios, at 1e-5 within 0.05 % of them.
 vclk clk_source clk_run 0
 brun clk_run 0 v = {vdd} * (0.5 + 0.5 * tanh(100 * sin(2 * pi * 2e6 * (time - 125n))))
 rclk clk_source clk 50
@@ -52,7 +53,7 @@ vvout vout 0 dc 0.9 ac 0 pwl(0 0.9 7500n 0.9 7501n 1.1 9000n 1.1 9001n 0.7)
 vvg1 vg1 0 dc 0.6 ac 0
 vvg2 vg2 0 dc 0.6 ac 0
 
-.option reltol=1e-4
+.option reltol=1e-5
 .control
 set noaskquit
 op

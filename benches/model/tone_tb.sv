@@ -10,20 +10,20 @@ module tone_tb;
     parameter int SOURCE_STEP = 5;      // ns between updates of VIN; the model samples on this grid
 
     // MODEL PARAMETERS
-    parameter real A1_GAIN = 1290.0;
-    parameter real A2_GAIN = 1290.0;
-    parameter real A1_RESIDUAL = 0.0005;
-    parameter real A2_RESIDUAL = 0.0005;
-    parameter real OUT_LOW = 0.25;
-    parameter real OUT_HIGH = 1.55;
-    parameter real C1 = 800.0;
-    parameter real C2 = 800.0;
-    parameter real C3 = 800.0;
-    parameter real C4 = 800.0;
-    parameter real CA = 3200.0;
-    parameter real CB = 7200.0;
-    parameter real CP1 = 360.0;
-    parameter real CP2 = 360.0;
+    parameter real A1_GAIN = 2249.4;
+    parameter real A2_GAIN = 2226.6;
+    parameter real A1_RESIDUAL = -8.37e-5;
+    parameter real A2_RESIDUAL = -2.84e-5;
+    parameter real OUT_LOW = 0.029;
+    parameter real OUT_HIGH = 1.80;
+    parameter real C1 = 836.5;
+    parameter real C2 = 835.5;
+    parameter real C3 = 835.9;
+    parameter real C4 = 835.6;
+    parameter real CA = 3344.2;
+    parameter real CB = 7520.3;
+    parameter real CP1 = 433.0;
+    parameter real CP2 = 427.2;
 
     localparam real PI = 3.14159265358979;
     localparam real SG = 0.9;

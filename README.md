@@ -1,6 +1,6 @@
 # kulna-biquad
 
-kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches is drawn in Magic and signed off extracted; the op-amps, bias, clock generator, mode logic and test mux are schematics so far.
+kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches is drawn in Magic and signed off extracted; the op-amps, bias, clock generator, mode logic and test mux are schematics. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
 
 ```
             SG 0.9 V        VB 0.6 V       IREF 10 uA
@@ -69,8 +69,14 @@ Each capacitor's own kT/C and each block's sampled and folded parts are printed 
 | `doc/records/step_mismatch.log` | `make step-mismatch` | 20 samples at three corners, with and without the MIM mismatch |
 | `doc/records/crossings.log` | `make crossings` | each block's shortest bench at three crossings of the ranges |
 | `doc/records/gain_budget.txt` | `make gain-budget` | the count search at the op-amp gain each corner gives |
+| `doc/records/count_search_parasitic.txt` | `make count-search` | the count search at 60, 360 and 440 fF on each virtual ground |
+| `doc/records/settle_swing.txt` | `make settle-swing` | each integrator's settling over its output range, three corners |
+| `doc/records/loop_swing.txt` | `make loop-swing` | phase margin with the outputs held at 0.5 V and 1.3 V, three corners |
+| `doc/records/feedthrough.txt` | `make feedthrough` | VIN to VOUT with the clock held, three corners |
+| `doc/records/model_response.txt` | `make model-response` | the model's gain from 1 kHz to 995 kHz at each corner's parameters |
+| `doc/records/thd_spectrum_ss_cold.txt` | `make thd-spectrum` | the THD bench's spectrum at ss_cold |
 
-The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
+The last two, and the datasheet's curves (`make plots`, gnuplot), read the run folders of the last `make test`. The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
 
 ## Use
 
@@ -86,9 +92,15 @@ The tests (tcltest, then `signoff run` on each configuration in `signoff/`), as 
 make test
 ```
 
-Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/kulna_biquad.toml` and then `signoff/sc_array.toml`: the first ends SIGNOFF OPEN while rows stand in `signoff/pending`, and the second, the drawn array, ends SIGNOFF PASS, which is the last line CI prints before the open items. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, tclsh 8.6 and make. `.ci/run` installs the Debian packages and checks that the rest is there.
+Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/kulna_biquad.toml` and then `signoff/sc_array.toml`, and each ends on its own verdict line; CI then prints the open items of `signoff/pending`. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, make and gnuplot. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox) and checks that the rest is there.
 
 `make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array into `build/layout/sc_array.gds`, and `make layout-png` renews its picture with KLayout's Python module (`$PYTHON_EXE`).
+
+The model and the sequencer have commands of their own:
+
+- `make sim BENCH=model CORNER=ss_cold` takes the model's parameters from the block benches at that corner, runs the model in Icarus and the transistor filter on the corner50 stimulus, and prints both gains and every parameter. It writes `model_parameters.txt` in its run folder.
+- `make model-response` sweeps the model from 1 kHz to 995 kHz at the parameters of the last `make test`.
+- `make logic` runs the sequencer's self-checking bench around the model and its reset test in Icarus (`tcl/logic.tcl`); `make flow` takes the sequencer through the stock OpenROAD flow (`flow/run.tcl`) and prints its routing violations and slacks.
 
 ## Ports
 
@@ -127,6 +139,8 @@ VOUT is valid at the end of P2 (the clock's rising edge) and held through P1.
 
 The first row is drawn: 68 units of 9.85 um (200.0 fF at tt). C4/CA cannot come nearer its target of 0.2488 than 1/4 within 120 units, which leaves about 0.4 % of combined error in f0 and Q. `tools/gen_sc_array.tcl` writes `cells/sc_array.sch` from that row.
 
+The drawn array has about 360 fF on each virtual ground, and bench ratios finds 433 to 441 fF with the op-amps' inputs and the wires (model bench, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
+
 ## Layout of the project
 
 | folder | contents |
@@ -134,9 +148,12 @@ The first row is drawn: 68 units of 9.85 um (200.0 fF at tt). C4/CA cannot come 
 | `cells/` | xschem schematics and symbols of the leaf cells (ota, bias, clkgen, modectl, sc_array, testmux) and their subcells |
 | `layout/` | the Magic Tcl script that draws sc_array |
 | `spice/` | the filter `kulna_biquad` above the leaf cells, and its estimated wire loads |
-| `benches/` | ngspice decks of the filter; `benches/blocks/` those of single blocks |
-| `tcl/` | measurements, the noise estimate and the count search |
+| `model/` | the real-number model `kulna_biquad.sv` |
+| `rtl/` | the test sequencer `kulna_seq.sv` |
+| `flow/` | the sequencer's stock-flow configuration, constraints and run script |
+| `benches/` | ngspice decks of the filter; `benches/blocks/` those of single blocks; `benches/model/` and `benches/logic/` the Icarus benches of the model and the sequencer |
+| `tcl/` | measurements, the noise estimate, the count search, the model bench and the logic bench |
 | `tests/` | tcltest cases; inputs written by the project in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review, the design failures, the records and the layout picture |
-| `tools/` | the script that writes sc_array's schematic from the count search, and the layout picture's script |
+| `signoff/` | the locked limits, the configurations and the pending list |
+| `doc/` | the datasheet with its curves, the design review, the design failures and the records |
+| `tools/` | the script that writes sc_array's schematic from the count search, and the scripts of the datasheet's pictures |

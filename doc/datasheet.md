@@ -1,0 +1,178 @@
+# kulna-biquad datasheet
+
+kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
+
+We give every figure with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array` as drawn in Magic and extracted, with the op-amps, bias, clock generator, mode logic and test mux on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in `make test` of 2026-12-25, the run that CI repeats.
+
+## Views
+
+| view | where | made by |
+|---|---|---|
+| leaf cell schematics and symbols (ota, bias, clkgen, modectl, sc_array, testmux) | `cells/` | hand, except `sc_array.sch`, written by `tools/gen_sc_array.tcl` from the count search |
+| leaf cell netlists | `build/netlist/` | `make netlist` (xschem) |
+| filter netlist `kulna_biquad` above the leaf cells | `spice/kulna_biquad.spice` | hand |
+| estimated wire loads between blocks | `spice/kulna_wires.spice` | hand |
+| layout of `sc_array` | `build/layout/sc_array.gds` | `make layout` from `layout/sc_array.tcl` (Magic) |
+| extracted `sc_array` | `build/extracted/sc_array.spice` | `signoff extract signoff/sc_array.toml sc_array` after `make layout` |
+| real-number model | `model/kulna_biquad.sv` | hand |
+| test sequencer RTL | `rtl/kulna_seq.sv` | hand |
+| sequencer flow set-up | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.tcl` | hand; `make flow` runs it |
+
+## Pins
+
+| pin | direction | connect to |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, and ground |
+| VIN | input | mixer output, about 1 kOhm, centred on SG, up to 0.8 Vpp |
+| VOUT | output | ADC sampling capacitor, 2 pF; valid at the end of P2 (CLK's rising edge) and held through P1 |
+| SG | input | 0.9 V signal ground from a reference buffer |
+| VB | input | 0.6 V op-amp input bias from a reference buffer |
+| IREF | input | 10 uA drawn out of the pin |
+| CLK | input | 2 MHz, 50 % duty, full swing; P1 is high while CLK is high |
+| MODE1, MODE0 | input | 00 filter, 01 first integrator alone on TOUT, 10 second integrator alone on TOUT, 11 filter with VOUT on TOUT |
+| IRST | input | shorts CA and CB while high; each output then sits at VB |
+| TOUT | output | test pin, 10 pF tester load; floats in mode 00 |
+
+The sequencer's pins are CLK, RST_N (asynchronous, active low) and START in, and MODE1, MODE0, IRST and BUSY out. Its outputs are registered and change on CLK's rising edge.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.7 to 1.9 V |
+| temperature | -40 to 85 C |
+| clock | 2 MHz, 50 % duty |
+| input | 0.8 Vpp at most, centred on SG, from 1 kOhm |
+| output load | 2 pF on VOUT, 10 pF on TOUT |
+| references | SG 0.9 V, VB 0.6 V, IREF 10 uA |
+
+The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
+
+## Electrical characteristics
+
+Transistor figures are with the array extracted; stability is on the schematic under 20 fixed-seed mismatch samples a corner.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|---|
+| gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, extracted |
+| gain at 50 kHz | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, extracted |
+| selectivity, 15.625 against 125 kHz | | 15.83 dB | 15.83 dB | 15.83 dB | at least 14 dB | function, extracted |
+| THD | 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB (-70 dB stretch) | tone, extracted |
+| output noise to 50 kHz | estimate | 104.6 uV | 97.0 uV | 113.6 uV | | noise, extracted |
+| dynamic range, 0.8 Vpp | estimate | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB (72 dB stretch, missed) | noise, extracted |
+| phase margin, A1 | worst state, 20 samples | 78.6 deg | 88.1 deg | 72.5 deg | at least 60 deg | loop, schematic |
+| phase margin, A2 | worst state, 20 samples | 78.8 deg | 89.4 deg | 71.7 deg | at least 60 deg | loop, schematic |
+| start-up | to within 50 mV of SG after a 10 us supply ramp | 6.2 us | 7.2 us | 5.7 us | at most 40 us | startup, extracted |
+| integrator 1 step against C1/CA | test mode 01, +/-200 mV | -0.09 % | -0.07 % | -0.14 % | within 1 % | step, extracted |
+| integrator 2 step against C2/CB | test mode 10, +/-200 mV | -0.04 % | -0.02 % | -0.07 % | within 1 % | step, extracted |
+| supply current | clock running, 1.8 V | 0.523 mA | | | at most 1 mA | supply, extracted |
+| model against transistors at 50 kHz | magnitude of the difference | 0.009 dB | 0.018 dB | 0.047 dB | at most 0.2 dB | model, model and extracted |
+
+The noise figures are estimates. ngspice has no periodic noise analysis, so `tcl/noise.tcl` takes each op-amp's .noise in each phase, folds its broadband part into the band and adds each sampling capacitor's kT/C. A transient cross-check with seeded white sources read 0.5 to 0.9 dB under the estimate (`doc/records/noise_check.txt`).
+
+The drawn array alone, in its own configuration (`signoff/sc_array.toml`, DRC clean in Magic and KLayout, LVS matched), gives the same gain at 50 kHz: -3.020, -3.010 and -3.035 dB.
+
+## Typical curves
+
+![Gain of the model at each corner, with the transistor benches' tones](response.png)
+
+The lines are the model from 1 kHz to 995 kHz at each corner's parameters (`make model-response`, record `doc/records/model_response.txt`, model). The points are the transistor benches at their tones in `make test` (tone, function and corner50, extracted). The response falls to -38.2 dB at 500 kHz and -44.2 dB at 995 kHz on the model.
+
+![Output spectrum at 0.8 Vpp, ss_cold](thd_spectrum.png)
+
+The THD bench's output at ss_cold, its worst corner: 256 samples once a clock over one coherent period, each bin against the fundamental (`make thd-spectrum`, record `doc/records/thd_spectrum_ss_cold.txt`, extracted). The largest harmonic is the second, at -89.7 dB.
+
+![TOUT through one tester sequence](tester_sequence.png)
+
+TOUT and the sequencer's pins through the first two windows of one test run, with the tester's VIN, on the model driven by the RTL in Icarus (`make plots`, model).
+
+![The drawn sc_array](sc_array_layout.png)
+
+## Connecting the filter
+
+- Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2 with a time constant of about 1 ns. VIN should stay within 0.8 Vpp of SG.
+- Load VOUT with the ADC's sampling capacitor (2 pF in every bench). Sample VOUT at the end of P2, at CLK's rising edge; during P1 C3 draws a short kick from it.
+- SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
+- IREF takes 10 uA out of the pin. The bias starts by itself in 7.2 us or less after a supply ramp.
+- CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. Slower clocks scale the corner with the clock.
+- Hold MODE1 and MODE0 at 00 and IRST low for normal use. TOUT may be left open.
+
+### Layout notes
+
+The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dummy units on SG, top plates facing the virtual grounds and the switches in a row along the bottom edge. Its extraction shows two couplings that the schematic does not have:
+
+- VG1 to VG2, 69.6 fF. Both nodes sit within a few millivolts of VB at the end of every phase, so it moves almost no charge between the integrators. The model leaves it out.
+- VIN to V2, 12.6 fF, where the bus runs VIN beside V2. With the clock held in each phase, VIN reaches VOUT at -90.2 dB in P1 and -71.0 dB in P2 at 125 kHz, and -89.9 and -70.9 dB at 500 kHz at tt (bench feedthrough, extracted; three corners in `doc/records/feedthrough.txt`). The filter's own response there is -15.9 dB and -38.2 dB, so the feedthrough stays more than 30 dB below it.
+
+## The model
+
+`model/kulna_biquad.sv` is a real-number SystemVerilog model for receiver simulations. It has the IP's signal pins (VIN, SG, VB, VOUT and TOUT as `real`; CLK, MODE1, MODE0 and IRST as logic) and steps once a clock phase. Each phase's charge transfer is solved from charge balance on the virtual ground, with the op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, and then left short of its settled value by the settling residual. It covers every mode and IRST, clips at the op-amps' output limits, and holds VOUT through P1.
+
+Instantiate it with the parameters of the corner you want (defaults are tt):
+
+```systemverilog
+kulna_biquad #(.A1_GAIN(3261.3), .A2_GAIN(3231.1), .C1(944.2), /* ss_cold, table below */) filter (
+    .VIN(mixer_out), .SG(0.9), .VB(0.6), .CLK(clk_2m), .MODE1(1'b0), .MODE0(1'b0), .IRST(1'b0),
+    .VOUT(adc_in), .TOUT(test_out));
+```
+
+Compile with `iverilog -g2012` (Icarus 13). The model reads VIN 5 ns after each CLK edge, so a source updated at least that often is enough.
+
+### Parameters at each corner
+
+From bench `model` in `make test` of 2026-12-25. Each comes from a block bench at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), the output limits from `ota_swing`, and the capacitors from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A1_GAIN (V/V) | 2249 (67.0 dB) | 3261 (70.3 dB) | 1454 (63.3 dB) |
+| A2_GAIN (V/V) | 2227 (67.0 dB) | 3231 (70.2 dB) | 1438 (63.2 dB) |
+| A1_RESIDUAL | -8.4e-5 | -1.00e-4 | -6.1e-5 |
+| A2_RESIDUAL | -2.8e-5 | -4.2e-5 | -2.6e-5 |
+| OUT_LOW, OUT_HIGH (V) | 0.029, 1.80 | 0.016, 1.70 | 0.047, 1.90 |
+| C1, C2, C3, C4 (fF) | 833.9, 832.0, 833.8, 834.1 | 944.2, 943.7, 943.2, 944.2 | 735.0, 732.7, 734.0, 732.8 |
+| CA, CB (fF) | 3344.2, 7520.3 | 3780.4, 8501.6 | 2938.3, 6607.0 |
+| CP1, CP2 (fF) | 439.2, 430.7 | 441.4, 432.9 | 437.3, 430.7 |
+| C1/CA against 4/16 | -0.26 % | -0.10 % | +0.06 % |
+| C2/CB against 4/36 | -0.43 % | -0.10 % | -0.19 % |
+
+A negative residual means the step ends a little past its settled value. The parasitics include the op-amps' inputs and the wire estimates.
+
+### What the model leaves out
+
+- Noise. The estimate above gives 97 to 114 uV rms at VOUT to 50 kHz.
+- Slewing. Settling is one linear residual a phase; the residuals above are under 0.01 % of a step, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
+- Charge injection and offset. In test mode they add 0.18 to 0.26 mV a clock to integrator 1 and 0.07 to 0.11 mV to integrator 2 (step bench, the part both halves share); in the filter they show as a DC offset of a few millivolts.
+- Distortion other than clipping at the rails; the transistors give -83.8 dB THD or better at 0.8 Vpp.
+- The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
+- Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
+
+With these left out, the model's gain at 50 kHz is within 0.05 dB of the transistors at every corner.
+
+## Production test
+
+### The sequencer
+
+One START rise runs the test; BUSY is high from the first window's first clock to the last clock of the third.
+
+| window | clocks from BUSY's rise | MODE1 MODE0 | IRST |
+|---|---|---|---|
+| integrator 1 | 0 to 15 | 01 | high in clocks 0 to 3 |
+| integrator 2 | 16 to 31 | 10 | high in clocks 16 to 19 |
+| filter on TOUT | 32 to 543 | 11 | low |
+| idle | 544 on | 00 | low, BUSY low |
+
+START passes two flip-flops, so BUSY rises on the third rising edge of CLK after START rises. A START rise during a run is ignored, and START held high past the end of a run starts nothing; the next run needs a new rise. RST_N low clears every output at once, whatever the state, and the sequencer stays idle until a new START rise after RST_N returns high. The self-checking bench (`benches/logic/seq_tb.sv`) shows each of these on the model.
+
+Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V and a 5 % derate on every delay, the sequencer routes with no violation, 112 cells of 1099 um2 in a 50 by 50 um core, with a worst setup slack of 11.18 ns and a worst hold slack of 0.097 ns (bench flow in `make test`). At the filter's 2 MHz it has about 480 ns of margin.
+
+### Tester procedure
+
+1. Power the filter, apply SG, VB and IREF, run CLK at 2 MHz, and hold RST_N low for at least two clocks with START low. Load TOUT with the tester's 10 pF.
+2. Release RST_N, wait two clocks, then raise START. Count CLK's rising edges from BUSY's rise as clock 0.
+3. Integrator 1 (clocks 0 to 15). Hold VIN at SG. On the falling edge of clock 3 set VIN to SG + 200 mV, on the falling edge of clock 7 to SG - 200 mV, and on the falling edge of clock 11 back to SG. C1 samples VIN at the end of P2, so these edges sit half a clock clear of it. Read TOUT 2 ns before the rising edges of clocks 4 to 12 (nine reads, r0 to r8), the end of integrator 1's hold phase.
+4. Integrator 2 (clocks 16 to 31). On the rising edge of clock 20 set VIN to SG + 200 mV, on that of clock 24 to SG - 200 mV, and on that of clock 28 back to SG. C2 samples VIN at the end of P1 in this mode. Read TOUT 2 ns before the falling edges of clocks 20 to 28 (r0 to r8), the end of integrator 2's hold phase.
+5. For each integrator compute D+ = (r4 - r0)/4 and D- = (r8 - r4)/4, the mean steps of the two halves, and the step per clock (D+ - D-)/2, which cancels offset and charge injection. The ratio is the step over 200 mV.
+6. Pass if integrator 1's ratio is within 1 % of 0.25 (C1/CA = 4/16) and integrator 2's within 1 % of 0.1111 (C2/CB = 4/36). Each output starts at VB (0.6 V) and stays between 0.6 and 0.81 V (integrator 1) and 0.6 and 0.69 V (integrator 2), inside the op-amps' 0.5 to 1.3 V range.
+7. Clocks 32 to 543 run the filter with VOUT on TOUT; the tester may apply a tone there and read TOUT at the end of P2. At clock 544 the filter returns to mode 00 and BUSY falls.
+
+On the transistors with the extracted array, the step bench gives -0.07 to -0.14 % for integrator 1 and -0.02 to -0.07 % for integrator 2 over the three corners (step, extracted); on the model with the sequencer, 0.24964 and 0.11096 (-0.15 % and -0.14 %, bench logic, model at tt).
