@@ -111,7 +111,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - Couplings of the drawn array were not documented: VG1 to VG2 69.6 fF, VIN to V2 12.6 fF.
      - Low
      - The datasheet's layout notes say what each does. Both figures were read from the extracted netlist that bench model simulates.
-     - ``make feedthrough``, record ``doc/records/feedthrough.txt``: with the clock held, VIN reaches VOUT at -89 to -91 dB in P1 and -70 to -72 dB in P2 at 125 kHz and 500 kHz over the three corners, against the filter's own -15.9 dB and -38.2 dB there.
+     - ``make feedthrough``, record ``doc/records/feedthrough.txt``: with the clock held, VIN reaches VOUT at -89 to -91 dB in P1 and -70 to -72 dB in P2 at 125 kHz and 500 kHz over the three corners, against the filter's own -15.9 dB and -38.1 dB there.
 
 Crossings of the ranges
 -----------------------

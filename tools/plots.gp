@@ -32,7 +32,7 @@ set ylabel 'level against the fundamental (dB)'
 set xrange [0:1000]
 set yrange [-160:5]
 set key off
-plot spectrum using ($1 / 1000):2 skip 3 with impulses lw 2 lc rgb '#1f77b4'
+plot spectrum using ($1 / 1000):(-160):(0):($2 + 160) skip 3 with vectors nohead lw 2 lc rgb '#1f77b4'
 
 # TESTER SEQUENCE
 # the trace starts 10 ns after BUSY rises

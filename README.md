@@ -22,8 +22,8 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | function: the same at every corner | at least 14 dB | 15.83 dB (ss_cold) | met | extracted | bench function |
 | gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | extracted | bench tone |
 | gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.035 dB (ff_hot) | met | extracted | bench corner50 |
-| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.034 dB (ff_hot), -3.010 to -3.019 dB elsewhere | met, SIGNOFF PASS | extracted | bench corner50 |
-| model_agreement | at most 0.2 dB | none | pending: no model yet | | none |
+| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.035 dB (ff_hot), -3.010 to -3.020 dB elsewhere | met, SIGNOFF PASS | extracted | bench corner50 |
+| model_agreement | at most 0.2 dB | 0.059 dB (ff_hot) | met | model against extracted | bench model |
 | thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.8 dB (ss_cold) | met | extracted | bench tone |
 | thd_stretch | at most -70 dB | -83.8 dB (ss_cold) | met (stretch) | extracted | bench tone |
 | dynamic_range (estimate) | at least 66 dB | 67.92 dB (ff_hot) | met | extracted | bench noise |
@@ -34,9 +34,30 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | step_int1 | -1 to 1 % | -0.14 % (ff_hot) | met | extracted | bench step |
 | step_int2 | -1 to 1 % | -0.07 % (ff_hot) | met | extracted | bench step |
 | supply_current at tt | at most 1 mA | 0.523 mA | met | extracted | bench supply |
-| sequencer rows (5) | see the limits file | none | pending: no sequencer yet | | none |
+| sequencer_bench: failures of the self-checking bench | at most 0 | 0 of 10 checks | met | model | bench logic |
+| sequencer_reset: output bits unknown after reset | at most 0 | 0 | met | RTL | bench logic |
+| sequencer_routing: violations after detailed routing | at most 0 | 0 | met | sky130hd | bench flow |
+| sequencer_setup: worst slack, slow and fast, 5 % derate | at least 0 ns | 11.18 ns | met | sky130hd | bench flow |
+| sequencer_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 0.097 ns | met | sky130hd | bench flow |
 
-Both configurations' planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1) and a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS). CI took 12.5 minutes on 8 cores.
+`signoff/kulna_biquad.toml` ends SIGNOFF PASS and `signoff/sc_array.toml` ends SIGNOFF PASS; `signoff/pending` holds no item. Four planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1), the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`, by model_agreement, since the model built from the block benches does not follow it), IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`, by sequencer_bench), and a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS). CI took 22.5 minutes on 8 cores on a clean clone with an empty HOME.
+
+### The model
+
+`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, and the capacitors as measured on the extracted array. Bench `model` takes every parameter at the corner from block benches (`ota_ac`, `settle_int1`, `settle_int2`, `ota_swing` and `ratios`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, and prints both gains, their difference and the parameters; the datasheet lists them. It reads 0.039, 0.023 and 0.059 dB above the transistors at 50 kHz at tt, ss_cold and ff_hot. We aimed at 0.05 dB and miss that at ff_hot by 0.009 dB; the datasheet lists what was checked, and the cause is not found.
+
+The model is linear between its output limits and leaves out what follows, with its size on the transistors:
+
+- noise, 97 to 114 uV rms at VOUT to 50 kHz (estimate, bench noise);
+- slewing, as each transfer settles by one linear residual (under 0.02 % of a step in settle_int1 and settle_int2);
+- charge injection and offset, 0.18 to 0.26 mV a clock on integrator 1 and 0.07 to 0.11 mV on integrator 2 in test mode (bench step, the part both halves share), a DC offset of a few millivolts in the filter;
+- distortion, -83.8 dB THD or better at 0.8 Vpp (bench tone);
+- the waveform inside a phase, and TOUT's settling through the mux (up to 236 ns at ss_cold);
+- couplings from switched plates onto a virtual ground, which return their charge within the clock.
+
+### The sequencer
+
+`rtl/kulna_seq.sv` runs mode 01 for 16 clocks, mode 10 for 16 and mode 11 for 512 on one START rise, with IRST in each test window's first four clocks and BUSY high throughout; the datasheet gives the tester procedure. Through the stock OpenROAD flow on sky130hd (`flow/`, CLK at 20 ns, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, 5 % derate) it takes 112 cells, 20 of them flip-flops and 30 tap cells, with 1099 um2 of cell area in a 50 by 50 um core.
 
 ### Noise
 

@@ -2,7 +2,7 @@
 
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
 
-We give every figure with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array` as drawn in Magic and extracted, with the op-amps, bias, clock generator, mode logic and test mux on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in `make test` of 2026-12-25, the run that CI repeats.
+We give every figure with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array` as drawn in Magic and extracted, with the op-amps, bias, clock generator, mode logic and test mux on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`).
 
 ## Views
 
@@ -50,7 +50,7 @@ The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R an
 
 ## Electrical characteristics
 
-Transistor figures are with the array extracted; stability is on the schematic under 20 fixed-seed mismatch samples a corner.
+Transistor figures, stability included, are with the array extracted. Stability is the worst of 20 fixed-seed mismatch samples at each corner.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
@@ -60,13 +60,13 @@ Transistor figures are with the array extracted; stability is on the schematic u
 | THD | 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB (-70 dB stretch) | tone, extracted |
 | output noise to 50 kHz | estimate | 104.6 uV | 97.0 uV | 113.6 uV | | noise, extracted |
 | dynamic range, 0.8 Vpp | estimate | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB (72 dB stretch, missed) | noise, extracted |
-| phase margin, A1 | worst state, 20 samples | 78.6 deg | 88.1 deg | 72.5 deg | at least 60 deg | loop, schematic |
-| phase margin, A2 | worst state, 20 samples | 78.8 deg | 89.4 deg | 71.7 deg | at least 60 deg | loop, schematic |
+| phase margin, A1 | worst state, 20 samples | 78.6 deg | 88.1 deg | 72.5 deg | at least 60 deg | loop, extracted |
+| phase margin, A2 | worst state, 20 samples | 78.8 deg | 89.4 deg | 71.7 deg | at least 60 deg | loop, extracted |
 | start-up | to within 50 mV of SG after a 10 us supply ramp | 6.2 us | 7.2 us | 5.7 us | at most 40 us | startup, extracted |
 | integrator 1 step against C1/CA | test mode 01, +/-200 mV | -0.09 % | -0.07 % | -0.14 % | within 1 % | step, extracted |
 | integrator 2 step against C2/CB | test mode 10, +/-200 mV | -0.04 % | -0.02 % | -0.07 % | within 1 % | step, extracted |
 | supply current | clock running, 1.8 V | 0.523 mA | | | at most 1 mA | supply, extracted |
-| model against transistors at 50 kHz | magnitude of the difference | 0.009 dB | 0.018 dB | 0.047 dB | at most 0.2 dB | model, model and extracted |
+| model against transistors at 50 kHz | magnitude of the difference | 0.039 dB | 0.023 dB | 0.059 dB | at most 0.2 dB | model, model and extracted |
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so `tcl/noise.tcl` takes each op-amp's .noise in each phase, folds its broadband part into the band and adds each sampling capacitor's kT/C. A transient cross-check with seeded white sources read 0.5 to 0.9 dB under the estimate (`doc/records/noise_check.txt`).
 
@@ -76,7 +76,7 @@ The drawn array alone, in its own configuration (`signoff/sc_array.toml`, DRC cl
 
 ![Gain of the model at each corner, with the transistor benches' tones](response.png)
 
-The lines are the model from 1 kHz to 995 kHz at each corner's parameters (`make model-response`, record `doc/records/model_response.txt`, model). The points are the transistor benches at their tones in `make test` (tone, function and corner50, extracted). The response falls to -38.2 dB at 500 kHz and -44.2 dB at 995 kHz on the model.
+The lines are the model from 1 kHz to 995 kHz at each corner's parameters (`make model-response`, record `doc/records/model_response.txt`, model). The points are the transistor benches at their tones in the CI run (tone, function and corner50, extracted). The response falls to -38.1 dB at 500 kHz and -44.1 dB at 995 kHz on the model.
 
 ![Output spectrum at 0.8 Vpp, ss_cold](thd_spectrum.png)
 
@@ -93,7 +93,7 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 - Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2 with a time constant of about 1 ns. VIN should stay within 0.8 Vpp of SG.
 - Load VOUT with the ADC's sampling capacitor (2 pF in every bench). Sample VOUT at the end of P2, at CLK's rising edge; during P1 C3 draws a short kick from it.
 - SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
-- IREF takes 10 uA out of the pin. The bias starts by itself in 7.2 us or less after a supply ramp.
+- IREF takes 10 uA out of the pin. After a supply ramp the output settles within 50 mV of SG in 7.2 us or less.
 - CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. Slower clocks scale the corner with the clock.
 - Hold MODE1 and MODE0 at 00 and IRST low for normal use. TOUT may be left open.
 
@@ -102,7 +102,7 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dummy units on SG, top plates facing the virtual grounds and the switches in a row along the bottom edge. Its extraction shows two couplings that the schematic does not have:
 
 - VG1 to VG2, 69.6 fF. Both nodes sit within a few millivolts of VB at the end of every phase, so it moves almost no charge between the integrators. The model leaves it out.
-- VIN to V2, 12.6 fF, where the bus runs VIN beside V2. With the clock held in each phase, VIN reaches VOUT at -90.2 dB in P1 and -71.0 dB in P2 at 125 kHz, and -89.9 and -70.9 dB at 500 kHz at tt (bench feedthrough, extracted; three corners in `doc/records/feedthrough.txt`). The filter's own response there is -15.9 dB and -38.2 dB, so the feedthrough stays more than 30 dB below it.
+- VIN to V2, 12.6 fF, where the bus runs VIN beside V2. With the clock held in each phase, VIN reaches VOUT at -90.2 dB in P1 and -71.0 dB in P2 at 125 kHz, and -89.9 and -70.9 dB at 500 kHz at tt (bench feedthrough, extracted; three corners in `doc/records/feedthrough.txt`). The filter's own response there is -15.9 dB and -38.1 dB, so the feedthrough stays more than 30 dB below it.
 
 ## The model
 
@@ -111,7 +111,12 @@ The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dumm
 Instantiate it with the parameters of the corner you want (defaults are tt):
 
 ```systemverilog
-kulna_biquad #(.A1_GAIN(3261.3), .A2_GAIN(3231.1), .C1(944.2), /* ss_cold, table below */) filter (
+// ss_cold, from the table below
+kulna_biquad #(
+    .A1_GAIN(3261.3), .A2_GAIN(3231.1), .A1_RESIDUAL(-1.00e-4), .A2_RESIDUAL(-4.2e-5),
+    .OUT_LOW(0.016), .OUT_HIGH(1.70), .C1(945.0), .C2(944.1), .C3(944.3), .C4(944.9),
+    .CA(3780.4), .CB(8501.6), .CP1(438.8), .CP2(432.4)
+) filter (
     .VIN(mixer_out), .SG(0.9), .VB(0.6), .CLK(clk_2m), .MODE1(1'b0), .MODE0(1'b0), .IRST(1'b0),
     .VOUT(adc_in), .TOUT(test_out));
 ```
@@ -120,7 +125,7 @@ Compile with `iverilog -g2012` (Icarus 13). The model reads VIN 5 ns after each 
 
 ### Parameters at each corner
 
-From bench `model` in `make test` of 2026-12-25. Each comes from a block bench at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), the output limits from `ota_swing`, and the capacitors from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running.
+From bench `model` in the CI run of 2026-12-25. Each comes from a block bench at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), the output limits from `ota_swing`, and the capacitors from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -129,11 +134,11 @@ From bench `model` in `make test` of 2026-12-25. Each comes from a block bench a
 | A1_RESIDUAL | -8.4e-5 | -1.00e-4 | -6.1e-5 |
 | A2_RESIDUAL | -2.8e-5 | -4.2e-5 | -2.6e-5 |
 | OUT_LOW, OUT_HIGH (V) | 0.029, 1.80 | 0.016, 1.70 | 0.047, 1.90 |
-| C1, C2, C3, C4 (fF) | 833.9, 832.0, 833.8, 834.1 | 944.2, 943.7, 943.2, 944.2 | 735.0, 732.7, 734.0, 732.8 |
+| C1, C2, C3, C4 (fF) | 836.5, 835.5, 835.9, 835.6 | 945.0, 944.1, 944.3, 944.9 | 735.2, 734.0, 734.4, 733.2 |
 | CA, CB (fF) | 3344.2, 7520.3 | 3780.4, 8501.6 | 2938.3, 6607.0 |
-| CP1, CP2 (fF) | 439.2, 430.7 | 441.4, 432.9 | 437.3, 430.7 |
-| C1/CA against 4/16 | -0.26 % | -0.10 % | +0.06 % |
-| C2/CB against 4/36 | -0.43 % | -0.10 % | -0.19 % |
+| CP1, CP2 (fF) | 433.0, 427.2 | 438.8, 432.4 | 436.2, 429.4 |
+| C1/CA, C3/CA, C4/CA against 4/16 | +0.05, -0.02, -0.05 % | -0.01, -0.08, -0.03 % | +0.09, -0.02, -0.18 % |
+| C2/CB against 4/36 | -0.01 % | -0.06 % | -0.01 % |
 
 A negative residual means the step ends a little past its settled value. The parasitics include the op-amps' inputs and the wire estimates.
 
@@ -146,7 +151,7 @@ A negative residual means the step ends a little past its settled value. The par
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
-With these left out, the model's gain at 50 kHz is within 0.05 dB of the transistors at every corner.
+With these left out, the model's gain at 50 kHz reads 0.039, 0.023 and 0.059 dB above the transistors' at tt, ss_cold and ff_hot, within the 0.2 dB limit but over our 0.05 dB aim at ff_hot. The gap grows as the op-amps' gain falls, as if the transistors' finite-gain error were about three times the model's. Each of the following was run once at tt, outside CI, and does not account for it: the corner50 deck at half the clock rate (-3.0196 against -3.0195 dB, so not settling), the same deck at reltol 1e-4 (-3.0195 dB), a closed-loop step of the op-amp in its P1 network (a static error of 0.068 % against the model's 0.066 %), and a model variant that carries the couplings of C4's input plate onto VG1 (0.0001 dB). The cause is not found.
 
 ## Production test
 
@@ -163,7 +168,7 @@ One START rise runs the test; BUSY is high from the first window's first clock t
 
 START passes two flip-flops, so BUSY rises on the third rising edge of CLK after START rises. A START rise during a run is ignored, and START held high past the end of a run starts nothing; the next run needs a new rise. RST_N low clears every output at once, whatever the state, and the sequencer stays idle until a new START rise after RST_N returns high. The self-checking bench (`benches/logic/seq_tb.sv`) shows each of these on the model.
 
-Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V and a 5 % derate on every delay, the sequencer routes with no violation, 112 cells of 1099 um2 in a 50 by 50 um core, with a worst setup slack of 11.18 ns and a worst hold slack of 0.097 ns (bench flow in `make test`). At the filter's 2 MHz it has about 480 ns of margin.
+Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V and a 5 % derate on every delay, the sequencer routes with no violation, 112 cells (20 flip-flops and 30 tap cells) with 1099 um2 of cell area in a 50 by 50 um core, with a worst setup slack of 11.18 ns and a worst hold slack of 0.097 ns (bench flow, CI run). The filter clocks it at 2 MHz, 25 times slower than the constraint.
 
 ### Tester procedure
 
@@ -175,4 +180,4 @@ Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss
 6. Pass if integrator 1's ratio is within 1 % of 0.25 (C1/CA = 4/16) and integrator 2's within 1 % of 0.1111 (C2/CB = 4/36). Each output starts at VB (0.6 V) and stays between 0.6 and 0.81 V (integrator 1) and 0.6 and 0.69 V (integrator 2), inside the op-amps' 0.5 to 1.3 V range.
 7. Clocks 32 to 543 run the filter with VOUT on TOUT; the tester may apply a tone there and read TOUT at the end of P2. At clock 544 the filter returns to mode 00 and BUSY falls.
 
-On the transistors with the extracted array, the step bench gives -0.07 to -0.14 % for integrator 1 and -0.02 to -0.07 % for integrator 2 over the three corners (step, extracted); on the model with the sequencer, 0.24964 and 0.11096 (-0.15 % and -0.14 %, bench logic, model at tt).
+On the transistors with the extracted array, the step bench gives -0.07 to -0.14 % for integrator 1 and -0.02 to -0.07 % for integrator 2 over the three corners (step, extracted); on the model with the sequencer, 0.25002 and 0.11105 (+0.01 % and -0.06 %, bench logic, model at tt).
