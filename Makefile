@@ -111,7 +111,8 @@ model-response:
 
 # Each integrator's settling over its output range at the largest input step, three corners.
 settle-swing: netlist layout
-	{ signoff sim $(CONFIG) settle_int1 --corner tt,ss_cold,ff_hot; \
+	{ echo "# Written by make settle-swing on $$(date -u +%F): signoff sim of settle_int1 and settle_int2, extracted array"; \
+	  signoff sim $(CONFIG) settle_int1 --corner tt,ss_cold,ff_hot; \
 	  signoff sim $(CONFIG) settle_int2 --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/settle_swing.txt
 
 # Phase margin with each op-amp's output held at 0.5 V and at 1.3 V, every state, three corners.
@@ -122,15 +123,17 @@ loop-swing: netlist layout
 # The count search at the virtual-ground parasitic of the drawn array and of bench ratios.
 count-search:
 	@mkdir -p build
+	{ echo "# Written by make count-search (tcl/sizing.tcl) on $$(date -u +%F)"; \
 	for parasitic in 60 360 440; do \
 		echo "== $$parasitic fF at each virtual ground: the drawn counts, then the search's best three"; \
 		tclsh tcl/sizing.tcl evaluate -cp_ff $$parasitic; \
 		tclsh tcl/sizing.tcl -cp_ff $$parasitic -keep 3; \
-	done 2>&1 | tee doc/records/count_search_parasitic.txt
+	done; } 2>&1 | tee doc/records/count_search_parasitic.txt
 
 # VIN to VOUT past the sampling, through the drawn array's couplings, at three corners.
 feedthrough: netlist layout
-	signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot 2>&1 | tee doc/records/feedthrough.txt
+	{ echo "# Written by make feedthrough on $$(date -u +%F): signoff sim of bench feedthrough, extracted array"; \
+	  signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/feedthrough.txt
 
 # The THD bench's spectrum at its worst corner, for the datasheet.
 thd-spectrum:

@@ -151,7 +151,7 @@ A negative residual means the step ends a little past its settled value. The par
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
-With these left out, the model's gain at 50 kHz reads 0.039, 0.023 and 0.059 dB above the transistors' at tt, ss_cold and ff_hot, within the 0.2 dB limit but over our 0.05 dB aim at ff_hot. The gap grows as the op-amps' gain falls, as if the transistors' finite-gain error were about three times the model's. Each of the following was run once at tt, outside CI, and does not account for it: the corner50 deck at half the clock rate (-3.0196 against -3.0195 dB, so not settling), the same deck at reltol 1e-4 (-3.0195 dB), a closed-loop step of the op-amp in its P1 network (a static error of 0.068 % against the model's 0.066 %), and a model variant that carries the couplings of C4's input plate onto VG1 (0.0001 dB). The cause is not found.
+With these left out, the model's gain at 50 kHz reads 0.039, 0.023 and 0.059 dB above the transistors' at tt, ss_cold and ff_hot, within the 0.2 dB limit but over our 0.05 dB aim at ff_hot. The gap grows as the op-amps' gain falls, as if the transistors' finite-gain error were about three times the model's. Each of the following was run once at tt, outside CI, and does not account for it: the corner50 deck at half the clock rate (-3.0196 against -3.0195 dB, so not settling), the same deck at reltol 1e-4 (-3.0195 dB), a closed-loop step of the op-amp in its P1 network (a static error of 0.068 % against the model's 0.066 %), and a model variant that carries the couplings of C4's input plate onto VG1 (0.0001 dB). Each integrator's difference equation fitted to a three-tone transistor run at ff_hot puts the gap in integrator 1, whose pole and input coefficient read 0.12 % and 0.3 % under the model's; the cause is not found (`doc/failures.md`).
 
 ## Production test
 
