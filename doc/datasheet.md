@@ -101,7 +101,7 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 
 The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dummy units on SG, top plates facing the virtual grounds and the switches in a row along the bottom edge. Its extraction shows two couplings that the schematic does not have:
 
-- VG1 to VG2, 69.6 fF. Both nodes sit within a few millivolts of VB at the end of every phase, so it moves almost no charge between the integrators. The model leaves it out.
+- VG1 to VG2, 69.6 fF. Both nodes end every phase within a few millivolts of VB, so little charge crosses. The kick each virtual ground takes at the start of its active phase still leaves the other integrator's output about 0.05 % of V1 off at the phase's end (a three-tone transistor run at ff_hot); a model variant with that drift moved the gain at 50 kHz by 0.002 dB, and the model leaves it out.
 - VIN to V2, 12.6 fF, where the bus runs VIN beside V2. With the clock held in each phase, VIN reaches VOUT at -90.2 dB in P1 and -71.0 dB in P2 at 125 kHz, and -89.9 and -70.9 dB at 500 kHz at tt (bench feedthrough, extracted; three corners in `doc/records/feedthrough.txt`). The filter's own response there is -15.9 dB and -38.1 dB, so the feedthrough stays more than 30 dB below it.
 
 ## The model
@@ -121,7 +121,7 @@ kulna_biquad #(
     .VOUT(adc_in), .TOUT(test_out));
 ```
 
-Compile with `iverilog -g2012` (Icarus 13). The model reads VIN 5 ns after each CLK edge, so a source updated at least that often is enough.
+Compile with `iverilog -g2012` (Icarus 13). The model reads VIN and the mode pins 5 ns after each CLK edge, so any source that is valid then will do.
 
 ### Parameters at each corner
 
@@ -145,7 +145,7 @@ A negative residual means the step ends a little past its settled value. The par
 ### What the model leaves out
 
 - Noise. The estimate above gives 97 to 114 uV rms at VOUT to 50 kHz.
-- Slewing. Settling is one linear residual a phase; the residuals above are under 0.01 % of a step, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
+- Slewing. Settling is one linear residual a phase; the residuals above are 0.01 % of a step or less, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
 - Charge injection and offset. In test mode they add 0.18 to 0.26 mV a clock to integrator 1 and 0.07 to 0.11 mV to integrator 2 (step bench, the part both halves share); in the filter they show as a DC offset of a few millivolts.
 - Distortion other than clipping at the rails; the transistors give -83.8 dB THD or better at 0.8 Vpp.
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
