@@ -83,11 +83,15 @@ proc ::kulna::model::clocked {table column reading {scale 1.0}} {
     return [sample [::kulna::measure::column $table time] [::kulna::measure::column $table $column] $at]
 }
 
-# Gain on the corner50 bin of a table of v(vin_source) and v(vout).
+# Gain on one bin of a table of v(vin_source) and v(vout), read as the reading says.
+proc ::kulna::model::record_gain {path reading bin} {
+    set table [read_table $path]
+    gain_db [clocked $table v(vin_source) $reading] [clocked $table v(vout) $reading] $bin
+}
+
 proc ::kulna::model::corner50_gain {path} {
     variable corner50
-    set table [read_table $path]
-    gain_db [clocked $table v(vin_source) $corner50] [clocked $table v(vout) $corner50] [dict get $corner50 bin]
+    record_gain $path $corner50 [dict get $corner50 bin]
 }
 
 # PARAMETERS

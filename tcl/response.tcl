@@ -45,10 +45,7 @@ proc ::kulna::response::gain {root folder parameters frequency} {
     variable samples
     set bin [expr {int(round($frequency * $samples / 2e6))}]
     set table [::kulna::model::icarus $root $folder $parameters $frequency [expr {80 + $samples + 1}] response]
-    set reading [list first 248e-9 skip 80 count $samples]
-    set table [::kulna::measure::read_table $table]
-    ::kulna::measure::gain_db [::kulna::model::clocked $table v(vin_source) $reading] \
-        [::kulna::model::clocked $table v(vout) $reading] $bin
+    ::kulna::model::record_gain $table [list first 248e-9 skip 80 count $samples] $bin
 }
 
 proc ::kulna::response::run {root output corners} {

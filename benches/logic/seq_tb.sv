@@ -122,20 +122,13 @@ module seq_tb;
         join
     endtask
 
-    real step;
-
-    task automatic check_steps();
-        real plus, minus;
-        plus = (reads1[4] - reads1[0]) / 4.0;
-        minus = (reads1[8] - reads1[4]) / 4.0;
-        step = (plus - minus) / 2.0;
-        $display("integrator 1: step %.4f mV a clock, ratio %.5f (C1/CA %.5f)", 1e3 * step, step / TEST_STEP, RATIO_1);
-        check(step / TEST_STEP > 0.99 * RATIO_1 && step / TEST_STEP < 1.01 * RATIO_1, "integrator 1 step within 1 % of C1/CA");
-        plus = (reads2[4] - reads2[0]) / 4.0;
-        minus = (reads2[8] - reads2[4]) / 4.0;
-        step = (plus - minus) / 2.0;
-        $display("integrator 2: step %.4f mV a clock, ratio %.5f (C2/CB %.5f)", 1e3 * step, step / TEST_STEP, RATIO_2);
-        check(step / TEST_STEP > 0.99 * RATIO_2 && step / TEST_STEP < 1.01 * RATIO_2, "integrator 2 step within 1 % of C2/CB");
+    // Step per clock from a window's reads: (D+ - D-)/2 with D+ = (r4 - r0)/4 and D- = (r8 - r4)/4.
+    task automatic check_step(input real r0, input real r4, input real r8, input real ratio,
+            input string name, input string capacitors);
+        real step;
+        step = ((r4 - r0) / 4.0 - (r8 - r4) / 4.0) / 2.0;
+        $display("%s: step %.4f mV a clock, ratio %.5f (%s %.5f)", name, 1e3 * step, step / TEST_STEP, capacitors, ratio);
+        check(step / TEST_STEP > 0.99 * ratio && step / TEST_STEP < 1.01 * ratio, {name, " step within 1 % of ", capacitors});
     endtask
 
     task automatic tester_window_2();
@@ -208,7 +201,8 @@ module seq_tb;
                 tester_window_2();
             end
         join
-        check_steps();
+        check_step(reads1[0], reads1[4], reads1[8], RATIO_1, "integrator 1", "C1/CA");
+        check_step(reads2[0], reads2[4], reads2[8], RATIO_2, "integrator 2", "C2/CB");
 
         // START falls and rises again during the run, and is held high past its end: neither
         // starts another run
