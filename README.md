@@ -57,7 +57,7 @@ The model is linear between its output limits and leaves out what follows, with 
 
 ### The sequencer
 
-`rtl/kulna_seq.sv` runs mode 01 for 16 clocks, mode 10 for 16 and mode 11 for 512 on one START rise, with IRST in each test window's first four clocks and BUSY high throughout; the datasheet gives the tester procedure. Through the stock OpenROAD flow on sky130hd (`flow/`, CLK at 20 ns, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, 5 % derate) it takes 112 cells, 20 of them flip-flops and 30 tap cells, with 1099 um2 of cell area in a 50 by 50 um core.
+`rtl/kulna_seq.sv` runs mode 01 for 16 clocks, mode 10 for 16 and mode 11 for 512 on one START rise, with IRST in each test window's first four clocks and BUSY high throughout; the datasheet gives the tester procedure. Through the stock OpenROAD flow on sky130hd (`flow/`, CLK at 20 ns, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, 5 % derate) it takes 112 cells, 20 of them flip-flops and 30 tap cells, with 1099 um2 of cell area in a 50 by 50 um core (bench flow in the CI run).
 
 ### Noise
 
@@ -160,7 +160,7 @@ VOUT is valid at the end of P2 (the clock's rising edge) and held through P1.
 
 The first row is drawn: 68 units of 9.85 um (200.0 fF at tt). C4/CA cannot come nearer its target of 0.2488 than 1/4 within 120 units, which leaves about 0.4 % of combined error in f0 and Q. `tools/gen_sc_array.tcl` writes `cells/sc_array.sch` from that row.
 
-The drawn array has about 360 fF on each virtual ground, and bench ratios finds 433 to 441 fF with the op-amps' inputs and the wires (model bench, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
+The drawn array has about 360 fF on each virtual ground, and bench ratios finds 427 to 439 fF with the op-amps' inputs and the wires (bench model in the CI run, extracted array, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
 
 ## Layout of the project
 

@@ -101,7 +101,7 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 
 The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dummy units on SG, top plates facing the virtual grounds and the switches in a row along the bottom edge. Its extraction shows two couplings that the schematic does not have:
 
-- VG1 to VG2, 69.6 fF. Both nodes end every phase within a few millivolts of VB, so little charge crosses. The kick each virtual ground takes at the start of its active phase still leaves the other integrator's output about 0.05 % of V1 off at the phase's end (a three-tone transistor run at ff_hot); a model variant with that drift moved the gain at 50 kHz by 0.002 dB, and the model leaves it out.
+- VG1 to VG2, 69.6 fF. Both nodes end every phase within a few millivolts of VB, so little charge crosses. The kick each virtual ground takes at the start of its active phase still leaves the other integrator's output about 0.05 % of V1 off at the phase's end (a three-tone run at ff_hot on the transistors with the array extracted, outside CI); a model variant with that drift moved the gain at 50 kHz by 0.002 dB, and the model leaves it out.
 - VIN to V2, 12.6 fF, where the bus runs VIN beside V2. With the clock held in each phase, VIN reaches VOUT at -90.2 dB in P1 and -71.0 dB in P2 at 125 kHz, and -89.9 and -70.9 dB at 500 kHz at tt (bench feedthrough, extracted; three corners in `doc/records/feedthrough.txt`). The filter's own response there is -15.9 dB and -38.1 dB, so the feedthrough stays more than 30 dB below it.
 
 ## The model
@@ -151,7 +151,7 @@ A negative residual means the step ends a little past its settled value. The par
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
-With these left out, the model's gain at 50 kHz reads 0.039, 0.023 and 0.059 dB above the transistors' at tt, ss_cold and ff_hot, within the 0.2 dB limit but over our 0.05 dB aim at ff_hot. The gap grows as the op-amps' gain falls, as if the transistors' finite-gain error were about three times the model's. Each of the following was run once at tt, outside CI, and does not account for it: the corner50 deck at half the clock rate (-3.0196 against -3.0195 dB, so not settling), the same deck at reltol 1e-4 (-3.0195 dB), a closed-loop step of the op-amp in its P1 network (a static error of 0.068 % against the model's 0.066 %), and a model variant that carries the couplings of C4's input plate onto VG1 (0.0001 dB). Each integrator's difference equation fitted to a three-tone transistor run at ff_hot puts the gap in integrator 1, whose pole and input coefficient read 0.12 % and 0.3 % under the model's; the cause is not found (`doc/failures.md`).
+With these left out, the model's gain at 50 kHz reads 0.039, 0.023 and 0.059 dB above the transistors' at tt, ss_cold and ff_hot, within the 0.2 dB limit but over our 0.05 dB aim at ff_hot. The gap grows as the op-amps' gain falls, as if the transistors' finite-gain error were about three times the model's. Each of the following was run once at tt, outside CI, with the array extracted, and does not account for it: the corner50 deck at half the clock rate (-3.0196 against -3.0195 dB, so not settling), the same deck at reltol 1e-4 (-3.0195 dB), a closed-loop step of the op-amp in its P1 network (a static error of 0.068 % against the model's 0.066 %), and a model variant that carries the couplings of C4's input plate onto VG1 (0.0001 dB). Each integrator's difference equation fitted to a three-tone run at ff_hot on the transistors with the array extracted puts the gap in integrator 1, whose pole and input coefficient read 0.12 % and 0.3 % under the model's; the cause is not found (`doc/failures.md`).
 
 ## Production test
 

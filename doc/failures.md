@@ -64,6 +64,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 ## Model and sequencer
 
 - **Capacitances from AC currents counted couplings that move no charge.** The first ratio deck took each sampling branch as its AC capacitance into the virtual ground in its own phase less the other phase. That counts couplings from a switched node onto a virtual ground, which give their charge back within the clock, and the top plates' couplings to the reference tracks: C2 read 881 fF against about 836 fF, and the model read -2.61 dB at 50 kHz at tt against -3.02 dB on the transistors. Fixed by measuring the charge each branch moves a clock with the clock running (bench ratios), with VIN, V1 and VOUT stepped in turn.
+- **Ratio deck read its branches twice too large.** Its first level changes fell inside the previous pair's measured window, so each window held two levels: C1 read 1668 fF. Each level now changes in the middle of P2 just before its own two measured clocks.
 - **Transferred charges depended on the time step.** Integrating the virtual-ground source's current gave C3 from 828 to 846 fF between 1 ns and 0.5 ns steps: the pulse clock's breakpoints drop ngspice to first order at every edge, and the default reltol leaves the switching transients coarse. A smooth clock edge and reltol 1e-4 brought the branches within 0.25 % of each other but still 0.2 to 0.4 % under the step bench's ratios; reltol 1e-5 brings them within 0.05 %. The deck takes about twice as long.
 - **A planted phase swap that latched the filter.** The first model fault swapped only the early phases of C3 and C4 (L1E with L2E). That reverses the sign of both branches' charge, so the loop's feedback turned positive and VOUT sat at the rail, which the model bench caught by 76 to 94 dB. The fault now swaps both phase pairs of the two branches, a slip that keeps the loop working with the branches half a clock late: +1.92 dB at 7.8125 kHz and -1.07 dB at 50 kHz at tt on the transistors, against +1.94 and -1.03 dB from the difference equations.
 - **Loop-swing record showed only reset states.** Under IRST, and in the mode that holds the other integrator in reset, an op-amp's output sits at VB whatever the servo's level, so its worst state was the same at 0.5 V and 1.3 V. The record now also gives the worst state with the output held at the level.
