@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
-	model-response settle-swing loop-swing count-search feedthrough thd-spectrum plots clean
+	model-response settle-swing loop-swing closed-loop count-search feedthrough thd-spectrum plots clean
 
 all: netlist layout
 
@@ -134,6 +134,13 @@ count-search:
 feedthrough: netlist layout
 	{ echo "# Written by make feedthrough on $$(date -u +%F): signoff sim of bench feedthrough, extracted array"; \
 	  signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/feedthrough.txt
+
+# The tester's third window on the transistors at three corners (sequencer in the loop): gain at
+# 7.8125 kHz over one coherent period and at 50 kHz over two; the logic bench's pass limits for
+# the model come from this record (about 10 CPU minutes a corner).
+closed-loop: netlist layout
+	{ echo "# Written by make closed-loop on $$(date -u +%F): signoff sim of bench closed_loop"; \
+	  signoff sim $(CONFIG) closed_loop --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/closed_loop.txt
 
 # The THD bench's spectrum at its worst corner, for the datasheet.
 thd-spectrum:

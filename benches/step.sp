@@ -1,28 +1,27 @@
-* kulna-biquad step: test-mode step per clock of each integrator, read on TOUT
+* kulna-biquad step: test-mode step per clock of each integrator, run by the sequencer and read on TOUT
 
 .include supplies.spice
 .include dut.spice
 
-* WINDOWS
-* Clock k rises at 250 ns + k x 500 ns. Integrator 1 (mode 01) from clock 0: reset until the
-* middle of P2 of clock 3, then four clocks at SG + 200 mV and four at SG - 200 mV.
-* Integrator 2 (mode 10) from clock 14: reset until the middle of P1 of clock 18, then the same.
-* Input edges fall in the middle of the phase before the one that samples them.
-vin vin_source 0 pwl(0 1.1 3.875u 1.1 3.876u 0.7 6.5u 0.7 6.501u 1.1 11.125u 1.1 11.126u 0.7)
+* SEQUENCER
+.include sequencer.spice
+
+* TESTER
+* Clock k rises at 250 ns + k x 500 ns, and BUSY with clock 6, the tester's clock 0.
+* VIN follows the tester procedure from there: SG + 200 mV on the falling edge of clock 3, SG - 200 mV
+* on that of clock 7 and SG on that of clock 11; then SG + 200 mV, SG - 200 mV and SG on the rising
+* edges of clocks 20, 24 and 28, each with a 1 ns edge through the tester's 1 kOhm.
+vin vin_source 0 pwl(0 0.9 5.0u 0.9 5.001u 1.1 7.0u 1.1 7.001u 0.7 9.0u 0.7 9.001u 0.9
++ 13.25u 0.9 13.251u 1.1 15.25u 1.1 15.251u 0.7 17.25u 0.7 17.251u 0.9)
 rin vin_source vin 1k
-vmode1 mode1_source 0 pwl(0 0 6.5u 0 6.501u {vdd})
-rmode1 mode1_source mode1 1k
-vmode0 mode0_source 0 pwl(0 {vdd} 6.5u {vdd} 6.501u 0)
-rmode0 mode0_source mode0 1k
-virst irst_source 0 pwl(0 {vdd} 2.125u {vdd} 2.126u 0 6.375u 0 6.376u {vdd} 9.375u {vdd} 9.376u 0)
-rirst irst_source irst 1k
 
 .option klu
-.tran 5n 13.6u 0 5n
+.tran 5n 17.55u 0 5n
 .control
+shell iverilog -g2012 -o seq_port.vvp $ROOT/benches/cosim/seq_port.sv $ROOT/rtl/kulna_seq.sv
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(tout) v(xdut.v1) v(vout)
+wrdata step.txt v(tout) v(xdut.v1) v(vout) v(busy)
 .endc
 .end

@@ -1,7 +1,8 @@
 # Runs kulna_seq through the stock OpenROAD flow and prints its routing and timing figures.
 # Usage: tclsh flow/run.tcl ?FOLDER?; the flow works in FOLDER (default $SIGNOFF_DIR/flow, or
-# build/flow outside signoff). Slacks are the worst of the slow and fast corners, with the 5 %
-# derate of flow/constraint.sdc.
+# build/flow outside signoff). setup_slack_ns and hold_slack_ns are the flow's worst over all its
+# corners, with the 5 % derate of flow/constraint.sdc; then each corner is timed alone in OpenROAD
+# (flow/corners.tcl), and the slow corner with the least setup slack is named.
 
 package require json
 
@@ -57,6 +58,49 @@ proc ::kulna::flow::figures {folder} {
     return $result
 }
 
+# The timing corners of flow/config.mk as a list of {name liberty} pairs, from its CORNERS and
+# NAME_LIB_FILES lines, with $(LIB_DIR) and $(PDK_ROOT) put in.
+proc ::kulna::flow::corners {config pdk_root} {
+    set text [slurp $config]
+    if {![regexp -line {^LIB_DIR = (\S+)$} $text -> folder]} {
+        error "flow: $config has no LIB_DIR"
+    }
+    set folder [string map [list {$(PDK_ROOT)} $pdk_root] $folder]
+    if {![regexp -line {^export CORNERS = (.+)$} $text -> names]} {
+        error "flow: $config has no CORNERS"
+    }
+    set result {}
+    foreach name $names {
+        set key [string toupper $name]_LIB_FILES
+        if {![regexp -line "^export $key = (\\S+)\$" $text -> liberty]} {
+            error "flow: $config has no $key"
+        }
+        lappend result [list $name [string map [list {$(LIB_DIR)} $folder] $liberty]]
+    }
+    return $result
+}
+
+# Worst setup and hold slack at each corner alone, by flow/corners.tcl in OpenROAD; a dict of
+# corner -> {setup hold} in ns.
+proc ::kulna::flow::corner_slacks {root folder} {
+    set results [file join $folder results sky130hd kulna_seq base]
+    set slacks [dict create]
+    foreach pair [corners [file join $root flow config.mk] $::env(PDK_ROOT)] {
+        lassign $pair name liberty
+        set log [file join $folder corner_$name.log]
+        if {[catch {exec env KULNA_RESULTS=$results KULNA_CORNER=$name KULNA_LIBERTY=$liberty \
+                openroad -exit -no_init -no_splash [file join $root flow corners.tcl] > $log 2>@1}]} {
+            error "flow: OpenROAD stopped on the $name corner; see $log"
+        }
+        if {![regexp -line "^corner $name setup_ns (\\S+) hold_ns (\\S+)\$" [slurp $log] -> setup hold]
+                || ![string is double -strict $setup] || ![string is double -strict $hold]} {
+            error "flow: no slacks of the $name corner in $log"
+        }
+        dict set slacks $name [list $setup $hold]
+    }
+    return $slacks
+}
+
 proc ::kulna::flow::run {root folder} {
     foreach name {FLOW_HOME PDK_ROOT} {
         if {![info exists ::env($name)]} {
@@ -72,7 +116,27 @@ proc ::kulna::flow::run {root folder} {
             > [file join $folder flow.log] 2>@1}]} {
         error "flow: the stock flow stopped; see [file join $folder flow.log]"
     }
-    return [figures $folder]
+    set result [figures $folder]
+    dict for {name pair} [corner_slacks $root $folder] {
+        lassign $pair setup hold
+        dict set result setup_slack_${name}_ns $setup
+        dict set result hold_slack_${name}_ns $hold
+    }
+    return $result
+}
+
+# The slow corner (a name starting with "slow") with the least setup slack.
+proc ::kulna::flow::worst_slow {figures} {
+    set worst {}
+    dict for {name value} $figures {
+        if {[regexp {^setup_slack_(slow\w*)_ns$} $name -> corner] && ($worst eq {} || $value < [lindex $worst 1])} {
+            set worst [list $corner $value]
+        }
+    }
+    if {$worst eq {}} {
+        error "flow: no slow corner was timed"
+    }
+    return $worst
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -91,4 +155,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict for {name value} $figures {
         puts "$name = $value"
     }
+    lassign [::kulna::flow::worst_slow $figures] corner slack
+    puts "worst slow corner: $corner, setup slack $slack ns"
+    source [file join $root tcl cputime.tcl]
+    puts [format "cpu_s = %.1f" [::kulna::cputime::seconds]]
 }

@@ -60,11 +60,25 @@ proc corner50 {options} {
     say gain_db [gain_db $input $output [option $options bin]]
 }
 
+# The tester counts its clocks from BUSY's rise, so the reads hold only if BUSY rose on the clock
+# edge -busy, within a tenth of a clock.
+proc busy_check {options table} {
+    set expected [option $options busy]
+    set rise [first_rise [column $table time] [column $table v(busy)]]
+    say busy_rise_us [expr {1e6 * $rise}]
+    if {abs($rise - $expected) > 0.1 * [option $options period]} {
+        error "BUSY rose at [format %.4g $rise] s, not with the clock edge at $expected s"
+    }
+}
+
 # One window a mode: integrator 1 read at the end of P2, integrator 2 at the end of P1,
 # each on TOUT. -ratio1 and -ratio2 are the capacitor ratios C1/CA and C2/CB, -volts the
 # input step from signal ground.
 proc step {options} {
     set table [table $options step.txt]
+    if {[dict exists $options -busy]} {
+        busy_check $options $table
+    }
     set volts [option $options volts]
     set count [option $options clocks]
     foreach integrator {1 2} {
@@ -77,6 +91,24 @@ proc step {options} {
         say int${integrator}_error_pct [expr {100.0 * ($measured / $ideal - 1.0)}]
         say int${integrator}_low [tcl::mathfunc::min {*}$samples]
         say int${integrator}_high [tcl::mathfunc::max {*}$samples]
+    }
+}
+
+# The tester's third window: TOUT and the generator read once a clock from -first (the tester's
+# clock 0) on, -count1 from clock -skip1 with the tone on bin -bin1, and -count2 from clock -skip2
+# with the tone on bin -bin2; each gain over whole periods of its tone.
+proc closed_loop {options} {
+    set table [table $options closed_loop.txt]
+    if {[dict exists $options -busy]} {
+        busy_check $options $table
+    }
+    set period [option $options period]
+    foreach tone {1 2} {
+        set first [expr {[option $options first] + [option $options skip$tone] * $period}]
+        set at [instants $first $period [option $options count$tone]]
+        set input [sample [column $table time] [column $table v(vin_source)] $at]
+        set output [sample [column $table time] [column $table v(tout)] $at]
+        say gain${tone}_db [gain_db $input $output [option $options bin$tone]]
     }
 }
 
@@ -144,8 +176,8 @@ proc settle {options} {
 
 set bench [lindex $argv 0]
 set options [lrange $argv 1 end]
-if {$bench ni {tone function corner50 step startup supply loop settle} || [llength $options] % 2} {
-    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|startup|supply|loop|settle ?-option value ...?"
+if {$bench ni {tone function corner50 step closed_loop startup supply loop settle} || [llength $options] % 2} {
+    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|closed_loop|startup|supply|loop|settle ?-option value ...?"
     exit 2
 }
 if {[catch {$bench $options} message]} {

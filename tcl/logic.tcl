@@ -71,4 +71,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict for {name value} $figures {
         puts "$name = $value"
     }
+    source [file join $root tcl cputime.tcl]
+    puts [format "cpu_s = %.1f" [::kulna::cputime::seconds]]
 }

@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::kulna::measure {
     namespace export read_table column instants sample tone thd gain_db selectivity_db step_common \
-        step_per_clock average settle_time read_rows read_complex loop_gain phase_margin residuals
+        step_per_clock average settle_time first_rise read_rows read_complex loop_gain phase_margin residuals
 }
 
 # TABLES
@@ -269,6 +269,26 @@ proc ::kulna::measure::settle_time {at samples target tolerance start} {
         }
     }
     return [expr {max(0.0, $settled - $start)}]
+}
+
+# First upward crossing of the level half way between a signal's lowest and highest values,
+# interpolated between time points.
+proc ::kulna::measure::first_rise {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: first_rise needs equal lists of two points or more"
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low <= 0.0} {
+        error "measure: first_rise found a flat signal"
+    }
+    set level [expr {0.5 * ($low + $high)}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] before [lrange $times 0 end-1] last [lrange $values 0 end-1] {
+        if {$last < $level && $value >= $level} {
+            return [expr {$before + ($time - $before) * ($level - $last) / ($value - $last)}]
+        }
+    }
+    error "measure: first_rise found no rise"
 }
 
 # Unsettled share of each clock's step: a run's steps against those of a reference run at a

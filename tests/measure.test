@@ -162,6 +162,23 @@ test settle-2 {still outside at the end fails} -body {
     settle_time {1 2 3} {0.9 0.9 1.0} 0.9 0.05 0
 } -returnCodes error -match glob -result {*not within*}
 
+# FIRST RISE
+test first-rise-1 {interpolated at half way, the first of two rises} -body {
+    format %.4f [first_rise {0 1 2 3 4 5 6} {0 0 0.6 1.5 1.8 0 1.8}]
+} -result 2.3333
+
+test first-rise-2 {a fall first is passed over} -body {
+    format %.3f [first_rise {0 1 2 3 4} {1.8 0 0 1.8 1.8}]
+} -result 2.500
+
+test first-rise-3 {a flat signal fails} -body {
+    first_rise {0 1 2} {0.9 0.9 0.9}
+} -returnCodes error -match glob -result {*flat*}
+
+test first-rise-4 {unequal lists fail} -body {
+    first_rise {0 1 2} {0 1.8}
+} -returnCodes error -match glob -result {*equal lists*}
+
 # SETTLING RESIDUALS
 test residuals-1 {each step against the reference's, short steps negative} -body {
     lmap value [residuals {0.6 0.6999 0.8 0.8998} {0.6 0.7 0.8 0.9}] {format %.4f [expr {100 * $value}]}

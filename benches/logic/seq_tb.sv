@@ -151,6 +151,96 @@ module seq_tb;
         join
     endtask
 
+    // Third window (mode 11, VOUT on TOUT), from the rise of clock 32: the generator gives a
+    // 7.8125 kHz tone of 0.4 V peak for 352 clocks, then a 50 kHz tone of 0.4 V peak for 160.
+    // TOUT and VIN are read 2 ns before the falling edges of clocks 128 to 383 (one coherent
+    // period of 256 clocks, after 96 to settle) and of clocks 464 to 543 (two periods of 40
+    // clocks, after 80 to settle). The pass limits are the transistors' span over tt, ss_cold
+    // and ff_hot in make closed-loop (doc/records/closed_loop.txt), widened by GAIN_GUARD.
+    localparam real PI = 3.14159265358979;
+    localparam real TONE_PEAK = 0.4;
+    localparam real GAIN_GUARD = 0.1;   // dB, half the model_agreement limit
+    localparam real GAIN_7K8_LOW = -0.0;   // dB, lowest transistor figure
+    localparam real GAIN_7K8_HIGH = 0.0;   // dB, highest transistor figure
+    localparam real GAIN_50K_LOW = -3.0;
+    localparam real GAIN_50K_HIGH = -3.0;
+    real vin3 [0:255];
+    real tout3 [0:255];
+    real vin4 [0:79];
+    real tout4 [0:79];
+    bit window3_done = 1'b0;
+
+    task automatic tester_window_3();
+        realtime start;
+        start = $realtime;
+        fork
+            begin
+                // the generator, updated every 5 ns
+                while ($realtime < start + 512 * 500.0) begin
+                    if ($realtime < start + 352 * 500.0)
+                        vin = SG + TONE_PEAK * $sin(2.0 * PI * 7812.5e-9 * ($realtime - start));
+                    else
+                        vin = SG + TONE_PEAK * $sin(2.0 * PI * 50.0e-6 * ($realtime - start - 352 * 500.0));
+                    #5;
+                end
+                vin = SG;
+            end
+            begin
+                repeat (96) @(posedge clk);       // clock 128
+                for (int read = 0; read < 256; read++) begin
+                    #248;
+                    vin3[read] = vin;
+                    tout3[read] = tout;
+                    @(posedge clk);
+                end
+                repeat (80) @(posedge clk);       // clock 464
+                for (int read = 0; read < 80; read++) begin
+                    #248;
+                    vin4[read] = vin;
+                    tout4[read] = tout;
+                    @(posedge clk);
+                end
+            end
+        join
+        window3_done = 1'b1;
+    endtask
+
+    // Magnitude of bin k of a record's discrete Fourier transform.
+    function automatic real bin_magnitude(input real samples [], input int k);
+        real re = 0.0;
+        real im = 0.0;
+        for (int n = 0; n < samples.size(); n++) begin
+            re += samples[n] * $cos(2.0 * PI * k * n / samples.size());
+            im -= samples[n] * $sin(2.0 * PI * k * n / samples.size());
+        end
+        return $sqrt(re * re + im * im);
+    endfunction
+
+    task automatic check_gain(input real gain, input real low, input real high, input string name);
+        $display("%s: gain %.4f dB (pass %.4f to %.4f dB)", name, gain, low - GAIN_GUARD, high + GAIN_GUARD);
+        check(gain >= low - GAIN_GUARD && gain <= high + GAIN_GUARD, {name, " gain within the transistors' span"});
+    endtask
+
+    task automatic check_window_3();
+        real in3 [], out3 [], in4 [], out4 [];
+        in3 = new[256];
+        out3 = new[256];
+        in4 = new[80];
+        out4 = new[80];
+        for (int n = 0; n < 256; n++) begin
+            in3[n] = vin3[n];
+            out3[n] = tout3[n];
+        end
+        for (int n = 0; n < 80; n++) begin
+            in4[n] = vin4[n];
+            out4[n] = tout4[n];
+        end
+        check_gain(20.0 * $log10(bin_magnitude(out3, 1) / bin_magnitude(in3, 1)), GAIN_7K8_LOW, GAIN_7K8_HIGH,
+            "closed loop at 7.8125 kHz");
+        check_gain(20.0 * $log10(bin_magnitude(out4, 2) / bin_magnitude(in4, 2)), GAIN_50K_LOW, GAIN_50K_HIGH,
+            "closed loop at 50 kHz");
+    endtask
+
     // TRACE
     // With +trace=PATH, VIN, TOUT and the sequencer's pins every 10 ns through the first 40
     // clocks of the first run, from 10 ns after BUSY rises, for the datasheet's figure.
@@ -188,6 +278,13 @@ module seq_tb;
         clocks_before = pins.size();
         start = 1'b1;
         @(posedge busy);
+        // the third window runs on while the checks below go on
+        fork
+            begin
+                repeat (32) @(posedge clk);
+                tester_window_3();
+            end
+        join_none
         fork
             begin
                 #2;
@@ -213,6 +310,8 @@ module seq_tb;
         repeat (10) @(posedge clk);
         #2;
         check_run(first, "run 1");
+        check(window3_done, "the third window's reads were all taken");
+        check_window_3();
         check(busy_from(first + RUN_CLOCKS) == -1, "a START rise during a run, held high past its end, starts no second run");
 
         // a new rise starts the next run

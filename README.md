@@ -3,14 +3,29 @@
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches is drawn in Magic and signed off extracted; the op-amps, bias, clock generator, mode logic and test mux are schematics. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
 
 ```
-            SG 0.9 V        VB 0.6 V       IREF 10 uA
-              |               |               |
- VIN --[C1]--+-- A1 (CA) -- V1 --[C2]-- A2 (CB) -- V2 = VOUT --> ADC 2 pF
-             ^    ^  damping C4          |                |
-             |    +----------------------+                +--> testmux --> TOUT
-             +-------------[C3]  <-------- V2
- CLK --> clkgen --> modectl <-- MODE1 MODE0 IRST
+ Each sampling branch: input plate --[Cn]-- VG plate, with two switches on each plate.
+
+        C1: VIN in P2, SG in P1                                  C2: V1 in P1 (VIN in mode 10), SG in P2
+ VIN ---[C1]--- VG1 in P1E, VB in P2E              V1 ---[C2]--- VG2 in P2E, VB in P1E
+                   |                                                 |
+        C3: V2 in P1, SG in P2                                       |
+ V2 ----[C3]--- VG1 in P1E, VB in P2E                                |
+                   |                                                 |
+        C4: V1 in P1, SG in P2                                       |
+ V1 ----[C4]--- VG1 in P1E, VB in P2E  (across A1 in P1: damping)    |
+                   |                                                 |
+                  VG1 ---+---[CA]---+                               VG2 ---+---[CB]---+
+                         |          |                                      |          |
+                         +--(-)     |                                      +--(-)     |
+                               A1 --+--- V1                                      A2 --+--- V2 = VOUT --> ADC 2 pF
+                  VB -------(+)                                     VB -------(+)          |
+                  A1 active in P1, holds in P2                      A2 active in P2,       +--> testmux --> TOUT
+                                                                    holds in P1
+ SG 0.9 V and VB 0.6 V come from outside; IREF 10 uA feeds the bias.
+ CLK --> clkgen (P1, P2, early P1E, P2E) --> modectl <-- MODE1 MODE0 IRST (IRST shorts CA and CB)
 ```
+
+The loop obeys (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] and CB V2[k] = CB V2[k-1] + C2 V1[k], with k counting clocks. In modes 01 and 10 the C3 and C4 branches stay in their reset phase (SG, VB).
 
 ## Results
 
