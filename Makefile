@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
-	model-response settle-swing loop-swing closed-loop count-search feedthrough thd-spectrum plots clean
+	model-response settle-swing loop-swing closed-loop extraction-compare count-search feedthrough thd-spectrum plots clean
 
 all: netlist layout
 
@@ -141,6 +141,26 @@ feedthrough: netlist layout
 closed-loop: netlist layout
 	{ echo "# Written by make closed-loop on $$(date -u +%F): signoff sim of bench closed_loop"; \
 	  signoff sim $(CONFIG) closed_loop --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/closed_loop.txt
+
+# Each row's figure with every block on its schematic and with the drawn blocks extracted, side by
+# side, nominal devices at three corners (about two hours of CPU over both runs; make -j3 runs
+# three benches at once); a move of more than a tenth of a row's margin is marked for its cause.
+ROW_BENCHES := function tone corner50 step startup supply loop noise model
+COMPARE := build/compare
+extraction-compare: $(ROW_BENCHES:%=$(COMPARE)/%.extracted.csv)
+	{ echo "# Written by make extraction-compare (tools/side_by_side.tcl) on $$(date -u +%F): signoff sim of the row benches,"; \
+	  echo "# --schematic against the drawn blocks extracted, nominal devices"; \
+	  tclsh tools/side_by_side.tcl "signoff/kulna_biquad.limits.toml $(CONFIG)" \
+		"$(ROW_BENCHES:%=$(COMPARE)/%.schematic.csv)" "$(ROW_BENCHES:%=$(COMPARE)/%.extracted.csv)"; } \
+		| tee doc/records/schematic_vs_extracted.txt
+
+# One bench's two runs share its run folder, so they follow each other.
+$(COMPARE)/%.extracted.csv: netlist layout
+	@mkdir -p $(COMPARE)
+	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 --schematic > $(COMPARE)/$*.schematic.log 2>&1
+	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $(COMPARE)/$*.schematic.csv
+	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 > $(COMPARE)/$*.extracted.log 2>&1
+	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $@
 
 # The THD bench's spectrum at its worst corner, for the datasheet.
 thd-spectrum:

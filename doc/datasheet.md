@@ -2,7 +2,7 @@
 
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
 
-We give every figure with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array` as drawn in Magic and extracted, with the op-amps, bias, clock generator, mode logic and test mux on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`).
+Every figure is given with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array` as drawn in Magic and extracted, with the op-amps, bias, clock generator, mode logic and test mux on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`).
 
 ## Views
 
