@@ -178,6 +178,16 @@ Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss
 4. Integrator 2 (clocks 16 to 31). On the rising edge of clock 20 set VIN to SG + 200 mV, on that of clock 24 to SG - 200 mV, and on that of clock 28 back to SG. C2 samples VIN at the end of P1 in this mode. Read TOUT 2 ns before the falling edges of clocks 20 to 28 (r0 to r8), the end of integrator 2's hold phase.
 5. For each integrator compute D+ = (r4 - r0)/4 and D- = (r8 - r4)/4, the mean steps of the two halves, and the step per clock (D+ - D-)/2, which cancels offset and charge injection. The ratio is the step over 200 mV.
 6. Pass if integrator 1's ratio is within 1 % of 0.25 (C1/CA = 4/16) and integrator 2's within 1 % of 0.1111 (C2/CB = 4/36). Each output starts at VB (0.6 V) and stays between 0.6 and 0.81 V (integrator 1) and 0.6 and 0.69 V (integrator 2), inside the op-amps' 0.5 to 1.3 V range.
-7. Clocks 32 to 543 run the filter with VOUT on TOUT; the tester may apply a tone there and read TOUT at the end of P2. At clock 544 the filter returns to mode 00 and BUSY falls.
+7. Clocks 32 to 543 run the filter with VOUT on TOUT (closed-loop check). From the rising edge of clock 32 apply a 7.8125 kHz tone of 0.4 V peak about SG, and from the rising edge of clock 384 a 50 kHz tone of 0.4 V peak, each through the generator's 1 kOhm. Read VIN and TOUT 2 ns before the falling edges of clocks 128 to 383 (256 reads, one coherent period, after 96 clocks to settle) and of clocks 464 to 543 (80 reads, two periods, after 80 clocks). VOUT is held through P1, so these reads give TOUT the whole of P1 to settle. Each gain is the magnitude of the tone's bin of the discrete Fourier transform of TOUT's reads over that of VIN's (bin 1 of 256, bin 2 of 80). Pass if the gain at 7.8125 kHz lies within -0.111 to +0.094 dB and that at 50 kHz within -3.136 to -2.910 dB: the transistors' span over tt, ss_cold and ff_hot, widened by 0.1 dB on each side. At clock 544 the filter returns to mode 00 and BUSY falls.
 
-On the transistors with the extracted array, the step bench gives -0.07 to -0.14 % for integrator 1 and -0.02 to -0.07 % for integrator 2 over the three corners (step, extracted); on the model with the sequencer, 0.25002 and 0.11105 (+0.01 % and -0.06 %, bench logic, model at tt).
+On the transistors, with the sequencer in the loop (its RTL in Icarus through ngspice's d_cosim, its outputs through bridges with 1 ns edges and 1 kOhm into the mode pins, bench step), the steps read at these instants are given in the table of figures above; on the model with the sequencer, 0.25002 and 0.11105 (+0.01 % and -0.06 %, bench logic, model at tt).
+
+The closed-loop check on the transistors (`make closed-loop`, record `doc/records/closed_loop.txt`, sequencer in the loop, extracted array, other blocks on their schematics, run of 2026-12-25) reads:
+
+| tone | tt | ss_cold | ff_hot | pass |
+|---|---|---|---|---|
+| 7.8125 kHz | -0.0075 dB | -0.0056 dB | -0.0108 dB | -0.111 to +0.094 dB |
+| 50 kHz | -3.0206 dB | -3.0104 dB | -3.0364 dB | -3.136 to -2.910 dB |
+
+The model with the sequencer reads -0.0006 dB and -2.9806 dB (bench logic, model at its tt parameters), inside the pass limits.
+
