@@ -72,7 +72,7 @@ The model is linear between its output limits and leaves out what follows, with 
 
 ### The sequencer
 
-`rtl/kulna_seq.sv` runs mode 01 for 16 clocks, mode 10 for 16 and mode 11 for 512 on one START rise, with IRST in each test window's first four clocks and BUSY high throughout; the datasheet gives the tester procedure. Through the stock OpenROAD flow on sky130hd (`flow/`, CLK at 20 ns, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, 5 % derate) it takes 112 cells, 20 of them flip-flops and 30 tap cells, with 1099 um2 of cell area in a 50 by 50 um core (bench flow in the CI run).
+`rtl/kulna_seq.sv` runs mode 01 for 16 clocks, mode 10 for 16 and mode 11 for 512 on one START rise, with IRST in each test window's first four clocks and BUSY high throughout; the datasheet gives the tester procedure. Through the stock OpenROAD flow on sky130hd (`flow/`, CLK at 20 ns, ss at -40 C and 1.60 V, ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V, 5 % derate) it takes 112 cells, 20 of them flip-flops and 30 tap cells, with 1099 um2 of cell area in a 50 by 50 um core (bench flow in the CI run). The bench then times each corner alone and names the slow corner with the least setup slack; the datasheet gives each.
 
 ### Noise
 

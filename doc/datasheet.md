@@ -168,7 +168,15 @@ One START rise runs the test; BUSY is high from the first window's first clock t
 
 START passes two flip-flops, so BUSY rises on the third rising edge of CLK after START rises. A START rise during a run is ignored, and START held high past the end of a run starts nothing; the next run needs a new rise. RST_N low clears every output at once, whatever the state, and the sequencer stays idle until a new START rise after RST_N returns high. The self-checking bench (`benches/logic/seq_tb.sv`) shows each of these on the model.
 
-Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V and a 5 % derate on every delay, the sequencer routes with no violation, 112 cells (20 flip-flops and 30 tap cells) with 1099 um2 of cell area in a 50 by 50 um core, with a worst setup slack of 11.18 ns and a worst hold slack of 0.097 ns (bench flow, CI run). The filter clocks it at 2 MHz, 25 times slower than the constraint.
+Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss, -40 C, 1.60 V (slow), ss, 100 C, 1.60 V (slowhot, the kit's hot ss view; the block runs to 85 C) and ff, -40 C, 1.95 V (fast), and a 5 % derate on every delay, the sequencer routes with no violation, 112 cells (20 flip-flops and 30 tap cells) with 1099 um2 of cell area in a 50 by 50 um core. Each corner timed alone on the routed block with its parasitics (`flow/corners.tcl` in OpenROAD) gives:
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow: ss, -40 C, 1.60 V | 11.18 ns | 0.917 ns |
+| slowhot: ss, 100 C, 1.60 V | 11.77 ns | 0.850 ns |
+| fast: ff, -40 C, 1.95 V | 15.17 ns | 0.106 ns |
+
+The worst slow corner is slow (ss, -40 C, 1.60 V): at 1.60 V these cells are slower cold than hot. The flow's own worst over its three corners is 11.18 ns of setup and 0.097 ns of hold slack (bench flow, `tclsh flow/run.tcl`, run of 2026-12-25 outside CI). The filter clocks it at 2 MHz, 25 times slower than the constraint.
 
 ### Tester procedure
 
