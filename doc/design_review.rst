@@ -132,3 +132,68 @@ The rest:
 - loop (no mismatch): 71.5 degrees or more, A2 at ff_hot_low the lowest.
 
 Correction to R7, from the kit: the combined models that signoff runs give each cap_mim_m3_1 unit sigma(C)/C = 0.47 % x um / sqrt(area), 0.048 % for the 200 fF unit, about 0.03 % on C1/CA; the plan had used the older model's 2.8 % / sqrt(area). The step-mismatch record agrees: 0.032 % for integrator 1.
+
+Review of the finished IP (V1 to V10)
+-------------------------------------
+
+The finished IP was read apart by its netlists, benches, model and RTL, and used from its README and datasheet alone; that review found V1 to V9, and two investigations of the model's remaining gap with charge meters in the running filter found V10. Each repair and its run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - V1
+     - The step bench did not run the tester's sequence: it released IRST in the middle of P2 of clock 3, where the sequencer releases it on clock 4's rising edge, and the sequencer's logic never drove the transistors.
+     - Medium
+     - Bench step runs ``rtl/kulna_seq.sv`` in Icarus through ngspice's d_cosim (``benches/sequencer.spice``, ``benches/cosim/seq_port.sv``), clocked from the filter's CLK pin; START, RST_N and the clock enter through adc_bridge, and MODE1, MODE0 and IRST leave through dac_bridge with 1 ns edges and 1 kOhm into modectl. VIN follows the datasheet's tester procedure from BUSY's rise (a PWL generator behind the tester's 1 kOhm) and TOUT is read at the procedure's instants. The post script fails the run if BUSY does not rise with the clock edge the procedure counts from.
+     - V1_RESULT
+   * - V2
+     - The model's output limits were the rails.
+     - Medium
+     - V2_FIX
+     - V2_RESULT
+   * - V3
+     - Bad logic input passed silently into wrong voltages.
+     - Medium
+     - V3_FIX
+     - V3_RESULT
+   * - V4
+     - The model started at 0 V.
+     - Low
+     - V4_FIX
+     - V4_RESULT
+   * - V5
+     - The datasheet did not give the input's timing window.
+     - Low
+     - V5_FIX
+     - V5_RESULT
+   * - V6
+     - The README's block diagram drew C4 from A2's column, with no switch phases.
+     - Low
+     - The README's diagram draws every sampling branch where it sits (C1, C3 and C4 into VG1, C4 from V1; C2 from V1 into VG2) with the phase of each of its four switches, and the loop's two charge equations below it.
+     - README, section one; read against ``cells/sc_array.sch``'s switch map and the plan's branch table.
+   * - V7
+     - The sequencer was timed at cold corners only.
+     - Low
+     - ``flow/config.mk`` adds the kit's ss, 100 C, 1.60 V Liberty as a third corner (slowhot), so the flow repairs against it too; ``flow/corners.tcl`` then times the routed block at each corner alone with its parasitics, and bench flow prints each corner's slacks and names the slow corner with the least setup slack.
+     - V7_RESULT
+   * - V8
+     - The tester's closed-loop window had no measurement.
+     - Medium
+     - Tester procedure step 7: a 7.8125 kHz tone from clock 32 and a 50 kHz tone from clock 384, each 0.4 V peak; VIN and TOUT read at the end of P1 over one coherent period (256 clocks) and two periods (80 clocks); gain from the tone's DFT bin. Pass limits are the transistors' span over three corners, widened by 0.1 dB.
+     - V8_RESULT
+   * - V9
+     - The dynamic-range stretch was missed but not listed.
+     - Low
+     - ``signoff/pending`` lists ``dynamic_range_stretch`` under a key with no colon, with its best figure and the architecture change it needs (the NMOS mirror's flicker out of the signal path by chopping or correlated double sampling, or twice the swing by a fully differential path).
+     - ``signoff/pending``; CI prints it.
+   * - V10
+     - The ratio deck read the sampling branches low, and the model left out two direct couplings.
+     - Medium
+     - V10_FIX
+     - V10_RESULT
