@@ -29,12 +29,17 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 # LAYOUT
 # Magic draws the array from its schematic netlist; the GDS is built, never committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/sc_array.gds
+layout: build/layout/sc_array.gds build/layout/testmux.gds
 
 build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
+
+build/layout/testmux.gds: layout/testmux.tcl build/netlist/testmux.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/testmux.tcl < /dev/null > build/layout/testmux.log 2>&1 || { tail -20 build/layout/testmux.log; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/testmux.tcl"; exit 1; }
 
 # The picture of the drawn array in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3
