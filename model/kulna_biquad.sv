@@ -12,8 +12,12 @@ module kulna_biquad #(
     // below zero the step ends just past its settled value.
     parameter real A1_RESIDUAL = -8.37e-5,
     parameter real A2_RESIDUAL = -2.84e-5,
-    parameter real OUT_LOW = 0.029,       // V, op-amp output limits (bench ota_swing)
-    parameter real OUT_HIGH = 1.80,
+    // V, each op-amp's usable output range closed loop, in its integrator's own network and
+    // test mode, where its step per clock falls 1 % short (bench swing); the model clips there.
+    parameter real A1_LOW = 0.25,
+    parameter real A1_HIGH = 1.60,
+    parameter real A2_LOW = 0.25,
+    parameter real A2_HIGH = 1.60,
 
     // CAPACITORS
     // fF, each sampling branch the charge it moves a clock per volt, CA and CB each output's
@@ -27,6 +31,10 @@ module kulna_biquad #(
     parameter real CB = 7520.3,
     parameter real CP1 = 433.0,
     parameter real CP2 = 427.2,
+    // fF, direct couplings of the drawn array that move a held output: VG1 to V2, which takes
+    // V2's step in P2 onto CA, and V1 to VG2, which takes V1's step in P1 onto CB (bench ratios)
+    parameter real C_VG1_V2 = 7.0,
+    parameter real C_V1_VG2 = 3.3,
 
     // The model takes the mode pins and its samples this long after each CLK edge, where the
     // phases start behind the clock generator's delay and non-overlap. A round figure, the same
@@ -69,17 +77,18 @@ module kulna_biquad #(
         return (gain * VB + SG) / (gain + 1.0);
     endfunction
 
-    function automatic real clip(input real value);
-        if (value < OUT_LOW)
-            return OUT_LOW;
-        if (value > OUT_HIGH)
-            return OUT_HIGH;
+    function automatic real clip(input real value, input real low, input real high);
+        if (value < low)
+            return low;
+        if (value > high)
+            return high;
         return value;
     endfunction
 
     // The settled output moved toward from the start, less the share the phase leaves.
-    function automatic real settle(input real start, input real settled, input real residual);
-        return clip(start + (1.0 - residual) * (settled - start));
+    function automatic real settle(input real start, input real settled, input real residual,
+                                   input real low, input real high);
+        return clip(start + (1.0 - residual) * (settled - start), low, high);
     endfunction
 
     // P1: A1 TRANSFERS
@@ -87,24 +96,32 @@ module kulna_biquad #(
     // equals the charge after, with VG1 at its finite-gain level:
     //   V1 (CA + C4 + G/A1) = G VB + G SG/A1 - C1 SG - C3 V2 - Q,  G = CA + C4 + C1 + C3 + CP1.
     // C3 and C4 stay in their reset phase in the test modes.
+    // A2 holds meanwhile: V1's step reaches VG2 through C_V1_VG2, and A2 puts its charge on CB.
     task automatic transfer_1();
-        real c3, c4, total, charge, settled;
+        real c3, c4, total, charge, settled, start;
         c3 = filter_mode ? C3 : 0.0;
         c4 = filter_mode ? C4 : 0.0;
         total = CA + c4 + C1 + c3 + CP1;
         charge = (CA + CP1) * ground(v1, A1_GAIN) - CA * v1 + C1 * (VB - vin_c1) + (c3 + c4) * (VB - SG);
         settled = (total * VB + total * SG / A1_GAIN - C1 * SG - c3 * v2 - charge) / (CA + c4 + total / A1_GAIN);
-        v1 = settle(v1, settled, A1_RESIDUAL);
+        start = v1;
+        v1 = settle(v1, settled, A1_RESIDUAL, A1_LOW, A1_HIGH);
+        if (!reset_b)
+            v2 = clip(v2 - C_V1_VG2 * (v1 - start) / CB, A2_LOW, A2_HIGH);
     endtask
 
     // P2: A2 TRANSFERS
     //   V2 (CB + G/A2) = G VB + G SG/A2 - C2 SG - Q,  G = CB + C2 + CP2.
+    // A1 holds meanwhile: V2's step reaches VG1 through C_VG1_V2, and A1 puts its charge on CA.
     task automatic transfer_2();
-        real total, charge, settled;
+        real total, charge, settled, start;
+        start = v2;
         total = CB + C2 + CP2;
         charge = (CB + CP2) * ground(v2, A2_GAIN) - CB * v2 + C2 * (VB - sample_c2);
         settled = (total * VB + total * SG / A2_GAIN - C2 * SG - charge) / (CB + total / A2_GAIN);
-        v2 = settle(v2, settled, A2_RESIDUAL);
+        v2 = settle(v2, settled, A2_RESIDUAL, A2_LOW, A2_HIGH);
+        if (!reset_a)
+            v1 = clip(v1 - C_VG1_V2 * (v2 - start) / CA, A1_LOW, A1_HIGH);
     endtask
 
     // TEST MUX
@@ -116,19 +133,85 @@ module kulna_biquad #(
             TOUT = v2;
     endtask
 
-    // PHASES
-    // Each phase's output is set at its start to the value it reaches at its end; the other
-    // output holds, so VOUT is held through P1 as on the transistors.
+    // UNKNOWN INPUTS
+    // An unknown CLK, MODE1, MODE0 or IRST leaves the switches in no known state, and a VIN that
+    // is not finite is no voltage. Either gives an $error naming the pin and the time, and both
+    // integrators lose their charge: V1, V2, VOUT and TOUT are NaN until the pins are known again
+    // and IRST (or a test mode, for the integrator it resets) puts the charge back in a known state.
+    string unknown = "";  // the pins last reported unknown
+
+    function automatic real nan();
+        return $bitstoreal(64'h7FF8_0000_0000_0000);
+    endfunction
+
+    function automatic bit finite(input real value);
+        return value - value == 0.0;
+    endfunction
+
+    task automatic lose();
+        v1 = nan();
+        v2 = nan();
+        VOUT = nan();
+        TOUT = nan();
+    endtask
+
+    // Reports once each time the set of unknown pins changes; returns 1 while any is unknown.
+    function automatic bit pins_unknown();
+        string found;
+        found = "";
+        if ($isunknown(CLK))
+            found = {found, " CLK"};
+        if ($isunknown(MODE1))
+            found = {found, " MODE1"};
+        if ($isunknown(MODE0))
+            found = {found, " MODE0"};
+        if ($isunknown(IRST))
+            found = {found, " IRST"};
+        if (found != "" && found != unknown)
+            $error("kulna_biquad: unknown%s at %.3f ns; outputs NaN until the pins are known and IRST resets",
+                   found, $realtime);
+        unknown = found;
+        return found != "";
+    endfunction
+
+    always @(CLK or MODE1 or MODE0 or IRST)
+        if (pins_unknown())
+            lose();
+
+    always @(VIN)
+        if (!finite(VIN))
+            $error("kulna_biquad: VIN is %f at %.3f ns; outputs NaN until IRST resets", VIN, $realtime);
+
+    // POWER-UP
+    // The transistors power up with no charge on CA and CB, so each op-amp starts where it sits
+    // with its capacitor shorted, as under IRST: near VB. The model starts there, and stays
+    // there while VB or SG settle before the first CLK edge.
+    bit started = 1'b0;
+
+    task automatic power_up();
+        v1 = in_reset(A1_GAIN);
+        v2 = in_reset(A2_GAIN);
+        VOUT = v2;
+        TOUT = 0.0;  // the tester's load, discharged; the mux drives it in the test modes
+        test_out();
+    endtask
+
     initial begin
-        v1 = 0.0;
-        v2 = 0.0;
         vin_c1 = 0.0;
         sample_c2 = 0.0;
-        VOUT = 0.0;
-        TOUT = 0.0;
+        power_up();
     end
 
+    always @(VB or SG)
+        if (!started)
+            power_up();
+
+    // PHASES
+    // Each phase's output is set at its start to the value it reaches at its end; the other
+    // output holds, so VOUT is held through P1 as on the transistors. A pin unknown or a VIN not
+    // finite when a phase takes it loses the charge.
     always @(posedge CLK) begin
+        started = 1'b1;
         #(PHASE_DELAY);
         vin_c1 = VIN;
         if (reset_a)
@@ -137,11 +220,14 @@ module kulna_biquad #(
             transfer_1();
         if (reset_b)
             v2 = in_reset(A2_GAIN);
+        if (pins_unknown() || (!reset_a && !finite(vin_c1)))
+            lose();
         VOUT = v2;
         test_out();
     end
 
     always @(negedge CLK) begin
+        started = 1'b1;
         #(PHASE_DELAY);
         sample_c2 = int2_mode ? VIN : v1;
         if (reset_b)
@@ -150,6 +236,8 @@ module kulna_biquad #(
             transfer_2();
         if (reset_a)
             v1 = in_reset(A1_GAIN);
+        if (pins_unknown() || (int2_mode && !finite(sample_c2)))
+            lose();
         VOUT = v2;
         test_out();
     end

@@ -68,12 +68,12 @@ test corner50-3 {a record that ends before the last read fails} -body {
 } -returnCodes error -match glob -result {*outside the run*}
 
 # PARAMETER FILES
-set good "A1_GAIN 2249\nA2_GAIN 2226\nA1_RESIDUAL -8.4e-5\nA2_RESIDUAL -2.8e-5\nOUT_LOW 0.03\nOUT_HIGH 1.8\nC1 833.9\nC2 832\nC3 833.8\nC4 834.1\nCA 3344.2\nCB 7520.3\nCP1 439.2\nCP2 430.7\n"
+set good "A1_GAIN 2249\nA2_GAIN 2226\nA1_RESIDUAL -8.4e-5\nA2_RESIDUAL -2.8e-5\nA1_LOW 0.2\nA1_HIGH 1.6\nA2_LOW 0.2\nA2_HIGH 1.6\nC1 833.9\nC2 832\nC3 833.8\nC4 834.1\nCA 3344.2\nCB 7520.3\nCP1 439.2\nCP2 430.7\nC_VG1_V2 7.0\nC_V1_VG2 3.3\n"
 
 test parameters-1 {a whole file reads by name} -body {
     set parameters [::kulna::response::read_parameters [write [file join $::scratch p1.txt] $good]]
     list [dict get $parameters CA] [dict get $parameters A2_RESIDUAL] [dict size $parameters]
-} -result {3344.2 -2.8e-5 14}
+} -result {3344.2 -2.8e-5 18}
 
 test parameters-2 {a missing parameter fails} -body {
     ::kulna::response::read_parameters [write [file join $::scratch p2.txt] [string map {"CP2 430.7\n" ""} $good]]
@@ -82,6 +82,75 @@ test parameters-2 {a missing parameter fails} -body {
 test parameters-3 {a garbled value fails} -body {
     ::kulna::response::read_parameters [write [file join $::scratch p3.txt] [string map {"CA 3344.2" "CA 3344,2"} $good]]
 } -returnCodes error -match glob -result {*holds 'CA 3344,2'*}
+
+# SWING AND OVERLOAD
+test range-1 {each limit is the start of the first step past the middle that falls 1 % short} -body {
+    set up {0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.17 1.18}
+    set down {1.18 1.17 1.14 1.09 1.04 0.99 0.94 0.89 0.84 0.79 0.74 0.69 0.66 0.65}
+    ::kulna::model::range_of $up $down
+} -result {0.69 1.15}
+
+test range-2 {a step 0.9 % short is within the range, one 1.1 % short is not} -body {
+    set up {0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.09955 1.14900 1.15}
+    set down {1.15 1.10 1.05 1.00 0.95 0.90 0.85 0.80 0.75 0.70 0.65045 0.60100 0.60}
+    ::kulna::model::range_of $up $down
+} -result {0.65045 1.09955}
+
+test range-3 {a run that never falls short fails} -body {
+    ::kulna::model::range_of {0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05} {1.05 1.00 0.95 0.90 0.85 0.80 0.75 0.70}
+} -returnCodes error -match glob -result {*never fell 1.0 % short*}
+
+test range-4 {steps that stay short of the middle give no nominal step} -body {
+    ::kulna::model::range_of {0.3 0.35 0.4} {0.4 0.35 0.3}
+} -returnCodes error -match glob -result {*no step of the swing lies between 0.8 and 1.0 V*}
+
+# A table read 2 ns before each rising edge, VOUT as the list gives it from clock 0.
+proc clock_table {path values} {
+    set text "time v(vout)\n"
+    set clock 0
+    foreach value $values {
+        append text [format "%.9e %.9f\n" [expr {248e-9 + 500e-9 * $clock}] $value]
+        incr clock
+    }
+    write $path $text
+}
+
+test recovery-1 {clocks from the last at VDD to the first of the reads that stay within 50 mV of SG} -body {
+    # clock 3 the last at VDD; the read of clock 6 is the last one outside
+    set values [list 0.9 1.6 1.6 1.6 1.6 1.3 0.96 0.93 0.87]
+    for {set index 0} {$index < 40} {incr index} { lappend values 0.905 }
+    ::kulna::model::recovery [clock_table [file join $::scratch rec1.txt] $values] 3
+} -result 4
+
+test recovery-2 {VOUT still out at the last read fails} -body {
+    set values [list 0.9 1.6]
+    for {set index 0} {$index < 41} {incr index} { lappend values 1.0 }
+    ::kulna::model::recovery [clock_table [file join $::scratch rec2.txt] $values] 1
+} -returnCodes error -match glob -result {*had not recovered 40 clocks*}
+
+# PIN BENCH
+set pin_log "startup_ns = 9260.0
+ERROR: m.sv:1: kulna_biquad: unknown MODE1 at 1.000 ns; x
+ERROR: m.sv:1: kulna_biquad: unknown MODE0 at 2.000 ns; x
+ERROR: m.sv:1: kulna_biquad: unknown IRST at 3.000 ns; x
+ERROR: m.sv:1: kulna_biquad: unknown CLK at 4.000 ns; x
+ERROR: m.sv:2: kulna_biquad: VIN is nan at 5.000 ns; x
+ERROR: m.sv:2: kulna_biquad: VIN is inf at 6.000 ns; x
+checks = 23
+failures = 0
+"
+
+test pins-1 {a clean pin bench: no failure and its start-up in us} -body {
+    ::kulna::model::pin_figures $pin_log
+} -result {pin_failures 0 startup_us 9.26}
+
+test pins-2 {a pin that no error names counts as a failure} -body {
+    dict get [::kulna::model::pin_figures [string map {"unknown IRST" "unknown"} $pin_log]] pin_failures
+} -result 1
+
+test pins-3 {a bench that made no check fails} -body {
+    ::kulna::model::pin_figures [string map {"checks = 23" "checks = 0"} $pin_log]
+} -returnCodes error -result {model: pins_tb made no check}
 
 file delete -force $scratch
 cleanupTests

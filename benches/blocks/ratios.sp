@@ -34,8 +34,12 @@ xarray vdd 0 vin sg vb v1 vg1 vout vg2
 + k1 k1_b k2 k2_b k1e k1e_b k2e k2e_b l1 l1_b l2 l2_b l1e l1e_b l2e l2e_b
 + n1 n1_b t1 t1_b ra ra_b rb rb_b sc_array
 xbias vdd 0 iref vbp bias
-xa1 vdd 0 vb vg1 v1 vbp ota
-xa2 vdd 0 vb vg2 vout vbp ota
+* A 0 V source between each virtual ground and its op-amp's input meters the charge the op-amp
+* input gives or takes as its output is stepped (found in the first design review's V10).
+xa1 vdd 0 vb vg1_a1 v1 vbp ota
+va1 vg1 vg1_a1 0
+xa2 vdd 0 vb vg2_a2 vout vbp ota
+va2 vg2 vg2_a2 0
 xmux vdd 0 v1 vout tout sel1 sel1_b sel2 sel2_b testmux
 xwires 0 vin vout sg vb vbp v1 vg1 vg2 tout
 + k1 k1_b k2 k2_b k1e k1e_b k2e k2e_b l1 l1_b l2 l2_b l1e l1e_b l2e l2e_b
@@ -44,12 +48,12 @@ xwires 0 vin vout sg vb vbp v1 vg1 vg2 tout
 ctester tout 0 10p
 
 * HELD NODES
-* Each level changes in the middle of P2 just before its two measured clocks, which start
-* with P1 and end with P2.
-vin vin_source 0 dc 0.9 ac 0 pwl(0 0.9 1500n 0.9 1501n 1.1 3000n 1.1 3001n 0.7 4500n 0.7 4501n 0.9)
+* Each level changes in the middle of P2 just before its measured clock, which starts with P1
+* and ends with P2; the level holds through the P1 after it, so no change falls in a window.
+vin vin_source 0 dc 0.9 ac 0 pwl(0 0.9 1500n 0.9 1501n 1.1 2500n 1.1 2501n 0.7 3500n 0.7 3501n 0.9)
 rin vin_source vin 1k
-vv1 v1 0 dc 0.9 ac 0 pwl(0 0.9 4500n 0.9 4501n 1.1 6000n 1.1 6001n 0.7 7500n 0.7 7501n 0.9)
-vvout vout 0 dc 0.9 ac 0 pwl(0 0.9 7500n 0.9 7501n 1.1 9000n 1.1 9001n 0.7)
+vv1 v1 0 dc 0.9 ac 0 pwl(0 0.9 3500n 0.9 3501n 1.1 4500n 1.1 4501n 0.7 5500n 0.7 5501n 0.9)
+vvout vout 0 dc 0.9 ac 0 pwl(0 0.9 5500n 0.9 5501n 1.1 6500n 1.1 6501n 0.7)
 vvg1 vg1 0 dc 0.6 ac 0
 vvg2 vg2 0 dc 0.6 ac 0
 
@@ -138,22 +142,27 @@ set y_vg2_p2_2 = "$&found2"
 alter vvg2 acmag = 0
 
 * TRANSFERS
+* Each branch's charge is what reaches its virtual ground from the array: the held ground's
+* charge and the op-amp input's together, so that the op-amp's own charge as its output steps
+* is not counted in the branch.
 alter vclk dc = 0
-tran 1n 10.3u
-meas tran q_vin_up integ i(vvg1) from=1625n to=2625n
-meas tran q_vin_down integ i(vvg1) from=3125n to=4125n
-meas tran q_v1_up integ i(vvg1) from=4625n to=5625n
-meas tran q_v1_down integ i(vvg1) from=6125n to=7125n
-meas tran q2_v1_up integ i(vvg2) from=4625n to=5625n
-meas tran q2_v1_down integ i(vvg2) from=6125n to=7125n
-meas tran q_vout_up integ i(vvg1) from=7625n to=8625n
-meas tran q_vout_down integ i(vvg1) from=9125n to=10125n
+tran 1n 7.2u
+let into1 = i(vvg1) + i(va1)
+let into2 = i(vvg2) + i(va2)
+meas tran q_vin_up integ into1 from=1625n to=2125n
+meas tran q_vin_down integ into1 from=2625n to=3125n
+meas tran q_v1_up integ into1 from=3625n to=4125n
+meas tran q_v1_down integ into1 from=4625n to=5125n
+meas tran q2_v1_up integ into2 from=3625n to=4125n
+meas tran q2_v1_down integ into2 from=4625n to=5125n
+meas tran q_vout_up integ into1 from=5625n to=6125n
+meas tran q_vout_down integ into1 from=6625n to=7125n
 
-* two clocks a window, 0.4 V between the windows of a pair
-let c1 = 1e15 * abs(q_vin_up - q_vin_down) / (2 * 0.4)
-let c4 = 1e15 * abs(q_v1_up - q_v1_down) / (2 * 0.4)
-let c2 = 1e15 * abs(q2_v1_up - q2_v1_down) / (2 * 0.4)
-let c3 = 1e15 * abs(q_vout_up - q_vout_down) / (2 * 0.4)
+* one clock a window, 0.4 V between the windows of a pair
+let c1 = 1e15 * abs(q_vin_up - q_vin_down) / 0.4
+let c4 = 1e15 * abs(q_v1_up - q_v1_down) / 0.4
+let c2 = 1e15 * abs(q2_v1_up - q2_v1_down) / 0.4
+let c3 = 1e15 * abs(q_vout_up - q_vout_down) / 0.4
 let ca = $y_v1_p2_1
 let cb = $y_vout_p1_2
 let cp1 = $y_vg1_p1_1 - ca - c4 - c3 - c1
@@ -166,5 +175,10 @@ echo "ca_ff = $&ca"
 echo "cb_ff = $&cb"
 echo "cp1_ff = $&cp1"
 echo "cp2_ff = $&cp2"
+* The direct couplings that move a held output: V2 onto VG1 and V1 onto VG2, each in P2, where
+* no sampling plate joins V2 or V1 (C2's input plate sits on V1 in P1 and gives its charge back
+* within the clock).
+echo "c_vg1_v2_ff = $y_vout_p2_1"
+echo "c_v1_vg2_ff = $y_v1_p2_2"
 .endc
 .end

@@ -11,7 +11,10 @@ module seq_tb;
     localparam int RUN_CLOCKS = 16 + 16 + 512;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    // RST_N falls at time 0, so the sequencer's asynchronous reset clears its outputs at once;
+    // the model reports any pin left unknown.
+    logic rst_n;
+    initial rst_n = 1'b0;
     logic start = 1'b0;
     logic mode1, mode0, irst, busy;
     real vin = SG;

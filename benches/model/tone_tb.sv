@@ -10,20 +10,7 @@ module tone_tb;
     parameter int SOURCE_STEP = 5;      // ns between updates of VIN; the model samples on this grid
 
     // MODEL PARAMETERS
-    parameter real A1_GAIN = 2249.4;
-    parameter real A2_GAIN = 2226.6;
-    parameter real A1_RESIDUAL = -8.37e-5;
-    parameter real A2_RESIDUAL = -2.84e-5;
-    parameter real OUT_LOW = 0.029;
-    parameter real OUT_HIGH = 1.80;
-    parameter real C1 = 836.5;
-    parameter real C2 = 835.5;
-    parameter real C3 = 835.9;
-    parameter real C4 = 835.6;
-    parameter real CA = 3344.2;
-    parameter real CB = 7520.3;
-    parameter real CP1 = 433.0;
-    parameter real CP2 = 427.2;
+    `include "parameters.svh"
 
     localparam real PI = 3.14159265358979;
     localparam real SG = 0.9;
@@ -33,9 +20,7 @@ module tone_tb;
     logic irst = 1'b1;
 
     kulna_biquad #(
-        .A1_GAIN(A1_GAIN), .A2_GAIN(A2_GAIN), .A1_RESIDUAL(A1_RESIDUAL), .A2_RESIDUAL(A2_RESIDUAL),
-        .OUT_LOW(OUT_LOW), .OUT_HIGH(OUT_HIGH), .C1(C1), .C2(C2), .C3(C3), .C4(C4), .CA(CA), .CB(CB),
-        .CP1(CP1), .CP2(CP2)
+        `KULNA_PARAMETERS
     ) dut (
         .VIN(vin), .SG(SG), .VB(0.6), .CLK(clk), .MODE1(1'b0), .MODE0(1'b0), .IRST(irst),
         .VOUT(vout), .TOUT(tout)
