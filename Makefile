@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
-	model-response settle-swing loop-swing count-search feedthrough thd-spectrum plots clean
+	model-response settle-swing loop-swing count-search feedthrough thd-spectrum vin-window plots clean
 
 all: netlist layout
 
@@ -139,6 +139,12 @@ count-search:
 feedthrough: netlist layout
 	{ echo "# Written by make feedthrough on $$(date -u +%F): signoff sim of bench feedthrough, extracted array"; \
 	  signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/feedthrough.txt
+
+# The share of a VIN step that C1 takes, by the step's time about CLK's rise, at three corners.
+vin-window: netlist layout
+	{ echo "# Written by make vin-window on $$(date -u +%F): signoff sim of bench vin_window (benches/vin_window.toml), extracted array and test mux"; \
+	  for corner in tt ss_cold ff_hot; do signoff sim benches/vin_window.toml vin_window --corner $$corner; done; } \
+		2>&1 | tee doc/records/vin_window.txt
 
 # The THD bench's spectrum at its worst corner, for the datasheet.
 thd-spectrum:

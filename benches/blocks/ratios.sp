@@ -3,12 +3,15 @@
 * The array, its clock and mode logic, the op-amps' inputs and the wire estimates, in mode 00,
 * with V1, VOUT, VG1 and VG2 held by bench sources at their operating levels.
 * Each sampling branch is the charge it moves into its virtual ground a clock, per volt of its
-* input from SG, with the clock running: VIN, V1 and VOUT in turn sit 0.2 V above and below SG,
-* and half the difference cancels injection. Couplings that a plate's node keeps to a virtual
-* ground move no net charge over a clock, so they drop out. The integrating capacitors CA and
+* input from SG, with the clock running: VIN, V1 and VOUT in turn sit 0.2 V above and below SG
+* for one measured clock each, and half the difference cancels injection. The charge is what
+* reaches the virtual ground from the array: the held source's and the op-amp input's together.
+* Couplings that a plate's node keeps to a virtual ground move no net charge over a clock, so
+* they drop out. The integrating capacitors CA and
 * CB are the capacitance from each output onto its virtual ground in its hold phase, where no
 * sampling branch is on it, and each parasitic is all else on the virtual ground in its active
-* phase. These come from a 100 kHz AC volt with the clock held.
+* phase. These come from a 100 kHz AC volt with the clock held, as do the direct couplings from
+* V2 onto VG1 and from V1 onto VG2, which move a held output in the other integrator's phase.
 
 .include ../supplies.spice
 

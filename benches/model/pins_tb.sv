@@ -1,5 +1,6 @@
 // Self-checking bench of the biquad model's pins: the power-up state, unknown logic pins and a
-// VIN that is not finite, VIN's timing about CLK's rise, and start-up without IRST.
+// VIN that is not finite, VIN changing at each end of its window about CLK's rise, and start-up
+// without IRST.
 // Prints one "case NAME: ..." line a case, "startup_ns = T", "checks = N" and "failures = N";
 // each $error the model gives is checked by tcl/model.tcl against the pins the cases make unknown.
 `timescale 1ns / 1ps
@@ -11,6 +12,11 @@ module pins_tb;
     localparam real PERIOD = 500.0;  // ns; the first rising edge is at 250 ns
     localparam real STEP = 0.2;      // V, VIN's step from SG in the timing cases
     localparam real RATIO_1 = 0.25;  // C1/CA, 4/16 units
+    // ns, VIN's window about CLK's rise, within which it must not change (record vin_window,
+    // transistors from a 1 kOhm source: a step taken whole to 0.1 % from 80 ns ahead at
+    // ss_cold, the old level kept from 10 ns after at every corner)
+    localparam real WINDOW_BEFORE = 80.0;
+    localparam real WINDOW_AFTER = 10.0;
 
     // MODEL PARAMETERS (the defaults, tt)
     parameter real PHASE_DELAY = 5.0;
@@ -139,27 +145,32 @@ module pins_tb;
         mode0 = 1'b1;
         reset_pulse();
         repeat (2) after_rise();
-        // VIN changes on CLK's rising edge itself: C1 takes the new level on that edge.
+        // VIN changes at the window's start, 80 ns before CLK's rise: taken on that rise.
         @(posedge clk_run);
+        #(PERIOD - WINDOW_BEFORE);
         earlier = tout;
         vin = SG + STEP;
+        @(posedge clk_run);
         #(PHASE_DELAY + 5.0);
         taken = (tout - earlier) / STEP;
         check(taken > RATIO_1 * 0.99 && taken < RATIO_1 * 1.01,
-              "timing: VIN changed on CLK's rise is taken on that rise");
-        $display("case vin_on_rise: step on that rise %.5f of VIN's step", taken);
-        // VIN changes 10 ns after the rise, past the sampling instant: taken a clock later.
+              "timing: VIN changed 80 ns before CLK's rise is taken on that rise");
+        $display("case vin_before_rise: step on that rise %.5f of VIN's step", taken);
+        // VIN changes at the window's end, 10 ns after the next rise: that rise keeps the old
+        // level, and the one after takes the new.
         @(posedge clk_run);
         earlier = tout;
-        #10 vin = SG;
-        #(PHASE_DELAY);
+        #(WINDOW_AFTER) vin = SG;
         taken = (tout - earlier) / STEP;
         check(taken > RATIO_1 * 0.99 && taken < RATIO_1 * 1.01,
-              "timing: VIN changed 10 ns after CLK's rise is taken a clock later");
-        $display("case vin_after_rise: step on that rise %.5f of VIN's step", taken);
+              "timing: VIN changed 10 ns after CLK's rise leaves that rise the old level");
+        $display("case vin_after_rise: step on that rise %.5f of VIN's old step", taken);
+        earlier = tout;
         after_rise();
-        check(tout - earlier > -0.001 * STEP && tout - earlier < 1.01 * RATIO_1 * STEP,
-              "timing: the clock after takes VIN back on SG");
+        taken = (tout - earlier) / STEP;
+        check(taken > -0.01 * RATIO_1 && taken < 0.01 * RATIO_1,
+              "timing: the rise after takes VIN back on SG");
+        $display("case vin_after_rise: step on the next rise %.5f of VIN's step", taken);
         mode0 = 1'b0;
 
         $display("checks = %0d", checks);
