@@ -2,22 +2,22 @@
 // that passes them to the model; the defaults are the model's (tt).
 parameter real A1_GAIN = 2249.4;
 parameter real A2_GAIN = 2226.6;
-parameter real A1_RESIDUAL = -8.37e-5;
-parameter real A2_RESIDUAL = -2.84e-5;
-parameter real A1_LOW = 0.25;
-parameter real A1_HIGH = 1.60;
-parameter real A2_LOW = 0.25;
-parameter real A2_HIGH = 1.60;
-parameter real C1 = 836.5;
-parameter real C2 = 835.5;
-parameter real C3 = 835.9;
-parameter real C4 = 835.6;
+parameter real A1_RESIDUAL = -8.54e-5;
+parameter real A2_RESIDUAL = -2.86e-5;
+parameter real A1_LOW = 0.218;
+parameter real A1_HIGH = 1.649;
+parameter real A2_LOW = 0.192;
+parameter real A2_HIGH = 1.711;
+parameter real C1 = 836.4;
+parameter real C2 = 836.2;
+parameter real C3 = 836.5;
+parameter real C4 = 839.6;
 parameter real CA = 3344.2;
 parameter real CB = 7520.3;
-parameter real CP1 = 433.0;
-parameter real CP2 = 427.2;
-parameter real C_VG1_V2 = 7.0;
-parameter real C_V1_VG2 = 3.3;
+parameter real CP1 = 428.5;
+parameter real CP2 = 426.5;
+parameter real C_VG1_V2 = 6.98;
+parameter real C_V1_VG2 = 4.58;
 
 `define KULNA_PARAMETERS .A1_GAIN(A1_GAIN), .A2_GAIN(A2_GAIN), .A1_RESIDUAL(A1_RESIDUAL), \
     .A2_RESIDUAL(A2_RESIDUAL), .A1_LOW(A1_LOW), .A1_HIGH(A1_HIGH), .A2_LOW(A2_LOW), .A2_HIGH(A2_HIGH), \

@@ -104,6 +104,28 @@ The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dumm
 - VG1 to VG2, 69.6 fF. Both nodes end every phase within a few millivolts of VB, so little charge crosses. The kick each virtual ground takes at the start of its active phase still leaves the other integrator's output about 0.05 % of V1 off at the phase's end (a three-tone run at ff_hot on the transistors with the array extracted, outside CI); a model variant with that drift moved the gain at 50 kHz by 0.002 dB, and the model leaves it out.
 - VIN to V2, 12.6 fF, where the bus runs VIN beside V2. With the clock held in each phase, VIN reaches VOUT at -90.2 dB in P1 and -71.0 dB in P2 at 125 kHz, and -89.9 and -70.9 dB at 500 kHz at tt (bench feedthrough, extracted; three corners in `doc/records/feedthrough.txt`). The filter's own response there is -15.9 dB and -38.1 dB, so the feedthrough stays more than 30 dB below it.
 
+## Power-up, reset and VIN timing
+
+### Power-up and IRST
+
+The filter needs no reset at power-up. CA and CB hold no charge when the supply comes up, so each op-amp starts where IRST would hold it, with its output near VB (0.6 V), and the model starts in that state too: VOUT = 0.6001 V at time 0 (bench model's pin case, model at tt). With VIN on SG and the clock running, VOUT then comes within 50 mV of SG 5.7 to 7.2 us after the end of a 10 us supply ramp on the transistors (startup, extracted, table above) and 9.26 us after time 0 on the model, whose first clock edge is at 0.25 us (bench model's pin case at tt, model).
+
+To start from a known state at a known clock, hold IRST high while VDD, SG, VB and IREF come into range, and for at least two whole clocks (1 us) after that with CLK running; release it while CLK is low, as the tester procedure does. While IRST is high each output sits at its reset level near VB, so VOUT reads about 0.6 V, not SG; after the release VOUT takes about 9.3 us (19 clocks) to come within 50 mV of SG on the model.
+
+The model reports bad logic instead of running on: an unknown (x or z) CLK, MODE1, MODE0 or IRST, or a VIN that is NaN or infinite, gives an `$error` that names the pin and the time, and sets V1, V2, VOUT and TOUT to NaN. They stay NaN with the pins known again until IRST, high over a clock edge, resets both integrators (a test mode's reset brings back only the integrator that it resets). Drive the logic pins from time 0 in a testbench: a pin left unknown until its first assignment shows as such an error. The model's pin bench (`benches/model/pins_tb.sv`, run by bench model at every corner) has a case of each pin and of each kind of VIN.
+
+### VIN timing
+
+C1 samples VIN as its switches open at the end of P2, about 6 ns after CLK's rising edge starts: half of a VIN step that comes 5.6 to 6.3 ns after the start of the edge is taken (ff_hot to tt, read between the offsets below). From a 1 kOhm source, a step is taken whole, to 0.1 % of the step, when it comes 40 ns or more before the rise at tt and ff_hot, and 80 ns at ss_cold, and the old level is kept whole when VIN changes 10 ns or more after the rise (8 ns at ff_hot). VIN must therefore hold its level from 80 ns before CLK's rise to 10 ns after it. The model reads VIN 5 ns after the rise, inside that window, so a VIN that holds through it gives the same sample on the model and on the transistors; the model's pin bench has a case at each end (a change 80 ns before a rise is taken on that rise, one 10 ns after a rise on the next). A change inside the window is taken in part on the transistors and wholly on one clock or the other on the model. The tester procedure's VIN edges come on CLK's falling edges, 250 ns clear of it.
+
+Share of a 200 mV VIN step that C1 takes on a clock, by the step's time from the start of CLK's rising edge (`make vin-window`, record `doc/records/vin_window.txt`, bench vin_window, array and test mux extracted; each VIN edge's own coupling onto VG1, 0.2 to 0.26 % of the step, taken out):
+
+| step at | -80 ns | -40 ns | -20 ns | -10 ns | -3 ns | 0 | +4 ns | +6 ns | +8 ns | +10 ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.0002 | 0.9997 | 0.9988 | 0.9966 | 0.9802 | 0.9635 | 0.7793 | 0.5776 | 0.0430 | 0.0000 |
+| ss_cold | 1.0001 | 0.9982 | 0.9828 | 0.9424 | 0.8632 | 0.7987 | 0.6301 | 0.4801 | 0.2973 | 0.0005 |
+| ff_hot | 1.0005 | 1.0000 | 0.9989 | 0.9977 | 0.9862 | 0.9796 | 0.8168 | 0.4029 | 0.0000 | 0.0003 |
+
 ## The model
 
 `model/kulna_biquad.sv` is a real-number SystemVerilog model for receiver simulations. It has the IP's signal pins (VIN, SG, VB, VOUT and TOUT as `real`; CLK, MODE1, MODE0 and IRST as logic) and steps once a clock phase. Each phase's charge transfer is solved from charge balance on the virtual ground, with the op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, and then left short of its settled value by the settling residual. It covers every mode and IRST, clips at the op-amps' output limits, and holds VOUT through P1.

@@ -70,3 +70,13 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Loop-swing record showed only reset states.** Under IRST, and in the mode that holds the other integrator in reset, an op-amp's output sits at VB whatever the servo's level, so its worst state was the same at 0.5 V and 1.3 V. The record now also gives the worst state with the output held at the level.
 - **Test cases wrote into the checkout.** tcltest's temporary folder defaults to the working directory. `tests/all.tcl` now points it at `build/tcltest`.
 - **Model 0.02 to 0.06 dB above the transistors at 50 kHz.** With the capacitors measured to within 0.1 % of the step bench's ratios, the model reads 0.039, 0.023 and 0.059 dB above the transistors at tt, ss_cold and ff_hot; the aim was 0.05 dB. The gap scales with the op-amps' 1/A. Ruled out, each by one run at tt outside CI: settling (corner50 at half the clock rate, -3.0196 against -3.0195 dB), the transient's tolerance (reltol 1e-4, -3.0195 dB), the op-amp's static error in its P1 network (a closed-loop step, 0.068 % against the model's 0.066 %), the op-amp's gain over the swing (ota_op, 65.0 to 66.3 dB at tt), and couplings of C4's input plate onto VG1 (a model variant, 0.0001 dB). A three-tone run of the corner50 deck at ff_hot, outside CI, with V1, VOUT and VIN read once a clock and each integrator's difference equation fitted to them, puts the gap in integrator 1: its pole reads 0.7991 against the model's 0.8001 and its input coefficient 0.1994 against 0.2000, while integrator 2's agree within 0.05 %; the fitted coefficients give -3.038 dB against the transistors' -3.035 dB. V1 also drifts during its hold phase by about 0.05 % of itself, through the 70 to 115 fF between the virtual grounds; a model variant with that drift and its counterpart on V2 moved the gain by 0.002 dB only. Not mended; the limit of 0.2 dB holds.
+
+## Test mux layout and the model's repairs (issue 12, parts B and D)
+
+- **Test mux layout: the pfets' TOUT strips open.** The first script drew TOUT's metal2 bar along each transistor on its own, and the metal3 risers joined the two rows' bars over each column, so the two pfets joined each other but not the nfets or the TOUT port: LVS found 12 nets in the layout against 11 (`signoff run signoff/testmux.toml --only drc,lvs`). Fixed by one bar a row across the channel from the nfet to the pfet; the script refuses a netlist where the two devices of a leg differ in W, since the bar assumes one height. The planted layout fault (`tests/faults/testmux_tout_open.patch`) brings the open back.
+- **Ratio deck read C4 low (V10).** With V1 forced by a bench source, A1's input carried a slow charge into the held VG1 source after each step, which the deck counted as C4's: 835.6 fF at tt. A 0 V source between each virtual ground and its op-amp's input now meters the op-amp's own charge, and each branch is the charge from the array, the held source's and the op-amp input's together: C4 reads 839.6 fF at tt (bench ratios, `signoff sim signoff/kulna_biquad.toml ratios --corner tt`, extracted array). C2 and C3 moved by +0.08 % and +0.07 %, C1 by less than 0.01 %.
+- **The direct couplings first read from the wrong phase.** The V1 to VG2 coupling taken in P1 read 6.09 fF at tt, but in P1 C2's input plate sits on V1 and gives its charge back within the clock. Taken in P2, where no sampling plate joins V1, it reads 4.58 fF; VG1 to V2 reads 6.98 fF in P2 (bench ratios at tt).
+- **Sequencer bench drove the model's mode pins unknown.** Once the model reports unknown pins, the logic bench showed MODE1, MODE0 and IRST unknown from 0 to 250 ns: RST_N started at 0 with no edge, so the sequencer's asynchronous reset waited for the first clock. The bench now drives RST_N low by an assignment at time 0, which the flip-flops see as a falling edge; the RTL is unchanged.
+- **Model VIN case inside the window.** The first pin case changed VIN on CLK's rise itself and expected the model to take it on that rise, which the model does; the transistors take 80 to 98 % of such a step (record `doc/records/vin_window.txt`). The cases now change VIN at the window's two ends, 80 ns before and 10 ns after the rise, where model and transistors agree.
+- **VIN window deck counted VIN's coupling as sampling.** Each VIN edge also moves V1 through VIN's coupling onto VG1 (about 0.2 % of the step), in whichever clock's reads the edge falls, and a step 40 ns ahead of the rise seemed 0.26 % short. The deck now gives each block a fourth clock, so no edge falls in the old level's clock, and the coupling, read from the block 20 ns after the rise, is taken out of each share.
+- **Model 0.02 to 0.06 dB above the transistors: closed.** With the ratio deck's branches metered as above and the two direct couplings in the model's charge equations, model_agreement reads 0.0004 dB at tt (bench model, `signoff sim signoff/kulna_biquad.toml model --corner tt`, array and test mux extracted), against 0.039 dB before; ss_cold and ff_hot are in the README. The 0.05 dB aim is met.
