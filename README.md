@@ -1,6 +1,6 @@
 # kulna-biquad
 
-kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches is drawn in Magic and signed off extracted; the op-amps, bias, clock generator, mode logic and test mux are schematics. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
+kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches and the test mux are drawn in Magic and signed off extracted; the op-amps, bias, clock generator and mode logic are schematics. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
 
 ```
             SG 0.9 V        VB 0.6 V       IREF 10 uA
@@ -23,7 +23,8 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | extracted | bench tone |
 | gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.035 dB (ff_hot) | met | extracted | bench corner50 |
 | gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.035 dB (ff_hot), -3.010 to -3.020 dB elsewhere | met, SIGNOFF PASS | extracted | bench corner50 |
-| model_agreement | at most 0.2 dB | 0.059 dB (ff_hot) | met | model against extracted | bench model |
+| step_int1 (testmux, with DRC 0 and LVS match) | -1 to 1 % | -0.136 % (ff_hot), -0.066 to -0.092 % elsewhere | met, SIGNOFF PASS | extracted, test mux extracted too | bench step, `signoff run -j 1 signoff/testmux.toml` on 2026-12-25 (branch helper-model) |
+| model_agreement | at most 0.2 dB | 0.0053 dB (ff_hot); 0.0004 dB at tt, 0.0026 dB at ss_cold | met | model against extracted, test mux extracted too | bench model, `signoff sim` at each corner on 2026-12-25 (branch helper-model) |
 | thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.8 dB (ss_cold) | met | extracted | bench tone |
 | thd_stretch | at most -70 dB | -83.8 dB (ss_cold) | met (stretch) | extracted | bench tone |
 | dynamic_range (estimate) | at least 66 dB | 67.92 dB (ff_hot) | met | extracted | bench noise |
@@ -40,20 +41,20 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | sequencer_setup: worst slack, slow and fast, 5 % derate | at least 0 ns | 11.18 ns | met | sky130hd | bench flow |
 | sequencer_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 0.097 ns | met | sky130hd | bench flow |
 
-`signoff/kulna_biquad.toml` ends SIGNOFF PASS and `signoff/sc_array.toml` ends SIGNOFF PASS; `signoff/pending` holds no item. Four planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1), the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`, by model_agreement, since the model built from the block benches does not follow it), IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`, by sequencer_bench), and a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS). CI took 22.5 minutes on 8 cores on a clean clone with an empty HOME.
+`signoff/kulna_biquad.toml` ends SIGNOFF PASS and `signoff/sc_array.toml` ends SIGNOFF PASS, and `signoff/testmux.toml` ends SIGNOFF PASS (`signoff run -j 1` on 2026-12-25, branch helper-model); `signoff/pending` holds no item. Five planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1), the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`, by model_agreement, since the model built from the block benches does not follow it), IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`, by sequencer_bench), a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS), and TOUT's metal2 bar cut short between each leg's nfet and pfet in the test mux's layout script (`tests/faults/testmux_tout_open.patch`, by LVS in `signoff/testmux.toml`). CI took 22.5 minutes on 8 cores on a clean clone with an empty HOME.
 
 ### The model
 
-`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, and the capacitors as measured on the extracted array. Bench `model` takes every parameter at the corner from block benches (`ota_ac`, `settle_int1`, `settle_int2`, `ota_swing` and `ratios`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, and prints both gains, their difference and the parameters; the datasheet lists them. It reads 0.039, 0.023 and 0.059 dB above the transistors at 50 kHz at tt, ss_cold and ff_hot. We aimed at 0.05 dB and miss that at ff_hot by 0.009 dB; the datasheet lists what was checked, and the cause is not found.
+`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, the capacitors as measured on the extracted array, and the direct couplings VG1 to V2 and V1 to VG2, which move each held output in the other integrator's phase. It clips each op-amp at its usable range closed loop, starts in the transistors' power-up state, and gives an `$error` and NaN outputs on an unknown logic pin or a VIN that is not finite. Bench `model` takes every parameter at the corner from decks (`ota_ac`, `settle_int1`, `settle_int2`, `ratios` and `benches/blocks/swing.sp`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, compares the two on an overload (VIN at VDD for 20 clocks and back: 20 to 21 clocks to recover on the transistors, 21 to 22 on the model), runs the model's pin bench (`benches/model/pins_tb.sv`), and prints both gains, their difference and the parameters; the datasheet lists them. The model reads 0.0004 dB above the transistors at 50 kHz at tt, 0.0026 dB below at ss_cold and 0.0053 dB above at ff_hot (`signoff sim signoff/kulna_biquad.toml model` at each corner on 2026-12-25, array and test mux extracted). The aim of 0.05 dB is met; the earlier 0.039 to 0.059 dB came from the ratio deck's reading of C4 and from the two couplings left out (`doc/failures.md`).
 
-The model is linear between its output limits and leaves out what follows, with its size on the transistors:
+The model is linear up to each op-amp's range and leaves out what follows, with its size on the transistors:
 
 - noise, 97 to 114 uV rms at VOUT to 50 kHz (estimate, bench noise);
 - slewing, as each transfer settles by one linear residual (under 0.02 % of a step in settle_int1 and settle_int2);
 - charge injection and offset, 0.18 to 0.26 mV a clock on integrator 1 and 0.07 to 0.11 mV on integrator 2 in test mode (bench step, the part both halves share), a DC offset of a few millivolts in the filter;
 - distortion, -83.8 dB THD or better at 0.8 Vpp (bench tone);
 - the waveform inside a phase, and TOUT's settling through the mux (up to 236 ns at ss_cold);
-- couplings from switched plates onto a virtual ground, which return their charge within the clock.
+- couplings from switched plates onto a virtual ground, which return their charge within the clock, and the 70 fF between the virtual grounds.
 
 ### The sequencer
 

@@ -14,6 +14,8 @@ We give every figure with the run that made it and with what was simulated: "ext
 | estimated wire loads between blocks | `spice/kulna_wires.spice` | hand |
 | layout of `sc_array` | `build/layout/sc_array.gds` | `make layout` from `layout/sc_array.tcl` (Magic) |
 | extracted `sc_array` | `build/extracted/sc_array.spice` | `signoff extract signoff/sc_array.toml sc_array` after `make layout` |
+| layout of `testmux` | `build/layout/testmux.gds` | `make layout` from `layout/testmux.tcl` (Magic, the kit's device generators) |
+| extracted `testmux` | `build/extracted/testmux.spice` | `signoff extract signoff/testmux.toml testmux` after `make layout` |
 | real-number model | `model/kulna_biquad.sv` | hand |
 | test sequencer RTL | `rtl/kulna_seq.sv` | hand |
 | sequencer flow set-up | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.tcl` | hand; `make flow` runs it |
@@ -66,11 +68,13 @@ Transistor figures, stability included, are with the array extracted. Stability 
 | integrator 1 step against C1/CA | test mode 01, +/-200 mV | -0.09 % | -0.07 % | -0.14 % | within 1 % | step, extracted |
 | integrator 2 step against C2/CB | test mode 10, +/-200 mV | -0.04 % | -0.02 % | -0.07 % | within 1 % | step, extracted |
 | supply current | clock running, 1.8 V | 0.523 mA | | | at most 1 mA | supply, extracted |
-| model against transistors at 50 kHz | magnitude of the difference | 0.039 dB | 0.023 dB | 0.059 dB | at most 0.2 dB | model, model and extracted |
+| model against transistors at 50 kHz | magnitude of the difference | 0.0004 dB | 0.0026 dB | 0.0053 dB | at most 0.2 dB | model, model and extracted (array and test mux), signoff sim of bench model on 2026-12-25 |
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so `tcl/noise.tcl` takes each op-amp's .noise in each phase, folds its broadband part into the band and adds each sampling capacitor's kT/C. A transient cross-check with seeded white sources read 0.5 to 0.9 dB under the estimate (`doc/records/noise_check.txt`).
 
 The drawn array alone, in its own configuration (`signoff/sc_array.toml`, DRC clean in Magic and KLayout, LVS matched), gives the same gain at 50 kHz: -3.020, -3.010 and -3.035 dB.
+
+The drawn test mux, in its own configuration (`signoff/testmux.toml`: DRC clean in Magic and KLayout, LVS matched, SIGNOFF PASS in `signoff run -j 1 signoff/testmux.toml` on 2026-12-25), gives integrator 1's step against C1/CA of -0.092 % at tt and -0.066 to -0.136 % over the three corners with the mux and the array extracted (step, extracted array and test mux), against -0.07 to -0.14 % with the mux on its schematic.
 
 ## Typical curves
 
@@ -128,52 +132,57 @@ Share of a 200 mV VIN step that C1 takes on a clock, by the step's time from the
 
 ## The model
 
-`model/kulna_biquad.sv` is a real-number SystemVerilog model for receiver simulations. It has the IP's signal pins (VIN, SG, VB, VOUT and TOUT as `real`; CLK, MODE1, MODE0 and IRST as logic) and steps once a clock phase. Each phase's charge transfer is solved from charge balance on the virtual ground, with the op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, and then left short of its settled value by the settling residual. It covers every mode and IRST, clips at the op-amps' output limits, and holds VOUT through P1.
+`model/kulna_biquad.sv` is a real-number SystemVerilog model for receiver simulations. It has the IP's signal pins (VIN, SG, VB, VOUT and TOUT as `real`; CLK, MODE1, MODE0 and IRST as logic) and steps once a clock phase. Each phase's charge transfer is solved from charge balance on the virtual ground, with the op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, and then left short of its settled value by the settling residual; the held output of the other integrator moves by the direct coupling between them (VG1 to V2, V1 to VG2). It covers every mode and IRST, clips each op-amp at its usable range closed loop, holds VOUT through P1, starts at the power-up state and reports unknown pins (see "Power-up, reset and VIN timing").
 
 Instantiate it with the parameters of the corner you want (defaults are tt):
 
 ```systemverilog
 // ss_cold, from the table below
 kulna_biquad #(
-    .A1_GAIN(3261.3), .A2_GAIN(3231.1), .A1_RESIDUAL(-1.00e-4), .A2_RESIDUAL(-4.2e-5),
-    .OUT_LOW(0.016), .OUT_HIGH(1.70), .C1(945.0), .C2(944.1), .C3(944.3), .C4(944.9),
-    .CA(3780.4), .CB(8501.6), .CP1(438.8), .CP2(432.4)
+    .A1_GAIN(3261.3), .A2_GAIN(3231.1), .A1_RESIDUAL(-1.04e-4), .A2_RESIDUAL(-4.35e-5),
+    .A1_LOW(0.188), .A1_HIGH(1.600), .A2_LOW(0.133), .A2_HIGH(1.622),
+    .C1(945.0), .C2(944.7), .C3(944.7), .C4(948.0), .CA(3780.4), .CB(8501.6),
+    .CP1(435.3), .CP2(431.8), .C_VG1_V2(6.98), .C_V1_VG2(4.59)
 ) filter (
     .VIN(mixer_out), .SG(0.9), .VB(0.6), .CLK(clk_2m), .MODE1(1'b0), .MODE0(1'b0), .IRST(1'b0),
     .VOUT(adc_in), .TOUT(test_out));
 ```
 
-Compile with `iverilog -g2012` (Icarus 13). The model reads VIN and the mode pins 5 ns after each CLK edge, so any source that is valid then will do.
+Compile with `iverilog -g2012` (Icarus 13). The model reads VIN and the mode pins 5 ns after each CLK edge, inside VIN's window about CLK's rise (see "VIN timing").
 
 ### Parameters at each corner
 
-From bench `model` in the CI run of 2026-12-25. Each comes from a block bench at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), the output limits from `ota_swing`, and the capacitors from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running.
+From bench `model`, `signoff sim signoff/kulna_biquad.toml model` at each corner on 2026-12-25, with the array and the test mux extracted. Each comes from a deck at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), each op-amp's usable range from `benches/blocks/swing.sp` (the whole filter in each test mode, each integrator stepped a clock at a time to the top of its range and to the bottom; the range ends at the first step past 0.9 V that falls more than 1 % short of the steps between 0.8 and 1.0 V), and the capacitors and couplings from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running, as the held virtual ground's and the op-amp input's charge together.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | A1_GAIN (V/V) | 2249 (67.0 dB) | 3261 (70.3 dB) | 1454 (63.3 dB) |
 | A2_GAIN (V/V) | 2227 (67.0 dB) | 3231 (70.2 dB) | 1438 (63.2 dB) |
-| A1_RESIDUAL | -8.4e-5 | -1.00e-4 | -6.1e-5 |
-| A2_RESIDUAL | -2.8e-5 | -4.2e-5 | -2.6e-5 |
-| OUT_LOW, OUT_HIGH (V) | 0.029, 1.80 | 0.016, 1.70 | 0.047, 1.90 |
-| C1, C2, C3, C4 (fF) | 836.5, 835.5, 835.9, 835.6 | 945.0, 944.1, 944.3, 944.9 | 735.2, 734.0, 734.4, 733.2 |
+| A1_RESIDUAL | -8.5e-5 | -1.04e-4 | -6.2e-5 |
+| A2_RESIDUAL | -2.9e-5 | -4.3e-5 | -2.6e-5 |
+| A1_LOW, A1_HIGH (V) | 0.218, 1.649 | 0.188, 1.600 | 0.278, 1.699 |
+| A2_LOW, A2_HIGH (V) | 0.192, 1.711 | 0.133, 1.622 | 0.228, 1.755 |
+| C1, C2, C3, C4 (fF) | 836.4, 836.2, 836.5, 839.6 | 945.0, 944.7, 944.7, 948.0 | 735.2, 734.9, 735.2, 738.4 |
 | CA, CB (fF) | 3344.2, 7520.3 | 3780.4, 8501.6 | 2938.3, 6607.0 |
-| CP1, CP2 (fF) | 433.0, 427.2 | 438.8, 432.4 | 436.2, 429.4 |
-| C1/CA, C3/CA, C4/CA against 4/16 | +0.05, -0.02, -0.05 % | -0.01, -0.08, -0.03 % | +0.09, -0.02, -0.18 % |
-| C2/CB against 4/36 | -0.01 % | -0.06 % | -0.01 % |
+| CP1, CP2 (fF) | 428.5, 426.5 | 435.3, 431.8 | 430.3, 428.5 |
+| C_VG1_V2, C_V1_VG2 (fF) | 6.98, 4.58 | 6.98, 4.59 | 6.98, 4.58 |
+| C1/CA, C3/CA, C4/CA against 4/16 | +0.05, +0.05, +0.43 % | -0.01, -0.04, +0.30 % | +0.09, +0.09, +0.52 % |
+| C2/CB against 4/36 | +0.07 % | +0.01 % | +0.11 % |
 
 A negative residual means the step ends a little past its settled value. The parasitics include the op-amps' inputs and the wire estimates.
+
+The op-amps' open-loop rails from `ota_swing` (0.029 to 1.80 V at tt, 0.016 to 1.70 V at ss_cold, 0.047 to 1.90 V at ff_hot) are no longer the model's limits: each op-amp compresses well before them in its own network, and the model clips where the step falls 1 % short. On an overload, VIN driven to VDD for 20 clocks and back to SG in mode 00, the transistors' VOUT comes and stays within 50 mV of SG 21, 20 and 21 clocks after VIN's last clock at VDD (tt, ss_cold, ff_hot) and the model's 21, 21 and 22 (bench model, same run).
 
 ### What the model leaves out
 
 - Noise. The estimate above gives 97 to 114 uV rms at VOUT to 50 kHz.
 - Slewing. Settling is one linear residual a phase; the residuals above are 0.01 % of a step or less, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
 - Charge injection and offset. In test mode they add 0.18 to 0.26 mV a clock to integrator 1 and 0.07 to 0.11 mV to integrator 2 (step bench, the part both halves share); in the filter they show as a DC offset of a few millivolts.
-- Distortion other than clipping at the rails; the transistors give -83.8 dB THD or better at 0.8 Vpp.
+- Distortion other than clipping at each op-amp's range; the transistors give -83.8 dB THD or better at 0.8 Vpp, and their steps shrink gradually (by 0.6 % from 0.9 V to 1.6 V at tt, deck swing) where the model's stay whole up to the clip.
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
-With these left out, the model's gain at 50 kHz reads 0.039, 0.023 and 0.059 dB above the transistors' at tt, ss_cold and ff_hot, within the 0.2 dB limit but over our 0.05 dB aim at ff_hot. The gap grows as the op-amps' gain falls, as if the transistors' finite-gain error were about three times the model's. Each of the following was run once at tt, outside CI, with the array extracted, and does not account for it: the corner50 deck at half the clock rate (-3.0196 against -3.0195 dB, so not settling), the same deck at reltol 1e-4 (-3.0195 dB), a closed-loop step of the op-amp in its P1 network (a static error of 0.068 % against the model's 0.066 %), and a model variant that carries the couplings of C4's input plate onto VG1 (0.0001 dB). Each integrator's difference equation fitted to a three-tone run at ff_hot on the transistors with the array extracted puts the gap in integrator 1, whose pole and input coefficient read 0.12 % and 0.3 % under the model's; the cause is not found (`doc/failures.md`).
+With these left out, the model's gain at 50 kHz reads 0.0004 dB above the transistors' at tt, 0.0026 dB below at ss_cold and 0.0053 dB above at ff_hot (model_agreement 0.0004, 0.0026 and 0.0053 dB; bench model, same run). The earlier gap of 0.039 to 0.059 dB came from the ratio deck, which counted the slow charge of A1's input after each step of V1 into C4, and from the two direct couplings that the model left out (`doc/failures.md`).
 
 ## Production test
 
