@@ -180,9 +180,13 @@ module kulna_biquad #(
         if (pins_unknown())
             lose();
 
-    always @(VIN)
-        if (!finite(VIN))
+    // Reported once each time VIN stops being finite.
+    bit vin_lost = 1'b0;
+    always @(VIN) begin
+        if (!finite(VIN) && !vin_lost)
             $error("kulna_biquad: VIN is %f at %.3f ns; outputs NaN until IRST resets", VIN, $realtime);
+        vin_lost = !finite(VIN);
+    end
 
     // POWER-UP
     // The transistors power up with no charge on CA and CB, so each op-amp starts where it sits
