@@ -41,10 +41,11 @@ build/layout/testmux.gds: layout/testmux.tcl build/netlist/testmux.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/testmux.tcl < /dev/null > build/layout/testmux.log 2>&1 || { tail -20 build/layout/testmux.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/testmux.tcl"; exit 1; }
 
-# The picture of the drawn array in doc/, from KLayout's Python module.
+# The pictures of the drawn array and test mux in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3
-layout-png: build/layout/sc_array.gds
-	$(PYTHON_EXE) tools/layout_png.py $< doc/sc_array_layout.png 700
+layout-png: build/layout/sc_array.gds build/layout/testmux.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/sc_array.gds doc/sc_array_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/layout/testmux.gds doc/testmux_layout.png 700
 
 # TESTS
 test: netlist layout

@@ -92,9 +92,13 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 
 ![The drawn sc_array](sc_array_layout.png)
 
+![The drawn testmux](testmux_layout.png)
+
+The test mux (`make layout-png`, from `build/layout/testmux.gds`): each leg in a row, V1's above and V2's below, with the poly resistor, the nfet (16 fingers) and the pfet (32 fingers) from the left; TOUT on metal2 along each row and on metal3 between them; VSS between the rows, VDD at the right; 1267 um2.
+
 ## Connecting the filter
 
-- Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2 with a time constant of about 1 ns. VIN should stay within 0.8 Vpp of SG.
+- Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2, and a VIN step is taken to 0.1 % when it comes 40 ns before CLK's rise at tt and ff_hot and 80 ns at ss_cold (see "VIN timing"). VIN should stay within 0.8 Vpp of SG.
 - Load VOUT with the ADC's sampling capacitor (2 pF in every bench). Sample VOUT at the end of P2, at CLK's rising edge; during P1 C3 draws a short kick from it.
 - SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
 - IREF takes 10 uA out of the pin. After a supply ramp the output settles within 50 mV of SG in 7.2 us or less.
