@@ -116,7 +116,7 @@ make test
 
 Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/kulna_biquad.toml` and then `signoff/sc_array.toml`, and each ends on its own verdict line; CI then prints the open items of `signoff/pending`. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, make and gnuplot. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox) and checks that the rest is there.
 
-`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array into `build/layout/sc_array.gds`, and `make layout-png` renews its picture with KLayout's Python module (`$PYTHON_EXE`).
+`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array into `build/layout/sc_array.gds` and the test mux into `build/layout/testmux.gds`, and `make layout-png` renews their pictures with KLayout's Python module (`$PYTHON_EXE`).
 
 The model and the sequencer have commands of their own:
 
