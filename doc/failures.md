@@ -79,4 +79,4 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Sequencer bench drove the model's mode pins unknown.** Once the model reports unknown pins, the logic bench showed MODE1, MODE0 and IRST unknown from 0 to 250 ns: RST_N started at 0 with no edge, so the sequencer's asynchronous reset waited for the first clock. The bench now drives RST_N low by an assignment at time 0, which the flip-flops see as a falling edge; the RTL is unchanged.
 - **Model VIN case inside the window.** The first pin case changed VIN on CLK's rise itself and expected the model to take it on that rise, which the model does; the transistors take 80 to 98 % of such a step (record `doc/records/vin_window.txt`). The cases now change VIN at the window's two ends, 80 ns before and 10 ns after the rise, where model and transistors agree.
 - **VIN window deck counted VIN's coupling as sampling.** Each VIN edge also moves V1 through VIN's coupling onto VG1 (about 0.2 % of the step), in whichever clock's reads the edge falls, and a step 40 ns ahead of the rise seemed 0.26 % short. The deck now gives each block a fourth clock, so no edge falls in the old level's clock, and the coupling, read from the block 20 ns after the rise, is taken out of each share.
-- **Model 0.02 to 0.06 dB above the transistors: closed.** With the ratio deck's branches metered as above and the two direct couplings in the model's charge equations, model_agreement reads 0.0004 dB at tt (bench model, `signoff sim signoff/kulna_biquad.toml model --corner tt`, array and test mux extracted), against 0.039 dB before; ss_cold and ff_hot are in the README. The 0.05 dB aim is met.
+- **Model 0.02 to 0.06 dB above the transistors: closed.** With the ratio deck's branches metered as above and the two direct couplings in the model's charge equations, model_agreement reads 0.0004, 0.0026 and 0.0053 dB at tt, ss_cold and ff_hot (bench model, `signoff sim signoff/kulna_biquad.toml model` at each corner, array and test mux extracted), against 0.039, 0.023 and 0.059 dB before. The 0.05 dB aim is met, and closed.
