@@ -116,9 +116,9 @@ The array is a 6 by 12 common-centroid grid of 9.85 um units with a ring of dumm
 
 ### Power-up and IRST
 
-The filter needs no reset at power-up. CA and CB hold no charge when the supply comes up, so each op-amp starts where IRST would hold it, with its output near VB (0.6 V), and the model starts in that state too: VOUT = 0.6001 V at time 0 (bench model's pin case, model at tt). With VIN on SG and the clock running, VOUT then comes within 50 mV of SG 5.7 to 7.2 us after the end of a 10 us supply ramp on the transistors (startup, extracted, table above) and 9.26 us after time 0 on the model, whose first clock edge is at 0.25 us (bench model's pin case at tt, model).
+The filter needs no reset at power-up. CA and CB hold no charge when the supply comes up, so each op-amp starts where IRST would hold it, with its output near VB (0.6 V) (design review, "Review of the finished IP", V4), and the model starts in that state too: VOUT = 0.6001 V at time 0 (bench model's pin case, model at tt). With VIN on SG and the clock running, VOUT then comes within 50 mV of SG 5.7 to 7.2 us after the end of a 10 us supply ramp on the transistors (startup, extracted, table above) and 9.26 us after time 0 on the model, whose first clock edge is at 0.25 us (bench model's pin case at tt, model).
 
-To start from a known state at a known clock, hold IRST high while VDD, SG, VB and IREF come into range, and for at least two whole clocks (1 us) after that with CLK running; release it while CLK is low, as the tester procedure does. While IRST is high each output sits at its reset level near VB, so VOUT reads about 0.6 V, not SG; after the release VOUT takes about 9.3 us (19 clocks) to come within 50 mV of SG on the model.
+To start from a known state at a known clock, hold IRST high while VDD, SG, VB and IREF come into range, and for at least two whole clocks (1 us) after that with CLK running, then release it; the sequencer holds it four clocks in each test window and releases it on a rising edge of CLK. While IRST is high each output sits at its reset level near VB, so VOUT reads about 0.6 V, not SG; after the release VOUT takes about 9.3 us (19 clocks) to come within 50 mV of SG on the model.
 
 The model reports bad logic instead of running on: an unknown (x or z) CLK, MODE1, MODE0 or IRST, or a VIN that is NaN or infinite, gives an `$error` that names the pin and the time, and sets V1, V2, VOUT and TOUT to NaN. They stay NaN with the pins known again until IRST, high over a clock edge, resets both integrators (a test mode's reset brings back only the integrator that it resets). Drive the logic pins from time 0 in a testbench: a pin left unknown until its first assignment shows as such an error. The model's pin bench (`benches/model/pins_tb.sv`, run by bench model at every corner) has a case of each pin and of each kind of VIN.
 
