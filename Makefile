@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
-	model-response settle-swing loop-swing closed-loop extraction-compare count-search feedthrough thd-spectrum plots clean
+	model-response settle-swing loop-swing closed-loop extraction-compare count-search feedthrough thd-spectrum vin-window plots clean
 
 all: netlist layout
 
@@ -29,17 +29,23 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 # LAYOUT
 # Magic draws the array from its schematic netlist; the GDS is built, never committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/sc_array.gds
+layout: build/layout/sc_array.gds build/layout/testmux.gds
 
 build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
 
-# The picture of the drawn array in doc/, from KLayout's Python module.
+build/layout/testmux.gds: layout/testmux.tcl build/netlist/testmux.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/testmux.tcl < /dev/null > build/layout/testmux.log 2>&1 || { tail -20 build/layout/testmux.log; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/testmux.tcl"; exit 1; }
+
+# The pictures of the drawn array and test mux in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3
-layout-png: build/layout/sc_array.gds
-	$(PYTHON_EXE) tools/layout_png.py $< doc/sc_array_layout.png 700
+layout-png: build/layout/sc_array.gds build/layout/testmux.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/sc_array.gds doc/sc_array_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/layout/testmux.gds doc/testmux_layout.png 700
 
 # TESTS
 test: netlist layout
@@ -161,6 +167,12 @@ $(COMPARE)/%.extracted.csv: netlist layout
 	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $(COMPARE)/$*.schematic.csv
 	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 > $(COMPARE)/$*.extracted.log 2>&1
 	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $@
+
+# The share of a VIN step that C1 takes, by the step's time about CLK's rise, at three corners.
+vin-window: netlist layout
+	{ echo "# Written by make vin-window on $$(date -u +%F): signoff sim of bench vin_window (benches/vin_window.toml), extracted array and test mux"; \
+	  for corner in tt ss_cold ff_hot; do signoff sim benches/vin_window.toml vin_window --corner $$corner; done; } \
+		2>&1 | tee doc/records/vin_window.txt
 
 # The THD bench's spectrum at its worst corner, for the datasheet.
 thd-spectrum:
