@@ -232,5 +232,5 @@ The closed-loop check on the transistors (`make closed-loop`, record `doc/record
 | 7.8125 kHz | -0.0075 dB | -0.0056 dB | -0.0108 dB | -0.111 to +0.094 dB |
 | 50 kHz | -3.0206 dB | -3.0104 dB | -3.0364 dB | -3.136 to -2.910 dB |
 
-The model with the sequencer reads -0.0006 dB and -2.9806 dB (bench logic, model at its tt parameters), inside the pass limits.
+The model with the sequencer reads -0.0096 dB and -3.0180 dB (bench logic, model at its tt parameters), inside the pass limits.
 
