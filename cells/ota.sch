@@ -15,7 +15,7 @@ T {TAIL AND SECOND-STAGE SOURCES} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MT
 L=1
 W=384
-nf=24
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {6 x bias unit (8 um fingers), 60 uA: wide for a low vdsat, since the pair leaves it about 0.23 V at ss_cold} 60 -320 0 0 0.2 0.2 {}
+T {6 x bias unit (8 um fingers, so nf=48: the drawn units are MB's 64/1 nf=8), 60 uA: wide for a low vdsat, since the pair leaves it about 0.23 V at ss_cold} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M5
 L=1
 W=1280
@@ -92,7 +92,7 @@ T {MIRROR LOAD AND SECOND STAGE} 0 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3
 L=3
 W=18
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,11 +107,11 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {long for gain; 30 uA at the current density of M6; a longer mirror cut its flicker but its pole cost 9 degrees} 60 180 0 0 0.2 0.2 {}
+T {long for gain; 30 uA at the current density of M6; a longer mirror cut its flicker but its pole cost 9 degrees; nf=2 so M3 and M4 interleave as M3 M4 M4 M3 in the layout} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M4
 L=3
 W=18
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
