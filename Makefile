@@ -27,14 +27,20 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 # LAYOUT
-# Magic draws the array from its schematic netlist; the GDS is built, never committed.
+# Magic draws the array, the op-amp and the bias from their schematic netlists; the GDS is
+# built, never committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/sc_array.gds
+layout: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds
 
 build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
+
+build/layout/ota.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl build/netlist/%.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/$*.tcl"; exit 1; }
 
 # The picture of the drawn array in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3

@@ -471,7 +471,7 @@ select top cell
 drc check
 drc catchup
 set errors [drc listall why]
-puts "ota: Magic DRC [llength $errors] rule groups"
+puts "ota: Magic DRC [expr {[llength $errors] / 2}] rule groups"
 foreach {why boxes} $errors { puts "  $why: [llength $boxes] ([lindex $boxes 0])" }
 gds write $gds
 puts "ota: written $gds"
