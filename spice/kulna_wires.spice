@@ -3,7 +3,8 @@
 * These are estimates, not extraction: about 0.1 fF/um of metal 2 to 4 over field, for the
 * runs between blocks in a floorplan with the op-amps, the mux and modectl along the drawn
 * array's left edge, where its bus and clock pins are. Each value is the estimated length
-* times that figure, rounded up. Wiring inside sc_array comes from its extraction.
+* times that figure, rounded up. Wiring inside sc_array, the op-amps and the bias comes from
+* their extraction; none of these lines lies inside them.
 .subckt kulna_wires VSS VIN VOUT SG VB VBP V1 VG1 VG2 TOUT
 + K1 K1_B K2 K2_B K1E K1E_B K2E K2E_B L1 L1_B L2 L2_B L1E L1E_B L2E L2E_B
 + N1 N1_B T1 T1_B RA RA_B RB RB_B SEL1 SEL1_B SEL2 SEL2_B
