@@ -42,10 +42,12 @@ build/layout/ota.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl bui
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/$*.tcl"; exit 1; }
 
-# The picture of the drawn array in doc/, from KLayout's Python module.
+# The pictures of the drawn array, op-amp and bias in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3
-layout-png: build/layout/sc_array.gds
-	$(PYTHON_EXE) tools/layout_png.py $< doc/sc_array_layout.png 700
+layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/sc_array.gds doc/sc_array_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/layout/bias.gds doc/bias_layout.png 500
 
 # TESTS
 test: netlist layout

@@ -221,6 +221,7 @@ foreach row_y [dict keys $bank] {
     via_stack $common_x $common_y 2 4
     set bank_right [expr {max($bank_right, [dict get [dict get $row [lindex $names end]] right])}]
 }
+if {$bank_right > 164.0} { error "ota: the source bank reaches x = $bank_right, past OUT's riser" }
 # Risers: VDD and VBP on the left, OUT on the right, common from the middle down.
 draw_rect m4 -5.3 [expr {71.0 + 2.6}] -4.7 94.0
 via_stack -5.0 94.0 3 4
