@@ -70,3 +70,8 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Loop-swing record showed only reset states.** Under IRST, and in the mode that holds the other integrator in reset, an op-amp's output sits at VB whatever the servo's level, so its worst state was the same at 0.5 V and 1.3 V. The record now also gives the worst state with the output held at the level.
 - **Test cases wrote into the checkout.** tcltest's temporary folder defaults to the working directory. `tests/all.tcl` now points it at `build/tcltest`.
 - **Model 0.02 to 0.06 dB above the transistors at 50 kHz.** With the capacitors measured to within 0.1 % of the step bench's ratios, the model reads 0.039, 0.023 and 0.059 dB above the transistors at tt, ss_cold and ff_hot; the aim was 0.05 dB. The gap scales with the op-amps' 1/A. Ruled out, each by one run at tt outside CI: settling (corner50 at half the clock rate, -3.0196 against -3.0195 dB), the transient's tolerance (reltol 1e-4, -3.0195 dB), the op-amp's static error in its P1 network (a closed-loop step, 0.068 % against the model's 0.066 %), the op-amp's gain over the swing (ota_op, 65.0 to 66.3 dB at tt), and couplings of C4's input plate onto VG1 (a model variant, 0.0001 dB). A three-tone run of the corner50 deck at ff_hot, outside CI, with V1, VOUT and VIN read once a clock and each integrator's difference equation fitted to them, puts the gap in integrator 1: its pole reads 0.7991 against the model's 0.8001 and its input coefficient 0.1994 against 0.2000, while integrator 2's agree within 0.05 %; the fitted coefficients give -3.038 dB against the transistors' -3.035 dB. V1 also drifts during its hold phase by about 0.05 % of itself, through the 70 to 115 fF between the virtual grounds; a model variant with that drift and its counterpart on V2 moved the gain by 0.002 dB only. Not mended; the limit of 0.2 dB holds.
+
+## Op-amp and bias layout
+
+- **The mirror row's gate net stood apart from the pair's mirror.** The first LVS of the op-amp found one net more: the NMOS row's mirror bar ran onto the pair's metal4 riser with no via stack where they crossed. The riser now ends in a stack at the bar.
+- **Metal1 under column vias and ring contacts.** The first drawing had Magic DRC errors: a via1 on a 0.23 um diffusion column needs metal1 0.03 um beyond it in one direction, and the tap rings' metal1 contacts run into each other at the corners. Each column via now has its own metal1 pad, and the rings' metal1 covers 90 % of each side.
