@@ -128,6 +128,9 @@ proc tap_ring {type x0 y0 x1 y1} {
     box [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um \
         [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um
     sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] $parameters
+    # The kit's ring sets its box as the cell's fixed bounding box, which the GDS would carry
+    # as a boundary shape and LVS would take for the cell's area; it is taken off again.
+    property FIXED_BBOX {}
 }
 
 drc off
