@@ -14,6 +14,8 @@ We give every figure with the run that made it and with what was simulated: "ext
 | estimated wire loads between blocks | `spice/kulna_wires.spice` | hand |
 | layout of `sc_array` | `build/layout/sc_array.gds` | `make layout` from `layout/sc_array.tcl` (Magic) |
 | extracted `sc_array` | `build/extracted/sc_array.spice` | `signoff extract signoff/sc_array.toml sc_array` after `make layout` |
+| layouts of `ota` and `bias` | `build/layout/ota.gds`, `build/layout/bias.gds` | `make layout` from `layout/ota.tcl` and `layout/bias.tcl` (Magic, with the kit's device generators) |
+| extracted `ota` and `bias` | `build/extracted/ota.spice`, `build/extracted/bias.spice` | `signoff extract signoff/ota.toml ota bias` after `make layout` |
 | real-number model | `model/kulna_biquad.sv` | hand |
 | test sequencer RTL | `rtl/kulna_seq.sv` | hand |
 | sequencer flow set-up | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.tcl` | hand; `make flow` runs it |
@@ -87,6 +89,10 @@ The THD bench's output at ss_cold, its worst corner: 256 samples once a clock ov
 TOUT and the sequencer's pins through the first two windows of one test run, with the tester's VIN, on the model driven by the RTL in Icarus (`make plots`, model).
 
 ![The drawn sc_array](sc_array_layout.png)
+
+![The drawn op-amp](ota_layout.png)
+
+The op-amp as drawn by `layout/ota.tcl` (`make layout-png`): the source bank of MT and M5 units across the top, the cross-coupled input pair at the lower left, the mirror and M6 beside it, Rz between its dummy stripes, and the four Cc units at the right.
 
 ## Connecting the filter
 
