@@ -88,6 +88,8 @@ Each capacitor's own kT/C and each block's sampled and folded parts are printed 
 
 ![op-amp layout](doc/ota_layout.png)
 
+![bias layout](doc/bias_layout.png)
+
 ### Records outside CI
 
 | record | made by | what it holds |
