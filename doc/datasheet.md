@@ -16,6 +16,8 @@ Every figure is given with the run that made it and with what was simulated: "ex
 | extracted `sc_array` | `build/extracted/sc_array.spice` | `signoff extract signoff/sc_array.toml sc_array` after `make layout` |
 | layout of `testmux` | `build/layout/testmux.gds` | `make layout` from `layout/testmux.tcl` (Magic, the kit's device generators) |
 | extracted `testmux` | `build/extracted/testmux.spice` | `signoff extract signoff/testmux.toml testmux` after `make layout` |
+| layouts of `ota` and `bias` | `build/layout/ota.gds`, `build/layout/bias.gds` | `make layout` from `layout/ota.tcl` and `layout/bias.tcl` (Magic, with the kit's device generators) |
+| extracted `ota` and `bias` | `build/extracted/ota.spice`, `build/extracted/bias.spice` | `signoff extract signoff/ota.toml ota bias` after `make layout` |
 | real-number model | `model/kulna_biquad.sv` | hand |
 | test sequencer RTL | `rtl/kulna_seq.sv` | hand |
 | sequencer flow set-up | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.tcl` | hand; `make flow` runs it |
@@ -95,6 +97,10 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 ![The drawn testmux](testmux_layout.png)
 
 The test mux (`make layout-png`, from `build/layout/testmux.gds`): each leg in a row, V1's above and V2's below, with the poly resistor, the nfet (16 fingers) and the pfet (32 fingers) from the left; TOUT on metal2 along each row and on metal3 between them; VSS between the rows, VDD at the right; 1267 um2.
+
+![The drawn op-amp](ota_layout.png)
+
+The op-amp as drawn by `layout/ota.tcl` (`make layout-png`): the source bank of MT and M5 units across the top, the cross-coupled input pair at the lower left, the mirror and M6 beside it, Rz between its dummy stripes, and the four Cc units at the right.
 
 ## Connecting the filter
 

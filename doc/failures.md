@@ -71,7 +71,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Test cases wrote into the checkout.** tcltest's temporary folder defaults to the working directory. `tests/all.tcl` now points it at `build/tcltest`.
 - **Model 0.02 to 0.06 dB above the transistors at 50 kHz.** With the capacitors measured to within 0.1 % of the step bench's ratios, the model reads 0.039, 0.023 and 0.059 dB above the transistors at tt, ss_cold and ff_hot; the aim was 0.05 dB. The gap scales with the op-amps' 1/A. Ruled out, each by one run at tt outside CI: settling (corner50 at half the clock rate, -3.0196 against -3.0195 dB), the transient's tolerance (reltol 1e-4, -3.0195 dB), the op-amp's static error in its P1 network (a closed-loop step, 0.068 % against the model's 0.066 %), the op-amp's gain over the swing (ota_op, 65.0 to 66.3 dB at tt), and couplings of C4's input plate onto VG1 (a model variant, 0.0001 dB). A three-tone run of the corner50 deck at ff_hot, outside CI, with V1, VOUT and VIN read once a clock and each integrator's difference equation fitted to them, puts the gap in integrator 1: its pole reads 0.7991 against the model's 0.8001 and its input coefficient 0.1994 against 0.2000, while integrator 2's agree within 0.05 %; the fitted coefficients give -3.038 dB against the transistors' -3.035 dB. V1 also drifts during its hold phase by about 0.05 % of itself, through the 70 to 115 fF between the virtual grounds; a model variant with that drift and its counterpart on V2 moved the gain by 0.002 dB only. Not mended; the limit of 0.2 dB holds.
 
-## Test mux layout and the model's repairs (issue 12, parts B and D)
+## Test mux layout and the model's repairs
 
 - **Test mux layout: the pfets' TOUT strips open.** The first script drew TOUT's metal2 bar along each transistor on its own, and the metal3 risers joined the two rows' bars over each column, so the two pfets joined each other but not the nfets or the TOUT port: LVS found 12 nets in the layout against 11 (`signoff run signoff/testmux.toml --only drc,lvs`). Fixed by one bar a row across the channel from the nfet to the pfet; the script refuses a netlist where the two devices of a leg differ in W, since the bar assumes one height. The planted layout fault (`tests/faults/testmux_tout_open.patch`) brings the open back.
 - **Ratio deck read C4 low (V10).** With V1 forced by a bench source, A1's input carried a slow charge into the held VG1 source after each step, which the deck counted as C4's: 835.6 fF at tt. A 0 V source between each virtual ground and its op-amp's input now meters the op-amp's own charge, and each branch is the charge from the array, the held source's and the op-amp input's together: C4 reads 839.6 fF at tt (bench ratios, `signoff sim signoff/kulna_biquad.toml ratios --corner tt`, extracted array). C2 and C3 moved by +0.08 % and +0.07 %, C1 by less than 0.01 %.
@@ -80,3 +80,8 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Model VIN case inside the window.** The first pin case changed VIN on CLK's rise itself and expected the model to take it on that rise, which the model does; the transistors take 80 to 98 % of such a step (record `doc/records/vin_window.txt`). The cases now change VIN at the window's two ends, 80 ns before and 10 ns after the rise, where model and transistors agree.
 - **VIN window deck counted VIN's coupling as sampling.** Each VIN edge also moves V1 through VIN's coupling onto VG1 (about 0.2 % of the step), in whichever clock's reads the edge falls, and a step 40 ns ahead of the rise seemed 0.26 % short. The deck now gives each block a fourth clock, so no edge falls in the old level's clock, and the coupling, read from the block 20 ns after the rise, is taken out of each share.
 - **Model 0.02 to 0.06 dB above the transistors: closed.** With the ratio deck's branches metered as above and the two direct couplings in the model's charge equations, model_agreement reads 0.0004, 0.0026 and 0.0053 dB at tt, ss_cold and ff_hot (bench model, `signoff sim signoff/kulna_biquad.toml model` at each corner, array and test mux extracted), against 0.039, 0.023 and 0.059 dB before. The 0.05 dB aim is met, and closed.
+
+## Op-amp and bias layout
+
+- **The mirror row's gate net stood apart from the pair's mirror.** The first LVS of the op-amp found one net more: the NMOS row's mirror bar ran onto the pair's metal4 riser with no via stack where they crossed. The riser now ends in a stack at the bar.
+- **Metal1 under column vias and ring contacts.** The first drawing had Magic DRC errors: a via1 on a 0.23 um diffusion column needs metal1 0.03 um beyond it in one direction, and the tap rings' metal1 contacts run into each other at the corners. Each column via now has its own metal1 pad, and the rings' metal1 covers 90 % of each side.
