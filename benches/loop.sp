@@ -1,47 +1,9 @@
-* kulna-biquad loop: phase margin of each op-amp in every phase, mode and under reset
+* kulna-biquad loop: phase margin of each op-amp in its worst states
 
-.include supplies.spice
-
-* CLOCK, MODE AND RESET HELD
-* The clock is held high (P1) or low (P2) and the mode and reset pins are set for each of
-* sixteen states: the four modes with IRST low and with IRST high, in each phase.
-vclk clk_source 0 0
-rclk clk_source clk 50
-vmode1 mode1_source 0 0
-rmode1 mode1_source mode1 1k
-vmode0 mode0_source 0 0
-rmode0 mode0_source mode0 1k
-virst irst_source 0 0
-rirst irst_source irst 1k
-
-* SIGNAL AND LOADS
-rin sg_source vin 1k
-cadc load2 0 2p
-ctester tout 0 10p
-
-xdut vdd 0 vin load2 sg vb iref clk mode1 mode0 irst tout a1out load1 a2out vg1 vg2 kulna_core
-.include ../spice/kulna_biquad.spice
-
-* LOOP PROBES
-* Each op-amp's output is opened from the net it drives (load1 is V1, load2 is VOUT)
-* by a 0 V source (voltage injection)
-* with a current source into the driven side (current injection).
-vprobe1 a1out load1 dc 0 ac 0
-iprobe1 0 load1 dc 0 ac 0
-vprobe2 a2out load2 dc 0 ac 0
-iprobe2 0 load2 dc 0 ac 0
-
-* OPERATING POINT
-* With the switches held, an integrator has no DC feedback. 1 GOhm from each output to its
-* virtual ground, with (level - 0.6 V) / 1 GOhm drawn from the virtual ground, holds the output
-* at level (0.9 V, 0.3 nA); the pole this adds lies below 1 Hz.
-.param level = 0.9
-rdc1 load1 vg1 1g
-idc1 vg1 0 {(level - 0.6) * 1n}
-rdc2 load2 vg2 1g
-idc2 vg2 0 {(level - 0.6) * 1n}
+.include loop_setup.spice
 
 .control
+set num_threads=1
 * Loop counters and state tables live in the const plot, which every analysis leaves alone.
 op
 let supply = v(vdd)
@@ -51,10 +13,19 @@ compose clocks values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
 compose modes1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
 compose modes0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 compose resets values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
+
+* WORST STATES
+* Each op-amp's worst state and every state within 3 degrees of it at any corner, by index into
+* the table above: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P2 in modes 10
+* and 11 and in P1 in mode 11. Bench loop_states runs all sixteen nominally and counts any
+* state near the worst that this list leaves out.
+compose picks values 4 5 7 7 14 15
+compose amps values 1 1 1 2 2 2
 set wr_singlescale
 set wr_vecnames
-let state = 0
-while state < 16
+let pair = 0
+while pair < length(picks)
+  let state = picks[pair]
   let setting = clocks[state] * high
   alter vclk dc = setting
   let setting = modes1[state] * high
@@ -64,18 +35,18 @@ while state < 16
   let setting = resets[state] * high
   alter virst dc = setting
   set tag = "$&state"
-  foreach amp 1 2
-    alter vprobe$amp acmag = 1
-    ac dec 20 1k 1g
-    wrdata loop_{$tag}_{$amp}_v.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
-    alter vprobe$amp acmag = 0
-    alter iprobe$amp acmag = 1
-    ac dec 20 1k 1g
-    wrdata loop_{$tag}_{$amp}_i.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
-    alter iprobe$amp acmag = 0
-    setplot const
-  end
-  let state = state + 1
+  let which = amps[pair]
+  set amp = "$&which"
+  alter vprobe$amp acmag = 1
+  ac dec 20 1k 1g
+  wrdata loop_{$tag}_{$amp}_v.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
+  alter vprobe$amp acmag = 0
+  alter iprobe$amp acmag = 1
+  ac dec 20 1k 1g
+  wrdata loop_{$tag}_{$amp}_i.txt v(a{$amp}out) v(load{$amp}) i(vprobe$amp)
+  alter iprobe$amp acmag = 0
+  setplot const
+  let pair = pair + 1
 end
 .endc
 .end
