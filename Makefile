@@ -9,7 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
-	model-response settle-swing loop-swing count-search feedthrough thd-spectrum plots clean
+	model-response settle-swing loop-swing count-search feedthrough thd-spectrum plots clean \
+	loop-subset step-check fast-mode modes
 
 all: netlist layout
 
@@ -64,7 +65,7 @@ sim: netlist layout
 # Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in
 # doc/. tgate_ron runs on the schematic, since the drawn array's extraction has no switch cells.
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := ota_op ota_ac clkgen_tr edges testmux_tr settle step loop
+CROSSING_BENCHES := ota_op ota_ac clkgen_tr edges testmux_tr settle step loop_states
 crossings: netlist layout
 	@mkdir -p build
 	{ for bench in $(CROSSING_BENCHES); do \
@@ -117,8 +118,58 @@ settle-swing: netlist layout
 
 # Phase margin with each op-amp's output held at 0.5 V and at 1.3 V, every state, three corners.
 loop-swing: netlist layout
-	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --samples 0 --at level=0.5,1.3 > build/loop_swing.log 2>&1
-	tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop/spec/loop | tee doc/records/loop_swing.txt
+	signoff sim $(CONFIG) loop_states --corner tt,ss_cold,ff_hot --samples 0 --at level=0.5,1.3 > build/loop_swing.log 2>&1
+	tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop_states/spec/loop_states | tee doc/records/loop_swing.txt
+
+# Both loop benches under the same 20 mismatch samples at ff_hot, the worst states alone and all
+# sixteen, compared sample by sample (about 15 CPU minutes).
+loop-subset: netlist layout
+	signoff sim benches/loop_subset.toml loop loop_states --samples 20 --corner ff_hot -j 2 \
+		--out build/signoff/loop_subset > build/loop_subset.log 2>&1
+	tclsh tcl/loop_subset.tcl build/signoff/loop_subset/spec | tee doc/records/loop_subset.txt
+
+# Each transient bench at tt over a ladder of maximum steps, each against the finest; the record
+# names the largest step kept for each. The slow mode's benches start their ladder at 5 ns.
+STEP_BENCHES := tone corner50 function startup supply
+STEP_SIZES := 2.5e-9,5e-9,10e-9,20e-9,40e-9
+STEP_MODE_BENCHES := tone_500k corner_500k
+STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
+step-check: netlist layout
+	signoff sim $(CONFIG) $(STEP_BENCHES) --corner tt --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
+		--out build/signoff/step_check > build/step_check.log 2>&1
+	signoff sim $(CONFIG) $(STEP_MODE_BENCHES) --corner tt --samples 0 --at period=2e-6 \
+		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes > build/step_check_modes.log 2>&1
+	{ tclsh tcl/step_check.tcl build/signoff/step_check/spec $(STEP_BENCHES) && \
+	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec $(STEP_MODE_BENCHES); } | tee doc/records/step_check.txt
+
+# The mode rows' benches at three corners, for the README's and datasheet's modes table.
+MODE_BENCHES := corner_1m tone_1m corner_500k tone_500k
+modes: netlist layout
+	signoff sim $(CONFIG) $(MODE_BENCHES) noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+		--out build/signoff/modes > build/modes.log 2>&1
+	{ echo "# Written by make modes on $$(date -u +%F) (tcl/records.tcl): the clock modes' benches, extracted array"; \
+	  for bench in corner_1m corner_500k; do echo "== $$bench"; \
+		tclsh tcl/records.tcl build/signoff/modes/spec $$bench gain_db droop_v1_mean_uv droop_v1_worst_uv \
+			droop_v1_slope_ppm droop_v2_mean_uv droop_v2_worst_uv droop_v2_slope_ppm || exit 1; done; \
+	  for bench in tone_1m tone_500k; do echo "== $$bench"; \
+		tclsh tcl/records.tcl build/signoff/modes/spec $$bench gain_db thd_db vout_min vout_max || exit 1; done; \
+	  echo "== noise"; tclsh tcl/records.tcl build/signoff/modes/spec noise band_khz noise_uv dr_db; } \
+		| tee doc/records/modes.txt
+
+# A 4 MHz clock (100 kHz corner) with IREF at 10 and 20 uA, three corners, misses included.
+FAST_BENCHES := corner_4m settle_int1_4m settle_int2_4m supply_4m
+fast-mode: netlist layout
+	signoff sim benches/fast_mode.toml $(FAST_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 \
+		--at period=250e-9 --at scale=0.5 --at bias_current=10e-6,20e-6 -j 2 \
+		--out build/signoff/fast_mode > build/fast_mode.log 2>&1; \
+	{ echo "# Written by make fast-mode on $$(date -u +%F) (tcl/records.tcl): 4 MHz clock, extracted array"; \
+	  echo "== corner_4m: gain at 100 kHz"; tclsh tcl/records.tcl build/signoff/fast_mode/spec corner_4m gain_db; \
+	  echo "== settle_int1_4m: integrator 1's residual against a 1 MHz clock"; \
+	  tclsh tcl/records.tcl build/signoff/fast_mode/spec settle_int1_4m residual_pct residual_worst_pct out_low out_high; \
+	  echo "== settle_int2_4m: integrator 2's residual against a 1 MHz clock"; \
+	  tclsh tcl/records.tcl build/signoff/fast_mode/spec settle_int2_4m residual_pct residual_worst_pct out_low out_high; \
+	  echo "== supply_4m: supply current"; tclsh tcl/records.tcl build/signoff/fast_mode/spec supply_4m idd_ma; } \
+		2>&1 | tee doc/records/fast_mode.txt
 
 # The count search at the virtual-ground parasitic of the drawn array and of bench ratios.
 count-search:

@@ -1,19 +1,22 @@
-* kulna-biquad corner50: gain at 50 kHz, 0.8 Vpp input
+* kulna-biquad corner50: gain at the corner, a 40th of the clock (50 kHz), 0.8 Vpp input
 
 .include supplies.spice
 .include dut.spice
 
 * SIGNAL
-vin vin_source 0 sin(0.9 0.4 50k)
+vin vin_source 0 sin(0.9 0.4 {1 / (40 * period)})
 rin vin_source vin 1k
 .include mode00.spice
 
+* The first clock edge half a period in, 80 clocks to settle, 80 read, half a clock spare.
+.param maxstep = 5n
 .option klu
-.tran 5n 80.5u 0 5n
+.tran {maxstep} {161 * period} 0 {maxstep}
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata corner50.txt v(vout) v(vin_source)
+wrdata corner50.txt v(vout) v(vin_source) v(xdut.v1)
 .endc
 .end

@@ -1,8 +1,10 @@
 * kulna_biquad with its clock, its ADC load and the tester load on TOUT
 
 * CLOCK
-* 2 MHz, 1 ns edges, first rising edge at 250 ns, from a 50 Ohm driver.
-vclk clk_source 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+* 2 MHz unless a bench sets the period, 1 ns edges, first rising edge half a period in, from a
+* 50 Ohm driver.
+.param period = 500n
+vclk clk_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
 
 * LOADS

@@ -11,9 +11,11 @@ vlow vin_mid 0 sin(0.9 0.2 15.625k)
 rin vin_source vin 1k
 .include mode00.spice
 
+.param maxstep = 5n
 .option klu
-.tran 5n 104.5u 0 5n
+.tran {maxstep} 104.5u 0 {maxstep}
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

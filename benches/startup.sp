@@ -19,9 +19,11 @@ rmode1 mode_source mode1 1k
 rmode0 mode_source mode0 1k
 rirst mode_source irst 1k
 
+.param maxstep = 5n
 .option klu
-.tran 5n 60.5u 0 5n
+.tran {maxstep} 60.5u 0 {maxstep}
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

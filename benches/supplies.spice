@@ -6,4 +6,5 @@ vsg sg_source 0 0.9
 rsg sg_source sg 10
 vvb vb_source 0 0.6
 rvb vb_source vb 10
-iref iref 0 10u
+.param bias_current = 10u
+iref iref 0 {bias_current}

@@ -8,9 +8,11 @@ vin vin_source 0 sin(0.9 0.4 7.8125k)
 rin vin_source vin 1k
 .include mode00.spice
 
+.param maxstep = 5n
 .option klu
-.tran 5n 20.5u 0 5n
+.tran {maxstep} 20.5u 0 {maxstep}
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,17 +1,20 @@
-* kulna-biquad tone: gain and THD at 7.8125 kHz and 0.8 Vpp output
+* kulna-biquad tone: gain and THD at a 256th of the clock (7.8125 kHz) and 0.8 Vpp output
 
 .include supplies.spice
 .include dut.spice
 
 * SIGNAL
 * 0.4 V peak on signal ground from the mixer's 1 kOhm.
-vin vin_source 0 sin(0.9 0.4 7.8125k)
+vin vin_source 0 sin(0.9 0.4 {1 / (256 * period)})
 rin vin_source vin 1k
 .include mode00.spice
 
+* The first clock edge half a period in, 80 clocks to settle, 256 read, half a clock spare.
+.param maxstep = 5n
 .option klu
-.tran 5n 168.5u 0 5n
+.tran {maxstep} {337 * period} 0 {maxstep}
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -55,9 +55,51 @@ proc function {options} {
     say selectivity_db [selectivity_db $input $output $low $high]
 }
 
+# With -hold, the droop of each held output as well: V1 through P2 and VOUT through P1, from
+# -hold after the phase starts to 2 ns before it ends, in uV. The slope is the droop per volt of
+# the held output from signal ground, least squares, in ppm.
 proc corner50 {options} {
     lassign [records $options corner50.txt] input output
     say gain_db [gain_db $input $output [option $options bin]]
+    if {![dict exists $options -hold]} {
+        return
+    }
+    set table [table $options corner50.txt]
+    set half [expr {[option $options period] / 2.0}]
+    set start [expr {[option $options hold] + 2e-9}]
+    foreach {name column ends} [list v1 v(xdut.v1) 0.0 v2 v(vout) $half] {
+        set late [clocked $options $table $column $ends]
+        set early [clocked $options $table $column [expr {$ends - $half + $start}]]
+        set droops [lmap last $late first $early {expr {$last - $first}}]
+        lassign [droop_fit $early $droops] mean worst slope
+        say droop_${name}_mean_uv [expr {1e6 * $mean}]
+        say droop_${name}_worst_uv [expr {1e6 * $worst}]
+        say droop_${name}_slope_ppm [expr {1e6 * $slope}]
+    }
+}
+
+# Mean, worst by size and least-squares slope against the held level less signal ground.
+proc droop_fit {levels droops} {
+    set count [llength $droops]
+    set mean [expr {[tcl::mathop::+ {*}$droops] / double($count)}]
+    set worst 0.0
+    foreach droop $droops {
+        if {abs($droop) > abs($worst)} {
+            set worst $droop
+        }
+    }
+    set offsets [lmap level $levels {expr {$level - 0.9}}]
+    set centre [expr {[tcl::mathop::+ {*}$offsets] / double($count)}]
+    set spread 0.0
+    set product 0.0
+    foreach offset $offsets droop $droops {
+        set spread [expr {$spread + ($offset - $centre) ** 2}]
+        set product [expr {$product + ($offset - $centre) * ($droop - $mean)}]
+    }
+    if {$spread <= 0.0} {
+        error "figures: the held output does not move, so the droop has no slope"
+    }
+    list $mean $worst [expr {$product / $spread}]
 }
 
 # One window a mode: integrator 1 read at the end of P2, integrator 2 at the end of P1,
@@ -98,21 +140,44 @@ proc supply {options} {
 }
 
 # Phase margin of each op-amp in each held state; the worst over the states is the figure.
+# -states names the deck's table of states in order (the tables are numbered by it); -read1 and
+# -read2 name the states read for each op-amp, every state if left out. With -near, -subset1 and
+# -subset2, the count of states within -near degrees of the worst that the subset leaves out is
+# printed as well.
 proc loop {options} {
     set states [option $options states]
     foreach amp {1 2} {
-        set margins {}
-        for {set state 0} {$state < [llength $states]} {incr state} {
+        set read [expr {[dict exists $options -read$amp] ? [dict get $options -read$amp] : $states}]
+        if {[llength $read] == 0} {
+            error "figures: no state to read for A$amp"
+        }
+        set margins [dict create]
+        foreach name $read {
+            set state [lsearch -exact $states $name]
+            if {$state < 0} {
+                error "figures: state $name is not in -states"
+            }
             set voltage [table $options loop_${state}_${amp}_v.txt read_complex]
             set current [table $options loop_${state}_${amp}_i.txt read_complex]
             set gains [loop_gain [dict get $voltage v(a${amp}out)] [dict get $voltage v(load${amp})] \
                 [dict get $voltage i(vprobe${amp})] [dict get $current i(vprobe${amp})]]
             lassign [phase_margin [dict get $voltage frequency] $gains] margin crossover
-            say pm${amp}_[lindex $states $state]_deg $margin
-            say fc${amp}_[lindex $states $state]_mhz [expr {1e-6 * $crossover}]
-            lappend margins $margin
+            say pm${amp}_${name}_deg $margin
+            say fc${amp}_${name}_mhz [expr {1e-6 * $crossover}]
+            dict set margins $name $margin
         }
-        say pm${amp}_deg [tcl::mathfunc::min {*}$margins]
+        set worst [tcl::mathfunc::min {*}[dict values $margins]]
+        say pm${amp}_deg $worst
+        if {[dict exists $options -near]} {
+            set subset [option $options subset$amp]
+            set missed 0
+            dict for {name margin} $margins {
+                if {$margin - $worst <= [dict get $options -near] && $name ni $subset} {
+                    incr missed
+                }
+            }
+            say uncovered${amp} $missed
+        }
     }
 }
 
@@ -147,6 +212,13 @@ set options [lrange $argv 1 end]
 if {$bench ni {tone function corner50 step startup supply loop settle} || [llength $options] % 2} {
     puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|startup|supply|loop|settle ?-option value ...?"
     exit 2
+}
+
+# A row that sets the deck's clock period must find the same period in the reading.
+if {[info exists env(SIGNOFF_PERIOD)] && [dict exists $options -period]
+        && abs($env(SIGNOFF_PERIOD) / [dict get $options -period] - 1.0) > 1e-6} {
+    puts stderr "Error: the deck ran at a period of $env(SIGNOFF_PERIOD) s, the reading takes [dict get $options -period] s"
+    exit 1
 }
 if {[catch {$bench $options} message]} {
     puts stderr "Error: $message"

@@ -1,4 +1,4 @@
-# Worst phase margin of each op-amp in each loop run folder, by state: the loop bench's own
+# Worst phase margin of each op-amp in each loop_states run folder, by state: that bench's own
 # figures (post.log) from a run with the outputs held at other levels (make loop-swing).
 # Usage: tclsh tcl/loop_swing.tcl RUNS, where RUNS holds one folder a corner and level.
 

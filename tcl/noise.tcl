@@ -435,6 +435,7 @@ proc ::kulna::noise::estimate {folder header netlist temperature root} {
     }
     lappend lines noise_uv $total
 
+    puts [format "band_khz = %.6g" [expr {1e-3 * $band}]]
     puts [format "unit_ff = %.4g" $unit_ff]
     puts [format "beta1 = %.4g" $beta1]
     puts [format "beta2 = %.4g" $beta2]
@@ -450,6 +451,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts stderr "Error: $name is not set; this runs as a signoff command bench"
             exit 1
         }
+    }
+    # A row that sets the clock period moves the band with it: the corner is a 40th of the clock.
+    if {[info exists env(SIGNOFF_PERIOD)]} {
+        if {![string is double -strict $env(SIGNOFF_PERIOD)] || $env(SIGNOFF_PERIOD) <= 0} {
+            puts stderr "Error: SIGNOFF_PERIOD is '$env(SIGNOFF_PERIOD)', not a period in seconds"
+            exit 1
+        }
+        set ::kulna::noise::fs [expr {1.0 / $env(SIGNOFF_PERIOD)}]
+        set ::kulna::noise::band [expr {$::kulna::noise::fs / 40.0}]
     }
     if {[catch {::kulna::noise::estimate $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
             $env(SIGNOFF_TEMP) [pwd]} message]} {

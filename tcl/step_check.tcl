@@ -1,0 +1,137 @@
+# Convergence check of each transient bench's maximum step (make step-check): every figure that
+# a row judges, at each step, against the same figure at the finest step. A step passes when it
+# moves every figure by less than a tenth of that figure's margin to its nearest limit, and the
+# largest step that passes with all finer ones is kept.
+# Usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?, where RUNS/BENCH holds one run folder a
+# step, named CORNER_maxstep_STEP (signoff sim --at maxstep=...), each with its post.log.
+
+# Limits of every binding row, as {figure {min max}} pairs; "" where a side has none.
+proc limits {paths} {
+    set result {}
+    foreach path $paths {
+        set stream [open $path r]
+        set text [read $stream]
+        close $stream
+        foreach block [lrange [regexp -all -inline -indices -line {^\[\[spec\]\]\s*$} $text] 0 end] {
+            set start [lindex $block 1]
+            set rest [string range $text $start+1 end]
+            set stop [regexp -indices -line {^\[} $rest found]
+            set body [expr {$stop ? [string range $rest 0 [lindex $found 0]-1] : $rest}]
+            if {![regexp -line {^figure\s*=\s*"([^"]+)"} $body -> figure]} {
+                error "step_check: a row of $path has no figure"
+            }
+            if {[regexp -line {^stretch\s*=\s*true} $body]} {
+                continue
+            }
+            set low ""
+            set high ""
+            regexp -line {^min\s*=\s*(\S+)} $body -> low
+            regexp -line {^max\s*=\s*(\S+)} $body -> high
+            lappend result $figure [list $low $high]
+        }
+    }
+    return $result
+}
+
+proc figures {path} {
+    if {![file readable $path]} {
+        error "step_check: no $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set result [dict create]
+    foreach {whole name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Distance of a value to the nearest of its limits.
+proc margin {value bounds} {
+    lassign $bounds low high
+    set found {}
+    if {$low ne ""} {
+        lappend found [expr {$value - $low}]
+    }
+    if {$high ne ""} {
+        lappend found [expr {$high - $value}]
+    }
+    return [tcl::mathfunc::min {*}$found]
+}
+
+proc check {runs bench limits} {
+    set runs_of_bench [glob -nocomplain -type d [file join $runs $bench *_maxstep_*]]
+    if {[llength $runs_of_bench] < 2} {
+        error "step_check: fewer than two steps of $bench in $runs"
+    }
+    set steps {}
+    foreach folder $runs_of_bench {
+        regexp {_maxstep_(\S+)$} [file tail $folder] -> step
+        lappend steps [list [expr {double($step)}] $folder]
+    }
+    set steps [lsort -real -index 0 $steps]
+    set judged {}
+    foreach {figure bounds} $limits {
+        if {[string match $bench.* $figure]} {
+            lappend judged [string range $figure [string length $bench]+1 end] $bounds
+        }
+    }
+    if {[llength $judged] == 0} {
+        error "step_check: no row judges a figure of $bench"
+    }
+    set reference [figures [file join [lindex $steps 0 1] post.log]]
+    set kept [lindex $steps 0 0]
+    set passing 1
+    puts "== $bench, against the finest step [format %g [lindex $steps 0 0]] s"
+    foreach entry $steps {
+        lassign $entry step folder
+        set found [figures [file join $folder post.log]]
+        set line [format "  step %-8g" $step]
+        set moved 0
+        foreach {name bounds} $judged {
+            foreach table [list $reference $found] {
+                if {![dict exists $table $name] || ![string is double -strict [dict get $table $name]]
+                        || [catch {expr {[dict get $table $name] * 1.0}}]} {
+                    error "step_check: $bench at step $step printed no $name"
+                }
+            }
+            set value [dict get $found $name]
+            set room [margin [dict get $reference $name] $bounds]
+            set shift [expr {abs($value - [dict get $reference $name])}]
+            if {$room <= 0} {
+                error "step_check: $bench misses its limit on $name at the finest step"
+            }
+            append line [format "  %s %.5g (moved %.3g, a tenth of the margin %.3g)" $name $value $shift [expr {$room / 10.0}]]
+            if {$shift >= $room / 10.0} {
+                set moved 1
+            }
+        }
+        puts $line
+        if {$moved} {
+            set passing 0
+        }
+        if {$passing} {
+            set kept $step
+        }
+    }
+    puts [format "  kept: %g s" $kept]
+    return $kept
+}
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?"
+    exit 2
+}
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[catch {
+    set limits [limits [list [file join $root signoff kulna_biquad.limits.toml] [file join $root signoff kulna_biquad.toml]]]
+    puts "# Maximum step of each transient bench: each figure that a row judges at each step, against the"
+    puts "# finest step, from tcl/step_check.tcl (make step-check)"
+    foreach bench [lrange $argv 1 end] {
+        check [lindex $argv 0] $bench $limits
+    }
+} message]} {
+    puts stderr "Error: $message"
+    exit 1
+}

@@ -1,0 +1,61 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. tcl step_check.tcl]
+
+# A run folder a step of bench tone, each printing gain_db and thd_db.
+proc steps {folder values} {
+    foreach {step gain thd} $values {
+        set run [file join $folder tone tt_maxstep_$step]
+        file mkdir $run
+        set stream [open [file join $run post.log] w]
+        puts $stream "gain_db = $gain\nthd_db = $thd"
+        close $stream
+    }
+}
+
+proc kept {text} {
+    if {![regexp -line {^  kept: (\S+) s} $text -> step]} {
+        error "no step kept in: $text"
+    }
+    return $step
+}
+
+# gain_7k8 allows 0 +/- 0.25 dB and thd at most -60 dB: from -0.01 dB and -90 dB the tenths of
+# the margins are 0.024 dB and 3 dB.
+test step_check-1 {the largest step that moves no figure by a tenth of its margin is kept} -body {
+    set folder [makeDirectory runs_a]
+    steps $folder {2.5e-09 -0.010 -90.0 5e-09 -0.015 -89.0 1e-08 -0.020 -88.0 2e-08 -0.040 -88.0}
+    kept [exec tclsh $script $folder tone]
+} -result 1e-08
+
+test step_check-2 {a step past a failing one is not kept, even when it lands near the reference} -body {
+    set folder [makeDirectory runs_b]
+    steps $folder {2.5e-09 -0.010 -90.0 5e-09 -0.010 -86.0 1e-08 -0.010 -90.0}
+    kept [exec tclsh $script $folder tone]
+} -result 2.5e-09
+
+test step_check-3 {the steps are ordered by value, not by name} -body {
+    set folder [makeDirectory runs_c]
+    steps $folder {1e-08 -0.010 -90.0 2e-08 -0.200 -90.0 5e-09 -0.010 -90.0}
+    set text [exec tclsh $script $folder tone]
+    list [kept $text] [regexp {finest step 5e-09} $text]
+} -result {1e-08 1}
+
+test step_check-4 {a run that printed no judged figure fails} -body {
+    set folder [makeDirectory runs_d]
+    steps $folder {2.5e-09 -0.010 -90.0 5e-09 -0.010 nan}
+    exec tclsh $script $folder tone
+} -returnCodes error -match glob -result {*printed no thd_db*}
+
+test step_check-5 {a bench with a single step fails} -body {
+    set folder [makeDirectory runs_e]
+    steps $folder {5e-09 -0.010 -90.0}
+    exec tclsh $script $folder tone
+} -returnCodes error -match glob -result {*fewer than two steps*}
+
+foreach name {runs_a runs_b runs_c runs_d runs_e} {
+    removeDirectory $name
+}
+cleanupTests
