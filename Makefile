@@ -10,7 +10,7 @@ CORNER ?= tt
 
 .PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
 	model-response settle-swing loop-swing count-search feedthrough thd-spectrum plots clean \
-	loop-subset step-check fast-mode modes
+	loop-subset step-check fast-mode modes droop
 
 all: netlist layout
 
@@ -156,11 +156,26 @@ modes: netlist layout
 	  echo "== noise"; tclsh tcl/records.tcl build/signoff/modes/spec noise band_khz noise_uv dr_db; } \
 		| tee doc/records/modes.txt
 
-# A 4 MHz clock (100 kHz corner) with IREF at 10 and 20 uA, three corners, misses included.
+# The held outputs' droop at a 500 kHz clock at ff_hot, at the two finest steps of the check, and
+# the gain at a 40th of the clock against the 2 MHz bench at the same corner and step.
+droop: netlist layout
+	signoff sim $(CONFIG) corner_500k --corner ff_hot --samples 0 --at period=2e-6 --at read=40 \
+		--at maxstep=2.5e-9,5e-9 -j 2 --out build/signoff/droop > build/droop.log 2>&1
+	signoff sim $(CONFIG) corner50 --corner ff_hot --samples 0 --at maxstep=5e-9 -j 1 \
+		--out build/signoff/droop_2m >> build/droop.log 2>&1
+	{ echo "# Written by make droop on $$(date -u +%F) (tcl/records.tcl): ff_hot, extracted array"; \
+	  echo "== corner_500k: gain at 12.5 kHz, and the held outputs' change from 200 ns into the hold to its end"; \
+	  tclsh tcl/records.tcl build/signoff/droop/spec corner_500k gain_db droop_v1_mean_uv droop_v1_worst_uv \
+		droop_v1_slope_ppm droop_v2_mean_uv droop_v2_worst_uv droop_v2_slope_ppm && \
+	  echo "== corner50: gain at 50 kHz, 2 MHz clock" && \
+	  tclsh tcl/records.tcl build/signoff/droop_2m/spec corner50 gain_db; } | tee doc/records/droop.txt
+
+# A 4 MHz clock (100 kHz corner) with IREF at 10 and 20 uA, three corners, misses included; the
+# maximum step is halved with the period.
 FAST_BENCHES := corner_4m settle_int1_4m settle_int2_4m supply_4m
 fast-mode: netlist layout
 	signoff sim benches/fast_mode.toml $(FAST_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 \
-		--at period=250e-9 --at scale=0.5 --at bias_current=10e-6,20e-6 -j 2 \
+		--at period=250e-9 --at scale=0.5 --at maxstep=20e-9 --at bias_current=10e-6,20e-6 -j 2 \
 		--out build/signoff/fast_mode > build/fast_mode.log 2>&1; \
 	{ echo "# Written by make fast-mode on $$(date -u +%F) (tcl/records.tcl): 4 MHz clock, extracted array"; \
 	  echo "== corner_4m: gain at 100 kHz"; tclsh tcl/records.tcl build/signoff/fast_mode/spec corner_4m gain_db; \

@@ -8,10 +8,13 @@ vin vin_source 0 sin(0.9 0.4 {1 / (40 * period)})
 rin vin_source vin 1k
 .include mode00.spice
 
-* The first clock edge half a period in, 80 clocks to settle, 80 read, half a clock spare.
-.param maxstep = 5n
+* The first clock edge half a period in, 80 clocks to settle, then the clocks read and half a
+* clock spare.
+.param read = 80
+* Maximum step by the convergence check (make step-check)
+.param maxstep = 40n
 .option klu
-.tran {maxstep} {161 * period} 0 {maxstep}
+.tran {maxstep} {(81 + read) * period} 0 {maxstep}
 .control
 set num_threads=1
 run

@@ -11,7 +11,8 @@ vlow vin_mid 0 sin(0.9 0.2 15.625k)
 rin vin_source vin 1k
 .include mode00.spice
 
-.param maxstep = 5n
+* Maximum step by the convergence check (make step-check)
+.param maxstep = 40n
 .option klu
 .tran {maxstep} 104.5u 0 {maxstep}
 .control

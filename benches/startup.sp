@@ -19,7 +19,8 @@ rmode1 mode_source mode1 1k
 rmode0 mode_source mode0 1k
 rirst mode_source irst 1k
 
-.param maxstep = 5n
+* Maximum step by the convergence check (make step-check)
+.param maxstep = 40n
 .option klu
 .tran {maxstep} 60.5u 0 {maxstep}
 .control

@@ -8,7 +8,8 @@ vin vin_source 0 sin(0.9 0.4 7.8125k)
 rin vin_source vin 1k
 .include mode00.spice
 
-.param maxstep = 5n
+* Maximum step by the convergence check (make step-check)
+.param maxstep = 40n
 .option klu
 .tran {maxstep} 20.5u 0 {maxstep}
 .control

@@ -10,7 +10,8 @@ rin vin_source vin 1k
 .include mode00.spice
 
 * The first clock edge half a period in, 80 clocks to settle, 256 read, half a clock spare.
-.param maxstep = 5n
+* Maximum step by the convergence check (make step-check)
+.param maxstep = 20n
 .option klu
 .tran {maxstep} {337 * period} 0 {maxstep}
 .control

@@ -21,12 +21,12 @@ The plan was reviewed before design work by working concrete cases through it, a
      - A1's feedback factor in P1 must include C4, which joins V1 and VG1 throughout P1.
      - Medium
      - Beta1 = (CA + C4) / (CA + C4 + C1 + C3 + Cp), compensated there.
-     - Bench noise measures it as the noise gain from A1's input: beta1 0.661 to 0.673 over the corners with the extracted array, so Cp is about 1.8 units. Bench loop, state p1_m00, 20 mismatch samples: 85.4 degrees or more at ff_hot.
+     - Bench noise measures it as the noise gain from A1's input: beta1 0.661 to 0.673 over the corners with the extracted array, so Cp is about 1.8 units. Bench loop_states, state p1_m00, under the 20 mismatch samples of ``make loop-subset`` at ff_hot: 85.4 degrees or more.
    * - R3
      - The 10 pF tester load hangs on A1 or A2 in modes 01, 10, 11 and under IRST.
      - High
      - Test mux of a 160/320 transmission gate behind a res_high_po (2.02 kOhm at ff_hot); op-amp compensated for that case.
-     - Bench loop, sixteen held states (T1), 20 mismatch samples at each corner: worst 72.5 degrees for A1 and 71.7 degrees for A2, both at ff_hot under IRST. Bench testmux_tr: TOUT settles to 0.1 % in 236 ns at ss_cold.
+     - Bench loop, each op-amp's worst held states (T1), 20 mismatch samples at each corner: worst 72.5 degrees for A1 and 71.7 degrees for A2, both at ff_hot under IRST. Bench testmux_tr: TOUT settles to 0.1 % in 236 ns at ss_cold.
    * - R4
      - Transmission gates with bodies on the rails have a dead zone in mid-swing at ss_cold and 1.7 V.
      - High
@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The stability bench left out IRST in modes 01, 10 and 11.
      - Medium
      - All sixteen states (four modes, IRST low and high, both phases) in the loop bench. The extracted array's virtual-ground parasitics took the margins to 63.7 and 64.2 degrees at ff_hot, so the op-amp went to a 60 uA tail with Cc 5 pF.
-     - Bench loop, 20 mismatch samples at every corner: worst A1 72.5 degrees (p1, mode 00, IRST high) and A2 71.7 degrees (p2, modes 10 and 11, IRST high), both at ff_hot, above the 65-degree design target. Crossings: 71.5 degrees or more.
+     - Bench loop, 20 mismatch samples at every corner: worst A1 72.5 degrees (p1, mode 00, IRST high) and A2 71.7 degrees (p2, modes 10 and 11, IRST high), both at ff_hot, above the 65-degree design target. Crossings: 71.5 degrees or more. The samples now run on each op-amp's states within 3 degrees of its worst (three each), and bench loop_states runs all sixteen nominally at each corner and counts any near state left out (rows phase_margin_states and phase_margin_subset). ``make loop-subset`` (record ``doc/records/loop_subset.txt``) runs both benches on the same 20 samples at ff_hot: 72.48 and 71.66 degrees from either, the worst state the same in every sample.
    * - T2
      - Signal-side switches held their bodies on one fixed signal node, so junctions went forward while off.
      - High

@@ -3,7 +3,8 @@
 # moves every figure by less than a tenth of that figure's margin to its nearest limit, and the
 # largest step that passes with all finer ones is kept.
 # Usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?, where RUNS/BENCH holds one run folder a
-# step, named CORNER_maxstep_STEP (signoff sim --at maxstep=...), each with its post.log.
+# step, named CORNER_maxstep_STEP and any other parameters (signoff sim --at maxstep=...), each
+# with its post.log.
 
 # Limits of every binding row, as {figure {min max}} pairs; "" where a side has none.
 proc limits {paths} {
@@ -67,14 +68,15 @@ proc check {runs bench limits} {
     }
     set steps {}
     foreach folder $runs_of_bench {
-        regexp {_maxstep_(\S+)$} [file tail $folder] -> step
+        regexp {_maxstep_([^_]+)} [file tail $folder] -> step
         lappend steps [list [expr {double($step)}] $folder]
     }
     set steps [lsort -real -index 0 $steps]
-    set judged {}
+    # A figure that several rows judge is listed once, with the bounds of each.
+    set judged [dict create]
     foreach {figure bounds} $limits {
         if {[string match $bench.* $figure]} {
-            lappend judged [string range $figure [string length $bench]+1 end] $bounds
+            dict lappend judged [string range $figure [string length $bench]+1 end] $bounds
         }
     }
     if {[llength $judged] == 0} {
@@ -89,7 +91,7 @@ proc check {runs bench limits} {
         set found [figures [file join $folder post.log]]
         set line [format "  step %-8g" $step]
         set moved 0
-        foreach {name bounds} $judged {
+        dict for {name bounds} $judged {
             foreach table [list $reference $found] {
                 if {![dict exists $table $name] || ![string is double -strict [dict get $table $name]]
                         || [catch {expr {[dict get $table $name] * 1.0}}]} {
@@ -97,7 +99,7 @@ proc check {runs bench limits} {
                 }
             }
             set value [dict get $found $name]
-            set room [margin [dict get $reference $name] $bounds]
+            set room [tcl::mathfunc::min {*}[lmap pair $bounds {margin [dict get $reference $name] $pair}]]
             set shift [expr {abs($value - [dict get $reference $name])}]
             if {$room <= 0} {
                 error "step_check: $bench misses its limit on $name at the finest step"

@@ -90,4 +90,22 @@ test counts-3 {a netlist with no array is refused} -body {
     ::kulna::noise::counts [file join $here cases table_small.txt]
 } -returnCodes error -match glob -result {*no subcircuit sc_array*}
 
+test period-1 {a period that is no number fails before any simulation} -body {
+    set script [file join $here .. tcl noise.tcl]
+    exec env SIGNOFF_DIR=[pwd] SIGNOFF_HEADER=none SIGNOFF_NETLIST=none SIGNOFF_TEMP=27 SIGNOFF_PERIOD=1u \
+        tclsh $script
+} -returnCodes error -match glob -result {*SIGNOFF_PERIOD is '1u', not a period in seconds*}
+
+test period-2 {the band follows the clock: a 40th of it} -body {
+    set flat [dict create 1 1 2 1 3 1 4 1 A 0 B 1]
+    set ::kulna::noise::fs 1e6
+    set ::kulna::noise::band [expr {$::kulna::noise::fs / 40.0}]
+    try {
+        format %.1f [::kulna::noise::band_power $flat [list {{1 1}} {}]]
+    } finally {
+        set ::kulna::noise::fs 2e6
+        set ::kulna::noise::band 50e3
+    }
+} -result 25000.0
+
 cleanupTests

@@ -5,9 +5,9 @@ set here [file dirname [file normalize [info script]]]
 set script [file join $here .. tcl step_check.tcl]
 
 # A run folder a step of bench tone, each printing gain_db and thd_db.
-proc steps {folder values} {
+proc steps {folder values {suffix ""}} {
     foreach {step gain thd} $values {
-        set run [file join $folder tone tt_maxstep_$step]
+        set run [file join $folder tone tt_maxstep_$step$suffix]
         file mkdir $run
         set stream [open [file join $run post.log] w]
         puts $stream "gain_db = $gain\nthd_db = $thd"
@@ -55,7 +55,13 @@ test step_check-5 {a bench with a single step fails} -body {
     exec tclsh $script $folder tone
 } -returnCodes error -match glob -result {*fewer than two steps*}
 
-foreach name {runs_a runs_b runs_c runs_d runs_e} {
+test step_check-6 {a step read from a folder that names other parameters after it} -body {
+    set folder [makeDirectory runs_f]
+    steps $folder {5e-09 -0.010 -90.0 1e-08 -0.011 -89.0 2e-08 -0.010 -80.0} _period_2e-06
+    kept [exec tclsh $script $folder tone]
+} -result 1e-08
+
+foreach name {runs_a runs_b runs_c runs_d runs_e runs_f} {
     removeDirectory $name
 }
 cleanupTests

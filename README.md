@@ -28,8 +28,8 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | thd_stretch | at most -70 dB | -83.8 dB (ss_cold) | met (stretch) | extracted | bench tone |
 | dynamic_range (estimate) | at least 66 dB | 67.92 dB (ff_hot) | met | extracted | bench noise |
 | dynamic_range_stretch (estimate) | at least 72 dB | 67.92 dB (ff_hot) | missed (stretch, gates nothing) | extracted | bench noise |
-| phase_margin_1, 20 mismatch samples a corner | at least 60 deg | 72.5 deg (ff_hot) | met | extracted | bench loop |
-| phase_margin_2, 20 mismatch samples a corner | at least 60 deg | 71.7 deg (ff_hot) | met | extracted | bench loop |
+| phase_margin_1, 20 mismatch samples a corner on the worst states | at least 60 deg | 72.5 deg (ff_hot) | met | extracted | bench loop |
+| phase_margin_2, 20 mismatch samples a corner on the worst states | at least 60 deg | 71.7 deg (ff_hot) | met | extracted | bench loop |
 | startup | at most 40 us | 7.2 us (ss_cold) | met | extracted | bench startup |
 | step_int1 | -1 to 1 % | -0.14 % (ff_hot) | met | extracted | bench step |
 | step_int2 | -1 to 1 % | -0.07 % (ff_hot) | met | extracted | bench step |
@@ -93,6 +93,11 @@ Each capacitor's own kT/C and each block's sampled and folded parts are printed 
 | `doc/records/count_search_parasitic.txt` | `make count-search` | the count search at 60, 360 and 440 fF on each virtual ground |
 | `doc/records/settle_swing.txt` | `make settle-swing` | each integrator's settling over its output range, three corners |
 | `doc/records/loop_swing.txt` | `make loop-swing` | phase margin with the outputs held at 0.5 V and 1.3 V, three corners |
+| `doc/records/loop_subset.txt` | `make loop-subset` | worst phase margin from the worst states alone and from all sixteen, on the same 20 samples at ff_hot |
+| `doc/records/step_check.txt` | `make step-check` | each transient bench's figures over a ladder of maximum steps, and the step kept |
+| `doc/records/modes.txt` | `make modes` | the clock modes' benches and noise estimate at three corners |
+| `doc/records/droop.txt` | `make droop` | the held outputs' droop at a 500 kHz clock, ff_hot |
+| `doc/records/fast_mode.txt` | `make fast-mode` | a 4 MHz clock with IREF at 10 and 20 uA, three corners |
 | `doc/records/feedthrough.txt` | `make feedthrough` | VIN to VOUT with the clock held, three corners |
 | `doc/records/model_response.txt` | `make model-response` | the model's gain from 1 kHz to 995 kHz at each corner's parameters |
 | `doc/records/thd_spectrum_ss_cold.txt` | `make thd-spectrum` | the THD bench's spectrum at ss_cold |
