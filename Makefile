@@ -137,7 +137,7 @@ STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
 step-check: netlist layout
 	signoff sim $(CONFIG) $(STEP_BENCHES) --corner tt --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
 		--out build/signoff/step_check > build/step_check.log 2>&1
-	signoff sim $(CONFIG) $(STEP_MODE_BENCHES) --corner tt --samples 0 --at period=2e-6 \
+	signoff sim $(CONFIG) $(STEP_MODE_BENCHES) --corner tt --samples 0 --at period=2e-6 --at read=40 \
 		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes > build/step_check_modes.log 2>&1
 	{ tclsh tcl/step_check.tcl build/signoff/step_check/spec $(STEP_BENCHES) && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec $(STEP_MODE_BENCHES); } | tee doc/records/step_check.txt
@@ -149,8 +149,7 @@ modes: netlist layout
 		--out build/signoff/modes > build/modes.log 2>&1
 	{ echo "# Written by make modes on $$(date -u +%F) (tcl/records.tcl): the clock modes' benches, extracted array"; \
 	  for bench in corner_1m corner_500k; do echo "== $$bench"; \
-		tclsh tcl/records.tcl build/signoff/modes/spec $$bench gain_db droop_v1_mean_uv droop_v1_worst_uv \
-			droop_v1_slope_ppm droop_v2_mean_uv droop_v2_worst_uv droop_v2_slope_ppm || exit 1; done; \
+		tclsh tcl/records.tcl build/signoff/modes/spec $$bench gain_db || exit 1; done; \
 	  for bench in tone_1m tone_500k; do echo "== $$bench"; \
 		tclsh tcl/records.tcl build/signoff/modes/spec $$bench gain_db thd_db vout_min vout_max || exit 1; done; \
 	  echo "== noise"; tclsh tcl/records.tcl build/signoff/modes/spec noise band_khz noise_uv dr_db; } \
@@ -159,13 +158,13 @@ modes: netlist layout
 # The held outputs' droop at a 500 kHz clock at ff_hot, at the two finest steps of the check, and
 # the gain at a 40th of the clock against the 2 MHz bench at the same corner and step.
 droop: netlist layout
-	signoff sim $(CONFIG) corner_500k --corner ff_hot --samples 0 --at period=2e-6 --at read=40 \
+	signoff sim $(CONFIG) droop_500k --corner ff_hot --samples 0 --at period=2e-6 --at read=40 \
 		--at maxstep=2.5e-9,5e-9 -j 2 --out build/signoff/droop > build/droop.log 2>&1
 	signoff sim $(CONFIG) corner50 --corner ff_hot --samples 0 --at maxstep=5e-9 -j 1 \
 		--out build/signoff/droop_2m >> build/droop.log 2>&1
 	{ echo "# Written by make droop on $$(date -u +%F) (tcl/records.tcl): ff_hot, extracted array"; \
-	  echo "== corner_500k: gain at 12.5 kHz, and the held outputs' change from 200 ns into the hold to its end"; \
-	  tclsh tcl/records.tcl build/signoff/droop/spec corner_500k gain_db droop_v1_mean_uv droop_v1_worst_uv \
+	  echo "== droop_500k: gain at 12.5 kHz, and the held outputs' change from 200 ns into the hold to its end"; \
+	  tclsh tcl/records.tcl build/signoff/droop/spec droop_500k gain_db droop_v1_mean_uv droop_v1_worst_uv \
 		droop_v1_slope_ppm droop_v2_mean_uv droop_v2_worst_uv droop_v2_slope_ppm && \
 	  echo "== corner50: gain at 50 kHz, 2 MHz clock" && \
 	  tclsh tcl/records.tcl build/signoff/droop_2m/spec corner50 gain_db; } | tee doc/records/droop.txt
