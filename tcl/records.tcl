@@ -2,10 +2,10 @@
 # parameters), one column a figure, misses included. A run that printed no such figure is listed
 # as such and makes the exit status 1.
 # Usage: tclsh tcl/records.tcl RUNS BENCH FIGURE ?FIGURE ...?, where RUNS/BENCH holds the run
-# folders, each with its post.log (a deck's post) or run.log (a command bench).
+# folders, each with its post.log (a deck's post), command.log (a command bench) or run.log.
 
 proc printed {folder} {
-    foreach name {post.log run.log} {
+    foreach name {post.log command.log run.log} {
         set path [file join $folder $name]
         if {[file readable $path]} {
             set stream [open $path r]

@@ -15,7 +15,7 @@ proc write {path text} {
 test records-1 {one line a run, the figures in the order asked, a command bench's run.log too} -body {
     set folder [makeDirectory records_a]
     write [file join $folder tone tt post.log] "gain_db = -0.01\nthd_db = -90"
-    write [file join $folder tone ss_cold run.log] "thd_db = -84\ngain_db = -0.02"
+    write [file join $folder tone ss_cold command.log] "thd_db = -84\ngain_db = -0.02"
     set text [exec tclsh $records $folder tone thd_db gain_db]
     lmap line [lrange [split $text \n] 1 end] {lrange $line 0 end}
 } -result {{ss_cold -84 -0.02} {tt -90 -0.01}}
