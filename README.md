@@ -42,6 +42,35 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 
 `signoff/kulna_biquad.toml` ends SIGNOFF PASS and `signoff/sc_array.toml` ends SIGNOFF PASS; `signoff/pending` holds no item. Four planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1), the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`, by model_agreement, since the model built from the block benches does not follow it), IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`, by sequencer_bench), and a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS). CI took 22.5 minutes on 8 cores on a clean clone with an empty HOME.
 
+### Clock modes
+
+The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The 1 MHz and 500 kHz figures below are from `make modes` (record `doc/records/modes.txt`, 2026-12-25, extracted array), the 2 MHz ones from the CI run above.
+
+| clock | corner | figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| 2 MHz | 50 kHz | gain at 50 kHz | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 1 MHz | 25 kHz | gain at 25 kHz | -3.019 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 500 kHz | 12.5 kHz | gain at 12.5 kHz | -3.020 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
+| 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
+| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
+| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB |
+| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -91.4 dB | -87.0 dB | -89.5 dB | at most -60 dB |
+| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -93.7 dB | -92.5 dB | -90.4 dB | at most -60 dB |
+| 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB |
+| 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 68.79 dB | 69.44 dB | 68.07 dB | at least 66 dB |
+| 500 kHz | 12.5 kHz | dynamic range to 12.5 kHz (estimate) | 68.93 dB | 69.56 dB | 68.20 dB | at least 66 dB |
+
+The gain at 2 MHz is read over two periods of the tone and at the other clocks over one, which moves the 2 MHz figure by 0.0004 dB at tt. The noise estimate changes little with the clock because the sampled white noise folds into the same share of the band at any rate, and only the in-band flicker shrinks with the band.
+
+At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 68 uV at most and 5.3 uV or less on average between 200 ns into their hold phase and its end, with an average that changes sign between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the rest is the tail of each op-amp's settling within the phase. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0002 dB (`make droop`, record `doc/records/droop.txt`, extracted).
+
+The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state (three each: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P2 in modes 10 and 11 and in P1 in mode 11), and bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`). Nominally, bench `loop_states` gives A1 79.2, 89.2 and 72.9 degrees and A2 79.4, 91.1 and 72.1 degrees at tt, ss_cold and ff_hot, with no near state left out (`signoff sim` of loop_states at three corners on 2026-12-25, extracted array). On the same 20 samples at ff_hot both benches give 72.48 degrees for A1 and 71.66 degrees for A2, and the worst state is the same in every sample (`make loop-subset`, record `doc/records/loop_subset.txt`).
+
+Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`): 20 ns for the tone benches at 2 MHz and at 500 kHz, whose THD moves at 40 ns by 15.5 and 4.2 dB against tenths of their margins of 3.0 and 3.4 dB, and for corner50, function, startup and supply the largest step tried, 40 ns (80 ns for the corner at 500 kHz). The step bench keeps its 5 ns.
+
+@FAST@
+
 ### The model
 
 `model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, and the capacitors as measured on the extracted array. Bench `model` takes every parameter at the corner from block benches (`ota_ac`, `settle_int1`, `settle_int2`, `ota_swing` and `ratios`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, and prints both gains, their difference and the parameters; the datasheet lists them. It reads 0.039, 0.023 and 0.059 dB above the transistors at 50 kHz at tt, ss_cold and ff_hot. We aimed at 0.05 dB and miss that at ff_hot by 0.009 dB; the datasheet lists what was checked, and the cause is not found.

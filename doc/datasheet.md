@@ -28,7 +28,7 @@ We give every figure with the run that made it and with what was simulated: "ext
 | SG | input | 0.9 V signal ground from a reference buffer |
 | VB | input | 0.6 V op-amp input bias from a reference buffer |
 | IREF | input | 10 uA drawn out of the pin |
-| CLK | input | 2 MHz, 50 % duty, full swing; P1 is high while CLK is high |
+| CLK | input | 2 MHz (1 MHz or 500 kHz for a narrower channel), 50 % duty, full swing; P1 is high while CLK is high |
 | MODE1, MODE0 | input | 00 filter, 01 first integrator alone on TOUT, 10 second integrator alone on TOUT, 11 filter with VOUT on TOUT |
 | IRST | input | shorts CA and CB while high; each output then sits at VB |
 | TOUT | output | test pin, 10 pF tester load; floats in mode 00 |
@@ -41,7 +41,7 @@ The sequencer's pins are CLK, RST_N (asynchronous, active low) and START in, and
 |---|---|
 | supply VDD | 1.7 to 1.9 V |
 | temperature | -40 to 85 C |
-| clock | 2 MHz, 50 % duty |
+| clock | 2 MHz, 1 MHz or 500 kHz (see Clock modes), 50 % duty |
 | input | 0.8 Vpp at most, centred on SG, from 1 kOhm |
 | output load | 2 pF on VOUT, 10 pF on TOUT |
 | references | SG 0.9 V, VB 0.6 V, IREF 10 uA |
@@ -50,7 +50,7 @@ The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R an
 
 ## Electrical characteristics
 
-Transistor figures, stability included, are with the array extracted. Stability is the worst of 20 fixed-seed mismatch samples at each corner.
+Transistor figures, stability included, are with the array extracted. Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states), and the same samples on all sixteen states give the same worst figure at ff_hot (record `doc/records/loop_subset.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
@@ -71,6 +71,29 @@ Transistor figures, stability included, are with the array extracted. Stability 
 The noise figures are estimates. ngspice has no periodic noise analysis, so `tcl/noise.tcl` takes each op-amp's .noise in each phase, folds its broadband part into the band and adds each sampling capacitor's kT/C. A transient cross-check with seeded white sources read 0.5 to 0.9 dB under the estimate (`doc/records/noise_check.txt`).
 
 The drawn array alone, in its own configuration (`signoff/sc_array.toml`, DRC clean in Magic and KLayout, LVS matched), gives the same gain at 50 kHz: -3.020, -3.010 and -3.035 dB.
+
+## Clock modes
+
+The corner is a 40th of the clock and every coefficient a ratio of unit counts, so the same filter serves a narrower channel at a slower clock. No pin selects the mode: the clock does. Each op-amp settles within its half period at 2 MHz, and a slower clock only lengthens each phase. The mode rows hold each figure to the limit of its 2 MHz row at the three corners.
+
+| clock | corner | parameter | condition | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|---|---|---|
+| 2 MHz | 50 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, CI run, extracted |
+| 1 MHz | 25 kHz | gain at the corner | 0.8 Vpp in | -3.019 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_1m, make modes, extracted |
+| 500 kHz | 12.5 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_500k, make modes, extracted |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
+| 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, make modes, extracted |
+| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, make modes, extracted |
+| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB | tone, CI run, extracted |
+| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -91.4 dB | -87.0 dB | -89.5 dB | at most -60 dB | tone_1m, make modes, extracted |
+| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -93.7 dB | -92.5 dB | -90.4 dB | at most -60 dB | tone_500k, make modes, extracted |
+| 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB | noise, CI run, extracted |
+| 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.79 dB | 69.44 dB | 68.07 dB | at least 66 dB | noise, make modes, extracted |
+| 500 kHz | 12.5 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.93 dB | 69.56 dB | 68.20 dB | at least 66 dB | noise, make modes, extracted |
+
+`make modes` ran on 2026-12-25 (record `doc/records/modes.txt`). The output noise to the corner is 94.1 to 110.1 uV at 500 kHz and 95.4 to 111.7 uV at 1 MHz against 97.0 to 113.6 uV at 2 MHz: the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band.
+
+At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, extracted). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level, -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT, is the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1), which ends within the same phase. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step, so the longer holds move the gain at the corner by 0.0002 dB.
 
 ## Typical curves
 
@@ -94,7 +117,7 @@ TOUT and the sequencer's pins through the first two windows of one test run, wit
 - Load VOUT with the ADC's sampling capacitor (2 pF in every bench). Sample VOUT at the end of P2, at CLK's rising edge; during P1 C3 draws a short kick from it.
 - SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
 - IREF takes 10 uA out of the pin. After a supply ramp the output settles within 50 mV of SG in 7.2 us or less.
-- CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. Slower clocks scale the corner with the clock.
+- CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. A 1 MHz or 500 kHz clock moves the corner to 25 or 12.5 kHz (Clock modes).
 - Hold MODE1 and MODE0 at 00 and IRST low for normal use. TOUT may be left open.
 
 ### Layout notes
