@@ -132,15 +132,18 @@ loop-subset: netlist layout
 # names the largest step kept for each. The slow mode's benches start their ladder at 5 ns.
 STEP_BENCHES := tone corner50 function startup supply
 STEP_SIZES := 2.5e-9,5e-9,10e-9,20e-9,40e-9
-STEP_MODE_BENCHES := tone_500k corner_500k
 STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
 step-check: netlist layout
 	signoff sim $(CONFIG) $(STEP_BENCHES) --corner tt --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
 		--out build/signoff/step_check > build/step_check.log 2>&1
-	signoff sim $(CONFIG) $(STEP_MODE_BENCHES) --corner tt --samples 0 --at period=2e-6 --at read=40 \
-		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes > build/step_check_modes.log 2>&1
+	signoff sim $(CONFIG) tone_500k --corner tt --samples 0 --at period=2e-6 --at maxstep=$(STEP_MODE_SIZES) \
+		-j 2 --out build/signoff/step_check_modes > build/step_check_modes.log 2>&1
+	signoff sim $(CONFIG) corner_500k --corner tt --samples 0 --at period=2e-6 --at read=40 \
+		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes_corner \
+		> build/step_check_modes_corner.log 2>&1
 	{ tclsh tcl/step_check.tcl build/signoff/step_check/spec $(STEP_BENCHES) && \
-	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec $(STEP_MODE_BENCHES); } | tee doc/records/step_check.txt
+	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec tone_500k && \
+	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_corner/spec corner_500k; } | tee doc/records/step_check.txt
 
 # The mode rows' benches at three corners, for the README's and datasheet's modes table.
 MODE_BENCHES := corner_1m tone_1m corner_500k tone_500k
@@ -170,20 +173,23 @@ droop: netlist layout
 	  tclsh tcl/records.tcl build/signoff/droop_2m/spec corner50 gain_db; } | tee doc/records/droop.txt
 
 # A 4 MHz clock (100 kHz corner) with IREF at 10 and 20 uA, three corners, misses included; the
-# maximum step is halved with the period.
-FAST_BENCHES := corner_4m settle_int1_4m settle_int2_4m supply_4m
+# filter decks' maximum step is halved with the period, and the settle decks take scale = 0.5.
+FAST_RUNS := build/signoff/fast_mode
 fast-mode: netlist layout
-	signoff sim benches/fast_mode.toml $(FAST_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 \
-		--at period=250e-9 --at scale=0.5 --at maxstep=20e-9 --at bias_current=10e-6,20e-6 -j 2 \
-		--out build/signoff/fast_mode > build/fast_mode.log 2>&1; \
+	-signoff sim benches/fast_mode.toml corner_4m supply_4m --corner tt,ss_cold,ff_hot --samples 0 \
+		--at period=250e-9 --at maxstep=20e-9 --at bias_current=10e-6,20e-6 -j 2 \
+		--out $(FAST_RUNS)/filter > build/fast_mode.log 2>&1
+	-signoff sim benches/fast_mode.toml settle_int1_4m settle_int2_4m --corner tt,ss_cold,ff_hot --samples 0 \
+		--at scale=0.5 --at bias_current=10e-6,20e-6 -j 2 --out $(FAST_RUNS)/settle >> build/fast_mode.log 2>&1
 	{ echo "# Written by make fast-mode on $$(date -u +%F) (tcl/records.tcl): 4 MHz clock, extracted array"; \
-	  echo "== corner_4m: gain at 100 kHz"; tclsh tcl/records.tcl build/signoff/fast_mode/spec corner_4m gain_db; \
+	  echo "== corner_4m: gain at 100 kHz"; tclsh tcl/records.tcl $(FAST_RUNS)/filter/spec corner_4m gain_db; \
 	  echo "== settle_int1_4m: integrator 1's residual against a 1 MHz clock"; \
-	  tclsh tcl/records.tcl build/signoff/fast_mode/spec settle_int1_4m residual_pct residual_worst_pct out_low out_high; \
+	  tclsh tcl/records.tcl $(FAST_RUNS)/settle/spec settle_int1_4m residual_pct residual_worst_pct out_low out_high; \
 	  echo "== settle_int2_4m: integrator 2's residual against a 1 MHz clock"; \
-	  tclsh tcl/records.tcl build/signoff/fast_mode/spec settle_int2_4m residual_pct residual_worst_pct out_low out_high; \
-	  echo "== supply_4m: supply current"; tclsh tcl/records.tcl build/signoff/fast_mode/spec supply_4m idd_ma; } \
+	  tclsh tcl/records.tcl $(FAST_RUNS)/settle/spec settle_int2_4m residual_pct residual_worst_pct out_low out_high; \
+	  echo "== supply_4m: supply current"; tclsh tcl/records.tcl $(FAST_RUNS)/filter/spec supply_4m idd_ma; } \
 		2>&1 | tee doc/records/fast_mode.txt
+	@! grep -q '^Error' doc/records/fast_mode.txt
 
 # The count search at the virtual-ground parasitic of the drawn array and of bench ratios.
 count-search:

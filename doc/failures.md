@@ -70,3 +70,9 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Loop-swing record showed only reset states.** Under IRST, and in the mode that holds the other integrator in reset, an op-amp's output sits at VB whatever the servo's level, so its worst state was the same at 0.5 V and 1.3 V. The record now also gives the worst state with the output held at the level.
 - **Test cases wrote into the checkout.** tcltest's temporary folder defaults to the working directory. `tests/all.tcl` now points it at `build/tcltest`.
 - **Model 0.02 to 0.06 dB above the transistors at 50 kHz.** With the capacitors measured to within 0.1 % of the step bench's ratios, the model reads 0.039, 0.023 and 0.059 dB above the transistors at tt, ss_cold and ff_hot; the aim was 0.05 dB. The gap scales with the op-amps' 1/A. Ruled out, each by one run at tt outside CI: settling (corner50 at half the clock rate, -3.0196 against -3.0195 dB), the transient's tolerance (reltol 1e-4, -3.0195 dB), the op-amp's static error in its P1 network (a closed-loop step, 0.068 % against the model's 0.066 %), the op-amp's gain over the swing (ota_op, 65.0 to 66.3 dB at tt), and couplings of C4's input plate onto VG1 (a model variant, 0.0001 dB). A three-tone run of the corner50 deck at ff_hot, outside CI, with V1, VOUT and VIN read once a clock and each integrator's difference equation fitted to them, puts the gap in integrator 1: its pole reads 0.7991 against the model's 0.8001 and its input coefficient 0.1994 against 0.2000, while integrator 2's agree within 0.05 %; the fitted coefficients give -3.038 dB against the transistors' -3.035 dB. V1 also drifts during its hold phase by about 0.05 % of itself, through the 70 to 115 fF between the virtual grounds; a model variant with that drift and its counterpart on V2 moved the gain by 0.002 dB only. Not mended; the limit of 0.2 dB holds.
+
+## Clock modes, stability samples and maximum steps
+
+- **Droop read at the rows' step was the step's own error.** The corner benches at 500 kHz first printed the held outputs' droop at the step the convergence check keeps for the gain, 80 ns. At tt the worst droop read 44, -64, -142, 225 and 225 uV at 5, 10, 20, 40 and 80 ns while the gain moved by 0.0001 dB. The droop is now read by its own bench at 2.5 and 5 ns (`make droop`), and the mode rows read the gain alone.
+- **THD at twice the kept step.** At 40 ns the tone bench's THD at tt read -74.8 dB at 2 MHz and -90.2 dB at 500 kHz against -90.3 and -94.4 dB at the finest step, outside a tenth of the margin, so the tone benches keep 20 ns while the other benches take 40 ns.
+- **The modes record found no noise figure.** A command bench writes its figures to command.log, not post.log or run.log, so `tcl/records.tcl` listed every noise run as printing nothing and failed the record. It now reads command.log too, with a test case.
