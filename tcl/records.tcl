@@ -29,10 +29,11 @@ proc table {runs bench names} {
         error "records: no run folders in [file join $runs $bench]"
     }
     set missing 0
-    puts [format "%-40s%s" run [join [lmap name $names {format " %16s" $name}] ""]]
+    set width [tcl::mathfunc::max 3 {*}[lmap folder $folders {string length [file tail $folder]}]]
+    puts [format "%-*s%s" $width run [join [lmap name $names {format " %16s" $name}] ""]]
     foreach folder $folders {
         set found [printed $folder]
-        set line [format "%-40s" [file tail $folder]]
+        set line [format "%-*s" $width [file tail $folder]]
         foreach name $names {
             if {[dict exists $found $name] && [string is double -strict [dict get $found $name]]
                     && ![catch {expr {[dict get $found $name] * 1.0}}]} {
