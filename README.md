@@ -69,7 +69,7 @@ The stability bench holds the clock in each phase, so its margins hold for every
 
 Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`): 20 ns for the tone benches at 2 MHz and at 500 kHz, whose THD moves at 40 ns by 15.5 and 4.2 dB against tenths of their margins of 3.0 and 3.4 dB, and for corner50, function, startup and supply the largest step tried, 40 ns (80 ns for the corner at 500 kHz). The step bench keeps its 5 ns, outside this check, and the edges bench, whose edge times no row judges, its 0.1 ns.
 
-@FAST@
+A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, extracted array). The gain at 100 kHz stays within the corner's limits, -3.000 to -3.030 dB at 10 uA and -3.014 to -3.045 dB at 20 uA over the three corners. Each integrator's settling against a 1 MHz clock does not: at 10 uA integrator 1 falls short by 0.11 to 0.33 % on average (0.41 % at worst, ff_hot), against 0.01 % or less at 2 MHz, and integrator 2 by 0.09 to 0.15 %. At 20 uA the shortfall is 0.05 to 0.07 % and 0.03 % (0.094 % at worst), but the supply current is 1.03 to 1.06 mA, over the 1 mA limit, against 0.52 to 0.54 mA at 10 uA. No row covers this clock.
 
 ### The model
 

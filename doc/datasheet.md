@@ -95,6 +95,8 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 
 At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, extracted). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level, -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT, is the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1), which ends within the same phase. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step, so the longer holds move the gain at the corner by 0.0002 dB.
 
+A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.000 to -3.030 dB, but each integrator falls 0.09 to 0.33 % short of its settled step (`make fast-mode`, record `doc/records/fast_mode.txt`, extracted); 20 uA brings that under 0.1 % at 1.03 to 1.06 mA of supply current, over the 1 mA limit.
+
 ## Typical curves
 
 ![Gain of the model at each corner, with the transistor benches' tones](response.png)
