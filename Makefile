@@ -129,7 +129,8 @@ loop-subset: netlist layout
 	tclsh tcl/loop_subset.tcl build/signoff/loop_subset/spec | tee doc/records/loop_subset.txt
 
 # Each transient bench at tt over a ladder of maximum steps, each against the finest; the record
-# names the largest step kept for each. The slow mode's benches start their ladder at 5 ns.
+# names the largest step kept for each. The slow mode's benches start their ladder at 5 ns. The
+# tone benches run a ladder at ss_cold too, where THD has the least margin.
 STEP_BENCHES := tone corner50 function startup supply
 STEP_SIZES := 2.5e-9,5e-9,10e-9,20e-9,40e-9
 STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
@@ -141,8 +142,14 @@ step-check: netlist layout
 	signoff sim $(CONFIG) corner_500k --corner tt --samples 0 --at period=2e-6 --at read=40 \
 		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes_corner \
 		> build/step_check_modes_corner.log 2>&1
+	signoff sim $(CONFIG) tone --corner ss_cold --samples 0 --at maxstep=2.5e-9,5e-9,10e-9 -j 2 \
+		--out build/signoff/step_check_ss > build/step_check_ss.log 2>&1
+	signoff sim $(CONFIG) tone_500k --corner ss_cold --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9 \
+		-j 2 --out build/signoff/step_check_modes_ss > build/step_check_modes_ss.log 2>&1
 	{ tclsh tcl/step_check.tcl build/signoff/step_check/spec $(STEP_BENCHES) && \
+	  tclsh tcl/step_check.tcl build/signoff/step_check_ss/spec tone && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec tone_500k && \
+	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_ss/spec tone_500k && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_corner/spec corner_500k; } | tee doc/records/step_check.txt
 
 # The mode rows' benches at three corners, for the README's and datasheet's modes table.

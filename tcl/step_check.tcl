@@ -1,7 +1,8 @@
 # Convergence check of each transient bench's maximum step (make step-check): every figure that
 # a row judges, at each step, against the same figure at the finest step. A step passes when it
 # moves every figure by less than a tenth of that figure's margin to its nearest limit, and the
-# largest step that passes with all finer ones is kept.
+# largest step that passes with all finer ones is kept, at each corner run; the bench keeps the
+# smallest of those.
 # Usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?, where RUNS/BENCH holds one run folder a
 # step, named CORNER_maxstep_STEP and any other parameters (signoff sim --at maxstep=...), each
 # with its post.log.
@@ -61,31 +62,12 @@ proc margin {value bounds} {
     return [tcl::mathfunc::min {*}$found]
 }
 
-proc check {runs bench limits} {
-    set runs_of_bench [glob -nocomplain -type d [file join $runs $bench *_maxstep_*]]
-    if {[llength $runs_of_bench] < 2} {
-        error "step_check: fewer than two steps of $bench in $runs"
-    }
-    set steps {}
-    foreach folder $runs_of_bench {
-        regexp {_maxstep_([^_]+)} [file tail $folder] -> step
-        lappend steps [list [expr {double($step)}] $folder]
-    }
-    set steps [lsort -real -index 0 $steps]
-    # A figure that several rows judge is listed once, with the bounds of each.
-    set judged [dict create]
-    foreach {figure bounds} $limits {
-        if {[string match $bench.* $figure]} {
-            dict lappend judged [string range $figure [string length $bench]+1 end] $bounds
-        }
-    }
-    if {[llength $judged] == 0} {
-        error "step_check: no row judges a figure of $bench"
-    }
+# One ladder: {step folder} pairs of one bench at one corner, finest first. Returns the step kept.
+proc ladder {bench corner steps judged} {
     set reference [figures [file join [lindex $steps 0 1] post.log]]
     set kept [lindex $steps 0 0]
     set passing 1
-    puts "== $bench, against the finest step [format %g [lindex $steps 0 0]] s"
+    puts "== $bench at $corner, against the finest step [format %g [lindex $steps 0 0]] s"
     foreach entry $steps {
         lassign $entry step folder
         set found [figures [file join $folder post.log]]
@@ -117,8 +99,41 @@ proc check {runs bench limits} {
             set kept $step
         }
     }
-    puts [format "  kept: %g s" $kept]
+    puts [format "  kept at %s: %g s" $corner $kept]
     return $kept
+}
+
+# Every corner's ladder of a bench; the step kept is the smallest that its corners keep.
+proc check {runs bench limits} {
+    set ladders [dict create]
+    foreach folder [glob -nocomplain -type d [file join $runs $bench *_maxstep_*]] {
+        regexp {^(.*)_maxstep_([^_]+)} [file tail $folder] -> corner step
+        dict lappend ladders $corner [list [expr {double($step)}] $folder]
+    }
+    if {[dict size $ladders] == 0} {
+        error "step_check: fewer than two steps of $bench in $runs"
+    }
+    # A figure that several rows judge is listed once, with the bounds of each.
+    set judged [dict create]
+    foreach {figure bounds} $limits {
+        if {[string match $bench.* $figure]} {
+            dict lappend judged [string range $figure [string length $bench]+1 end] $bounds
+        }
+    }
+    if {[dict size $judged] == 0} {
+        error "step_check: no row judges a figure of $bench"
+    }
+    set kept {}
+    foreach corner [lsort [dict keys $ladders]] {
+        set steps [lsort -real -index 0 [dict get $ladders $corner]]
+        if {[llength $steps] < 2} {
+            error "step_check: fewer than two steps of $bench at $corner in $runs"
+        }
+        lappend kept [ladder $bench $corner $steps $judged]
+    }
+    set least [tcl::mathfunc::min {*}$kept]
+    puts [format "  kept: %g s" $least]
+    return $least
 }
 
 if {[llength $argv] < 2} {

@@ -5,9 +5,9 @@ set here [file dirname [file normalize [info script]]]
 set script [file join $here .. tcl step_check.tcl]
 
 # A run folder a step of bench tone, each printing gain_db and thd_db.
-proc steps {folder values {suffix ""}} {
+proc steps {folder values {suffix ""} {corner tt}} {
     foreach {step gain thd} $values {
-        set run [file join $folder tone tt_maxstep_$step$suffix]
+        set run [file join $folder tone ${corner}_maxstep_$step$suffix]
         file mkdir $run
         set stream [open [file join $run post.log] w]
         puts $stream "gain_db = $gain\nthd_db = $thd"
@@ -61,7 +61,15 @@ test step_check-6 {a step read from a folder that names other parameters after i
     kept [exec tclsh $script $folder tone]
 } -result 1e-08
 
-foreach name {runs_a runs_b runs_c runs_d runs_e runs_f} {
+test step_check-7 {each corner has its own ladder, and the bench keeps the smallest step kept} -body {
+    set folder [makeDirectory runs_g]
+    steps $folder {2.5e-09 -0.010 -90.0 5e-09 -0.010 -89.0 1e-08 -0.010 -88.0 2e-08 -0.010 -88.0} "" tt
+    steps $folder {2.5e-09 -0.010 -84.0 5e-09 -0.010 -83.8 1e-08 -0.010 -80.0 2e-08 -0.010 -75.9} "" ss_cold
+    set text [exec tclsh $script $folder tone]
+    list [regexp -line {^  kept at ss_cold: 5e-09 s} $text] [regexp -line {^  kept at tt: 2e-08 s} $text] [kept $text]
+} -result {1 1 5e-09}
+
+foreach name {runs_a runs_b runs_c runs_d runs_e runs_f runs_g} {
     removeDirectory $name
 }
 cleanupTests
