@@ -85,3 +85,9 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 
 - **The mirror row's gate net stood apart from the pair's mirror.** The first LVS of the op-amp found one net more: the NMOS row's mirror bar ran onto the pair's metal4 riser with no via stack where they crossed. The riser now ends in a stack at the bar.
 - **Metal1 under column vias and ring contacts.** The first drawing had Magic DRC errors: a via1 on a 0.23 um diffusion column needs metal1 0.03 um beyond it in one direction, and the tap rings' metal1 contacts run into each other at the corners. Each column via now has its own metal1 pad, and the rings' metal1 covers 90 % of each side.
+
+## Clock modes, stability samples and maximum steps
+
+- **Droop read at the rows' step was the step's own error.** The corner benches at 500 kHz first printed the held outputs' droop at the step the convergence check keeps for the gain, 80 ns. At tt the worst droop read 44, -64, -142, 225 and 225 uV at 5, 10, 20, 40 and 80 ns while the gain moved by 0.0001 dB. The droop is now read by its own bench at 2.5 and 5 ns (`make droop`), and the mode rows read the gain alone.
+- **THD at twice the kept step.** At 40 ns the tone bench's THD at tt read -74.8 dB at 2 MHz and -90.2 dB at 500 kHz against -90.3 and -94.4 dB at the finest step, outside a tenth of the margin, so the tone benches keep 20 ns while the other benches take 40 ns.
+- **The modes record found no noise figure.** A command bench writes its figures to command.log, not post.log or run.log, so `tcl/records.tcl` listed every noise run as printing nothing and failed the record. It now reads command.log too, with a test case.
