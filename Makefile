@@ -8,11 +8,11 @@ CONFIG := signoff/kulna_biquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
+.PHONY: all netlist layout extract layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
 	model-response settle-swing loop-swing closed-loop extraction-compare count-search feedthrough thd-spectrum vin-window plots clean \
 	loop-subset step-check fast-mode modes droop
 
-all: netlist layout
+all: netlist layout extract
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -51,8 +51,21 @@ layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bias.gds doc/bias_layout.png 500
 	$(PYTHON_EXE) tools/layout_png.py build/layout/testmux.gds doc/testmux_layout.png 700
 
+# EXTRACTION
+# Magic's extraction of the drawn op-amp, bias and test mux (signoff extract on
+# benches/extract.toml), then each with its parallel MOS fingers merged into one device as the
+# schematic draws them (tools/merge_fingers.tcl); the configurations simulate the merged files,
+# which keep every extracted capacitance and junction area.
+DRAWN := ota bias testmux
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.tcl
+	@mkdir -p build/extracted
+	signoff extract benches/extract.toml $* > build/extracted/$*.extract.log 2>&1 || { cat build/extracted/$*.extract.log; exit 1; }
+	tclsh tools/merge_fingers.tcl build/extracted/$*.spice $@
+
 # TESTS
-test: netlist layout
+test: netlist layout extract
 	tclsh tests/all.tcl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -65,17 +78,17 @@ flow:
 	tclsh flow/run.tcl build/flow
 
 # BENCHES
-tone: netlist layout
+tone: netlist layout extract
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 
-sim: netlist layout
+sim: netlist layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; the log is kept in
 # doc/. tgate_ron runs on the schematic, since the drawn array's extraction has no switch cells.
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
 CROSSING_BENCHES := ota_op ota_ac clkgen_tr edges testmux_tr settle step loop_states
-crossings: netlist layout
+crossings: netlist layout extract
 	@mkdir -p build
 	{ for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || true; \
@@ -85,7 +98,7 @@ crossings: netlist layout
 
 # The step bench under 20 fixed-seed mismatch samples at every corner, outside CI, once with
 # every device's mismatch and once with the MIM units' held off; the record is kept in doc/.
-step-mismatch: netlist layout
+step-mismatch: netlist layout extract
 	@mkdir -p build
 	{ signoff sim signoff/kulna_biquad.toml step --samples 20 --corner tt,ss_cold,ff_hot; \
 	  echo "== MIM mismatch held off (sw_mm_cmim = 0)"; \
@@ -104,7 +117,7 @@ gain-budget:
 
 # The noise estimate's transient cross-check at tt and ff_hot, outside CI (about an hour);
 # the record is kept in doc/.
-noise-check: netlist layout
+noise-check: netlist layout extract
 	@mkdir -p build
 	NOISE_CHECK_MS=2 signoff sim benches/noise_check.toml noise_check --corner tt,ff_hot --samples 0 2>&1 | tee build/noise_check.log
 
@@ -120,19 +133,19 @@ model-response:
 		ss_cold $(MODEL_RUNS)/ss_cold/model_parameters.txt ff_hot $(MODEL_RUNS)/ff_hot/model_parameters.txt
 
 # Each integrator's settling over its output range at the largest input step, three corners.
-settle-swing: netlist layout
+settle-swing: netlist layout extract
 	{ echo "# Written by make settle-swing on $$(date -u +%F): signoff sim of settle_int1 and settle_int2, extracted array"; \
 	  signoff sim $(CONFIG) settle_int1 --corner tt,ss_cold,ff_hot; \
 	  signoff sim $(CONFIG) settle_int2 --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/settle_swing.txt
 
 # Phase margin with each op-amp's output held at 0.5 V and at 1.3 V, every state, three corners.
-loop-swing: netlist layout
+loop-swing: netlist layout extract
 	signoff sim $(CONFIG) loop_states --corner tt,ss_cold,ff_hot --samples 0 --at level=0.5,1.3 > build/loop_swing.log 2>&1
 	tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop_states/spec/loop_states | tee doc/records/loop_swing.txt
 
 # Both loop benches under the same 20 mismatch samples at ff_hot, the worst states alone and all
 # sixteen, compared sample by sample (about 15 CPU minutes).
-loop-subset: netlist layout
+loop-subset: netlist layout extract
 	signoff sim benches/loop_subset.toml loop loop_states --samples 20 --corner ff_hot -j 2 \
 		--out build/signoff/loop_subset > build/loop_subset.log 2>&1
 	tclsh tcl/loop_subset.tcl build/signoff/loop_subset/spec | tee doc/records/loop_subset.txt
@@ -143,7 +156,7 @@ loop-subset: netlist layout
 STEP_BENCHES := tone corner50 function startup supply
 STEP_SIZES := 2.5e-9,5e-9,10e-9,20e-9,40e-9
 STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
-step-check: netlist layout
+step-check: netlist layout extract
 	signoff sim $(CONFIG) $(STEP_BENCHES) --corner tt --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
 		--out build/signoff/step_check > build/step_check.log 2>&1
 	signoff sim $(CONFIG) tone_500k --corner tt --samples 0 --at period=2e-6 --at maxstep=$(STEP_MODE_SIZES) \
@@ -163,7 +176,7 @@ step-check: netlist layout
 
 # The mode rows' benches at three corners, for the README's and datasheet's modes table.
 MODE_BENCHES := corner_1m tone_1m corner_500k tone_500k
-modes: netlist layout
+modes: netlist layout extract
 	signoff sim $(CONFIG) $(MODE_BENCHES) noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
 		--out build/signoff/modes > build/modes.log 2>&1
 	{ echo "# Written by make modes on $$(date -u +%F) (tcl/records.tcl): the clock modes' benches, extracted array"; \
@@ -176,7 +189,7 @@ modes: netlist layout
 
 # The held outputs' droop at a 500 kHz clock at ff_hot, at the two finest steps of the check, and
 # the gain at a 40th of the clock against the 2 MHz bench at the same corner and step.
-droop: netlist layout
+droop: netlist layout extract
 	signoff sim $(CONFIG) droop_500k --corner ff_hot --samples 0 --at period=2e-6 --at read=40 \
 		--at maxstep=2.5e-9,5e-9 -j 2 --out build/signoff/droop > build/droop.log 2>&1
 	signoff sim $(CONFIG) corner50 --corner ff_hot --samples 0 --at maxstep=5e-9 -j 1 \
@@ -191,7 +204,7 @@ droop: netlist layout
 # A 4 MHz clock (100 kHz corner) with IREF at 10 and 20 uA, three corners, misses included; the
 # filter decks' maximum step is halved with the period, and the settle decks take scale = 0.5.
 FAST_RUNS := build/signoff/fast_mode
-fast-mode: netlist layout
+fast-mode: netlist layout extract
 	-signoff sim benches/fast_mode.toml corner_4m supply_4m --corner tt,ss_cold,ff_hot --samples 0 \
 		--at period=250e-9 --at maxstep=20e-9 --at bias_current=10e-6,20e-6 -j 2 \
 		--out $(FAST_RUNS)/filter > build/fast_mode.log 2>&1
@@ -218,14 +231,14 @@ count-search:
 	done; } 2>&1 | tee doc/records/count_search_parasitic.txt
 
 # VIN to VOUT past the sampling, through the drawn array's couplings, at three corners.
-feedthrough: netlist layout
+feedthrough: netlist layout extract
 	{ echo "# Written by make feedthrough on $$(date -u +%F): signoff sim of bench feedthrough, extracted array"; \
 	  signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/feedthrough.txt
 
 # The tester's third window on the transistors at three corners (sequencer in the loop): gain at
 # 7.8125 kHz over one coherent period and at 50 kHz over two; the logic bench's pass limits for
 # the model come from this record (about 10 CPU minutes a corner).
-closed-loop: netlist layout
+closed-loop: netlist layout extract
 	{ echo "# Written by make closed-loop on $$(date -u +%F): signoff sim of bench closed_loop"; \
 	  signoff sim $(CONFIG) closed_loop --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/closed_loop.txt
 
@@ -242,7 +255,7 @@ extraction-compare: $(ROW_BENCHES:%=$(COMPARE)/%.extracted.csv)
 		| tee doc/records/schematic_vs_extracted.txt
 
 # One bench's two runs share its run folder, so they follow each other.
-$(COMPARE)/%.extracted.csv: netlist layout
+$(COMPARE)/%.extracted.csv: netlist layout extract
 	@mkdir -p $(COMPARE)
 	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 --schematic > $(COMPARE)/$*.schematic.log 2>&1
 	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $(COMPARE)/$*.schematic.csv
@@ -250,7 +263,7 @@ $(COMPARE)/%.extracted.csv: netlist layout
 	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $@
 
 # The share of a VIN step that C1 takes, by the step's time about CLK's rise, at three corners.
-vin-window: netlist layout
+vin-window: netlist layout extract
 	{ echo "# Written by make vin-window on $$(date -u +%F): signoff sim of bench vin_window (benches/vin_window.toml), extracted array and test mux"; \
 	  for corner in tt ss_cold ff_hot; do signoff sim benches/vin_window.toml vin_window --corner $$corner; done; } \
 		2>&1 | tee doc/records/vin_window.txt

@@ -19,10 +19,13 @@ rin vin_source vin 1k
 .option klu
 .tran 5n 275.5u 0 5n
 .control
+set num_threads=1
 shell iverilog -g2012 -o seq_port.vvp $ROOT/benches/cosim/seq_port.sv $ROOT/rtl/kulna_seq.sv
 run
 set wr_singlescale
 set wr_vecnames
 wrdata closed_loop.txt v(tout) v(vin_source) v(busy)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -21,5 +21,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata corner50.txt v(vout) v(vin_source) v(xdut.v1)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

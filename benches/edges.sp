@@ -12,6 +12,7 @@ rin vin_source vin 1k
 .option klu
 .tran 0.05n 2.8u 0 0.1n
 .control
+set num_threads=1
 run
 let fastest = 1000
 let slowest = 0
@@ -77,5 +78,7 @@ let early_min = vecmin(leads)
 let early_max = vecmax(leads)
 echo "early_to_late_min_ns = $&early_min"
 echo "early_to_late_max_ns = $&early_max"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -27,6 +27,7 @@ rdc2 vout vg2 1g
 idc2 vg2 0 0.3n
 
 .control
+set num_threads=1
 set noaskquit
 op
 let supply = v(vdd)
@@ -45,5 +46,7 @@ foreach phase 1 2
     setplot const
   end
 end
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -21,5 +21,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(vout) v(vin_source)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

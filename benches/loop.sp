@@ -48,5 +48,7 @@ while pair < length(picks)
   setplot const
   let pair = pair + 1
 end
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

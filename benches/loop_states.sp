@@ -39,5 +39,7 @@ while state < 16
   end
   let state = state + 1
 end
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

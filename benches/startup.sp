@@ -29,5 +29,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -18,10 +18,13 @@ rin vin_source vin 1k
 .option klu
 .tran 5n 17.55u 0 5n
 .control
+set num_threads=1
 shell iverilog -g2012 -o seq_port.vvp $ROOT/benches/cosim/seq_port.sv $ROOT/rtl/kulna_seq.sv
 run
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(tout) v(xdut.v1) v(vout) v(busy)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -18,5 +18,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt i(vdd)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -20,5 +20,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(vout) v(vin_source)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

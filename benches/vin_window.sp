@@ -31,9 +31,12 @@ rirst irst_source irst 1k
 .option klu
 .tran 1n 30.25u 0 1n
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
 wrdata vin_window.txt v(xdut.v1)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -92,6 +92,7 @@ xsel2b sel2 sel2_b sg well switch_gates
 xsel2w sel2 sel2_b wire
 
 .control
+set num_threads=1
 save v(vdd) i(vdd) v(p1) v(p1_b) v(p2) v(p2_b) v(p1e) v(p1e_b) v(p2e) v(p2e_b)
 + v(k1) v(k1_b) v(k2) v(k2_b) v(k1e) v(k1e_b) v(k2e) v(k2e_b)
 + v(l1) v(l1_b) v(l2) v(l2_b) v(l1e) v(l1e_b) v(l2e) v(l2e_b) v(n1) v(n1_b)
@@ -332,5 +333,7 @@ echo "mode01_l2_min_v = $&mode01_l2_min_v"
 echo "mode01_rb_min_v = $&mode01_rb_min_v"
 echo "mode01_sel1_min_v = $&mode01_sel1_min_v"
 echo "mode01_ra_max_v = $&mode01_ra_max_v"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -106,6 +106,7 @@ vstep step 0 pwl(0 0.9 100n 0.9 102n 0.5 400n 0.5 402n 0.9)
 cslewload slewout 0 2.4p
 
 .control
+set num_threads=1
 set noaskquit
 
 op
@@ -170,5 +171,7 @@ if rise > 0 and fall < 0
 else
   echo "error: the slew step did not move the output"
 end
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

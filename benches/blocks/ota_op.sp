@@ -19,6 +19,7 @@ xdut vdd 0 inp inn out vbp ota
 cload out 0 2.9p
 
 .control
+set num_threads=1
 set noaskquit
 
 * input noise at the middle of the swing
@@ -77,5 +78,7 @@ foreach level 0.5 0.9 1.3
     echo "gain_db_$name = $&gain_dc"
   end
 end
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -11,6 +11,7 @@ xdut vdd 0 inp inn out vbp ota
 cload out 0 2.9p
 
 .control
+set num_threads=1
 set noaskquit
 alter vinn dc = 0.55
 op
@@ -20,5 +21,7 @@ alter vinn dc = 0.65
 op
 let low = v(out)
 echo "out_low = $&low"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

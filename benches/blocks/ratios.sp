@@ -62,6 +62,7 @@ vvg2 vg2 0 dc 0.6 ac 0
 
 .option reltol=1e-5
 .control
+set num_threads=1
 set noaskquit
 op
 let supply = v(vdd)
@@ -183,5 +184,7 @@ echo "cp2_ff = $&cp2"
 * within the clock).
 echo "c_vg1_v2_ff = $y_vout_p2_1"
 echo "c_v1_vg2_ff = $y_v1_p2_2"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -30,6 +30,7 @@ xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
 
 .option klu
 .control
+set num_threads=1
 * Results are kept in the const plot, which the second run leaves alone.
 tran 2n 4.5u
 meas tran up_before find v(xdut.v1) at=2.748u
@@ -55,5 +56,7 @@ let step_up_mv = 1e3 * fast_up
 echo "step_up_mv = $&step_up_mv"
 echo "residual_up_pct = $&residual_up"
 echo "residual_down_pct = $&residual_down"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -30,6 +30,7 @@ xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
 
 .option klu
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 9.8u
@@ -38,5 +39,7 @@ alterparam scale = 2
 reset
 tran 4n 19.6u
 wrdata settle_int1_slow.txt v(xdut.v1)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

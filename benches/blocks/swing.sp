@@ -32,11 +32,14 @@ rirst irst_source irst 1k
 .option klu
 .tran 5n 106u 0 5n
 .control
+set num_threads=1
 run
 meas tran high avg v(vin_source) from=80u to=85u
 echo "vin_high = $&high"
 set wr_singlescale
 set wr_vecnames
 wrdata swing.txt v(xdut.v1) v(vout)
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -47,6 +47,7 @@ xhigh vdd vss high_v1 high_v2 high_tout sel2 sel2_b sel1 sel1_b testmux
 chigh high_tout 0 10p
 
 .control
+set num_threads=1
 save v(tout) i(vforce) v(low_tout) v(low_v2) v(high_tout) v(high_v2) i(vlow_v1) i(vhigh_v1)
 tran 0.1n 1.2u 0 0.2n
 let final = v(tout)[length(v(tout)) - 1]
@@ -76,5 +77,7 @@ echo "mux_error_v1_above_mv = $&error_high"
 echo "off_leg_ua_v1_below = $&leak_low"
 echo "off_leg_ua_v1_above = $&leak_high"
 echo "settle_ns = $&settle_ns"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

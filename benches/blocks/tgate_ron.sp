@@ -30,6 +30,7 @@ xarray vdd vss sg sg vb sg vb sg vb
 + sc_array
 
 .control
+set num_threads=1
 save i(vsignal) i(vsgswitch) i(vvg)
 dc vnode 0.3 1.5 0.01
 let ron_signal = -1m / i(vsignal)
@@ -54,5 +55,7 @@ echo "ron_mid_sw_sg = $&mid_sg"
 echo "ron_peak_sw_vg = $&peak_vg"
 echo "ron_mid_sw_vg = $&mid_vg"
 echo "ron_vb_sw_vg = $&vb_vg"
+* the run's CPU time, for the log
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

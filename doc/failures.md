@@ -91,3 +91,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Droop read at the rows' step was the step's own error.** The corner benches at 500 kHz first printed the held outputs' droop at the step the convergence check keeps for the gain, 80 ns. At tt the worst droop read 44, -64, -142, 225 and 225 uV at 5, 10, 20, 40 and 80 ns while the gain moved by 0.0001 dB. The droop is now read by its own bench at 2.5 and 5 ns (`make droop`), and the mode rows read the gain alone.
 - **THD at twice the kept step.** At 40 ns the tone bench's THD at tt read -74.8 dB at 2 MHz and -90.2 dB at 500 kHz against -90.3 and -94.4 dB at the finest step, outside a tenth of the margin, so the tone benches keep 20 ns while the other benches take 40 ns.
 - **The modes record found no noise figure.** A command bench writes its figures to command.log, not post.log or run.log, so `tcl/records.tcl` listed every noise run as printing nothing and failed the record. It now reads command.log too, with a test case.
+
+## Integration of the drawn blocks
+
+- **The drawn op-amp made every filter bench six times slower.** Magic extracts each finger as a device of its own: the op-amp's 311 fingers against the schematic's 7 devices with nf, 622 devices in the filter's two op-amps. The step bench at tt took 202 s of ngspice CPU against 33 s. The drawn op-amp, bias and test mux are now simulated from Magic's extraction with each group of parallel fingers (same model, gate, bulk, drain and source nets, W and L) merged into one device with nf, the junction areas and perimeters summed on their nets, and every extracted capacitance kept (`make extract`, `tools/merge_fingers.tcl`, set as each cell's `extracted` netlist, which signoff's pex check matches to the schematic). The step bench at tt then took 35 s and gave step errors of -0.00093 % and 0.00275 % against -0.00080 % and 0.00270 % from Magic's netlist as extracted.
