@@ -142,14 +142,17 @@ step-check: netlist layout
 	signoff sim $(CONFIG) corner_500k --corner tt --samples 0 --at period=2e-6 --at read=40 \
 		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes_corner \
 		> build/step_check_modes_corner.log 2>&1
-	signoff sim $(CONFIG) tone --corner ss_cold --samples 0 --at maxstep=2.5e-9,5e-9,10e-9 -j 2 \
+	signoff sim $(CONFIG) tone --corner ss_cold --samples 0 --at maxstep=2.5e-9,5e-9,10e-9,20e-9 -j 2 \
 		--out build/signoff/step_check_ss > build/step_check_ss.log 2>&1
-	signoff sim $(CONFIG) tone_500k --corner ss_cold --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9 \
+	signoff sim $(CONFIG) tone_500k --corner ss_cold --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9,20e-9 \
 		-j 2 --out build/signoff/step_check_modes_ss > build/step_check_modes_ss.log 2>&1
+	signoff sim $(CONFIG) tone_1m --corner ss_cold --samples 0 --at period=1e-6 --at maxstep=5e-9,10e-9,20e-9 \
+		-j 2 --out build/signoff/step_check_1m_ss > build/step_check_1m_ss.log 2>&1
 	{ tclsh tcl/step_check.tcl build/signoff/step_check/spec $(STEP_BENCHES) && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_ss/spec tone && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec tone_500k && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_ss/spec tone_500k && \
+	  tclsh tcl/step_check.tcl build/signoff/step_check_1m_ss/spec tone_1m && \
 	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_corner/spec corner_500k; } | tee doc/records/step_check.txt
 
 # The mode rows' benches at three corners, for the README's and datasheet's modes table.

@@ -11,7 +11,7 @@ rin vin_source vin 1k
 
 * The first clock edge half a period in, 80 clocks to settle, 256 read, half a clock spare.
 * Maximum step by the convergence check (make step-check)
-.param maxstep = 20n
+.param maxstep = 10n
 .option klu
 .tran {maxstep} {337 * period} 0 {maxstep}
 .control

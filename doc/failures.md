@@ -74,5 +74,5 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 ## Clock modes, stability samples and maximum steps
 
 - **Droop read at the rows' step was the step's own error.** The corner benches at 500 kHz first printed the held outputs' droop at the step the convergence check keeps for the gain, 80 ns. At tt the worst droop read 44, -64, -142, 225 and 225 uV at 5, 10, 20, 40 and 80 ns while the gain moved by 0.0001 dB. The droop is now read by its own bench at 2.5 and 5 ns (`make droop`), and the mode rows read the gain alone.
-- **THD at twice the kept step.** At 40 ns the tone bench's THD at tt read -74.8 dB at 2 MHz and -90.2 dB at 500 kHz against -90.3 and -94.4 dB at the finest step, outside a tenth of the margin, so the tone benches keep 20 ns while the other benches take 40 ns.
+- **A maximum step chosen at tt alone.** The first ladder ran at tt only and kept 20 ns for the tone bench. At ss_cold, 20 ns read -75.9 dB of THD against -83.5 dB at 2.5 ns (the CI run's 5 ns: -83.8 dB), outside a tenth of the margin, though still inside the limit. The tone benches now run a ladder at ss_cold too and keep 10 ns at 2 MHz and 1 MHz and 20 ns at 500 kHz; at 40 ns THD had moved by 15.5 dB at tt as well.
 - **The modes record found no noise figure.** A command bench writes its figures to command.log, not post.log or run.log, so `tcl/records.tcl` listed every noise run as printing nothing and failed the record. It now reads command.log too, with a test case.
