@@ -55,7 +55,7 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB |
-| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -91.4 dB | -87.0 dB | -89.5 dB | at most -60 dB |
+| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -92.6 dB | -88.7 dB | -90.1 dB | at most -60 dB |
 | 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -93.7 dB | -92.5 dB | -90.4 dB | at most -60 dB |
 | 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB |
 | 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 68.79 dB | 69.44 dB | 68.07 dB | at least 66 dB |

@@ -85,7 +85,7 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, make modes, extracted |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, make modes, extracted |
 | 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -91.4 dB | -87.0 dB | -89.5 dB | at most -60 dB | tone_1m, make modes, extracted |
+| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -92.6 dB | -88.7 dB | -90.1 dB | at most -60 dB | tone_1m, make modes, extracted |
 | 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -93.7 dB | -92.5 dB | -90.4 dB | at most -60 dB | tone_500k, make modes, extracted |
 | 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB | noise, CI run, extracted |
 | 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.79 dB | 69.44 dB | 68.07 dB | at least 66 dB | noise, make modes, extracted |
