@@ -63,13 +63,13 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 
 The gain at 2 MHz is read over two periods of the tone and at the other clocks over one, which moves the 2 MHz figure by 0.0004 dB at tt. The noise estimate changes little with the clock because the sampled white noise folds into the same share of the band at any rate, and only the in-band flicker shrinks with the band.
 
-At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 68 uV at most and 5.3 uV or less on average between 200 ns into their hold phase and its end, with an average that changes sign between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the rest is the tail of each op-amp's settling within the phase. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0002 dB (`make droop`, record `doc/records/droop.txt`, extracted).
+At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 68 uV at most and 5.3 uV or less on average between 200 ns into their hold phase and its end, with an average that changes sign between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the part that follows the held level cannot be told from each op-amp's settling tail in this run. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0002 dB (`make droop`, record `doc/records/droop.txt`, extracted).
 
 The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state (three each: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P2 in modes 10 and 11 and in P1 in mode 11), and bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`). Nominally, bench `loop_states` gives A1 79.2, 89.2 and 72.9 degrees and A2 79.4, 91.1 and 72.1 degrees at tt, ss_cold and ff_hot, with no near state left out (`signoff sim` of loop_states at three corners on 2026-12-25, extracted array). On the same 20 samples at ff_hot both benches give 72.48 degrees for A1 and 71.66 degrees for A2, and the worst state is the same in every sample (`make loop-subset`, record `doc/records/loop_subset.txt`).
 
-Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`): A tone bench's THD is the figure that moves first, most at ss_cold, so the tone benches run a second ladder there. They keep 10 ns at 2 MHz and 1 MHz, where 20 ns moves THD at ss_cold by 7.5 and 3.0 dB against tenths of the margin of 2.3 and 3.0 dB, and 20 ns at 500 kHz. corner50, function, startup and supply keep the largest step tried, 40 ns (80 ns for the corner at 500 kHz); at ss_cold and ff_hot their figures at 40 ns agree with the CI run's at 5 ns to the digits given above (`signoff sim` of those benches at both corners, 2026-12-25). The step bench keeps its 5 ns, outside this check, and the edges bench, whose edge times no row judges, its 0.1 ns.
+Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`). A tone bench's THD is the figure that moves first, most at ss_cold, so the tone benches run a second ladder there. They keep 10 ns at 2 MHz and 1 MHz, where 20 ns moves THD at ss_cold by 7.5 and 3.0 dB against tenths of the margin of 2.3 and 3.0 dB, and 20 ns at 500 kHz. corner50, function, startup and supply keep the largest step tried, 40 ns (80 ns for the corner at 500 kHz); at ss_cold and ff_hot their figures at 40 ns lie within 0.002 dB (gain), 0.004 dB (selectivity) and 0.05 us (start-up) of the CI run's at 5 ns (`signoff sim` of those benches at both corners, 2026-12-25). The step bench keeps its 5 ns, outside this check, and the edges bench, whose edge times no row judges, its 0.1 ns.
 
-A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, extracted array). The gain at 100 kHz stays within the corner's limits, -3.000 to -3.030 dB at 10 uA and -3.014 to -3.045 dB at 20 uA over the three corners. Each integrator's settling against a 1 MHz clock does not: at 10 uA integrator 1 falls short by 0.11 to 0.33 % on average (0.41 % at worst, ff_hot), against 0.01 % or less at 2 MHz, and integrator 2 by 0.09 to 0.15 %. At 20 uA the shortfall is 0.05 to 0.07 % and 0.03 % (0.094 % at worst), but the supply current is 1.03 to 1.06 mA, over the 1 mA limit, against 0.52 to 0.54 mA at 10 uA. No row covers this clock.
+A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, extracted array). The gain at 100 kHz stays within the corner's limits, -3.000 to -3.030 dB at 10 uA and -3.014 to -3.045 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.11 to 0.33 % on average (0.41 % at worst, ff_hot), against 0.01 % or less at 2 MHz, and integrator 2 by 0.09 to 0.15 %. At 20 uA the shortfall is 0.05 to 0.07 % and 0.03 % (0.094 % at worst), but the supply current is 1.03 to 1.06 mA, over the 1 mA limit, against 0.52 to 0.54 mA at 10 uA. No row covers this clock.
 
 ### The model
 

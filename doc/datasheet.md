@@ -93,7 +93,7 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 
 `make modes` ran on 2026-12-25 (record `doc/records/modes.txt`). The output noise to the corner is 94.1 to 110.1 uV at 500 kHz and 95.4 to 111.7 uV at 1 MHz against 97.0 to 113.6 uV at 2 MHz: the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band.
 
-At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, extracted). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level, -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT, is the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1), which ends within the same phase. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step, so the longer holds move the gain at the corner by 0.0002 dB.
+At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, extracted). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level is -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT at both steps; this run cannot tell leakage from the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1). Either way, the gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (read over one and two periods of the tone), so the longer holds move the gain at the corner by 0.0002 dB or less.
 
 A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.000 to -3.030 dB, but each integrator falls 0.09 to 0.33 % short of its settled step (`make fast-mode`, record `doc/records/fast_mode.txt`, extracted); 20 uA brings that under 0.1 % at 1.03 to 1.06 mA of supply current, over the 1 mA limit.
 
