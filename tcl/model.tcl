@@ -321,6 +321,8 @@ proc ::kulna::model::parameters {root folder header netlist swing_table} {
 }
 
 proc ::kulna::model::run {root folder header netlist} {
+    # The bench decks call $ROOT/tools/ngspice_cpu.sh, as under signoff.
+    set ::env(ROOT) $root
     spiceinit $folder
     lassign [swing $root $folder $header $netlist] swing_table vin_high
     set parameters [parameters $root $folder $header $netlist $swing_table]
@@ -387,4 +389,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "Error: $message"
         exit 1
     }
+    source [file join $here cputime.tcl]
+    puts [format "cpu_s = %.1f" [::kulna::cputime::seconds]]
 }

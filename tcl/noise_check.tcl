@@ -229,4 +229,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "Error: $message"
         exit 1
     }
+    source [file join [file dirname [file normalize [info script]]] cputime.tcl]
+    puts [format "cpu_s = %.1f" [::kulna::cputime::seconds]]
 }
