@@ -16,11 +16,12 @@ compose resets values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 
 * WORST STATES
 * Each op-amp's worst state and every state within 3 degrees of it at any corner, by index into
-* the table above: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P2 in modes 10
-* and 11 and in P1 in mode 11. Bench loop_states runs all sixteen nominally and counts any
-* state near the worst that this list leaves out.
-compose picks values 4 5 7 7 14 15
-compose amps values 1 1 1 2 2 2
+* the table above, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11;
+* A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without it
+* (bench loop_states at tt, ss_cold and ff_hot). Bench loop_states runs all sixteen nominally and
+* counts any state near the worst that this list leaves out.
+compose picks values 4 5 7 4 7 9 12 13 14 15
+compose amps values 1 1 1 2 2 2 2 2 2 2
 set wr_singlescale
 set wr_vecnames
 let pair = 0
