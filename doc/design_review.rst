@@ -151,27 +151,27 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
      - The step bench did not run the tester's sequence: it released IRST in the middle of P2 of clock 3, where the sequencer releases it on clock 4's rising edge, and the sequencer's logic never drove the transistors.
      - Medium
      - Bench step runs ``rtl/kulna_seq.sv`` in Icarus through ngspice's d_cosim (``benches/sequencer.spice``, ``benches/cosim/seq_port.sv``), clocked from the filter's CLK pin; START, RST_N and the clock enter through adc_bridge, and MODE1, MODE0 and IRST leave through dac_bridge with 1 ns edges and 1 kOhm into modectl. VIN follows the datasheet's tester procedure from BUSY's rise (a PWL generator behind the tester's 1 kOhm) and TOUT is read at the procedure's instants. The post script fails the run if BUSY does not rise with the clock edge the procedure counts from.
-     - V1_RESULT
+     - Bench step at tt, ss_cold and ff_hot with the sequencer in the loop, array, op-amps, bias and test mux extracted: see the README's results (CI run). With the op-amps on their schematics (``signoff sim``, 2026-12-25): step_int1 -0.007, +0.049 and -0.040 %, step_int2 +0.006, +0.075 and -0.051 % at tt, ss_cold and ff_hot; BUSY rose within 2.6 ns of the clock edge at 3.25 us at each corner. The review's run with the sequencer's timing moved step_int1 at tt from -0.092 % to -0.052 %; this bench, which also drives VIN at SG under IRST as the procedure does, reads -0.007 %. The cause of the further move was not run down; both are far inside 1 %.
    * - V2
      - The model's output limits were the rails.
      - Medium
-     - V2_FIX
-     - V2_RESULT
+     - Bench model runs ``benches/blocks/swing.sp``, which steps each integrator to the top and the bottom of its range in its own test mode, in its own network; each op-amp's range ends where a step falls 1 % short, and the model clips each integrator's output there. The model bench also runs one overload case on both: VIN at VDD for 20 clocks and back, compared by the clocks each takes to come within 50 mV of SG.
+     - Bench model at each corner (``signoff sim``, 2026-12-25, op-amps on their schematics): A1 0.218 to 1.649 V (tt), 0.188 to 1.600 V (ss_cold), 0.278 to 1.699 V (ff_hot); A2 0.192 to 1.711 V, 0.133 to 1.622 V, 0.228 to 1.755 V. Overload recovery 21, 20 and 21 clocks on the transistors against 21, 21 and 22 on the model. With the drawn op-amps extracted, at tt: A1 0.214 to 1.647 V, A2 0.190 to 1.709 V, 21 clocks on both. CI prints each at every corner.
    * - V3
      - Bad logic input passed silently into wrong voltages.
      - Medium
-     - V3_FIX
-     - V3_RESULT
+     - The model checks CLK, MODE1, MODE0 and IRST for unknown values and VIN for a non-finite value; each gives a $error naming the pin and the time, and VOUT, TOUT and the held outputs are NaN until IRST brings back a known state.
+     - ``benches/model/pins_tb.sv``, run by bench model at every corner: a case of each pin, 0 failures of 23 checks, each of the six errors naming its pin (figure model_pin_failures = 0).
    * - V4
      - The model started at 0 V.
      - Low
-     - V4_FIX
-     - V4_RESULT
+     - The model starts at the transistors' power-up state, each integrator at the reset level; the datasheet's section on power-up, reset and VIN timing says to hold IRST high for at least two clocks once the supplies are up.
+     - Bench model: VOUT starts at 0.6001 V and, without IRST, comes within 50 mV of SG in 9.26 us (figure model_startup_us).
    * - V5
      - The datasheet did not give the input's timing window.
      - Low
-     - V5_FIX
-     - V5_RESULT
+     - The datasheet gives VIN's window about CLK's rise: VIN holds from 80 ns before the rise to 10 ns after. The model reads VIN 5 ns after the rise, inside the window; ``benches/model/pins_tb.sv`` has a case at each end of it.
+     - ``make vin-window``, record ``doc/records/vin_window.txt``, three corners, extracted array and test mux: a step is taken whole (to 0.1 %) from 40 ns before the rise at tt and ff_hot and 80 ns at ss_cold, and left out when it comes 10 ns after (8 ns at ff_hot); half a step is taken at 5.6 to 6.3 ns. Model cases at both ends pass in bench model.
    * - V6
      - The README's block diagram drew C4 from A2's column, with no switch phases.
      - Low
@@ -181,12 +181,12 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
      - The sequencer was timed at cold corners only.
      - Low
      - ``flow/config.mk`` adds the kit's ss, 100 C, 1.60 V Liberty as a third corner (slowhot), so the flow repairs against it too; ``flow/corners.tcl`` then times the routed block at each corner alone with its parasitics, and bench flow prints each corner's slacks and names the slow corner with the least setup slack.
-     - V7_RESULT
+     - Bench flow (``tclsh flow/run.tcl``, 2026-12-25): setup 11.18, 11.77 and 15.17 ns and hold 0.917, 0.850 and 0.106 ns at slow (ss, -40 C, 1.60 V), slowhot (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), each corner timed alone; worst slow corner: slow. The flow's worst over its three corners: 11.18 ns setup, 0.097 ns hold. tcltest cases flow-corners-1 and -2, flow-worst-slow-1 and -2.
    * - V8
      - The tester's closed-loop window had no measurement.
      - Medium
      - Tester procedure step 7: a 7.8125 kHz tone from clock 32 and a 50 kHz tone from clock 384, each 0.4 V peak; VIN and TOUT read at the end of P1 over one coherent period (256 clocks) and two periods (80 clocks); gain from the tone's DFT bin. Pass limits are the transistors' span over three corners, widened by 0.1 dB.
-     - V8_RESULT
+     - ``make closed-loop``, record ``doc/records/closed_loop.txt`` (sequencer in the loop, array extracted, op-amps on their schematics): 7.8125 kHz -0.0075, -0.0056 and -0.0108 dB, 50 kHz -3.0206, -3.0104 and -3.0364 dB at tt, ss_cold and ff_hot. Bench logic on the model: -0.0096 dB and -3.0180 dB, inside -0.111 to +0.094 dB and -3.136 to -2.910 dB; sequencer_bench counts these two checks.
    * - V9
      - The dynamic-range stretch was missed but not listed.
      - Low
@@ -195,5 +195,5 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
    * - V10
      - The ratio deck read the sampling branches low, and the model left out two direct couplings.
      - Medium
-     - V10_FIX
-     - V10_RESULT
+     - The ratio deck has a 0 V source between each virtual ground and its op-amp's input, and each branch is the charge from the array, the held source's and the op-amp input's together; the model's charge equations carry the two direct couplings, VG1 to V2 and V1 to VG2, each measured in P2 by the same deck (V1 to VG2 taken in P1 read 6.09 fF, where C2's input plate sits on V1 and returns its charge within the clock).
+     - Bench ratios at tt: C4 839.6 fF (835.6 fF before), VG1 to V2 6.98 fF, V1 to VG2 4.58 fF (the review's estimate was about 3.3 fF). Bench model, ``signoff sim`` at each corner on 2026-12-25 with the op-amps on their schematics: model_agreement 0.0004, 0.0026 and 0.0053 dB at tt, ss_cold and ff_hot (0.039, 0.023 and 0.059 dB before); with the drawn op-amps extracted, 0.0027 dB at tt. The 0.05 dB aim in ``doc/failures.md`` is closed.
