@@ -84,7 +84,7 @@ Each capacitor's own kT/C and each block's sampled and folded parts are printed 
 
 ### The drawn op-amp and bias
 
-`layout/ota.tcl` draws the op-amp in Magic from its schematic netlist; the kit's transistor and resistor generators draw the devices, and the script places them, draws the MIM units, tap rings and straps, and wires them by hand. The tail MT and the second-stage source M5 are 26 units of the bias's diode device (64/1 um in eight 8 um fingers) in two rows on one VDD n-well, MT's six in the middle of the rows, with a two-finger dummy tied to VDD at each row end. The input pair is a cross-coupled quad (M1 M2 over M2 M1, each half 300/0.18 um in 15 fingers) with two-finger dummies at the row ends, in its own n-well tied to the sources. The mirror is drawn M3 M4 M4 M3 with one-finger dummies tied to VSS, and M6's twelve fingers sit between dummies, in one VSS tap ring. Rz is the middle of three res_high_po stripes whose outer two are tied to VSS, and Cc is its four 25 um MIM units on one bottom plate (OUT). INN leaves the pair at the left edge, away from OUT on the right. `layout/bias.tcl` draws MB between two-finger dummies in its n-well and RI between dummy stripes. The op-amp's GDS bounds 178 um by 97 um and the bias's 44 um by 20 um; Magic's and KLayout's DRC find no error and netgen matches both (`signoff run signoff/ota.toml` and `signoff/bias.toml`). The extraction adds 1.84 pF of wiring to each op-amp, 225 fF of it in parallel with Cc and 107 fF from stage1 to the pair's well, and 63 fF to the bias.
+`layout/ota.tcl` draws the op-amp in Magic from its schematic netlist; the kit's transistor and resistor generators draw the devices, and the script places them, draws the MIM units, tap rings and straps, and wires them by hand. The tail MT and the second-stage source M5 are 26 units of the bias's diode device (64/1 um in eight 8 um fingers) in two rows on one VDD n-well, MT's six in the middle of the rows, with a two-finger dummy tied to VDD at each row end. The input pair is a cross-coupled quad (M1 M2 over M2 M1, each half 300/0.18 um in 15 fingers) with two-finger dummies at the row ends, in its own n-well tied to the sources. The mirror is drawn M3 M4 M4 M3 with one-finger dummies tied to VSS, and M6's twelve fingers sit between dummies, in one VSS tap ring. Rz is the middle of three res_high_po stripes whose outer two are tied to VSS, and Cc is its four 25 um MIM units on one bottom plate (OUT). INN leaves the pair at the left edge, away from OUT on the right. `layout/bias.tcl` draws MB between two-finger dummies in its n-well and RI between dummy stripes. The op-amp's GDS bounds 178 um by 97 um and the bias's 44 um by 20 um; In `signoff run` of `signoff/ota.toml` and `signoff/bias.toml` on 2026-12-25, Magic's and KLayout's DRC find no error, netgen matches both, and the extraction adds 1.84 pF of wiring to each op-amp (225 fF of it in parallel with Cc, 107 fF from stage1 to the pair's well) and 63 fF to the bias. With both op-amps and the bias extracted, THD is -83.9 dB at worst (ss_cold) and the start-up 7.2 us at worst (ss_cold), as with their schematics; the nominal phase margins fall by 1 to 2 degrees, to 71.1 and 70.7 degrees at ff_hot (bench loop, outside CI).
 
 ![op-amp layout](doc/ota_layout.png)
 
