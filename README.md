@@ -1,6 +1,6 @@
 # kulna-biquad
 
-kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches and the test mux are drawn in Magic and signed off extracted; the op-amps, bias, clock generator and mode logic are schematics. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
+kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches, the op-amp, its bias and the test mux are drawn in Magic and signed off extracted; the clock generator and the mode logic are schematics. The same filter runs at 1 MHz and 500 kHz for 25 and 12.5 kHz corners. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
 
 ```
  Each sampling branch: input plate --[Cn]-- VG plate, with two switches on each plate.
@@ -173,7 +173,7 @@ make test
 
 Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/kulna_biquad.toml` and then `signoff/sc_array.toml`, and each ends on its own verdict line; CI then prints the open items of `signoff/pending`. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, make and gnuplot. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox) and checks that the rest is there.
 
-`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array into `build/layout/sc_array.gds` and the test mux into `build/layout/testmux.gds`, and `make layout-png` renews their pictures with KLayout's Python module (`$PYTHON_EXE`).
+`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array, the op-amp, the bias and the test mux into `build/layout/`, `make extract` writes the last three's extractions with parallel fingers merged into `build/extracted/` (the netlists the configurations simulate), and `make layout-png` renews their pictures with KLayout's Python module (`$PYTHON_EXE`).
 
 The model and the sequencer have commands of their own:
 
@@ -225,7 +225,7 @@ The drawn array has about 360 fF on each virtual ground, and bench ratios finds 
 | folder | contents |
 |---|---|
 | `cells/` | xschem schematics and symbols of the leaf cells (ota, bias, clkgen, modectl, sc_array, testmux) and their subcells |
-| `layout/` | the Magic Tcl script that draws sc_array |
+| `layout/` | the Magic Tcl scripts that draw sc_array, ota, bias and testmux |
 | `spice/` | the filter `kulna_biquad` above the leaf cells, and its estimated wire loads |
 | `model/` | the real-number model `kulna_biquad.sv` |
 | `rtl/` | the test sequencer `kulna_seq.sv` |
