@@ -65,9 +65,20 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice tools/m
 	tclsh tools/merge_fingers.tcl build/extracted/$*.spice $@
 
 # TESTS
+# The filter's configuration runs beside the others, which run one after another; each run's
+# output goes to build/test/NAME.log, and all are printed in order once both streams end.
+BIG_CONFIG := signoff/kulna_biquad.toml
 test: netlist layout extract
 	tclsh tests/all.tcl
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/test
+	@signoff run $(BIG_CONFIG) > build/test/kulna_biquad.log 2>&1 & big=$$!; \
+	status=0; \
+	for config in $(filter-out $(BIG_CONFIG),$(CONFIGS)); do \
+		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$big || status=1; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # LOGIC
 # The sequencer's Icarus benches and its run through the stock OpenROAD flow, as signoff runs them.

@@ -186,7 +186,7 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
      - The tester's closed-loop window had no measurement.
      - Medium
      - Tester procedure step 7: a 7.8125 kHz tone from clock 32 and a 50 kHz tone from clock 384, each 0.4 V peak; VIN and TOUT read at the end of P1 over one coherent period (256 clocks) and two periods (80 clocks); gain from the tone's DFT bin. Pass limits are the transistors' span over three corners, widened by 0.1 dB.
-     - ``make closed-loop``, record ``doc/records/closed_loop.txt`` (sequencer in the loop, array extracted, op-amps on their schematics): 7.8125 kHz -0.0075, -0.0056 and -0.0108 dB, 50 kHz -3.0206, -3.0104 and -3.0364 dB at tt, ss_cold and ff_hot. Bench logic on the model: -0.0096 dB and -3.0180 dB, inside -0.111 to +0.094 dB and -3.136 to -2.910 dB; sequencer_bench counts these two checks.
+     - ``make closed-loop``, record ``doc/records/closed_loop.txt`` (sequencer in the loop, array extracted, op-amps on their schematics): 7.8125 kHz -0.0075, -0.0056 and -0.0108 dB, 50 kHz -3.0206, -3.0104 and -3.0364 dB at tt, ss_cold and ff_hot. Bench logic on the model at its tt defaults: -0.0075 dB and -3.0167 dB, inside -0.111 to +0.094 dB and -3.136 to -2.910 dB; sequencer_bench counts these two checks.
    * - V9
      - The dynamic-range stretch was missed but not listed.
      - Low

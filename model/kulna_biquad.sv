@@ -2,40 +2,40 @@
 `timescale 1ns / 1ps
 
 module kulna_biquad #(
-    // Defaults are the tt figures of bench model, run by signoff sim at tt on 2026-12-25 with the
-    // array and the test mux extracted; the bench passes each corner's own.
+    // Defaults are the tt figures of bench model in the CI run of 2026-12-25, with the array, the
+    // op-amps, the bias and the test mux extracted; the bench passes each corner's own.
 
     // OP-AMPS
-    parameter real A1_GAIN = 2249.4,      // V/V, A1 at its P1 load and 0.9 V out (bench ota_ac)
-    parameter real A2_GAIN = 2226.6,      // V/V, A2 at its P2 load and 0.9 V out (bench ota_ac)
+    parameter real A1_GAIN = 2266.5,      // V/V, A1 at its P1 load and 0.9 V out (bench ota_ac)
+    parameter real A2_GAIN = 2240.5,      // V/V, A2 at its P2 load and 0.9 V out (bench ota_ac)
     // Share of each step left unsettled at its phase's end (benches settle_int1 and settle_int2);
     // below zero the step ends just past its settled value.
-    parameter real A1_RESIDUAL = -8.54e-5,
-    parameter real A2_RESIDUAL = -2.86e-5,
+    parameter real A1_RESIDUAL = -0.00014,
+    parameter real A2_RESIDUAL = -5.51e-05,
     // V, each op-amp's usable output range closed loop, in its integrator's own network and
     // test mode, where its step per clock falls 1 % short (deck swing, run by bench model); the
     // model clips there.
-    parameter real A1_LOW = 0.218,
-    parameter real A1_HIGH = 1.649,
-    parameter real A2_LOW = 0.192,
-    parameter real A2_HIGH = 1.711,
+    parameter real A1_LOW = 0.214,
+    parameter real A1_HIGH = 1.647,
+    parameter real A2_LOW = 0.190,
+    parameter real A2_HIGH = 1.709,
 
     // CAPACITORS
     // fF, each sampling branch the charge it moves a clock per volt, CA and CB each output's
     // capacitance onto its virtual ground in its hold phase, and CP1 and CP2 all else on each
     // virtual ground in its active phase, on the extracted array (bench ratios)
-    parameter real C1 = 836.4,
+    parameter real C1 = 836.5,
     parameter real C2 = 836.2,
-    parameter real C3 = 836.5,
+    parameter real C3 = 836.4,
     parameter real C4 = 839.6,
-    parameter real CA = 3344.2,
-    parameter real CB = 7520.3,
-    parameter real CP1 = 428.5,
-    parameter real CP2 = 426.5,
+    parameter real CA = 3344.3,
+    parameter real CB = 7520.4,
+    parameter real CP1 = 417.0,
+    parameter real CP2 = 415.0,
     // fF, direct couplings of the drawn array that move a held output: VG1 to V2, which takes
     // V2's step in P2 onto CA, and V1 to VG2, which takes V1's step in P1 onto CB (bench ratios)
-    parameter real C_VG1_V2 = 6.98,
-    parameter real C_V1_VG2 = 4.58,
+    parameter real C_VG1_V2 = 6.96,
+    parameter real C_V1_VG2 = 4.57,
 
     // The model takes the mode pins and its samples this long after each CLK edge, where the
     // phases start behind the clock generator's delay and non-overlap. A round figure, the same

@@ -29,74 +29,89 @@ The loop obeys (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] and CB V2
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone. In every row the capacitor array `sc_array` is its layout extracted by Magic, and the other blocks (ota, bias, clkgen, modectl, testmux) are their xschem netlists with junction areas and the estimated wire loads of `spice/kulna_wires.spice`. signoff labels these rows "on the schematic", since those blocks are not drawn. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
+The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`). In every row the capacitor array `sc_array`, the op-amps `ota`, their bias `bias` and the test mux `testmux` are their layouts extracted by Magic; the last three are simulated from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The clock generator and the mode logic are their xschem netlists with junction areas, and the wires between blocks are the estimates of `spice/kulna_wires.spice`; signoff labels such rows "on the schematic", since those two blocks are not drawn. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
 
-| row | limit | figure | status | array | run |
-|---|---|---|---|---|---|
-| function_tt: selectivity 15.625 vs 125 kHz, tt | at least 14 dB | 15.83 dB | met | extracted | bench function |
-| function: the same at every corner | at least 14 dB | 15.83 dB (ss_cold) | met | extracted | bench function |
-| gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | extracted | bench tone |
-| gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.035 dB (ff_hot) | met | extracted | bench corner50 |
-| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.035 dB (ff_hot), -3.010 to -3.020 dB elsewhere | met, SIGNOFF PASS | extracted | bench corner50 |
-| step_int1 (testmux, with DRC 0 and LVS match) | -1 to 1 % | -0.136 % (ff_hot), -0.066 to -0.092 % elsewhere | met, SIGNOFF PASS | extracted, test mux extracted too | bench step, `signoff run -j 1 signoff/testmux.toml` on 2026-12-25 (branch helper-model) |
-| model_agreement | at most 0.2 dB | 0.0053 dB (ff_hot); 0.0004 dB at tt, 0.0026 dB at ss_cold | met | model against extracted, test mux extracted too | bench model, `signoff sim` at each corner on 2026-12-25 (branch helper-model) |
-| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.8 dB (ss_cold) | met | extracted | bench tone |
-| thd_stretch | at most -70 dB | -83.8 dB (ss_cold) | met (stretch) | extracted | bench tone |
-| dynamic_range (estimate) | at least 66 dB | 67.92 dB (ff_hot) | met | extracted | bench noise |
-| dynamic_range_stretch (estimate) | at least 72 dB | 67.92 dB (ff_hot) | missed (stretch, gates nothing) | extracted | bench noise |
-| phase_margin_1, 20 mismatch samples a corner on the worst states | at least 60 deg | 72.5 deg (ff_hot) | met | extracted | bench loop |
-| phase_margin_2, 20 mismatch samples a corner on the worst states | at least 60 deg | 71.7 deg (ff_hot) | met | extracted | bench loop |
-| startup | at most 40 us | 7.2 us (ss_cold) | met | extracted | bench startup |
-| step_int1 | -1 to 1 % | -0.14 % (ff_hot) | met | extracted | bench step |
-| step_int2 | -1 to 1 % | -0.07 % (ff_hot) | met | extracted | bench step |
-| supply_current at tt | at most 1 mA | 0.523 mA | met | extracted | bench supply |
-| sequencer_bench: failures of the self-checking bench | at most 0 | 0 of 10 checks | met | model | bench logic |
-| sequencer_reset: output bits unknown after reset | at most 0 | 0 | met | RTL | bench logic |
-| sequencer_routing: violations after detailed routing | at most 0 | 0 | met | sky130hd | bench flow |
-| sequencer_setup: worst slack, slow and fast, 5 % derate | at least 0 ns | 11.18 ns | met | sky130hd | bench flow |
-| sequencer_hold: worst slack, slow and fast, 5 % derate | at least 0 ns | 0.097 ns | met | sky130hd | bench flow |
+| row | limit | figure | status | run |
+|---|---|---|---|---|
+| function_tt: selectivity 15.625 vs 125 kHz, tt | at least 14 dB | 15.83 dB | met | bench function |
+| function: the same at every corner | at least 14 dB | 15.82 dB (ss_cold) | met | bench function |
+| gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | bench tone |
+| gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.036 dB (ff_hot) | met | bench corner50 |
+| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.036 dB (ff_hot), -3.009 to -3.020 dB elsewhere | met, SIGNOFF PASS | bench corner50 |
+| model_agreement | at most 0.2 dB | 0.0061 dB (ff_hot); 0.0027 dB at tt, 0.0030 dB at ss_cold | met | bench model |
+| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.4 dB (ss_cold) | met | bench tone |
+| thd (ota, with DRC 0 and LVS match) | at most -60 dB | -83.4 dB (ss_cold) | met, SIGNOFF PASS | bench tone |
+| thd_stretch | at most -70 dB | -83.4 dB (ss_cold) | met (stretch) | bench tone |
+| dynamic_range (estimate) | at least 66 dB | 68.25 dB (ff_hot) | met | bench noise |
+| dynamic_range_stretch (estimate) | at least 72 dB | 68.25 dB (ff_hot) | missed (stretch, gates nothing; in `signoff/pending`) | bench noise |
+| phase_margin_1, 20 mismatch samples a corner on the worst states | at least 60 deg | 70.5 deg (ff_hot) | met | bench loop |
+| phase_margin_2, 20 mismatch samples a corner on the worst states | at least 60 deg | 70.4 deg (ff_hot) | met | bench loop |
+| phase_margin_states_1 and _2: all sixteen states, nominal | at least 60 deg | 70.9 and 70.8 deg (ff_hot) | met | bench loop_states |
+| phase_margin_subset_1 and _2: near-worst states the samples leave out | none | none | met | bench loop_states |
+| startup | at most 40 us | 7.25 us (ss_cold) | met | bench startup |
+| startup (bias, with DRC 0 and LVS match) | at most 40 us | 7.25 us (ss_cold) | met, SIGNOFF PASS | bench startup |
+| step_int1 | -1 to 1 % | +0.058 % (ss_cold) | met | bench step, sequencer in the loop |
+| step_int1 (testmux, with DRC 0 and LVS match) | -1 to 1 % | +0.058 % (ss_cold) | met, SIGNOFF PASS | bench step, sequencer in the loop |
+| step_int2 | -1 to 1 % | +0.077 % (ss_cold) | met | bench step, sequencer in the loop |
+| supply_current at tt | at most 1 mA | 0.529 mA | met | bench supply |
+| mode rows at 1 MHz and 500 kHz (see Clock modes) | as the 2 MHz rows | all met | met | benches corner_1m, tone_1m, corner_500k, tone_500k, noise |
+| sequencer_bench: failures of the self-checking bench | at most 0 | 0 of 13 checks | met | bench logic (model) |
+| sequencer_reset: output bits unknown after reset | at most 0 | 0 | met | bench logic (RTL) |
+| sequencer_routing: violations after detailed routing | at most 0 | 0 | met | bench flow |
+| sequencer_setup: worst slack, 5 % derate | at least 0 ns | 11.18 ns | met | bench flow |
+| sequencer_hold: worst slack, 5 % derate | at least 0 ns | 0.097 ns | met | bench flow |
 
-`signoff/kulna_biquad.toml` ends SIGNOFF PASS and `signoff/sc_array.toml` ends SIGNOFF PASS, and `signoff/testmux.toml` ends SIGNOFF PASS (`signoff run -j 1` on 2026-12-25, branch helper-model); `signoff/pending` holds no item. Five planted faults are caught: a CA one unit short (`tests/faults/array_ca_short.patch`, by step_int1), the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`, by model_agreement, since the model built from the block benches does not follow it), IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`, by sequencer_bench), a common-centroid slip in the layout script (`tests/faults/layout_mirror_row.patch`, by LVS), and TOUT's metal2 bar cut short between each leg's nfet and pfet in the test mux's layout script (`tests/faults/testmux_tout_open.patch`, by LVS in `signoff/testmux.toml`). CI took 22.5 minutes on 8 cores on a clean clone with an empty HOME.
+All five configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml` and `signoff/testmux.toml`, each of the last four with DRC clean in Magic and KLayout and LVS matched. `signoff/pending` holds one item, the dynamic-range stretch, which gates nothing. Seven planted faults are caught:
+
+- a CA one unit short (`tests/faults/array_ca_short.patch`), by step_int1;
+- the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`), by gain_50k (about -1.07 dB); the model, built from the block benches, does not follow this fault, so its comparison at 50 kHz is off by about 1 dB too, which CI no longer reruns (see CI's cost below);
+- IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`), by sequencer_bench;
+- a common-centroid slip in the array's layout script (`tests/faults/layout_mirror_row.patch`), by LVS in `signoff/sc_array.toml`;
+- an m1 strap across Rz in the op-amp's layout script (`tests/faults/layout_rz_strap.patch`), by LVS in `signoff/ota.toml`;
+- a missing via that leaves the bias diode's gate open (`tests/faults/layout_diode_open.patch`), by LVS in `signoff/bias.toml`;
+- TOUT's metal2 bar cut short between each leg's nfet and pfet of the test mux (`tests/faults/testmux_tout_open.patch`), by LVS in `signoff/testmux.toml`.
+
+CI_COST_PARAGRAPH
 
 ### Clock modes
 
-The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The 1 MHz and 500 kHz figures below are from `make modes` (record `doc/records/modes.txt`, 2026-12-25, extracted array), the 2 MHz ones from the CI run above.
+The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The figures below are from the CI run above, with the array, op-amps, bias and test mux extracted; `make modes` (record `doc/records/modes.txt`) ran the mode benches earlier on 2026-12-25 with the op-amps, bias and test mux on their schematics, within 0.7 dB of these in THD and 0.5 dB in dynamic range.
 
 | clock | corner | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| 2 MHz | 50 kHz | gain at 50 kHz | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB |
-| 1 MHz | 25 kHz | gain at 25 kHz | -3.019 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB |
-| 500 kHz | 12.5 kHz | gain at 12.5 kHz | -3.020 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB |
-| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
+| 2 MHz | 50 kHz | gain at 50 kHz | -3.020 dB | -3.009 dB | -3.036 dB | -3.0 +/- 0.35 dB |
+| 1 MHz | 25 kHz | gain at 25 kHz | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 500 kHz | 12.5 kHz | gain at 12.5 kHz | -3.020 dB | -3.009 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.008 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
-| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB |
-| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -92.6 dB | -88.7 dB | -90.1 dB | at most -60 dB |
-| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -93.7 dB | -92.5 dB | -90.4 dB | at most -60 dB |
-| 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB |
-| 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 68.79 dB | 69.44 dB | 68.07 dB | at least 66 dB |
-| 500 kHz | 12.5 kHz | dynamic range to 12.5 kHz (estimate) | 68.93 dB | 69.56 dB | 68.20 dB | at least 66 dB |
+| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB |
+| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -93.2 dB | -88.6 dB | -90.5 dB | at most -60 dB |
+| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -94.3 dB | -92.5 dB | -89.8 dB | at most -60 dB |
+| 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB |
+| 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 69.16 dB | 69.90 dB | 68.41 dB | at least 66 dB |
+| 500 kHz | 12.5 kHz | dynamic range to 12.5 kHz (estimate) | 69.30 dB | 70.03 dB | 68.54 dB | at least 66 dB |
 
 The gain at 2 MHz is read over two periods of the tone and at the other clocks over one, which moves the 2 MHz figure by 0.0004 dB at tt. The noise estimate changes little with the clock because the sampled white noise folds into the same share of the band at any rate, and only the in-band flicker shrinks with the band.
 
-At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 68 uV at most and 5.3 uV or less on average between 200 ns into their hold phase and its end, with an average that changes sign between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the part that follows the held level cannot be told from each op-amp's settling tail in this run. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0002 dB (`make droop`, record `doc/records/droop.txt`, extracted).
+At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 68 uV at most and 5.3 uV or less on average between 200 ns into their hold phase and its end, with an average that changes sign between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the part that follows the held level cannot be told from each op-amp's settling tail in this run. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0002 dB (`make droop`, record `doc/records/droop.txt`, array extracted, op-amps, bias and test mux on their schematics).
 
-The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state (three each: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P2 in modes 10 and 11 and in P1 in mode 11), and bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`). Nominally, bench `loop_states` gives A1 79.2, 89.2 and 72.9 degrees and A2 79.4, 91.1 and 72.1 degrees at tt, ss_cold and ff_hot, with no near state left out (`signoff sim` of loop_states at three corners on 2026-12-25, extracted array). On the same 20 samples at ff_hot both benches give 72.48 degrees for A1 and 71.66 degrees for A2, and the worst state is the same in every sample (`make loop-subset`, record `doc/records/loop_subset.txt`).
+The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With the op-amps on their schematics, the same 20 samples at ff_hot gave 72.48 degrees for A1 and 71.66 degrees for A2 on both the full set of states and the reduced one, with the worst state the same in every sample (`make loop-subset`, record `doc/records/loop_subset.txt`); that record was not rerun with the op-amps extracted, where A2's set grew from three states to seven.
 
 Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`). A tone bench's THD is the figure that moves first, most at ss_cold, so the tone benches run a second ladder there. They keep 10 ns at 2 MHz and 1 MHz, where 20 ns moves THD at ss_cold by 7.5 and 3.0 dB against tenths of the margin of 2.3 and 3.0 dB, and 20 ns at 500 kHz. corner50, function, startup and supply keep the largest step tried, 40 ns (80 ns for the corner at 500 kHz); at ss_cold and ff_hot their figures at 40 ns lie within 0.002 dB (gain), 0.004 dB (selectivity) and 0.05 us (start-up) of the CI run's at 5 ns (`signoff sim` of those benches at both corners, 2026-12-25). The step bench keeps its 5 ns, outside this check, and the edges bench, whose edge times no row judges, its 0.1 ns.
 
-A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, extracted array). The gain at 100 kHz stays within the corner's limits, -3.000 to -3.030 dB at 10 uA and -3.014 to -3.045 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.11 to 0.33 % on average (0.41 % at worst, ff_hot), against 0.01 % or less at 2 MHz, and integrator 2 by 0.09 to 0.15 %. At 20 uA the shortfall is 0.05 to 0.07 % and 0.03 % (0.094 % at worst), but the supply current is 1.03 to 1.06 mA, over the 1 mA limit, against 0.52 to 0.54 mA at 10 uA. No row covers this clock.
+A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, array extracted, op-amps, bias and test mux on their schematics). The gain at 100 kHz stays within the corner's limits, -3.000 to -3.030 dB at 10 uA and -3.014 to -3.045 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.11 to 0.33 % on average (0.41 % at worst, ff_hot), against 0.01 % or less at 2 MHz, and integrator 2 by 0.09 to 0.15 %. At 20 uA the shortfall is 0.05 to 0.07 % and 0.03 % (0.094 % at worst), but the supply current is 1.03 to 1.06 mA, over the 1 mA limit, against 0.52 to 0.54 mA at 10 uA. No row covers this clock.
 
 ### The model
 
-`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, the capacitors as measured on the extracted array, and the direct couplings VG1 to V2 and V1 to VG2, which move each held output in the other integrator's phase. It clips each op-amp at its usable range closed loop, starts in the transistors' power-up state, and gives an `$error` and NaN outputs on an unknown logic pin or a VIN that is not finite. Bench `model` takes every parameter at the corner from decks (`ota_ac`, `settle_int1`, `settle_int2`, `ratios` and `benches/blocks/swing.sp`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, compares the two on an overload (VIN at VDD for 20 clocks and back: 20 to 21 clocks to recover on the transistors, 21 to 22 on the model), runs the model's pin bench (`benches/model/pins_tb.sv`), and prints both gains, their difference and the parameters; the datasheet lists them. The model reads 0.0004 dB above the transistors at 50 kHz at tt, 0.0026 dB below at ss_cold and 0.0053 dB above at ff_hot (`signoff sim signoff/kulna_biquad.toml model` at each corner on 2026-12-25, array and test mux extracted). The aim of 0.05 dB is met; the earlier 0.039 to 0.059 dB came from the ratio deck's reading of C4 and from the two couplings left out (`doc/failures.md`).
+`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, the capacitors as measured on the extracted array, and the direct couplings VG1 to V2 and V1 to VG2, which move each held output in the other integrator's phase. It clips each op-amp at its usable range closed loop, starts in the transistors' power-up state, and gives an `$error` and NaN outputs on an unknown logic pin or a VIN that is not finite. Bench `model` takes every parameter at the corner from decks (`ota_ac`, `settle_int1`, `settle_int2`, `ratios` and `benches/blocks/swing.sp`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, compares the two on an overload (VIN at VDD for 20 clocks and back: 20 to 21 clocks to recover on the transistors, 21 to 22 on the model), runs the model's pin bench (`benches/model/pins_tb.sv`), and prints both gains, their difference and the parameters; the datasheet lists them. In the CI run, with the array, op-amps, bias and test mux extracted, the model's gain at 50 kHz differs from the transistors' by 0.0027, 0.0030 and 0.0061 dB at tt, ss_cold and ff_hot (model_agreement); with the op-amps and bias on their schematics it read 0.0004, 0.0026 and 0.0053 dB (`signoff sim signoff/kulna_biquad.toml model` at each corner, earlier on 2026-12-25). The aim of 0.05 dB is met; the earlier 0.039 to 0.059 dB came from the ratio deck's reading of C4 and from the two couplings left out (`doc/failures.md`).
 
 The model is linear up to each op-amp's range and leaves out what follows, with its size on the transistors:
 
-- noise, 97 to 114 uV rms at VOUT to 50 kHz (estimate, bench noise);
+- noise, 92 to 109 uV rms at VOUT to 50 kHz (estimate, bench noise);
 - slewing, as each transfer settles by one linear residual (under 0.02 % of a step in settle_int1 and settle_int2);
-- charge injection and offset, 0.18 to 0.26 mV a clock on integrator 1 and 0.07 to 0.11 mV on integrator 2 in test mode (bench step, the part both halves share), a DC offset of a few millivolts in the filter;
-- distortion, -83.8 dB THD or better at 0.8 Vpp (bench tone);
+- charge injection and offset, 0.12 to 0.13 mV a clock on integrator 1 and 0.027 to 0.034 mV on integrator 2 in test mode (bench step with the sequencer in the loop, the part both halves share), a DC offset of a few millivolts in the filter;
+- distortion, -83.4 dB THD or better at 0.8 Vpp (bench tone);
 - the waveform inside a phase, and TOUT's settling through the mux (up to 236 ns at ss_cold);
 - couplings from switched plates onto a virtual ground, which return their charge within the clock, and the 70 fF between the virtual grounds.
 
@@ -106,20 +121,20 @@ The model is linear up to each op-amp's range and leaves out what follows, with 
 
 ### Noise
 
-The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the same CI run, with the array extracted:
+The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the same CI run, with the array, op-amps, bias and test mux extracted:
 
 | contributor | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | kT/C of C1, C2, C3, C4 together | 43.2 uV | 35.7 uV | 50.4 uV |
-| A1, active (P1) | 70.3 uV | 66.8 uV | 75.1 uV |
-| A1, holding (P2) | 3.7 uV | 4.5 uV | 3.5 uV |
-| A2, active (P2) | 57.0 uV | 53.7 uV | 60.8 uV |
-| A2, holding (P1), through C3 | 28.7 uV | 26.9 uV | 30.6 uV |
-| bias | 7.0 uV | 6.1 uV | 7.9 uV |
-| total | 104.6 uV | 97.0 uV | 113.6 uV |
-| dynamic range, 0.8 Vpp | 68.64 dB | 69.30 dB | 67.92 dB |
+| A1, active (P1) | 66.7 uV | 62.3 uV | 71.4 uV |
+| A1, holding (P2) | 3.1 uV | 3.8 uV | 3.0 uV |
+| A2, active (P2) | 54.5 uV | 51.0 uV | 58.3 uV |
+| A2, holding (P1), through C3 | 27.4 uV | 25.6 uV | 29.3 uV |
+| bias | 6.6 uV | 5.7 uV | 7.6 uV |
+| total | 100.4 uV | 92.0 uV | 109.4 uV |
+| dynamic range, 0.8 Vpp | 69.00 dB | 69.76 dB | 68.25 dB |
 
-Each capacitor's own kT/C and each block's sampled and folded parts are printed by the bench too. Most of A1's share is the flicker of its NMOS mirror. A transient cross-check with seeded white sources on each op-amp's input (`make noise-check`, record `doc/records/noise_check.txt`) found three terms missing or wrong in the landed estimate, now mended; the transient then reads 0.5 to 0.9 dB under the estimate for each op-amp at tt and ff_hot. The 72 dB stretch was attempted three times (`doc/failures.md`) and stays missed.
+With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 uV (68.64, 69.30 and 67.92 dB), in the CI run before they were drawn. Each capacitor's own kT/C and each block's sampled and folded parts are printed by the bench too. Most of A1's share is the flicker of its NMOS mirror. A transient cross-check with seeded white sources on each op-amp's input (`make noise-check`, record `doc/records/noise_check.txt`) found three terms missing or wrong in the landed estimate, now mended; the transient then reads 0.5 to 0.9 dB under the estimate for each op-amp at tt and ff_hot. The 72 dB stretch was attempted three times (`doc/failures.md`) and stays missed.
 
 ### The drawn array
 

@@ -54,23 +54,23 @@ The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R an
 
 ## Electrical characteristics
 
-Transistor figures, stability included, are with the array extracted. Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states), and the same samples on all sixteen states give the same worst figure at ff_hot (record `doc/records/loop_subset.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
+Transistor figures, stability included, are with the array, the op-amps, the bias and the test mux extracted (the last three with parallel fingers merged, `make extract`), from the CI run of 2026-12-25. Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states). With the op-amps on their schematics, the same samples on all sixteen states gave the same worst figure at ff_hot as the reduced set (record `doc/records/loop_subset.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, extracted |
-| gain at 50 kHz | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, extracted |
-| selectivity, 15.625 against 125 kHz | | 15.83 dB | 15.83 dB | 15.83 dB | at least 14 dB | function, extracted |
-| THD | 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB (-70 dB stretch) | tone, extracted |
-| output noise to 50 kHz | estimate | 104.6 uV | 97.0 uV | 113.6 uV | | noise, extracted |
-| dynamic range, 0.8 Vpp | estimate | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB (72 dB stretch, missed) | noise, extracted |
-| phase margin, A1 | worst state, 20 samples | 78.6 deg | 88.1 deg | 72.5 deg | at least 60 deg | loop, extracted |
-| phase margin, A2 | worst state, 20 samples | 78.8 deg | 89.4 deg | 71.7 deg | at least 60 deg | loop, extracted |
-| start-up | to within 50 mV of SG after a 10 us supply ramp | 6.2 us | 7.2 us | 5.7 us | at most 40 us | startup, extracted |
-| integrator 1 step against C1/CA | test mode 01, +/-200 mV | -0.09 % | -0.07 % | -0.14 % | within 1 % | step, extracted |
-| integrator 2 step against C2/CB | test mode 10, +/-200 mV | -0.04 % | -0.02 % | -0.07 % | within 1 % | step, extracted |
-| supply current | clock running, 1.8 V | 0.523 mA | | | at most 1 mA | supply, extracted |
-| model against transistors at 50 kHz | magnitude of the difference | 0.0004 dB | 0.0026 dB | 0.0053 dB | at most 0.2 dB | model, model and extracted (array and test mux), signoff sim of bench model on 2026-12-25 |
+| gain at 7.8125 kHz | 0.8 Vpp out | -0.008 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, extracted |
+| gain at 50 kHz | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.036 dB | -3.0 +/- 0.35 dB | corner50, extracted |
+| selectivity, 15.625 against 125 kHz | | 15.83 dB | 15.82 dB | 15.83 dB | at least 14 dB | function, extracted |
+| THD | 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB (-70 dB stretch) | tone, extracted |
+| output noise to 50 kHz | estimate | 100.4 uV | 92.0 uV | 109.4 uV | | noise, extracted |
+| dynamic range, 0.8 Vpp | estimate | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB (72 dB stretch, missed) | noise, extracted |
+| phase margin, A1 | worst state, 20 samples | 76.8 deg | 86.9 deg | 70.5 deg | at least 60 deg | loop, extracted |
+| phase margin, A2 | worst state, 20 samples | 77.6 deg | 89.2 deg | 70.4 deg | at least 60 deg | loop, extracted |
+| start-up | to within 50 mV of SG after a 10 us supply ramp | 6.25 us | 7.25 us | 6.25 us | at most 40 us | startup, extracted |
+| integrator 1 step against C1/CA | tester procedure, sequencer in the loop | -0.001 % | +0.058 % | -0.034 % | within 1 % | step, extracted |
+| integrator 2 step against C2/CB | tester procedure, sequencer in the loop | +0.003 % | +0.077 % | -0.054 % | within 1 % | step, extracted |
+| supply current | clock running, 1.8 V | 0.529 mA | | | at most 1 mA | supply, extracted |
+| model against transistors at 50 kHz | magnitude of the difference | 0.0027 dB | 0.0030 dB | 0.0061 dB | at most 0.2 dB | model, model and extracted |
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so `tcl/noise.tcl` takes each op-amp's .noise in each phase, folds its broadband part into the band and adds each sampling capacitor's kT/C. A transient cross-check with seeded white sources read 0.5 to 0.9 dB under the estimate (`doc/records/noise_check.txt`).
 
@@ -84,24 +84,24 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 
 | clock | corner | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|---|---|
-| 2 MHz | 50 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, CI run, extracted |
-| 1 MHz | 25 kHz | gain at the corner | 0.8 Vpp in | -3.019 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_1m, make modes, extracted |
-| 500 kHz | 12.5 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.012 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_500k, make modes, extracted |
-| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, make modes, extracted |
-| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, make modes, extracted |
-| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -90.0 dB | -83.8 dB | -88.4 dB | at most -60 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -92.6 dB | -88.7 dB | -90.1 dB | at most -60 dB | tone_1m, make modes, extracted |
-| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -93.7 dB | -92.5 dB | -90.4 dB | at most -60 dB | tone_500k, make modes, extracted |
-| 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.64 dB | 69.30 dB | 67.92 dB | at least 66 dB | noise, CI run, extracted |
-| 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.79 dB | 69.44 dB | 68.07 dB | at least 66 dB | noise, make modes, extracted |
-| 500 kHz | 12.5 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 68.93 dB | 69.56 dB | 68.20 dB | at least 66 dB | noise, make modes, extracted |
+| 2 MHz | 50 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.036 dB | -3.0 +/- 0.35 dB | corner50, CI run, extracted |
+| 1 MHz | 25 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_1m, CI run, extracted |
+| 500 kHz | 12.5 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_500k, CI run, extracted |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.008 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
+| 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, CI run, extracted |
+| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, CI run, extracted |
+| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB | tone, CI run, extracted |
+| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -93.2 dB | -88.6 dB | -90.5 dB | at most -60 dB | tone_1m, CI run, extracted |
+| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -94.3 dB | -92.5 dB | -89.8 dB | at most -60 dB | tone_500k, CI run, extracted |
+| 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB | noise, CI run, extracted |
+| 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.16 dB | 69.90 dB | 68.41 dB | at least 66 dB | noise, CI run, extracted |
+| 500 kHz | 12.5 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.30 dB | 70.03 dB | 68.54 dB | at least 66 dB | noise, CI run, extracted |
 
-`make modes` ran on 2026-12-25 (record `doc/records/modes.txt`). The output noise to the corner is 94.1 to 110.1 uV at 500 kHz and 95.4 to 111.7 uV at 1 MHz against 97.0 to 113.6 uV at 2 MHz: the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band.
+The output noise to the corner is 97.0, 89.1 and 105.8 uV at 500 kHz and 98.6, 90.4 and 107.5 uV at 1 MHz against 100.4, 92.0 and 109.4 uV at 2 MHz (tt, ss_cold, ff_hot; bench noise, CI run): the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band. `make modes` (record `doc/records/modes.txt`) ran the same benches earlier on 2026-12-25 with the op-amps, bias and test mux on their schematics.
 
-At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, extracted). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level is -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT at both steps; this run cannot tell leakage from the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1). Either way, the gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (read over one and two periods of the tone), so the longer holds move the gain at the corner by 0.0002 dB or less.
+At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, array extracted, op-amps, bias and test mux on their schematics). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level is -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT at both steps; this run cannot tell leakage from the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1). Either way, the gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (read over one and two periods of the tone), so the longer holds move the gain at the corner by 0.0002 dB or less.
 
-A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.000 to -3.030 dB, but each integrator falls 0.09 to 0.33 % short of its settled step (`make fast-mode`, record `doc/records/fast_mode.txt`, extracted); 20 uA brings that under 0.1 % at 1.03 to 1.06 mA of supply current, over the 1 mA limit.
+A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.000 to -3.030 dB, but each integrator falls 0.09 to 0.33 % short of its settled step (`make fast-mode`, record `doc/records/fast_mode.txt`, array extracted, op-amps, bias and test mux on their schematics); 20 uA brings that under 0.1 % at 1.03 to 1.06 mA of supply current, over the 1 mA limit.
 
 ## Typical curves
 
@@ -174,10 +174,10 @@ Instantiate it with the parameters of the corner you want (defaults are tt):
 ```systemverilog
 // ss_cold, from the table below
 kulna_biquad #(
-    .A1_GAIN(3261.3), .A2_GAIN(3231.1), .A1_RESIDUAL(-1.04e-4), .A2_RESIDUAL(-4.35e-5),
-    .A1_LOW(0.188), .A1_HIGH(1.600), .A2_LOW(0.133), .A2_HIGH(1.622),
-    .C1(945.0), .C2(944.7), .C3(944.7), .C4(948.0), .CA(3780.4), .CB(8501.6),
-    .CP1(435.3), .CP2(431.8), .C_VG1_V2(6.98), .C_V1_VG2(4.59)
+    .A1_GAIN(3302.3), .A2_GAIN(3265.3), .A1_RESIDUAL(-0.000141), .A2_RESIDUAL(-6.53e-05),
+    .A1_LOW(0.185), .A1_HIGH(1.598), .A2_LOW(0.131), .A2_HIGH(1.621),
+    .C1(945.0), .C2(944.7), .C3(944.7), .C4(947.9), .CA(3780.5), .CB(8501.7),
+    .CP1(409.6), .CP2(406.1), .C_VG1_V2(6.97), .C_V1_VG2(4.57)
 ) filter (
     .VIN(mixer_out), .SG(0.9), .VB(0.6), .CLK(clk_2m), .MODE1(1'b0), .MODE0(1'b0), .IRST(1'b0),
     .VOUT(adc_in), .TOUT(test_out));
@@ -187,21 +187,21 @@ Compile with `iverilog -g2012` (Icarus 13). The model reads VIN and the mode pin
 
 ### Parameters at each corner
 
-From bench `model`, `signoff sim signoff/kulna_biquad.toml model` at each corner on 2026-12-25, with the array and the test mux extracted. Each comes from a deck at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), each op-amp's usable range from `benches/blocks/swing.sp` (the whole filter in each test mode, each integrator stepped a clock at a time to the top of its range and to the bottom; the range ends at the first step past 0.9 V that falls more than 1 % short of the steps between 0.8 and 1.0 V), and the capacitors and couplings from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running, as the held virtual ground's and the op-amp input's charge together.
+From bench `model` in the CI run of 2026-12-25, with the array, the op-amps, the bias and the test mux extracted. Each comes from a deck at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), each op-amp's usable range from `benches/blocks/swing.sp` (the whole filter in each test mode, each integrator stepped a clock at a time to the top of its range and to the bottom; the range ends at the first step past 0.9 V that falls more than 1 % short of the steps between 0.8 and 1.0 V), and the capacitors and couplings from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running, as the held virtual ground's and the op-amp input's charge together.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| A1_GAIN (V/V) | 2249 (67.0 dB) | 3261 (70.3 dB) | 1454 (63.3 dB) |
-| A2_GAIN (V/V) | 2227 (67.0 dB) | 3231 (70.2 dB) | 1438 (63.2 dB) |
-| A1_RESIDUAL | -8.5e-5 | -1.04e-4 | -6.2e-5 |
-| A2_RESIDUAL | -2.9e-5 | -4.3e-5 | -2.6e-5 |
-| A1_LOW, A1_HIGH (V) | 0.218, 1.649 | 0.188, 1.600 | 0.278, 1.699 |
-| A2_LOW, A2_HIGH (V) | 0.192, 1.711 | 0.133, 1.622 | 0.228, 1.755 |
-| C1, C2, C3, C4 (fF) | 836.4, 836.2, 836.5, 839.6 | 945.0, 944.7, 944.7, 948.0 | 735.2, 734.9, 735.2, 738.4 |
-| CA, CB (fF) | 3344.2, 7520.3 | 3780.4, 8501.6 | 2938.3, 6607.0 |
-| CP1, CP2 (fF) | 428.5, 426.5 | 435.3, 431.8 | 430.3, 428.5 |
-| C_VG1_V2, C_V1_VG2 (fF) | 6.98, 4.58 | 6.98, 4.59 | 6.98, 4.58 |
-| C1/CA, C3/CA, C4/CA against 4/16 | +0.05, +0.05, +0.43 % | -0.01, -0.04, +0.30 % | +0.09, +0.09, +0.52 % |
+| A1_GAIN (V/V) | 2266 (67.1 dB) | 3302 (70.4 dB) | 1460 (63.3 dB) |
+| A2_GAIN (V/V) | 2241 (67.0 dB) | 3265 (70.3 dB) | 1442 (63.2 dB) |
+| A1_RESIDUAL | -0.00014 | -0.00014 | -0.00013 |
+| A2_RESIDUAL | -5.5e-05 | -6.5e-05 | -5.7e-05 |
+| A1_LOW, A1_HIGH (V) | 0.214, 1.647 | 0.185, 1.598 | 0.271, 1.695 |
+| A2_LOW, A2_HIGH (V) | 0.190, 1.709 | 0.131, 1.621 | 0.224, 1.753 |
+| C1, C2, C3, C4 (fF) | 836.5, 836.2, 836.4, 839.6 | 945.0, 944.7, 944.7, 947.9 | 735.2, 734.9, 735.2, 738.4 |
+| CA, CB (fF) | 3344.3, 7520.4 | 3780.5, 8501.7 | 2938.3, 6607.0 |
+| CP1, CP2 (fF) | 417.0, 415.0 | 409.6, 406.1 | 430.6, 428.9 |
+| C_VG1_V2, C_V1_VG2 (fF) | 6.96, 4.57 | 6.97, 4.57 | 6.96, 4.56 |
+| C1/CA, C3/CA, C4/CA against 4/16 | +0.05, +0.05, +0.42 % | -0.01, -0.04, +0.30 % | +0.09, +0.09, +0.52 % |
 | C2/CB against 4/36 | +0.07 % | +0.01 % | +0.11 % |
 
 A negative residual means the step ends a little past its settled value. The parasitics include the op-amps' inputs and the wire estimates.
@@ -210,14 +210,14 @@ The op-amps' open-loop rails from `ota_swing` (0.029 to 1.80 V at tt, 0.016 to 1
 
 ### What the model leaves out
 
-- Noise. The estimate above gives 97 to 114 uV rms at VOUT to 50 kHz.
+- Noise. The estimate above gives 92 to 109 uV rms at VOUT to 50 kHz.
 - Slewing. Settling is one linear residual a phase; the residuals above are 0.01 % of a step or less, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
-- Charge injection and offset. In test mode they add 0.18 to 0.26 mV a clock to integrator 1 and 0.07 to 0.11 mV to integrator 2 (step bench, the part both halves share); in the filter they show as a DC offset of a few millivolts.
-- Distortion other than clipping at each op-amp's range; the transistors give -83.8 dB THD or better at 0.8 Vpp, and their steps shrink gradually (by 0.6 % from 0.9 V to 1.6 V at tt, deck swing) where the model's stay whole up to the clip.
+- Charge injection and offset. In test mode they add 0.12 to 0.13 mV a clock to integrator 1 and 0.027 to 0.034 mV to integrator 2 (step bench with the sequencer in the loop, the part both halves share); in the filter they show as a DC offset of a few millivolts.
+- Distortion other than clipping at each op-amp's range; the transistors give -83.4 dB THD or better at 0.8 Vpp, and their steps shrink gradually (by 0.6 % from 0.9 V to 1.6 V at tt, deck swing) where the model's stay whole up to the clip.
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
-With these left out, the model's gain at 50 kHz reads 0.0004 dB above the transistors' at tt, 0.0026 dB below at ss_cold and 0.0053 dB above at ff_hot (model_agreement 0.0004, 0.0026 and 0.0053 dB; bench model, same run). The earlier gap of 0.039 to 0.059 dB came from the ratio deck, which counted the slow charge of A1's input after each step of V1 into C4, and from the two direct couplings that the model left out (`doc/failures.md`).
+With these left out, the model's gain at 50 kHz differs from the transistors' by 0.0027, 0.0030 and 0.0061 dB at tt, ss_cold and ff_hot (model_agreement, bench model, CI run, op-amps, bias and test mux extracted); with those three on their schematics it read 0.0004 dB above at tt, 0.0026 dB below at ss_cold and 0.0053 dB above at ff_hot (`signoff sim` of bench model, earlier on 2026-12-25). The earlier gap of 0.039 to 0.059 dB came from the ratio deck, which counted the slow charge of A1's input after each step of V1 into C4, and from the two direct couplings that the model left out (`doc/failures.md`).
 
 ## Production test
 
@@ -242,7 +242,7 @@ Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss
 | slowhot: ss, 100 C, 1.60 V | 11.77 ns | 0.850 ns |
 | fast: ff, -40 C, 1.95 V | 15.17 ns | 0.106 ns |
 
-The worst slow corner is slow (ss, -40 C, 1.60 V): at 1.60 V these cells are slower cold than hot. The flow's own worst over its three corners is 11.18 ns of setup and 0.097 ns of hold slack (bench flow, `tclsh flow/run.tcl`, run of 2026-12-25 outside CI). The filter clocks it at 2 MHz, 25 times slower than the constraint.
+The worst slow corner is slow (ss, -40 C, 1.60 V): at 1.60 V these cells are slower cold than hot. The flow's own worst over its three corners is 11.18 ns of setup and 0.097 ns of hold slack (bench flow, CI run of 2026-12-25). The filter clocks it at 2 MHz, 25 times slower than the constraint.
 
 ### Tester procedure
 
@@ -254,7 +254,7 @@ The worst slow corner is slow (ss, -40 C, 1.60 V): at 1.60 V these cells are slo
 6. Pass if integrator 1's ratio is within 1 % of 0.25 (C1/CA = 4/16) and integrator 2's within 1 % of 0.1111 (C2/CB = 4/36). Each output starts at VB (0.6 V) and stays between 0.6 and 0.81 V (integrator 1) and 0.6 and 0.69 V (integrator 2), inside the op-amps' 0.5 to 1.3 V range.
 7. Clocks 32 to 543 run the filter with VOUT on TOUT (closed-loop check). From the rising edge of clock 32 apply a 7.8125 kHz tone of 0.4 V peak about SG, and from the rising edge of clock 384 a 50 kHz tone of 0.4 V peak, each through the generator's 1 kOhm. Read VIN and TOUT 2 ns before the falling edges of clocks 128 to 383 (256 reads, one coherent period, after 96 clocks to settle) and of clocks 464 to 543 (80 reads, two periods, after 80 clocks). VOUT is held through P1, so these reads give TOUT the whole of P1 to settle. Each gain is the magnitude of the tone's bin of the discrete Fourier transform of TOUT's reads over that of VIN's (bin 1 of 256, bin 2 of 80). Pass if the gain at 7.8125 kHz lies within -0.111 to +0.094 dB and that at 50 kHz within -3.136 to -2.910 dB: the transistors' span over tt, ss_cold and ff_hot, widened by 0.1 dB on each side. At clock 544 the filter returns to mode 00 and BUSY falls.
 
-On the transistors, with the sequencer in the loop (its RTL in Icarus through ngspice's d_cosim, its outputs through bridges with 1 ns edges and 1 kOhm into the mode pins, bench step), the steps read at these instants are given in the table of figures above; on the model with the sequencer, 0.25002 and 0.11105 (+0.01 % and -0.06 %, bench logic, model at tt).
+On the transistors, with the sequencer in the loop (its RTL in Icarus through ngspice's d_cosim, its outputs through bridges with 1 ns edges and 1 kOhm into the mode pins, bench step), the steps read at these instants are given in the table of figures above; on the model with the sequencer, 0.25002 and 0.11114 (+0.01 % and +0.03 %, bench logic, model at its tt defaults).
 
 The closed-loop check on the transistors (`make closed-loop`, record `doc/records/closed_loop.txt`, sequencer in the loop, extracted array, other blocks on their schematics, run of 2026-12-25) reads:
 
@@ -263,5 +263,5 @@ The closed-loop check on the transistors (`make closed-loop`, record `doc/record
 | 7.8125 kHz | -0.0075 dB | -0.0056 dB | -0.0108 dB | -0.111 to +0.094 dB |
 | 50 kHz | -3.0206 dB | -3.0104 dB | -3.0364 dB | -3.136 to -2.910 dB |
 
-The model with the sequencer reads -0.0096 dB and -3.0180 dB (bench logic, model at its tt parameters), inside the pass limits.
+The model with the sequencer reads -0.0075 dB and -3.0167 dB (bench logic, model at its tt defaults), inside the pass limits.
 
