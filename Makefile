@@ -38,7 +38,7 @@ build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
 
-build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds: build/layout/%.gds: layout/%.tcl build/netlist/%.spice
+build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds: build/layout/%.gds: layout/%.tcl layout/draw.tcl build/netlist/%.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/$*.tcl"; exit 1; }

@@ -1,0 +1,110 @@
+# Drawing procedures shared by layout/ota.tcl and layout/bias.tcl, which source this file from the
+# checkout's top (make layout runs Magic there).
+
+proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc draw_rect {layer x0 y0 x1 y1} {
+    box [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
+        [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
+    paint $layer
+}
+
+proc draw_square {layer x y half} { draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+# A via stack between two metals at one point, each metal padded to 0.6 um.
+proc via_stack {x y from to} {
+    set metals {m1 m2 m3 m4}
+    set vias {via1 via2 via3}
+    for {set level [expr {$from - 1}]} {$level < $to} {incr level} {
+        draw_square [lindex $metals $level] $x $y 0.3
+        if {$level < $to - 1} { draw_square [lindex $vias $level] $x $y 0.2 }
+    }
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    draw_rect $layer $x0 $y0 $x1 $y1
+    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    label $name c $layer
+    port make
+}
+
+# One transistor from the kit's generator (w is one finger's width), its left edge at x and its
+# centre at height y.
+# Diffusion columns alternate drain (even) and source (odd) from the left; every finger has
+# a gate contact at the top or the bottom or both, 0.205 um beyond the diffusion.
+proc mos {name kind w l nf x y} {
+    box [on_grid $x]um 0 [on_grid $x]um 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf guard 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set height [expr {($ury - $lly) / 200.0}]
+    move to [on_grid $x]um [on_grid [expr {$y - $height / 2.0}]]um
+    select clear
+    set pitch [expr {max($l, 0.19) + 0.29}]
+    set centre [expr {$x + ($urx - $llx) / 400.0}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend columns [expr {$centre + ($k - $nf / 2.0) * $pitch}] }
+    return [dict create columns $columns y $y half [expr {$w / 2.0}] right [expr {$x + ($urx - $llx) / 200.0}]]
+}
+
+# A row of transistors left to right with a gap between their boxes.
+proc mos_row {items x y gap} {
+    set row {}
+    foreach item $items {
+        lassign $item name kind w l nf
+        set device [mos $name $kind $w $l $nf $x $y]
+        dict set row $name $device
+        set x [expr {[dict get $device right] + $gap}]
+    }
+    return $row
+}
+
+proc columns {device parity} {
+    set picked {}
+    set index 0
+    foreach x [dict get $device columns] {
+        if {$index % 2 == $parity} { lappend picked $x }
+        incr index
+    }
+    return $picked
+}
+proc drains {device} { return [columns $device 0] }
+proc sources {device} { return [columns $device 1] }
+proc first_column {device} { return [lindex [dict get $device columns] 0] }
+proc last_column {device} { return [lindex [dict get $device columns] end] }
+
+# A diffusion column onto a metal2 bar at height y.
+proc column_via {x y} {
+    draw_rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    draw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc bar {x0 x1 y} { draw_rect m2 [expr {min($x0, $x1) - 0.3}] [expr {$y - 0.2}] [expr {max($x0, $x1) + 0.3}] [expr {$y + 0.2}] }
+
+# The gate contacts of a device on one side (1 top, -1 bottom) joined in metal1 from x0 to x1,
+# widened outwards to 0.6 um for vias; returns the strap's centre height.
+proc gate_strap {device side x0 x1} {
+    set half [dict get $device half]
+    set y [dict get $device y]
+    set inner [expr {$y + $side * ($half + 0.205)}]
+    set outer [expr {$y + $side * ($half + 0.805)}]
+    draw_rect m1 $x0 $inner $x1 $outer
+    return [expr {($inner + $outer) / 2.0}]
+}
+
+# A tap ring of the kit's guard-ring drawing (li and metal1 on contacts) centred on a box; the
+# metal1 stops short of the corners, where the sides' contacts would crowd.
+proc tap_ring {type x0 y0 x1 y1} {
+    if {$type eq "n"} {
+        set kinds {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set kinds {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set parameters [dict merge $sky130::ruleset $kinds {viagb 90 viagt 90 viagl 90 viagr 90 full_metal 1}]
+    box [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um \
+        [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um
+    sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] $parameters
+    # The kit's ring sets its box as the cell's fixed bounding box, which the GDS would carry
+    # as a boundary shape and LVS would take for the cell's area; it is taken off again.
+    property FIXED_BBOX {}
+}
+
