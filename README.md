@@ -144,7 +144,7 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 
 ### The drawn op-amp and bias
 
-`layout/ota.tcl` draws the op-amp in Magic from its schematic netlist; the kit's transistor and resistor generators draw the devices, and the script places them, draws the MIM units, tap rings and straps, and wires them by hand. The tail MT and the second-stage source M5 are 26 units of the bias's diode device (64/1 um in eight 8 um fingers) in two rows on one VDD n-well, MT's six in the middle of the rows, with a two-finger dummy tied to VDD at each row end. The input pair is a cross-coupled quad (M1 M2 over M2 M1, each half 300/0.18 um in 15 fingers) with two-finger dummies at the row ends, in its own n-well tied to the sources. The mirror is drawn M3 M4 M4 M3 with one-finger dummies tied to VSS, and M6's twelve fingers sit between dummies, in one VSS tap ring. Rz is the middle of three res_high_po stripes whose outer two are tied to VSS, and Cc is its four 25 um MIM units on one bottom plate (OUT). INN leaves the pair at the left edge, away from OUT on the right. `layout/bias.tcl` draws MB between two-finger dummies in its n-well and RI between dummy stripes. The op-amp's GDS bounds 178 um by 97 um and the bias's 44 um by 20 um; In `signoff run` of `signoff/ota.toml` and `signoff/bias.toml` on 2026-12-25, Magic's and KLayout's DRC find no error, netgen matches both, and the extraction adds 1.84 pF of wiring to each op-amp (225 fF of it in parallel with Cc, 107 fF from stage1 to the pair's well) and 63 fF to the bias. With both op-amps and the bias extracted, THD is -83.9 dB at worst (ss_cold) and the start-up 7.2 us at worst (ss_cold), as with their schematics; the nominal phase margins fall by 1 to 2 degrees, to 71.1 and 70.7 degrees at ff_hot (bench loop, outside CI).
+`layout/ota.tcl` draws the op-amp in Magic from its schematic netlist; the kit's transistor and resistor generators draw the devices, and the script places them, draws the MIM units, tap rings and straps, and wires them by hand. The tail MT and the second-stage source M5 are 26 units of the bias's diode device (64/1 um in eight 8 um fingers) in two rows on one VDD n-well, MT's six in the middle of the rows, with a two-finger dummy tied to VDD at each row end. The input pair is a cross-coupled quad (M1 M2 over M2 M1, each half 300/0.18 um in 15 fingers) with two-finger dummies at the row ends, in its own n-well tied to the sources. The mirror is drawn M3 M4 M4 M3 with one-finger dummies tied to VSS, and M6's twelve fingers sit between dummies, in one VSS tap ring. Rz is the middle of three res_high_po stripes whose outer two are tied to VSS, and Cc is its four 25 um MIM units on one bottom plate (OUT). INN leaves the pair at the left edge, away from OUT on the right. `layout/bias.tcl` draws MB between two-finger dummies in its n-well and RI between dummy stripes. The op-amp's GDS bounds 178 um by 97 um and the bias's 44 um by 20 um. In `signoff run` of `signoff/ota.toml` and `signoff/bias.toml` on 2026-12-25, Magic's and KLayout's DRC find no error, netgen matches both, and the extraction adds 1.84 pF of wiring to each op-amp (225 fF of it in parallel with Cc, 107 fF from stage1 to the pair's well) and 63 fF to the bias. With both op-amps, the bias and the test mux extracted, THD is -83.4 dB at worst (ss_cold, -83.8 dB with their schematics) and the start-up 7.25 us at worst (ss_cold, 7.2 us), and the nominal phase margins fall by 1 to 2 degrees, to 70.9 and 70.8 degrees at ff_hot (bench loop_states; CI run).
 
 ![op-amp layout](doc/ota_layout.png)
 
@@ -167,10 +167,13 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 | `doc/records/droop.txt` | `make droop` | the held outputs' droop at a 500 kHz clock, ff_hot |
 | `doc/records/fast_mode.txt` | `make fast-mode` | a 4 MHz clock with IREF at 10 and 20 uA, three corners |
 | `doc/records/feedthrough.txt` | `make feedthrough` | VIN to VOUT with the clock held, three corners |
+| `doc/records/closed_loop.txt` | `make closed-loop` | the tester's third window on the transistors with the sequencer in the loop: gain at 7.8125 and 50 kHz, three corners |
+| `doc/records/vin_window.txt` | `make vin-window` | the share of a VIN step that C1 takes by the step's time about CLK's rise, three corners |
+| `doc/records/schematic_vs_extracted.txt` | `make extraction-compare` | each row's figure with every block on its schematic and with the drawn blocks extracted, nominal, three corners |
 | `doc/records/model_response.txt` | `make model-response` | the model's gain from 1 kHz to 995 kHz at each corner's parameters |
 | `doc/records/thd_spectrum_ss_cold.txt` | `make thd-spectrum` | the THD bench's spectrum at ss_cold |
 
-The last two, and the datasheet's curves (`make plots`, gnuplot), read the run folders of the last `make test`. The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
+`make model-response`, `make thd-spectrum` and the datasheet's curves (`make plots`, gnuplot) read the run folders of the last `make test`. Records made before the op-amps, bias and test mux were drawn (each says its run) were not all rerun with them extracted. The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
 
 ## Use
 

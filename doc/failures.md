@@ -95,3 +95,5 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 ## Integration of the drawn blocks
 
 - **The drawn op-amp made every filter bench six times slower.** Magic extracts each finger as a device of its own: the op-amp's 311 fingers against the schematic's 7 devices with nf, 622 devices in the filter's two op-amps. The step bench at tt took 202 s of ngspice CPU against 33 s. The drawn op-amp, bias and test mux are now simulated from Magic's extraction with each group of parallel fingers (same model, gate, bulk, drain and source nets, W and L) merged into one device with nf, the junction areas and perimeters summed on their nets, and every extracted capacitance kept (`make extract`, `tools/merge_fingers.tcl`, set as each cell's `extracted` netlist, which signoff's pex check matches to the schematic). The step bench at tt then took 35 s and gave step errors of -0.00093 % and 0.00275 % against -0.00080 % and 0.00270 % from Magic's netlist as extracted.
+- **The stability samples' states went stale when the op-amps were drawn.** The states sampled under mismatch had been chosen with the op-amps on their schematics. With them extracted, bench loop_states found three of A2's states within 3 degrees of its worst at ff_hot (P2 in modes 00 and 01 under IRST, and P2 in mode 01 without it) and one at ss_cold (P1 in mode 00 under IRST) that the list left out, and row phase_margin_subset_2 failed with 3 (`signoff sim signoff/kulna_biquad.toml loop_states` at each corner, 2026-12-25). The loop deck's list now holds those states too, seven for A2 in all; the row reads 0 at every corner.
+- **A deck's CPU-time line needed ROOT in the model bench.** Each deck's control block ends by running `$ROOT/tools/ngspice_cpu.sh`, and ngspice takes ROOT from the environment; signoff sets it for its own decks, but the model bench runs its decks itself, and ngspice stopped with "ROOT: no such variable". `tcl/model.tcl` now sets ROOT to the checkout's top before it runs them.
