@@ -33,7 +33,7 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds
 
-build/layout/sc_array.gds: layout/sc_array.tcl build/netlist/sc_array.spice
+build/layout/sc_array.gds: layout/sc_array.tcl layout/draw.tcl build/netlist/sc_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }

@@ -6,29 +6,12 @@ set netlist build/netlist/bias.spice
 set gds build/layout/bias.gds
 
 # SCHEMATIC
-set cell ""
-set stream [open $netlist]
-foreach line [split [read $stream] \n] {
-    set words [regexp -all -inline {\S+} $line]
-    switch -glob -- [lindex $words 0] {
-        .subckt { set cell [lindex $words 1] }
-        X* {
-            if {$cell ne "bias"} { continue }
-            set name [string range [lindex $words 0] 1 end]
-            foreach key {W L nf} {
-                if {[regexp "\\m$key=(\[0-9.\]+)" $line -> value]} { dict set sizes $name $key $value }
-            }
-        }
-    }
-}
-close $stream
-proc size {device key} { return [dict get $::sizes $device $key] }
-proc finger {device} { return [expr {[size $device W] / [size $device nf]}] }
+source layout/draw.tcl
+set sizes [read_sizes $netlist bias]
 
 # DRAWING
-# The shared procedures: grid, rectangles, via stacks, ports, the kit's transistors in rows,
-# diffusion columns, gate straps and tap rings.
-source layout/draw.tcl
+# The shared procedures of layout/draw.tcl: grid, rectangles, via stacks, ports, the kit's
+# transistors in rows, diffusion columns, gate straps and tap rings.
 
 drc off
 load bias

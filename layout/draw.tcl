@@ -1,5 +1,32 @@
-# Drawing procedures shared by layout/ota.tcl and layout/bias.tcl, which source this file from the
-# checkout's top (make layout runs Magic there).
+# Procedures shared by the layout scripts (layout/sc_array.tcl, ota.tcl, bias.tcl and testmux.tcl),
+# which source this file from the checkout's top (make layout runs Magic there).
+
+# SCHEMATIC
+# The W, L and nf of each device X<name> of one cell in a netlist, as a dictionary by <name>.
+proc read_sizes {netlist cell} {
+    set sizes {}
+    set current ""
+    set stream [open $netlist]
+    foreach line [split [read $stream] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt { set current [lindex $words 1] }
+            X* {
+                if {$current ne $cell} { continue }
+                set name [string range [lindex $words 0] 1 end]
+                foreach key {W L nf} {
+                    if {[regexp "\\m$key=(\[0-9.\]+)" $line -> value]} { dict set sizes $name $key $value }
+                }
+            }
+        }
+    }
+    close $stream
+    return $sizes
+}
+proc size {device key} { return [dict get $::sizes $device $key] }
+proc finger {device} { return [expr {[size $device W] / [size $device nf]}] }
+
+# DRAWING
 
 proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 

@@ -8,24 +8,8 @@ set gds build/layout/ota.gds
 # SCHEMATIC
 # Widths, lengths and finger counts come from the schematic netlist; the layout divides them
 # into the units below and stops if they no longer divide.
-set cell ""
-set stream [open $netlist]
-foreach line [split [read $stream] \n] {
-    set words [regexp -all -inline {\S+} $line]
-    switch -glob -- [lindex $words 0] {
-        .subckt { set cell [lindex $words 1] }
-        X* {
-            if {$cell ne "ota"} { continue }
-            set name [string range [lindex $words 0] 1 end]
-            foreach key {W L nf} {
-                if {[regexp "\\m$key=(\[0-9.\]+)" $line -> value]} { dict set sizes $name $key $value }
-            }
-        }
-    }
-}
-close $stream
-proc size {device key} { return [dict get $::sizes $device $key] }
-proc finger {device} { return [expr {[size $device W] / [size $device nf]}] }
+source layout/draw.tcl
+set sizes [read_sizes $netlist ota]
 foreach {device parts} {MT 6 M5 20 M1 2 M2 2 M3 2 M4 2 M6 1} {
     if {[size $device nf] % $parts} { error "ota: $device has [size $device nf] fingers, not $parts equal parts" }
     dict set units $device [expr {int([size $device nf]) / $parts}]
@@ -34,9 +18,8 @@ if {[finger MT] != [finger M5]} { error "ota: MT and M5 fingers differ: [finger 
 if {[finger M1] != [finger M2] || [finger M3] != [finger M4]} { error "ota: a matched pair has unequal fingers" }
 
 # DRAWING
-# The shared procedures: grid, rectangles, via stacks, ports, the kit's transistors in rows,
-# diffusion columns, gate straps and tap rings.
-source layout/draw.tcl
+# The shared procedures of layout/draw.tcl: grid, rectangles, via stacks, ports, the kit's
+# transistors in rows, diffusion columns, gate straps and tap rings.
 
 drc off
 load ota

@@ -68,31 +68,8 @@ set row_pitch [expr {$plate_side + $row_gap}]
 set track_start [expr {$plate_side + 1.75}]
 
 # DRAWING
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
-
-proc draw_rect {layer x0 y0 x1 y1} {
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    paint $layer
-}
-
-proc draw_square {layer x y half} { draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-# A via via_stack between two metals at one point, each metal padded to 0.6 um.
-proc via_stack {x y from to} {
-    set metals {m1 m2 m3 m4}
-    set vias {via1 via2 via3}
-    for {set level [expr {$from - 1}]} {$level < $to} {incr level} {
-        draw_square [lindex $metals $level] $x $y 0.3
-        if {$level < $to - 1} { draw_square [lindex $vias $level] $x $y 0.2 }
-    }
-}
-
-proc port_label {name layer x0 y0 x1 y1} {
-    draw_rect $layer $x0 $y0 $x1 $y1
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    label $name c $layer
-    port make
-}
+# The shared procedures of layout/draw.tcl: grid, rectangles, via stacks and ports.
+source layout/draw.tcl
 
 drc off
 load sc_array

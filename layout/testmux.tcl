@@ -42,24 +42,8 @@ foreach {resistor nfet pfet} {XR1 XM1 XM2 XR2 XM3 XM4} {
 }
 
 # DRAWING
-proc on_grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
-
-proc draw_rect {layer x0 y0 x1 y1} {
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    paint $layer
-}
-
-proc draw_square {layer x y half} { draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-# A via stack between two metals at one point, each metal padded to 0.6 um.
-proc via_stack {x y from to} {
-    set metals {m1 m2 m3 m4}
-    set vias {via1 via2 via3}
-    for {set level [expr {$from - 1}]} {$level < $to} {incr level} {
-        draw_square [lindex $metals $level] $x $y 0.3
-        if {$level < $to - 1} { draw_square [lindex $vias $level] $x $y 0.2 }
-    }
-}
+# The shared procedures of layout/draw.tcl: grid, rectangles, via stacks and ports.
+source layout/draw.tcl
 
 # A via1 on a 0.23 um source or drain strip, its metal1 widened to hold it.
 proc strip_via {x y} {
@@ -72,13 +56,6 @@ proc strip_via {x y} {
 proc ring_tap {x y x1 y1} {
     draw_square mcon $x $y 0.085
     draw_rect m1 [expr {min($x, $x1) - 0.2}] [expr {min($y, $y1) - 0.2}] [expr {max($x, $x1) + 0.2}] [expr {max($y, $y1) + 0.2}]
-}
-
-proc port_label {name layer x0 y0 x1 y1} {
-    draw_rect $layer $x0 $y0 $x1 $y1
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    label $name c $layer
-    port make
 }
 
 drc off
