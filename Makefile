@@ -259,7 +259,7 @@ closed-loop: netlist layout extract
 # Each row's figure with every block on its schematic and with the drawn blocks extracted, side by
 # side, nominal devices at three corners (about two hours of CPU over both runs; make -j3 runs
 # three benches at once); a move of more than a tenth of a row's margin is marked for its cause.
-ROW_BENCHES := function tone corner50 step startup supply loop noise model
+ROW_BENCHES := function tone corner50 step startup supply loop loop_states noise model tone_1m corner_1m tone_500k corner_500k
 COMPARE := build/compare
 extraction-compare: $(ROW_BENCHES:%=$(COMPARE)/%.extracted.csv)
 	{ echo "# Written by make extraction-compare (tools/side_by_side.tcl) on $$(date -u +%F): signoff sim of the row benches,"; \
