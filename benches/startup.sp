@@ -23,6 +23,8 @@ rirst mode_source irst 1k
 .param maxstep = 40n
 .option klu
 .tran {maxstep} 60.5u 0 {maxstep}
+* Only what the control block writes is kept: saving every node cost the tone bench about 6 per cent of its run at tt.
+.save v(vout)
 .control
 set num_threads=1
 run

@@ -17,6 +17,8 @@ rin vin_source vin 1k
 
 .option klu
 .tran 5n 17.55u 0 5n
+* Only what the control block writes is kept: saving every node cost the tone bench about 6 per cent of its run at tt.
+.save v(tout) v(xdut.v1) v(vout) v(busy)
 .control
 set num_threads=1
 shell iverilog -g2012 -o seq_port.vvp $ROOT/benches/cosim/seq_port.sv $ROOT/rtl/kulna_seq.sv

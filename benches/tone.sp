@@ -14,6 +14,8 @@ rin vin_source vin 1k
 .param maxstep = 10n
 .option klu
 .tran {maxstep} {337 * period} 0 {maxstep}
+* Only what the control block writes is kept: saving every node cost the tone bench about 6 per cent of its run at tt.
+.save v(vout) v(vin_source)
 .control
 set num_threads=1
 run

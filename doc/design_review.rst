@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The unit named for the 72 dB stretch was too small.
      - Low
      - Sampling capacitors of 0.8 pF.
-     - Bench noise (estimate): 68.64 dB at tt, 69.30 dB at ss_cold, 67.92 dB at ff_hot. The 66 dB limit is met; the 72 dB stretch is not (three attempts in ``doc/failures.md``).
+     - Bench noise (estimate), CI run of 2026-12-25 with the array, op-amps, bias and test mux extracted: 69.00 dB at tt, 69.76 dB at ss_cold, 68.25 dB at ff_hot (68.64, 69.30 and 67.92 dB with the op-amps on their schematics, in the CI run before they were drawn). The 66 dB limit is met; the 72 dB stretch is not (three attempts in ``doc/failures.md``).
    * - S1
      - The noise bench had no rule for folding op-amp noise, so a bench that integrated .noise to 50 kHz would pass a design that misses 66 dB.
      - High

@@ -29,6 +29,9 @@ xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
 .include ../../spice/kulna_biquad.spice
 
 .option klu
+* Only what the control block reads and writes is kept: saving every node cost the tone bench about 6 per cent
+* of its run at tt.
+.save v(vout)
 .control
 set num_threads=1
 set wr_singlescale

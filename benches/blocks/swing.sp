@@ -31,6 +31,9 @@ rirst irst_source irst 1k
 
 .option klu
 .tran 5n 106u 0 5n
+* Only what the control block reads and writes is kept: saving every node cost the tone bench about 6 per cent
+* of its run at tt.
+.save v(xdut.v1) v(vout) v(vin_source)
 .control
 set num_threads=1
 run
