@@ -263,15 +263,22 @@ ROW_BENCHES := function tone corner50 step startup supply loop loop_states noise
 COMPARE := build/compare
 extraction-compare: $(ROW_BENCHES:%=$(COMPARE)/%.extracted.csv)
 	{ echo "# Written by make extraction-compare (tools/side_by_side.tcl) on $$(date -u +%F): signoff sim of the row benches,"; \
-	  echo "# --schematic against the drawn blocks extracted, nominal devices"; \
+	  echo "# --schematic against the drawn blocks extracted, nominal devices. The mismatch rows phase_margin_1 and"; \
+	  echo "# phase_margin_2 give no figure without samples; bench loop_states gives every state's nominal margin"; \
 	  tclsh tools/side_by_side.tcl "signoff/kulna_biquad.limits.toml $(CONFIG)" \
 		"$(ROW_BENCHES:%=$(COMPARE)/%.schematic.csv)" "$(ROW_BENCHES:%=$(COMPARE)/%.extracted.csv)"; } \
 		| tee doc/records/schematic_vs_extracted.txt
 
-# One bench's two runs share its run folder, so they follow each other.
+# One bench's two runs share its run folder, so they follow each other. A row may be missed on
+# the schematic, which the record shows (the stability subset is chosen for the extracted
+# op-amps); any other end of that run, and any miss with the blocks extracted, stops the record.
 $(COMPARE)/%.extracted.csv: netlist layout extract
 	@mkdir -p $(COMPARE)
-	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 --schematic > $(COMPARE)/$*.schematic.log 2>&1
+	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 --schematic > $(COMPARE)/$*.schematic.log 2>&1 \
+		|| { tail -1 $(COMPARE)/$*.schematic.log | grep -q '^Not a sign-off' \
+		&& grep -q '^row .*, missed on the schematic' $(COMPARE)/$*.schematic.log \
+		&& ! grep '^row ' $(COMPARE)/$*.schematic.log | grep -qv ', \(met\|missed\) on the schematic'; } \
+		|| { tail -5 $(COMPARE)/$*.schematic.log; exit 1; }
 	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $(COMPARE)/$*.schematic.csv
 	signoff sim $(CONFIG) $* --corner tt,ss_cold,ff_hot --samples 0 > $(COMPARE)/$*.extracted.log 2>&1
 	cp build/signoff/kulna_biquad.sim.$*/spec/values.csv $@
