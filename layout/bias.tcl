@@ -62,25 +62,8 @@ via_stack $vbp_x $vbp_y 2 3
 # with both heads on VSS, in a tap ring that is the cell's only substrate tap.
 set ri_x [expr {$vbp_x + 7.0}]
 set ri_y $row_y
-box [on_grid [expr {$ri_x - 5.0}]]um 0 [on_grid [expr {$ri_x - 5.0}]]um 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 RI w [size RI W] l [size RI L] nx 3 guard 0
-select cell RI
-lassign [box values] llx lly urx ury
-set ri_width [expr {($urx - $llx) / 200.0}]
-set ri_half [expr {($ury - $lly) / 400.0}]
-move to [on_grid [expr {$ri_x - $ri_width / 2.0}]]um [on_grid [expr {$ri_y - $ri_half}]]um
-select clear
-set head [expr {$ri_half - 1.08}]
-set stripe [expr {$ri_width / 2.0 - 0.705}]
-set ring_half [expr {$stripe + 3.0}]
-foreach side {-1 1} {
-    foreach end {-1 1} {
-        draw_rect m1 [expr {$ri_x + $side * $stripe}] [expr {$ri_y + $end * $head - 0.2}] \
-            [expr {$ri_x + $side * $ring_half}] [expr {$ri_y + $end * $head + 0.2}]
-    }
-}
+lassign [striped_resistor RI $ri_x $ri_y] ri_half head ring_half
 set ri_bottom [expr {$ri_y - $ri_half - 2.5}]
-tap_ring p [expr {$ri_x - $ring_half}] $ri_bottom [expr {$ri_x + $ring_half}] [expr {$ri_y + $ri_half + 2.5}]
 set vss_rail [expr {$ring_bottom - 3.0}]
 draw_rect m1 [expr {$ri_x - 0.3}] $vss_rail [expr {$ri_x + 0.3}] [expr {$ri_bottom + 0.15}]
 via_stack $ri_x $vss_rail 1 3

@@ -135,3 +135,29 @@ proc tap_ring {type x0 y0 x1 y1} {
     property FIXED_BBOX {}
 }
 
+
+# A res_high_po device of three equal stripes centred on (x, y): the middle stripe is the
+# device and the outer two are dummies, so its edges see the same neighbours on both sides.
+# The dummies' heads are strapped in metal1 to a p tap ring around all three, which ties them to
+# VSS. Returns the device's half height, its heads' offset from y and the ring's half width.
+proc striped_resistor {name x y} {
+    box [on_grid [expr {$x - 5.0}]]um 0 [on_grid [expr {$x - 5.0}]]um 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w [size $name W] l [size $name L] nx 3 guard 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set width [expr {($urx - $llx) / 200.0}]
+    set half [expr {($ury - $lly) / 400.0}]
+    move to [on_grid [expr {$x - $width / 2.0}]]um [on_grid [expr {$y - $half}]]um
+    select clear
+    set head [expr {$half - 1.08}]
+    set stripe [expr {$width / 2.0 - 0.705}]
+    set ring_half [expr {$stripe + 3.0}]
+    foreach side {-1 1} {
+        foreach end {-1 1} {
+            draw_rect m1 [expr {$x + $side * $stripe}] [expr {$y + $end * $head - 0.2}] \
+                [expr {$x + $side * $ring_half}] [expr {$y + $end * $head + 0.2}]
+        }
+    }
+    tap_ring p [expr {$x - $ring_half}] [expr {$y - $half - 2.5}] [expr {$x + $ring_half}] [expr {$y + $half + 2.5}]
+    return [list $half $head $ring_half]
+}

@@ -286,24 +286,7 @@ via_stack 40.0 1.0 1 3
 # neighbours on both sides; the outer two are dummies with both heads on VSS, in a tap ring.
 set rz_x [expr {$n_out + 6.5}]
 set rz_y 40.0
-box [on_grid [expr {$rz_x - 5.0}]]um 0 [on_grid [expr {$rz_x - 5.0}]]um 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 RZ w [size RZ W] l [size RZ L] nx 3 guard 0
-select cell RZ
-lassign [box values] llx lly urx ury
-set rz_width [expr {($urx - $llx) / 200.0}]
-set rz_half [expr {($ury - $lly) / 400.0}]
-move to [on_grid [expr {$rz_x - $rz_width / 2.0}]]um [on_grid [expr {$rz_y - $rz_half}]]um
-select clear
-set head [expr {$rz_half - 1.08}]
-set stripe [expr {$rz_width / 2.0 - 0.705}]
-set ring_half [expr {$stripe + 3.0}]
-foreach side {-1 1} {
-    foreach end {-1 1} {
-        draw_rect m1 [expr {$rz_x + $side * $stripe}] [expr {$rz_y + $end * $head - 0.2}] \
-            [expr {$rz_x + $side * $ring_half}] [expr {$rz_y + $end * $head + 0.2}]
-    }
-}
-tap_ring p [expr {$rz_x - $ring_half}] [expr {$rz_y - $rz_half - 2.5}] [expr {$rz_x + $ring_half}] [expr {$rz_y + $rz_half + 2.5}]
+lassign [striped_resistor RZ $rz_x $rz_y] rz_half head ring_half
 draw_rect m1 [expr {$rz_x - 0.3}] 1.0 [expr {$rz_x + 0.3}] [expr {$rz_y - $rz_half - 2.35}]
 via_stack $rz_x 1.0 1 3
 via_stack $rz_x [expr {$rz_y + $head}] 1 4
