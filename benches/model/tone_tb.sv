@@ -15,28 +15,9 @@ module tone_tb;
     localparam real PI = 3.14159265358979;
     localparam real SG = 0.9;
 
-    real vin, vout, tout;
-    logic clk = 1'b0;
-    logic irst = 1'b1;
+    real vin;
 
-    kulna_biquad #(
-        `KULNA_PARAMETERS
-    ) dut (
-        .VIN(vin), .SG(SG), .VB(0.6), .CLK(clk), .MODE1(1'b0), .MODE0(1'b0), .IRST(irst),
-        .VOUT(vout), .TOUT(tout)
-    );
-
-    // CLOCK
-    // 2 MHz, first rising edge at 250 ns as on the transistor benches
-    initial begin
-        #250;
-        forever begin
-            clk = 1'b1;
-            #250;
-            clk = 1'b0;
-            #250;
-        end
-    end
+    `include "harness.svh"
 
     function automatic real source(input real time_ns);
         return SG + AMPLITUDE * $sin(2.0 * PI * FREQUENCY * time_ns * 1.0e-9);
@@ -47,21 +28,8 @@ module tone_tb;
         #(SOURCE_STEP);
     end
 
-    // RECORD
-    // A row 2 ns before each rising edge, the transistor benches' sampling instant.
-    integer record;
-    string path;
     initial begin
-        if (!$value$plusargs("table=%s", path)) begin
-            $display("Error: no +table=PATH");
-            $finish;
-        end
-        record = $fopen(path, "w");
-        if (record == 0) begin
-            $display("Error: cannot write %s", path);
-            $finish;
-        end
-        $fdisplay(record, "time v(vout) v(vin_source)");
+        open_table();
         #2000 irst = 1'b0;
     end
 
