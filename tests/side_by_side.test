@@ -19,6 +19,20 @@ test sbs-table-1 {a move of 0.03 dB on a 0.2 dB margin needs a cause; 1 dB on 20
     list [string match "*15.00  cause needed" [lindex $lines 1]] [string match "*5.00  " [lindex $lines 2]]
 } -result {1 1}
 
+test sbs-corners-1 {the corners a row names} -body {
+    ::kulna::sbs::corners [file join $here cases sbs_corners.toml]
+} -result {function_tt tt left_out {tt ss_cold}}
+
+test sbs-table-2 {a tt row is not listed at ss_cold; a count at its limit of 0 that did not move needs no cause} -body {
+    set toml [file join $here cases sbs_corners.toml]
+    set lines [::kulna::sbs::table [::kulna::sbs::limits $toml] \
+        [::kulna::sbs::values [file join $here cases sbs_corners_schematic.csv]] \
+        [::kulna::sbs::values [file join $here cases sbs_corners_extracted.csv]] [::kulna::sbs::corners $toml]]
+    list [llength $lines] [lsearch -all -inline -glob $lines {function_tt *ss_cold*}] \
+        [string match "*0.00  " [lsearch -inline -glob $lines {left_out * tt *}]] \
+        [string match "*cause needed" [lsearch -inline -glob $lines {left_out*ss_cold*}]]
+} -result {4 {} 1 1}
+
 test sbs-values-1 {a file that is not signoff's values.csv is refused} -body {
     ::kulna::sbs::values [file join $here cases sbs_limits.toml]
 } -returnCodes error -match glob -result {side_by_side: * values.csv header}

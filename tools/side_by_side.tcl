@@ -7,21 +7,20 @@ package require Tcl 8.6
 
 namespace eval ::kulna::sbs {}
 
-# Limits of each [[spec]] row of the TOML files: a dict name -> {min max}, "" where absent.
-proc ::kulna::sbs::limits {paths} {
-    set result [dict create]
+# The text of each [[spec]] row of the TOML files, from the line after [[spec]] to the next line
+# that opens a table.
+proc ::kulna::sbs::blocks {paths} {
+    set blocks {}
     foreach path $paths {
         set stream [open $path r]
         set text [read $stream]
         close $stream
-        # a [[spec]] line opens a row, and the next line that opens a table ends it
-        set blocks {}
         set block ""
         set open 0
         foreach line [split $text \n] {
             if {[string match {\[*} $line]} {
                 if {$open} {
-                    lappend blocks $block
+                    lappend blocks [list $path $block]
                 }
                 set open [expr {$line eq {[[spec]]}}]
                 set block ""
@@ -30,17 +29,40 @@ proc ::kulna::sbs::limits {paths} {
             }
         }
         if {$open} {
-            lappend blocks $block
+            lappend blocks [list $path $block]
         }
-        foreach block $blocks {
-            if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
-                error "side_by_side: a spec row with no name in $path"
-            }
-            set low ""
-            set high ""
-            regexp -line {^min = (\S+)} $block -> low
-            regexp -line {^max = (\S+)} $block -> high
-            dict set result $name [list $low $high]
+    }
+    return $blocks
+}
+
+proc ::kulna::sbs::name {path block} {
+    if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
+        error "side_by_side: a spec row with no name in $path"
+    }
+    return $name
+}
+
+# Limits of each [[spec]] row of the TOML files: a dict name -> {min max}, "" where absent.
+proc ::kulna::sbs::limits {paths} {
+    set result [dict create]
+    foreach item [blocks $paths] {
+        lassign $item path block
+        set low ""
+        set high ""
+        regexp -line {^min = (\S+)} $block -> low
+        regexp -line {^max = (\S+)} $block -> high
+        dict set result [name $path $block] [list $low $high]
+    }
+    return $result
+}
+
+# The corners of each row that names its own: a dict name -> list of corners.
+proc ::kulna::sbs::corners {paths} {
+    set result [dict create]
+    foreach item [blocks $paths] {
+        lassign $item path block
+        if {[regexp -line {^corners = \[(.*)\]} $block -> list]} {
+            dict set result [name $path $block] [regexp -all -inline {[^", ]+} $list]
         }
     }
     return $result
@@ -83,12 +105,16 @@ proc ::kulna::sbs::margin {value bounds} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# Lines of the side-by-side table.
-proc ::kulna::sbs::table {limits schematic extracted} {
+# Lines of the side-by-side table; a row that names its corners is listed at those alone, and a
+# figure that did not move needs no cause, whatever its margin.
+proc ::kulna::sbs::table {limits schematic extracted {corners {}}} {
     set lines [list [format "%-24s %-8s %12s %12s %10s %10s %8s  %s" row corner schematic extracted moved margin moved% note]]
     foreach key [lsort [dict keys $schematic]] {
         lassign $key row corner
         if {![dict exists $limits $row]} {
+            continue
+        }
+        if {[dict exists $corners $row] && [lindex $corner 0] ni [dict get $corners $row]} {
             continue
         }
         set before [dict get $schematic $key]
@@ -99,7 +125,11 @@ proc ::kulna::sbs::table {limits schematic extracted} {
         set after [dict get $extracted $key]
         set margin [margin $before [dict get $limits $row]]
         set moved [expr {$after - $before}]
-        set share [expr {$margin > 0 ? 100.0 * abs($moved) / $margin : inf}]
+        if {$moved == 0} {
+            set share 0.0
+        } else {
+            set share [expr {$margin > 0 ? 100.0 * abs($moved) / $margin : inf}]
+        }
         set note [expr {$share > 10.0 ? "cause needed" : ""}]
         lappend lines [format "%-24s %-8s %12.6g %12.6g %10.3g %10.4g %8.2f  %s" $row $corner $before $after $moved $margin $share $note]
     }
@@ -114,7 +144,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv limit_files schematic_files extracted_files
     if {[catch {
         set lines [::kulna::sbs::table [::kulna::sbs::limits $limit_files] \
-            [::kulna::sbs::values $schematic_files] [::kulna::sbs::values $extracted_files]]
+            [::kulna::sbs::values $schematic_files] [::kulna::sbs::values $extracted_files] \
+            [::kulna::sbs::corners $limit_files]]
     } message]} {
         puts stderr "Error: $message"
         exit 1
