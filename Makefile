@@ -145,7 +145,7 @@ model-response:
 
 # Each integrator's settling over its output range at the largest input step, three corners.
 settle-swing: netlist layout extract
-	{ echo "# Written by make settle-swing on $$(date -u +%F): signoff sim of settle_int1 and settle_int2, extracted array"; \
+	{ echo "# Written by make settle-swing on $$(date -u +%F): signoff sim of settle_int1 and settle_int2, array, op-amps, bias and test mux extracted"; \
 	  signoff sim $(CONFIG) settle_int1 --corner tt,ss_cold,ff_hot; \
 	  signoff sim $(CONFIG) settle_int2 --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/settle_swing.txt
 
@@ -193,7 +193,7 @@ MODE_BENCHES := corner_1m tone_1m corner_500k tone_500k
 modes: netlist layout extract
 	signoff sim $(CONFIG) $(MODE_BENCHES) noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
 		--out build/signoff/modes > build/modes.log 2>&1
-	{ echo "# Written by make modes on $$(date -u +%F) (tcl/records.tcl): the clock modes' benches, extracted array"; \
+	{ echo "# Written by make modes on $$(date -u +%F) (tcl/records.tcl): the clock modes' benches, array, op-amps, bias and test mux extracted"; \
 	  for bench in corner_1m corner_500k; do echo "== $$bench"; \
 		tclsh tcl/records.tcl build/signoff/modes/spec $$bench gain_db || exit 1; done; \
 	  for bench in tone_1m tone_500k; do echo "== $$bench"; \
@@ -208,7 +208,7 @@ droop: netlist layout extract
 		--at maxstep=2.5e-9,5e-9 -j 2 --out build/signoff/droop > build/droop.log 2>&1
 	signoff sim $(CONFIG) corner50 --corner ff_hot --samples 0 --at maxstep=5e-9 -j 1 \
 		--out build/signoff/droop_2m >> build/droop.log 2>&1
-	{ echo "# Written by make droop on $$(date -u +%F) (tcl/records.tcl): ff_hot, extracted array"; \
+	{ echo "# Written by make droop on $$(date -u +%F) (tcl/records.tcl): ff_hot, array, op-amps, bias and test mux extracted"; \
 	  echo "== droop_500k: gain at 12.5 kHz, and the held outputs' change from 200 ns into the hold to its end"; \
 	  tclsh tcl/records.tcl build/signoff/droop/spec droop_500k gain_db droop_v1_mean_uv droop_v1_worst_uv \
 		droop_v1_slope_ppm droop_v2_mean_uv droop_v2_worst_uv droop_v2_slope_ppm && \
@@ -224,7 +224,7 @@ fast-mode: netlist layout extract
 		--out $(FAST_RUNS)/filter > build/fast_mode.log 2>&1
 	-signoff sim benches/fast_mode.toml settle_int1_4m settle_int2_4m --corner tt,ss_cold,ff_hot --samples 0 \
 		--at scale=0.5 --at bias_current=10e-6,20e-6 -j 2 --out $(FAST_RUNS)/settle >> build/fast_mode.log 2>&1
-	{ echo "# Written by make fast-mode on $$(date -u +%F) (tcl/records.tcl): 4 MHz clock, extracted array"; \
+	{ echo "# Written by make fast-mode on $$(date -u +%F) (tcl/records.tcl): 4 MHz clock, array, op-amps, bias and test mux extracted"; \
 	  echo "== corner_4m: gain at 100 kHz"; tclsh tcl/records.tcl $(FAST_RUNS)/filter/spec corner_4m gain_db; \
 	  echo "== settle_int1_4m: integrator 1's residual against a 1 MHz clock"; \
 	  tclsh tcl/records.tcl $(FAST_RUNS)/settle/spec settle_int1_4m residual_pct residual_worst_pct out_low out_high; \
@@ -246,14 +246,14 @@ count-search:
 
 # VIN to VOUT past the sampling, through the drawn array's couplings, at three corners.
 feedthrough: netlist layout extract
-	{ echo "# Written by make feedthrough on $$(date -u +%F): signoff sim of bench feedthrough, extracted array"; \
+	{ echo "# Written by make feedthrough on $$(date -u +%F): signoff sim of bench feedthrough, array, op-amps, bias and test mux extracted"; \
 	  signoff sim $(CONFIG) feedthrough --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/feedthrough.txt
 
 # The tester's third window on the transistors at three corners (sequencer in the loop): gain at
 # 7.8125 kHz over one coherent period and at 50 kHz over two; the logic bench's pass limits for
 # the model come from this record (about 10 CPU minutes a corner).
 closed-loop: netlist layout extract
-	{ echo "# Written by make closed-loop on $$(date -u +%F): signoff sim of bench closed_loop"; \
+	{ echo "# Written by make closed-loop on $$(date -u +%F): signoff sim of bench closed_loop, array, op-amps, bias and test mux extracted"; \
 	  signoff sim $(CONFIG) closed_loop --corner tt,ss_cold,ff_hot; } 2>&1 | tee doc/records/closed_loop.txt
 
 # Each row's figure with every block on its schematic and with the drawn blocks extracted, side by
@@ -285,7 +285,7 @@ $(COMPARE)/%.extracted.csv: netlist layout extract
 
 # The share of a VIN step that C1 takes, by the step's time about CLK's rise, at three corners.
 vin-window: netlist layout extract
-	{ echo "# Written by make vin-window on $$(date -u +%F): signoff sim of bench vin_window (benches/vin_window.toml), extracted array and test mux"; \
+	{ echo "# Written by make vin-window on $$(date -u +%F): signoff sim of bench vin_window (benches/vin_window.toml), array, op-amps, bias and test mux extracted"; \
 	  for corner in tt ss_cold ff_hot; do signoff sim benches/vin_window.toml vin_window --corner $$corner; done; } \
 		2>&1 | tee doc/records/vin_window.txt
 

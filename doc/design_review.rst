@@ -21,7 +21,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - A1's feedback factor in P1 must include C4, which joins V1 and VG1 throughout P1.
      - Medium
      - Beta1 = (CA + C4) / (CA + C4 + C1 + C3 + Cp), compensated there.
-     - Bench noise measures it as the noise gain from A1's input: beta1 0.661 to 0.673 over the corners with the extracted array, so Cp is about 1.8 units. Bench loop_states, state p1_m00, under the 20 mismatch samples of ``make loop-subset`` at ff_hot: 85.4 degrees or more.
+     - Bench noise measures it as the noise gain from A1's input: beta1 0.659 to 0.672 over the corners with the array, op-amps, bias and test mux extracted (``make extraction-compare``), so Cp is 1.8 to 2.4 units. Bench loop_states, state p1_m00, under the 20 mismatch samples of ``make loop-subset`` at ff_hot: 84.1 degrees or more.
    * - R3
      - The 10 pF tester load hangs on A1 or A2 in modes 01, 10, 11 and under IRST.
      - High
@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The stability bench left out IRST in modes 01, 10 and 11.
      - Medium
      - All sixteen states (four modes, IRST low and high, both phases) in the loop bench. The extracted array's virtual-ground parasitics took the margins to 63.7 and 64.2 degrees at ff_hot, so the op-amp went to a 60 uA tail with Cc 5 pF.
-     - Bench loop, 20 mismatch samples at every corner: worst A1 72.5 degrees (p1, mode 00, IRST high) and A2 71.7 degrees (p2, modes 10 and 11, IRST high), both at ff_hot, above the 65-degree design target. Crossings: 71.5 degrees or more. The samples now run on each op-amp's states within 3 degrees of its worst (three each), and bench loop_states runs all sixteen nominally at each corner and counts any near state left out (rows phase_margin_states and phase_margin_subset). ``make loop-subset`` (record ``doc/records/loop_subset.txt``) runs both benches on the same 20 samples at ff_hot: 72.48 and 71.66 degrees from either, the worst state the same in every sample.
+     - Bench loop, 20 mismatch samples at every corner, array, op-amps, bias and test mux extracted (CI run of 2026-12-25): worst A1 70.5 degrees (p1, mode 00, IRST high) and A2 70.4 degrees (p2, mode 10, IRST high), both at ff_hot, above the 65-degree design target. Crossings: 71.5 degrees or more. The samples now run on each op-amp's states within 3 degrees of its worst at any corner (three for A1 and seven for A2), and bench loop_states runs all sixteen nominally at each corner and counts any near state left out (rows phase_margin_states and phase_margin_subset). ``make loop-subset`` (record ``doc/records/loop_subset.txt``) runs both benches on the same 20 samples at ff_hot, with the blocks extracted: 70.54 and 70.43 degrees from either, the worst state the same in every sample.
    * - T2
      - Signal-side switches held their bodies on one fixed signal node, so junctions went forward while off.
      - High
@@ -171,7 +171,7 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
      - The datasheet did not give the input's timing window.
      - Low
      - The datasheet gives VIN's window about CLK's rise: VIN holds from 80 ns before the rise to 10 ns after. The model reads VIN 5 ns after the rise, inside the window; ``benches/model/pins_tb.sv`` has a case at each end of it.
-     - ``make vin-window``, record ``doc/records/vin_window.txt``, three corners, extracted array and test mux: a step is taken whole (to 0.1 %) from 40 ns before the rise at tt and ff_hot and 80 ns at ss_cold, and left out when it comes 10 ns after (8 ns at ff_hot); half a step is taken at 5.6 to 6.3 ns. Model cases at both ends pass in bench model.
+     - ``make vin-window``, record ``doc/records/vin_window.txt``, three corners, array, op-amps, bias and test mux extracted: a step is taken whole (to 0.1 %) from 40 ns before the rise at tt and ff_hot and 80 ns at ss_cold, and left out when it comes 10 ns after (8 ns at ff_hot); half a step is taken at 5.6 to 6.3 ns. Model cases at both ends pass in bench model.
    * - V6
      - The README's block diagram drew C4 from A2's column, with no switch phases.
      - Low
@@ -186,7 +186,7 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
      - The tester's closed-loop window had no measurement.
      - Medium
      - Tester procedure step 7: a 7.8125 kHz tone from clock 32 and a 50 kHz tone from clock 384, each 0.4 V peak; VIN and TOUT read at the end of P1 over one coherent period (256 clocks) and two periods (80 clocks); gain from the tone's DFT bin. Pass limits are the transistors' span over three corners, widened by 0.1 dB.
-     - ``make closed-loop``, record ``doc/records/closed_loop.txt`` (sequencer in the loop, array extracted, op-amps on their schematics): 7.8125 kHz -0.0075, -0.0056 and -0.0108 dB, 50 kHz -3.0206, -3.0104 and -3.0364 dB at tt, ss_cold and ff_hot. Bench logic on the model at its tt defaults: -0.0075 dB and -3.0167 dB, inside -0.111 to +0.094 dB and -3.136 to -2.910 dB; sequencer_bench counts these two checks.
+     - ``make closed-loop``, record ``doc/records/closed_loop.txt`` (sequencer in the loop, array, op-amps, bias and test mux extracted): 7.8125 kHz -0.0075, -0.0055 and -0.0109 dB, 50 kHz -3.0214, -3.0110 and -3.0374 dB at tt, ss_cold and ff_hot. Bench logic on the model at its tt defaults: -0.0075 dB and -3.0167 dB, inside -0.1109 to +0.0945 dB and -3.1374 to -2.9110 dB; sequencer_bench counts these two checks.
    * - V9
      - The dynamic-range stretch was missed but not listed.
      - Low

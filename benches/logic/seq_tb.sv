@@ -163,13 +163,13 @@ module seq_tb;
     localparam real PI = 3.14159265358979;
     localparam real TONE_PEAK = 0.4;
     localparam real GAIN_GUARD = 0.1;   // dB, half the model_agreement limit
-    // Transistors, extracted array, schematic op-amps (make closed-loop, 2026-12-25):
-    // 7.8125 kHz -0.0075 (tt), -0.0056 (ss_cold), -0.0108 dB (ff_hot);
-    // 50 kHz -3.0206 (tt), -3.0104 (ss_cold), -3.0364 dB (ff_hot).
-    localparam real GAIN_7K8_LOW = -0.0108;  // dB
-    localparam real GAIN_7K8_HIGH = -0.0056;
-    localparam real GAIN_50K_LOW = -3.0364;
-    localparam real GAIN_50K_HIGH = -3.0104;
+    // Transistors with the array, op-amps, bias and test mux extracted (make closed-loop,
+    // 2026-12-25): 7.8125 kHz -0.00752 (tt), -0.00552 (ss_cold), -0.01085 dB (ff_hot);
+    // 50 kHz -3.0214 (tt), -3.0110 (ss_cold), -3.0374 dB (ff_hot); rounded outwards.
+    localparam real GAIN_7K8_LOW = -0.0109;  // dB
+    localparam real GAIN_7K8_HIGH = -0.0055;
+    localparam real GAIN_50K_LOW = -3.0374;
+    localparam real GAIN_50K_HIGH = -3.0110;
     real vin3 [0:255];
     real tout3 [0:255];
     real vin4 [0:79];

@@ -1,23 +1,23 @@
 // The biquad model's parameters as a bench's own, for iverilog's -P at each corner, and the list
 // that passes them to the model; the defaults are the model's (tt).
-parameter real A1_GAIN = 2249.4;
-parameter real A2_GAIN = 2226.6;
-parameter real A1_RESIDUAL = -8.54e-5;
-parameter real A2_RESIDUAL = -2.86e-5;
-parameter real A1_LOW = 0.218;
-parameter real A1_HIGH = 1.649;
-parameter real A2_LOW = 0.192;
-parameter real A2_HIGH = 1.711;
-parameter real C1 = 836.4;
+parameter real A1_GAIN = 2266.5;
+parameter real A2_GAIN = 2240.5;
+parameter real A1_RESIDUAL = -0.00014;
+parameter real A2_RESIDUAL = -5.51e-05;
+parameter real A1_LOW = 0.214;
+parameter real A1_HIGH = 1.647;
+parameter real A2_LOW = 0.190;
+parameter real A2_HIGH = 1.709;
+parameter real C1 = 836.5;
 parameter real C2 = 836.2;
-parameter real C3 = 836.5;
+parameter real C3 = 836.4;
 parameter real C4 = 839.6;
-parameter real CA = 3344.2;
-parameter real CB = 7520.3;
-parameter real CP1 = 428.5;
-parameter real CP2 = 426.5;
-parameter real C_VG1_V2 = 6.98;
-parameter real C_V1_VG2 = 4.58;
+parameter real CA = 3344.3;
+parameter real CB = 7520.4;
+parameter real CP1 = 417.0;
+parameter real CP2 = 415.0;
+parameter real C_VG1_V2 = 6.96;
+parameter real C_V1_VG2 = 4.57;
 
 `define KULNA_PARAMETERS .A1_GAIN(A1_GAIN), .A2_GAIN(A2_GAIN), .A1_RESIDUAL(A1_RESIDUAL), \
     .A2_RESIDUAL(A2_RESIDUAL), .A1_LOW(A1_LOW), .A1_HIGH(A1_HIGH), .A2_LOW(A2_LOW), .A2_HIGH(A2_HIGH), \

@@ -73,9 +73,21 @@ All five configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sign
 
 CI_COST_PARAGRAPH
 
+### Schematic against extracted
+
+`make extraction-compare` (record `doc/records/schematic_vs_extracted.txt`, 2026-12-25) runs each row's bench nominally at the three corners twice: with every block on its schematic (`signoff sim --schematic`), and with the array, op-amps, bias and test mux extracted as in CI. It marks each figure that moved by more than a tenth of the row's margin. The causes below come from the same benches with one block extracted at a time, run outside CI on copies of the configuration that extract that block alone (2026-12-25).
+
+- **Dynamic range, at every clock: up by 0.85 to 1.28 dB.** The extracted capacitance on the virtual grounds lowers each op-amp's feedback factor (beta1 from 0.703 to 0.666 and beta2 from 0.891 to 0.857 at tt, bench noise). With it, the loop's bandwidth falls: A1's crossover in its worst state is 11.35 MHz against 12.15 MHz at tt (bench loop_states). The noise estimate therefore samples less of the op-amps' broadband noise. A1's sampled noise in P1 falls from 152 to 129 uV and A2's from 128 to 113 uV at tt. With one block extracted at a time at tt, the dynamic range rises by 0.62 dB for the array (beta1 0.668), 0.38 dB for the op-amp (beta1 0.701) and 0.07 dB for the test mux.
+- **Phase margins over all sixteen states: down 3.3 to 5.5 degrees.** At ff_hot, A1's worst margin falls from 75.6 to 70.9 degrees. With one block extracted it reads 72.6 degrees for the array, 74.0 for the op-amp and 75.3 for the test mux. A2's falls from 74.1 to 70.8 degrees, and reads 72.1, 72.6 and 74.1 degrees for the same three blocks. The array's wiring and plate capacitance on the op-amps' outputs and virtual grounds takes the larger share, and the op-amp's own layout the rest. Every nominal margin stays above 70 degrees, against the limit of 60.
+- **phase_margin_subset_2 at ss_cold: 1 on the schematic, 0 extracted.** The loop deck's states were chosen with the op-amps extracted (see Clock modes). With every block on its schematic, one more of A2's states comes within 3 degrees of its worst at ss_cold.
+- **step_int2 at ss_cold: from -0.048 % to +0.077 %, 13 % of its margin.** The array alone gives the move: +0.077 % with only the array extracted, against -0.048 % with only the test mux and -0.042 % with only the op-amp. Its extracted capacitance moves the branch ratios by about 0.1 %. Against the drawn counts, C1/CA and C3/CA read -0.112 and -0.142 % on the schematic and -0.013 and -0.042 % extracted at ss_cold (bench model).
+- **thd_stretch at ss_cold: from -85.2 to -83.4 dB.** This is 12 % of the stretch's margin and 7 % of the thd row's. Each block adds distortion, and the array adds the most: THD reads -83.4 dB with only the array extracted, -84.0 dB with only the op-amp and -84.7 dB with only the test mux. The cause within the array was not run down. The thd row keeps 23.4 dB of margin.
+
+Every other figure moved by less than a tenth of its margin; the largest move is gain_50k, by 9.96 % of its margin at ff_hot. The mismatch rows phase_margin_1 and _2 give no figure without samples, so the record leaves them out. Bench loop_states stands for them nominally.
+
 ### Clock modes
 
-The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The figures below are from the CI run above, with the array, op-amps, bias and test mux extracted; `make modes` (record `doc/records/modes.txt`) ran the mode benches earlier on 2026-12-25 with the op-amps, bias and test mux on their schematics, within 0.7 dB of these in THD and 0.5 dB in dynamic range.
+The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The figures below are from the CI run above, with the array, op-amps, bias and test mux extracted; `make modes` (record `doc/records/modes.txt`, 2026-12-25) ran the same benches again outside CI with the same blocks extracted and gave the same figures.
 
 | clock | corner | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -94,13 +106,13 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 
 The gain at 2 MHz is read over two periods of the tone and at the other clocks over one, which moves the 2 MHz figure by 0.0004 dB at tt. The noise estimate changes little with the clock because the sampled white noise folds into the same share of the band at any rate, and only the in-band flicker shrinks with the band.
 
-At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 68 uV at most and 5.3 uV or less on average between 200 ns into their hold phase and its end, with an average that changes sign between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the part that follows the held level cannot be told from each op-amp's settling tail in this run. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0002 dB (`make droop`, record `doc/records/droop.txt`, array extracted, op-amps, bias and test mux on their schematics).
+At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 105 uV at most and 4.1 uV or less on average between 200 ns into their hold phase and its end, with averages that move by a factor of 3 to 27 between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the part that follows the held level cannot be told from each op-amp's settling tail in this run. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0003 dB or less (`make droop`, record `doc/records/droop.txt`, array, op-amps, bias and test mux extracted).
 
-The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With the op-amps on their schematics, the same 20 samples at ff_hot gave 72.48 degrees for A1 and 71.66 degrees for A2 on both the full set of states and the reduced one, with the worst state the same in every sample (`make loop-subset`, record `doc/records/loop_subset.txt`); that record was not rerun with the op-amps extracted, where A2's set grew from three states to seven.
+The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With the array, op-amps, bias and test mux extracted, the same 20 samples at ff_hot give 70.54 degrees for A1 and 70.43 degrees for A2 on both the full set of states and the reduced one, with the worst state the same in every sample: A1 in P1 in mode 00 under IRST, and A2 in P2 in mode 10 under IRST (`make loop-subset`, record `doc/records/loop_subset.txt`, 2026-12-25).
 
 Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`). A tone bench's THD is the figure that moves first, most at ss_cold, so the tone benches run a second ladder there. They keep 10 ns at 2 MHz and 1 MHz, where 20 ns moves THD at ss_cold by 7.5 and 3.0 dB against tenths of the margin of 2.3 and 3.0 dB, and 20 ns at 500 kHz. corner50, function, startup and supply keep the largest step tried, 40 ns (80 ns for the corner at 500 kHz); at ss_cold and ff_hot their figures at 40 ns lie within 0.002 dB (gain), 0.004 dB (selectivity) and 0.05 us (start-up) of the CI run's at 5 ns (`signoff sim` of those benches at both corners, 2026-12-25). The step bench keeps its 5 ns, outside this check, and the edges bench, whose edge times no row judges, its 0.1 ns.
 
-A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, array extracted, op-amps, bias and test mux on their schematics). The gain at 100 kHz stays within the corner's limits, -3.000 to -3.030 dB at 10 uA and -3.014 to -3.045 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.11 to 0.33 % on average (0.41 % at worst, ff_hot), against 0.01 % or less at 2 MHz, and integrator 2 by 0.09 to 0.15 %. At 20 uA the shortfall is 0.05 to 0.07 % and 0.03 % (0.094 % at worst), but the supply current is 1.03 to 1.06 mA, over the 1 mA limit, against 0.52 to 0.54 mA at 10 uA. No row covers this clock.
+A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, array, op-amps, bias and test mux extracted). The gain at 100 kHz stays within the corner's limits, -3.004 to -3.030 dB at 10 uA and -3.017 to -3.046 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.15 to 0.39 % on average (0.54 % at worst, ff_hot), against 0.013 to 0.014 % at 2 MHz (bench model, the same method against a clock at half the rate), and integrator 2 by 0.10 to 0.17 %. At 20 uA the shortfall is 0.06 to 0.09 % (0.14 % at worst) and 0.03 % (0.09 % at worst), but the supply current is 1.04 to 1.07 mA, over the 1 mA limit, against 0.53 to 0.54 mA at 10 uA. No row covers this clock.
 
 ### The model
 
@@ -236,7 +248,7 @@ VOUT is valid at the end of P2 (the clock's rising edge) and held through P1.
 
 The first row is drawn: 68 units of 9.85 um (200.0 fF at tt). C4/CA cannot come nearer its target of 0.2488 than 1/4 within 120 units, which leaves about 0.4 % of combined error in f0 and Q. `tools/gen_sc_array.tcl` writes `cells/sc_array.sch` from that row.
 
-The drawn array has about 360 fF on each virtual ground, and bench ratios finds 427 to 439 fF with the op-amps' inputs and the wires (bench model in the CI run, extracted array, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
+The drawn array has about 360 fF on each virtual ground, and bench ratios finds 410 to 431 fF with the op-amps' inputs and the wires (bench model in the CI run, array, op-amps, bias and test mux extracted, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
 
 ## Layout of the project
 

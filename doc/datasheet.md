@@ -2,7 +2,7 @@
 
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
 
-Every figure is given with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array` as drawn in Magic and extracted, with the op-amps, bias, clock generator, mode logic and test mux on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`).
+Every figure is given with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array`, the op-amps `ota`, their bias `bias` and the test mux `testmux` as drawn in Magic and extracted (the last three with parallel fingers merged, `make extract`), with the clock generator and mode logic on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`).
 
 ## Views
 
@@ -99,9 +99,9 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 
 The output noise to the corner is 97.0, 89.1 and 105.8 uV at 500 kHz and 98.6, 90.4 and 107.5 uV at 1 MHz against 100.4, 92.0 and 109.4 uV at 2 MHz (tt, ss_cold, ff_hot; bench noise, CI run): the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band. `make modes` (record `doc/records/modes.txt`) ran the same benches earlier on 2026-12-25 with the op-amps, bias and test mux on their schematics.
 
-At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 68 uV at most between 200 ns into their hold phase and its end, and by 5.3 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, array extracted, op-amps, bias and test mux on their schematics). The average changes sign between the two steps, so the leakage through the off switches is below what the transient resolves, about 5 uV over 0.8 us. The part that follows the held level is -81 to -88 ppm per volt on V1 and +118 to +148 ppm per volt on VOUT at both steps; this run cannot tell leakage from the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1). Either way, the gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0350 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (read over one and two periods of the tone), so the longer holds move the gain at the corner by 0.0002 dB or less.
+At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 105 uV at most between 200 ns into their hold phase and its end, and by 4.1 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, array, op-amps, bias and test mux extracted). The average moves by a factor of 3 on V1 and 27 on VOUT between the two steps, so the leakage through the off switches is below what the transient resolves, about 4 uV over 0.8 us. The part that follows the held level is -171 to -174 ppm per volt on V1 and +240 to +270 ppm per volt on VOUT at both steps; this run cannot tell leakage from the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1). Either way, the gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (read over one and two periods of the tone), so the longer holds move the gain at the corner by 0.0003 dB or less.
 
-A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.000 to -3.030 dB, but each integrator falls 0.09 to 0.33 % short of its settled step (`make fast-mode`, record `doc/records/fast_mode.txt`, array extracted, op-amps, bias and test mux on their schematics); 20 uA brings that under 0.1 % at 1.03 to 1.06 mA of supply current, over the 1 mA limit.
+A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.004 to -3.030 dB, but each integrator falls 0.10 to 0.39 % short of its settled step on average (`make fast-mode`, record `doc/records/fast_mode.txt`, array, op-amps, bias and test mux extracted); 20 uA brings that to 0.09 % or less at 1.04 to 1.07 mA of supply current, over the 1 mA limit.
 
 ## Typical curves
 
@@ -157,13 +157,13 @@ The model reports bad logic instead of running on: an unknown (x or z) CLK, MODE
 
 C1 samples VIN as its switches open at the end of P2, about 6 ns after CLK's rising edge starts: half of a VIN step that comes 5.6 to 6.3 ns after the start of the edge is taken (ff_hot to tt, read between the offsets below). From a 1 kOhm source, a step is taken whole, to 0.1 % of the step, when it comes 40 ns or more before the rise at tt and ff_hot, and 80 ns at ss_cold, and the old level is kept whole when VIN changes 10 ns or more after the rise (8 ns at ff_hot). VIN must therefore hold its level from 80 ns before CLK's rise to 10 ns after it. The model reads VIN 5 ns after the rise, inside that window, so a VIN that holds through it gives the same sample on the model and on the transistors; the model's pin bench has a case at each end (a change 80 ns before a rise is taken on that rise, one 10 ns after a rise on the next). A change inside the window is taken in part on the transistors and wholly on one clock or the other on the model. The tester procedure's VIN edges come on CLK's falling edges, 250 ns clear of it.
 
-Share of a 200 mV VIN step that C1 takes on a clock, by the step's time from the start of CLK's rising edge (`make vin-window`, record `doc/records/vin_window.txt`, bench vin_window, array and test mux extracted; each VIN edge's own coupling onto VG1, 0.2 to 0.26 % of the step, taken out):
+Share of a 200 mV VIN step that C1 takes on a clock, by the step's time from the start of CLK's rising edge (`make vin-window`, record `doc/records/vin_window.txt`, bench vin_window, array, op-amps, bias and test mux extracted; each VIN edge's own coupling onto VG1, 0.2 to 0.26 % of the step, taken out):
 
 | step at | -80 ns | -40 ns | -20 ns | -10 ns | -3 ns | 0 | +4 ns | +6 ns | +8 ns | +10 ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0002 | 0.9997 | 0.9988 | 0.9966 | 0.9802 | 0.9635 | 0.7793 | 0.5776 | 0.0430 | 0.0000 |
-| ss_cold | 1.0001 | 0.9982 | 0.9828 | 0.9424 | 0.8632 | 0.7987 | 0.6301 | 0.4801 | 0.2973 | 0.0005 |
-| ff_hot | 1.0005 | 1.0000 | 0.9989 | 0.9977 | 0.9862 | 0.9796 | 0.8168 | 0.4029 | 0.0000 | 0.0003 |
+| tt | 1.0002 | 0.9997 | 0.9987 | 0.9969 | 0.9813 | 0.9635 | 0.7792 | 0.5774 | 0.0429 | 0.0000 |
+| ss_cold | 1.0001 | 0.9982 | 0.9830 | 0.9430 | 0.8642 | 0.7987 | 0.6738 | 0.4807 | 0.2973 | 0.0005 |
+| ff_hot | 1.0003 | 0.9997 | 0.9985 | 0.9975 | 0.9867 | 0.9796 | 0.8166 | 0.4028 | 0.0001 | 0.0000 |
 
 ## The model
 
@@ -252,16 +252,16 @@ The worst slow corner is slow (ss, -40 C, 1.60 V): at 1.60 V these cells are slo
 4. Integrator 2 (clocks 16 to 31). On the rising edge of clock 20 set VIN to SG + 200 mV, on that of clock 24 to SG - 200 mV, and on that of clock 28 back to SG. C2 samples VIN at the end of P1 in this mode. Read TOUT 2 ns before the falling edges of clocks 20 to 28 (r0 to r8), the end of integrator 2's hold phase.
 5. For each integrator compute D+ = (r4 - r0)/4 and D- = (r8 - r4)/4, the mean steps of the two halves, and the step per clock (D+ - D-)/2, which cancels offset and charge injection. The ratio is the step over 200 mV.
 6. Pass if integrator 1's ratio is within 1 % of 0.25 (C1/CA = 4/16) and integrator 2's within 1 % of 0.1111 (C2/CB = 4/36). Each output starts at VB (0.6 V) and stays between 0.6 and 0.81 V (integrator 1) and 0.6 and 0.69 V (integrator 2), inside the op-amps' 0.5 to 1.3 V range.
-7. Clocks 32 to 543 run the filter with VOUT on TOUT (closed-loop check). From the rising edge of clock 32 apply a 7.8125 kHz tone of 0.4 V peak about SG, and from the rising edge of clock 384 a 50 kHz tone of 0.4 V peak, each through the generator's 1 kOhm. Read VIN and TOUT 2 ns before the falling edges of clocks 128 to 383 (256 reads, one coherent period, after 96 clocks to settle) and of clocks 464 to 543 (80 reads, two periods, after 80 clocks). VOUT is held through P1, so these reads give TOUT the whole of P1 to settle. Each gain is the magnitude of the tone's bin of the discrete Fourier transform of TOUT's reads over that of VIN's (bin 1 of 256, bin 2 of 80). Pass if the gain at 7.8125 kHz lies within -0.111 to +0.094 dB and that at 50 kHz within -3.136 to -2.910 dB: the transistors' span over tt, ss_cold and ff_hot, widened by 0.1 dB on each side. At clock 544 the filter returns to mode 00 and BUSY falls.
+7. Clocks 32 to 543 run the filter with VOUT on TOUT (closed-loop check). From the rising edge of clock 32 apply a 7.8125 kHz tone of 0.4 V peak about SG, and from the rising edge of clock 384 a 50 kHz tone of 0.4 V peak, each through the generator's 1 kOhm. Read VIN and TOUT 2 ns before the falling edges of clocks 128 to 383 (256 reads, one coherent period, after 96 clocks to settle) and of clocks 464 to 543 (80 reads, two periods, after 80 clocks). VOUT is held through P1, so these reads give TOUT the whole of P1 to settle. Each gain is the magnitude of the tone's bin of the discrete Fourier transform of TOUT's reads over that of VIN's (bin 1 of 256, bin 2 of 80). Pass if the gain at 7.8125 kHz lies within -0.1109 to +0.0945 dB and that at 50 kHz within -3.1374 to -2.9110 dB: the transistors' span over tt, ss_cold and ff_hot, widened by 0.1 dB on each side. At clock 544 the filter returns to mode 00 and BUSY falls.
 
 On the transistors, with the sequencer in the loop (its RTL in Icarus through ngspice's d_cosim, its outputs through bridges with 1 ns edges and 1 kOhm into the mode pins, bench step), the steps read at these instants are given in the table of figures above; on the model with the sequencer, 0.25002 and 0.11114 (+0.01 % and +0.03 %, bench logic, model at its tt defaults).
 
-The closed-loop check on the transistors (`make closed-loop`, record `doc/records/closed_loop.txt`, sequencer in the loop, extracted array, other blocks on their schematics, run of 2026-12-25) reads:
+The closed-loop check on the transistors (`make closed-loop`, record `doc/records/closed_loop.txt`, sequencer in the loop, array, op-amps, bias and test mux extracted, clock generator and mode logic on their schematics, run of 2026-12-25) reads:
 
 | tone | tt | ss_cold | ff_hot | pass |
 |---|---|---|---|---|
-| 7.8125 kHz | -0.0075 dB | -0.0056 dB | -0.0108 dB | -0.111 to +0.094 dB |
-| 50 kHz | -3.0206 dB | -3.0104 dB | -3.0364 dB | -3.136 to -2.910 dB |
+| 7.8125 kHz | -0.0075 dB | -0.0055 dB | -0.0109 dB | -0.1109 to +0.0945 dB |
+| 50 kHz | -3.0214 dB | -3.0110 dB | -3.0374 dB | -3.1374 to -2.9110 dB |
 
 The model with the sequencer reads -0.0075 dB and -3.0167 dB (bench logic, model at its tt defaults), inside the pass limits.
 
