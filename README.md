@@ -71,7 +71,29 @@ All five configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sign
 - a missing via that leaves the bias diode's gate open (`tests/faults/layout_diode_open.patch`), by LVS in `signoff/bias.toml`;
 - TOUT's metal2 bar cut short between each leg's nfet and pfet of the test mux (`tests/faults/testmux_tout_open.patch`), by LVS in `signoff/testmux.toml`.
 
-CI_COST_PARAGRAPH
+### CI's cost
+
+One `.ci/run` on a clean clone of commit e6eea8f, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), took 7139.7 s of user and 89.6 s of system time. That is 120.5 CPU minutes, with 19:00 minutes of wall time. The aim for CI on 8 cores is 90 CPU minutes and 20 minutes of wall time. The wall time meets it; the CPU time misses it by 30.5 minutes. Each bench prints its own CPU time (`cpu_s`, from ngspice through `tools/ngspice_cpu.sh`, or from the command bench itself). Their sums over the run's folders, in CPU seconds:
+
+| part | benches (CPU s) | total |
+|---|---|---|
+| `signoff/kulna_biquad.toml`, its benches | model 1224, loop 844 (60 runs), tone_500k 626, tone_1m 610, tone 593, function 312, corner50 248, corner_500k 181, corner_1m 176, startup 155, step 131, noise 128 (three clocks), loop_states 111, flow 84, supply 18, logic under 1 | 5441 s (90.7 min) |
+| its planted faults | loop_phase_swap (corner50) 228, array_ca_short (step) 129, seq_irst_early (logic) under 1 | 357 s (6.0 min) |
+| the four block configurations | ota (tone) 600, sc_array (corner50) 240, bias (startup) 156, testmux (step) 130 | 1126 s (18.8 min) |
+| the rest | netlists, layout, extraction, DRC, LVS, tcltest and signoff's own work, by difference | 305 s (5.1 min) |
+
+The block configurations rerun the filter's benches on the same extracted views, because signoff reuses nothing between configurations. The filter's benches alone are as large as the aim.
+
+Cuts already made:
+- The planted model fault now aims at gain_50k, not the model bench.
+- The stability samples run on the worst states only.
+- Each transient's maximum step comes from a convergence check (`make step-check`).
+- The drawn blocks' parallel fingers are merged.
+- The configurations run side by side.
+- Each deck saves only the vectors it reads.
+
+What remains is mostly the cost of each clock edge (about 0.3 s of CPU and 100 time points per clock in the whole filter), the block configurations, the mode tones and the model bench. `doc/failures.md` gives the levers tried and not taken.
+
 
 ### Schematic against extracted
 
@@ -248,7 +270,7 @@ VOUT is valid at the end of P2 (the clock's rising edge) and held through P1.
 
 The first row is drawn: 68 units of 9.85 um (200.0 fF at tt). C4/CA cannot come nearer its target of 0.2488 than 1/4 within 120 units, which leaves about 0.4 % of combined error in f0 and Q. `tools/gen_sc_array.tcl` writes `cells/sc_array.sch` from that row.
 
-The drawn array has about 360 fF on each virtual ground, and bench ratios finds 410 to 431 fF with the op-amps' inputs and the wires (bench model in the CI run, array, op-amps, bias and test mux extracted, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
+The drawn array has about 360 fF on each virtual ground, and bench ratios finds 406 to 431 fF with the op-amps' inputs and the wires (bench model in the CI run, array, op-amps, bias and test mux extracted, three corners), against the 60 fF above. At 360 and at 440 fF the drawn counts give f0 +0.310 % and Q -0.248 % (record `doc/records/count_search_parasitic.txt`). The search's first row then becomes 6, 7, 6, 7, 28 and 54 units of 133.5 fF, at 0.394 % of combined error against the drawn set's 0.397 %. The two differ by 0.003 %, far below what the transistor benches resolve, so the drawn counts stay.
 
 ## Layout of the project
 

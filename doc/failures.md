@@ -97,3 +97,12 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **The drawn op-amp made every filter bench six times slower.** Magic extracts each finger as a device of its own: the op-amp's 311 fingers against the schematic's 7 devices with nf, 622 devices in the filter's two op-amps. The step bench at tt took 202 s of ngspice CPU against 33 s. The drawn op-amp, bias and test mux are now simulated from Magic's extraction with each group of parallel fingers (same model, gate, bulk, drain and source nets, W and L) merged into one device with nf, the junction areas and perimeters summed on their nets, and every extracted capacitance kept (`make extract`, `tools/merge_fingers.tcl`, set as each cell's `extracted` netlist, which signoff's pex check matches to the schematic). The step bench at tt then took 35 s and gave step errors of -0.00093 % and 0.00275 % against -0.00080 % and 0.00270 % from Magic's netlist as extracted.
 - **The stability samples' states went stale when the op-amps were drawn.** The states sampled under mismatch had been chosen with the op-amps on their schematics. With them extracted, bench loop_states found three of A2's states within 3 degrees of its worst at ff_hot (P2 in modes 00 and 01 under IRST, and P2 in mode 01 without it) and one at ss_cold (P1 in mode 00 under IRST) that the list left out, and row phase_margin_subset_2 failed with 3 (`signoff sim signoff/kulna_biquad.toml loop_states` at each corner, 2026-12-25). The loop deck's list now holds those states too, seven for A2 in all; the row reads 0 at every corner.
 - **A deck's CPU-time line needed ROOT in the model bench.** Each deck's control block ends by running `$ROOT/tools/ngspice_cpu.sh`, and ngspice takes ROOT from the environment; signoff sets it for its own decks, but the model bench runs its decks itself, and ngspice stopped with "ROOT: no such variable". `tcl/model.tcl` now sets ROOT to the checkout's top before it runs them.
+
+## CI's cost
+
+- **CI over its aim of 90 CPU minutes.** The clean-clone `.ci/run` of e6eea8f took 120.5 CPU minutes (user and system) and 19:00 minutes of wall time on 8 cores (`/usr/bin/time -v`, 2026-12-25). The aim is 90 CPU minutes and 20 minutes of wall time. The filter's own benches take 90.7 minutes of it. The four block configurations rerun four of those benches on the same extracted views for 18.8 minutes, and the planted faults take 6.0 minutes (README, CI's cost). Not met. Three levers were tried at one corner outside CI and not taken:
+  - **The tone bench's truncation tolerance.** The tone bench ran at ss_cold with trtol 28: 152 s against 205 s, with THD -82.18 dB against -83.47 dB at the finest step. With trtol 14 it took 269 s for -83.02 dB. The figure does not move steadily with the setting, so the default stays.
+  - **The swing deck's maximum step.** In the model bench, 10 and 20 ns took 112 and 111 s against 121 s at 5 ns, with the same figures. The gain is too small to take.
+  - **The stability bench's operating points.** `ac dec 10`, KLU and `noopiter` made no difference. The operating point dominates: at tt it takes 547 Newton iterations through dynamic gmin stepping, 0.33 s of each 0.45 s AC analysis. A `.nodeset` of every top-level node, written by `wrnodev` from one state's operating point, brought it to 7 iterations and 0.09 s. It was not taken, for two reasons. A node set picks among the latch states of the clock generator and the mode logic. Every state's margin would then have to be compared at three corners. It would save about 5 CPU minutes, which leaves the aim missed.
+
+  Reaching 90 minutes takes more than these levers. Each clock edge costs about 0.3 s of CPU and 100 time points in the whole filter, and the locked rows need the block configurations to rerun their benches.
