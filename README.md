@@ -73,16 +73,20 @@ All five configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sign
 
 ### CI's cost
 
-One `.ci/run` on a clean clone of commit e6eea8f, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), took 7139.7 s of user and 89.6 s of system time. That is 120.5 CPU minutes, with 19:00 minutes of wall time. The aim for CI on 8 cores is 90 CPU minutes and 20 minutes of wall time. The wall time meets it; the CPU time misses it by 30.5 minutes. Each bench prints its own CPU time (`cpu_s`, from ngspice through `tools/ngspice_cpu.sh`, or from the command bench itself). Their sums over the run's folders, in CPU seconds:
+One `.ci/run` on a clean clone of commit 106ee8e, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), took 7384.0 s of user and 96.9 s of system time. That is 124.7 CPU minutes, with 20:07 minutes of wall time. The run before it, of e6eea8f, took 120.5 CPU minutes and 19:00 minutes of wall time. It differed only in the 1 MHz tone's maximum step, and that bench took 610 s against 594 s. Runs on this machine therefore spread by about 4 %.
+
+The aim for CI on 8 cores is 90 CPU minutes and 20 minutes of wall time. The CPU time misses it by 31 to 35 minutes. The wall time sits at the limit: 19:00 in one run, 20:07 in the other.
+
+Each bench prints its own CPU time (`cpu_s`, from ngspice through `tools/ngspice_cpu.sh`, or from the command bench itself). Their sums over the last run's folders, in CPU seconds:
 
 | part | benches (CPU s) | total |
 |---|---|---|
-| `signoff/kulna_biquad.toml`, its benches | model 1224, loop 844 (60 runs), tone_500k 626, tone_1m 610, tone 593, function 312, corner50 248, corner_500k 181, corner_1m 176, startup 155, step 131, noise 128 (three clocks), loop_states 111, flow 84, supply 18, logic under 1 | 5441 s (90.7 min) |
-| its planted faults | loop_phase_swap (corner50) 228, array_ca_short (step) 129, seq_irst_early (logic) under 1 | 357 s (6.0 min) |
-| the four block configurations | ota (tone) 600, sc_array (corner50) 240, bias (startup) 156, testmux (step) 130 | 1126 s (18.8 min) |
-| the rest | netlists, layout, extraction, DRC, LVS, tcltest and signoff's own work, by difference | 305 s (5.1 min) |
+| `signoff/kulna_biquad.toml`, its benches | model 1254, loop 804 (60 runs), tone_500k 704, tone_1m 594, tone 572, function 305, corner50 243, corner_1m 221, corner_500k 207, startup 165, step 147, loop_states 135, noise 135 (three clocks), flow 100, supply 23, logic under 1 | 5609 s (93.5 min) |
+| its planted faults | loop_phase_swap (corner50) 276, array_ca_short (step) 166, seq_irst_early (logic) under 1 | 442 s (7.4 min) |
+| the four block configurations | ota (tone) 555, sc_array (corner50) 235, testmux (step) 165, bias (startup) 165 | 1120 s (18.7 min) |
+| the rest | netlists, layout, extraction, DRC, LVS, tcltest and signoff's own work, by difference | 310 s (5.2 min) |
 
-The block configurations rerun the filter's benches on the same extracted views, because signoff reuses nothing between configurations. The filter's benches alone are as large as the aim.
+The block configurations rerun the filter's benches on the same extracted views, because signoff reuses nothing between configurations. The filter's benches alone take more than the aim.
 
 Cuts already made:
 - The planted model fault now aims at gain_50k, not the model bench.
@@ -93,7 +97,6 @@ Cuts already made:
 - Each deck saves only the vectors it reads.
 
 What remains is mostly the cost of each clock edge (about 0.3 s of CPU and 100 time points per clock in the whole filter), the block configurations, the mode tones and the model bench. `doc/failures.md` gives the levers tried and not taken.
-
 
 ### Schematic against extracted
 
@@ -120,7 +123,7 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB |
-| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -93.2 dB | -88.6 dB | -90.5 dB | at most -60 dB |
+| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -91.9 dB | -88.4 dB | -89.8 dB | at most -60 dB |
 | 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -94.3 dB | -92.5 dB | -89.8 dB | at most -60 dB |
 | 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB |
 | 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 69.16 dB | 69.90 dB | 68.41 dB | at least 66 dB |

@@ -91,7 +91,7 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, CI run, extracted |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, CI run, extracted |
 | 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -93.2 dB | -88.6 dB | -90.5 dB | at most -60 dB | tone_1m, CI run, extracted |
+| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -91.9 dB | -88.4 dB | -89.8 dB | at most -60 dB | tone_1m, CI run, extracted |
 | 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -94.3 dB | -92.5 dB | -89.8 dB | at most -60 dB | tone_500k, CI run, extracted |
 | 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB | noise, CI run, extracted |
 | 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.16 dB | 69.90 dB | 68.41 dB | at least 66 dB | noise, CI run, extracted |

@@ -100,7 +100,11 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 
 ## CI's cost
 
-- **CI over its aim of 90 CPU minutes.** The clean-clone `.ci/run` of e6eea8f took 120.5 CPU minutes (user and system) and 19:00 minutes of wall time on 8 cores (`/usr/bin/time -v`, 2026-12-25). The aim is 90 CPU minutes and 20 minutes of wall time. The filter's own benches take 90.7 minutes of it. The four block configurations rerun four of those benches on the same extracted views for 18.8 minutes, and the planted faults take 6.0 minutes (README, CI's cost). Not met. Three levers were tried at one corner outside CI and not taken:
+- **CI over its aim of 90 CPU minutes.** The aim is 90 CPU minutes and 20 minutes of wall time on 8 cores. Two clean-clone runs were measured with `/usr/bin/time -v` on 2026-12-25:
+  - e6eea8f: 120.5 CPU minutes (user and system), 19:00 minutes of wall time;
+  - 106ee8e: 124.7 CPU minutes, 20:07 minutes of wall time.
+
+  In the second run the filter's own benches take 93.5 minutes. The four block configurations rerun four of those benches on the same extracted views for 18.7 minutes, and the planted faults take 7.4 minutes (README, CI's cost). The 1 MHz tone's larger step, kept by the rerun step check, saved 16 s, which is within the runs' spread. Not met. Three levers were tried at one corner outside CI and not taken:
   - **The tone bench's truncation tolerance.** The tone bench ran at ss_cold with trtol 28: 152 s against 205 s, with THD -82.18 dB against -83.47 dB at the finest step. With trtol 14 it took 269 s for -83.02 dB. The figure does not move steadily with the setting, so the default stays.
   - **The swing deck's maximum step.** In the model bench, 10 and 20 ns took 112 and 111 s against 121 s at 5 ns, with the same figures. The gain is too small to take.
   - **The stability bench's operating points.** `ac dec 10`, KLU and `noopiter` made no difference. The operating point dominates: at tt it takes 547 Newton iterations through dynamic gmin stepping, 0.33 s of each 0.45 s AC analysis. A `.nodeset` of every top-level node, written by `wrnodev` from one state's operating point, brought it to 7 iterations and 0.09 s. It was not taken, for two reasons. A node set picks among the latch states of the clock generator and the mode logic. Every state's margin would then have to be compared at three corners. It would save about 5 CPU minutes, which leaves the aim missed.
