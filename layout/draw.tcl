@@ -135,7 +135,6 @@ proc tap_ring {type x0 y0 x1 y1} {
     property FIXED_BBOX {}
 }
 
-
 # A res_high_po device of three equal stripes centred on (x, y): the middle stripe is the
 # device and the outer two are dummies, so its edges see the same neighbours on both sides.
 # The dummies' heads are strapped in metal1 to a p tap ring around all three, which ties them to
