@@ -75,7 +75,7 @@ All five configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sign
 
 One `.ci/run` on a clean clone of commit 106ee8e, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), took 7384.0 s of user and 96.9 s of system time. That is 124.7 CPU minutes, with 20:07 minutes of wall time. The run before it, of e6eea8f, took 120.5 CPU minutes and 19:00 minutes of wall time. It differed only in the 1 MHz tone's maximum step, and that bench took 610 s against 594 s. Runs on this machine therefore spread by about 4 %.
 
-The aim for CI on 8 cores is 90 CPU minutes and 20 minutes of wall time. The CPU time misses it by 31 to 35 minutes. The wall time sits at the limit: 19:00 in one run, 20:07 in the other.
+The aim for CI on 8 cores is 90 CPU minutes and 20 minutes of wall time. The CPU time misses it by 31 to 35 minutes. The wall time sits at the limit: 19:00 in one run, 20:07 in the other. On a 2-core machine, where CI has 120 minutes, about 0.65 times the 8-core CPU minutes gives an estimate of 81 minutes of wall time. That ratio comes from the earlier run pinned to 2 cores (106.8 minutes for 164 CPU minutes); no 2-core run was made of this commit.
 
 Each bench prints its own CPU time (`cpu_s`, from ngspice through `tools/ngspice_cpu.sh`, or from the command bench itself). Their sums over the last run's folders, in CPU seconds:
 

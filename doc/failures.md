@@ -98,6 +98,9 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **The stability samples' states went stale when the op-amps were drawn.** The states sampled under mismatch had been chosen with the op-amps on their schematics. With them extracted, bench loop_states found three of A2's states within 3 degrees of its worst at ff_hot (P2 in modes 00 and 01 under IRST, and P2 in mode 01 without it) and one at ss_cold (P1 in mode 00 under IRST) that the list left out, and row phase_margin_subset_2 failed with 3 (`signoff sim signoff/kulna_biquad.toml loop_states` at each corner, 2026-12-25). The loop deck's list now holds those states too, seven for A2 in all; the row reads 0 at every corner.
 - **A deck's CPU-time line needed ROOT in the model bench.** Each deck's control block ends by running `$ROOT/tools/ngspice_cpu.sh`, and ngspice takes ROOT from the environment; signoff sets it for its own decks, but the model bench runs its decks itself, and ngspice stopped with "ROOT: no such variable". `tcl/model.tcl` now sets ROOT to the checkout's top before it runs them.
 
+- **The schematic-against-extracted record stopped on a row missed on the schematic.** `signoff sim --schematic` exits non-zero when a row is missed. On the schematic, phase_margin_subset_2 reads 1 at ss_cold, because the stability subset is chosen for the extracted op-amps. make therefore stopped the record after half its benches. The rule now accepts that run's exit only when its last line is signoff's "Not a sign-off" and every row line reads met or missed on the schematic. Any other end stops the record, as does any miss with the blocks extracted.
+- **Two record targets rebuilt one extraction at once.** `make loop-subset` and `make closed-loop`, started together after a layout script changed, both remade the op-amp's extraction. signoff refused the second ("another run is using build/signoff/extract.extract.ota"), and loop-subset failed. The merged netlists were compared equal to those of an earlier run, and loop-subset was run again alone. Record targets that share `netlist layout extract` are run after one `make extract`.
+
 ## CI's cost
 
 - **CI over its aim of 90 CPU minutes.** The aim is 90 CPU minutes and 20 minutes of wall time on 8 cores. Two clean-clone runs were measured with `/usr/bin/time -v` on 2026-12-25:
