@@ -59,7 +59,8 @@ via_stack $vbp_x $vbp_y 2 3
 
 # RI
 # The reference resistor is the middle of three equal stripes; the outer two are dummies
-# with both heads on VSS, in a tap ring that is the cell's only substrate tap.
+# with both heads on VSS, in a VSS tap ring (striped_resistor), the cell's only p tap; MB's ring
+# above taps its n-well.
 set ri_x [expr {$vbp_x + 7.0}]
 set ri_y $row_y
 lassign [striped_resistor RI $ri_x $ri_y] ri_half head ring_half

@@ -212,7 +212,13 @@ via_stack 31.0 [track_y common] 3 4
 # MIRROR AND SECOND STAGE
 # M3 and M4 interdigitated as M3 M4 M4 M3 (a common centroid for the mirror's ratio, which
 # sets the offset) with a one-finger dummy tied to VSS at each end; M6 below, its twelve
-# fingers between dummies. All sit in one VSS tap ring, the cell's only substrate tap.
+# fingers between dummies. All sit in one VSS tap ring; Rz's dummy stripes sit in a VSS ring of
+# their own (striped_resistor), the cell's other substrate tap.
+# No further p+ ring is drawn between the pair's n-well and this ring: this ring's own p+ side,
+# tied to VSS, already faces the pair's well across the gap, where a second ring would sit, and
+# the pair's well carries the pair's sources, a common-mode node. The 12 fF from INN to the mirror
+# bar that the extraction finds is wiring capacitance between metal layers, which a diffusion
+# ring in the substrate does not cut (Magic extracts capacitance only, no substrate resistance).
 set mirror_w [finger M3]
 set stage_w [finger M6]
 set nmos [mos_row [list [list DN1 nfet_01v8 $mirror_w [size M3 L] 1] [list M3_1 nfet_01v8 $mirror_w [size M3 L] [dict get $units M3]] \

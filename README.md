@@ -226,7 +226,7 @@ The tests (tcltest, then `signoff run` on each configuration in `signoff/`), as 
 make test
 ```
 
-Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs `signoff/kulna_biquad.toml` and then `signoff/sc_array.toml`, and each ends on its own verdict line; CI then prints the open items of `signoff/pending`. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, make and gnuplot. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox) and checks that the rest is there.
+Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs the tcltest cases (`tests/all.tcl`), then `signoff run` on every configuration in `signoff/` (the `*.toml` files other than the locked `*.limits.toml`): `signoff/kulna_biquad.toml` in the background beside the block configurations, which run one after another. Each ends on its own verdict line, and the logs are printed in order once all have ended; CI then prints the open items of `signoff/pending`. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, make and gnuplot. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox) and checks that the rest is there.
 
 `make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array, the op-amp, the bias and the test mux into `build/layout/`, `make extract` writes the last three's extractions with parallel fingers merged into `build/extracted/` (the netlists the configurations simulate), and `make layout-png` renews their pictures with KLayout's Python module (`$PYTHON_EXE`).
 
