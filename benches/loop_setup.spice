@@ -39,3 +39,12 @@ rdc1 load1 vg1 1g
 idc1 vg1 0 {(level - 0.6) * 1n}
 rdc2 load2 vg2 1g
 idc2 vg2 0 {(level - 0.6) * 1n}
+
+* STARTING GUESS
+* Each op-amp holds its virtual ground at VB in every state, so the operating point's Newton
+* iteration starts there. Without it each state's operating point took 547 iterations of gmin
+* stepping at tt, with it 40; a node set moves only the start, and every state's margin read the
+* same at three corners (doc/records/loop_nodeset.txt). No node of the clock generator or the
+* mode logic is set.
+.nodeset v(vg1)=0.6 v(vg2)=0.6
+

@@ -55,6 +55,23 @@ proc function {options} {
     say selectivity_db [selectivity_db $input $output $low $high]
 }
 
+# A blocker near the clock, fclk - fold, read where it folds: VOUT and the source sampled once a
+# clock as the ADC samples VOUT, each on the bin of the fold frequency over the record. The
+# source's own samples alias to the same bin with the source's amplitude, so their ratio is the
+# blocker's gain into the channel. The fold comes from the row's or run's setting (SIGNOFF_FOLD)
+# where there is one, else from -fold.
+proc alias {options} {
+    lassign [records $options alias.txt] input output
+    set fold [expr {[info exists ::env(SIGNOFF_FOLD)] ? $::env(SIGNOFF_FOLD) : [option $options fold]}]
+    set cycles [expr {$fold * [option $options count] * [option $options period]}]
+    set bin [expr {int(round($cycles))}]
+    if {$bin < 1 || abs($cycles - $bin) > 1e-6} {
+        error "figures: a fold of $fold Hz makes $cycles cycles over the record, not a whole number"
+    }
+    say fold_khz [expr {$fold / 1e3}]
+    say gain_db [gain_db $input $output $bin]
+}
+
 # With -hold, the droop of each held output as well: V1 through P2 and VOUT through P1, from
 # -hold after the phase starts to 2 ns before it ends, in uV. The slope is the droop per volt of
 # the held output from signal ground, least squares, in ppm.
@@ -241,8 +258,8 @@ proc settle {options} {
 
 set bench [lindex $argv 0]
 set options [lrange $argv 1 end]
-if {$bench ni {tone function corner50 step closed_loop startup supply loop settle} || [llength $options] % 2} {
-    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|step|closed_loop|startup|supply|loop|settle ?-option value ...?"
+if {$bench ni {tone function corner50 alias step closed_loop startup supply loop settle} || [llength $options] % 2} {
+    puts stderr "usage: tclsh tcl/figures.tcl tone|function|corner50|alias|step|closed_loop|startup|supply|loop|settle ?-option value ...?"
     exit 2
 }
 
