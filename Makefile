@@ -43,6 +43,13 @@ build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds: build/layou
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/$*.tcl"; exit 1; }
 
+# The mode logic, every device one finger (signoff simulates Magic's own extraction of it).
+layout: build/layout/modectl.gds
+build/layout/modectl.gds: layout/modectl.tcl layout/draw.tcl build/netlist/modectl.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/modectl.tcl < /dev/null > build/layout/modectl.log 2>&1 || { tail -20 build/layout/modectl.log; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/modectl.tcl"; exit 1; }
+
 # The pictures of the drawn array, op-amp, bias and test mux in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3
 layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds
@@ -50,6 +57,8 @@ layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png 700
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bias.gds doc/bias_layout.png 500
 	$(PYTHON_EXE) tools/layout_png.py build/layout/testmux.gds doc/testmux_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/layout/modectl.gds doc/modectl_layout.png 300
+layout-png: build/layout/modectl.gds
 
 # EXTRACTION
 # Magic's extraction of the drawn op-amp, bias and test mux (signoff extract on

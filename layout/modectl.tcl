@@ -182,10 +182,11 @@ proc join_bar {net y points} {
 # CELLS
 # Each gate or driver as columns from x; its inner nets take the instance's name. Returns its
 # terminals, and the columns' x after it.
-proc draw_cell {instance base x} {
+proc draw_cell {instance base x {inputs {}}} {
     global column_pitch n_join p_join n_top p_bottom
     set cell [instance_type $instance]
     set pins [instance_pins $instance]
+    if {[llength $inputs]} { set pins [list {*}$inputs [lindex $pins end]] }
     set terminals {}
     set next [expr {$x + $column_pitch}]
     switch -- $cell {
@@ -292,12 +293,13 @@ proc draw_row {base cells nets} {
     global p_ring_top n_ring_bottom n_ring_top
     set x $first_column
     set terminals {}
-    foreach instance $cells {
+    foreach item $cells {
+        lassign $item instance inputs
         if {$instance eq "-"} {
             set x [expr {$x + 2 * $::column_pitch}]
             continue
         }
-        lassign [draw_cell $instance $base $x] found x
+        lassign [draw_cell $instance $base $x $inputs] found x
         lappend terminals {*}$found
     }
     foreach terminal $terminals {
@@ -387,34 +389,34 @@ foreach row $decode {
 # largest loads); K1, L2 and the selects (ck_drive2); RA and RB (ck_drive1, the reset switches).
 # Nets: A and the driver's middle node share a level, as B and the pass node do; they never
 # overlap along the row.
+# The gating gates' inputs are written here from the schematic, A then B; LVS checks them.
 set slices {
-    {SEL2 x34 -}
-    {SEL1 x33 x20}
-    {RB x32 x19}
-    {RA x31 x18}
-    {K2 x22 x9}
-    {L2 x26 x13}
-    {K1 x21 x8}
-    {L1 x25 x12}
-    {N1 x29 x16}
-    {T1 x30 x17}
-    {K2E x24 x11}
-    {L2E x28 x15}
-    {K1E x23 x10}
-    {L1E x27 x14}
+    {SEL2 x34 -   -       -}
+    {SEL1 x33 x20 mode1_b MODE0}
+    {RB   x32 x19 IRST    mode01}
+    {RA   x31 x18 IRST    mode10}
+    {K2   x22 x9  P2      VDD}
+    {L2   x26 x13 P2      loop_b}
+    {K1   x21 x8  P1      VDD}
+    {L1   x25 x12 P1      loop}
+    {N1   x29 x16 P1      mode10_b}
+    {T1   x30 x17 P1      mode10}
+    {K2E  x24 x11 P2E     VDD}
+    {L2E  x28 x15 P2E     loop_b}
+    {K1E  x23 x10 P1E     VDD}
+    {L1E  x27 x14 P1E     loop}
 }
 foreach slice $slices {
-    lassign $slice line driver gate
+    lassign $slice line driver gate a b
     lassign [instance_pins $driver] in out out_b
     if {$out ne $line} { error "modectl: $driver drives $out, not $line" }
     set nets [list $in 5 ${driver}_middle 3 ${driver}_pass 4 $out_b 8 $out 1]
     if {$gate eq "-"} {
         set cells [list - $driver]
     } else {
-        lassign [instance_pins $gate] a b y
-        if {$y ne $in} { error "modectl: $gate does not feed $driver" }
-        set cells [list $gate $driver]
+        set cells [list [list $gate [list $a $b]] $driver]
         lappend nets $a 3
+        # an input on VDD is tied to the n ring inside its column
         if {$b ne "VDD"} { lappend nets $b 4 }
     }
     draw_row $base $cells $nets
