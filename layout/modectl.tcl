@@ -267,8 +267,10 @@ proc draw_cell {instance base x {inputs {}}} {
 
 # TRACKS
 # Vertical metal2 tracks left of the rows carry the inputs and the decoded mode lines to every
-# row that takes them; each row reaches a track on metal3.
-set track_names {P1 P2 P1E P2E IRST MODE1 MODE0 mode1_b mode01 mode10 loop loop_b mode10_b}
+# row that takes them; each row reaches a track on metal3. The phases' tracks stand nearest the
+# rows, so that their metal3 runs into the rows are the shortest; the static mode lines and
+# IRST lie further out.
+set track_names {MODE1 MODE0 IRST mode1_b mode01 mode10 mode10_b loop loop_b P2 P1 P2E P1E}
 set track_x0 2.0
 set track_pitch 0.9
 set index 0
@@ -321,6 +323,19 @@ proc draw_row {base cells nets} {
             via2_at [dict get $track_x $net] $y
             dict lappend track_points $net $y
         }
+        if {[dict exists $::inputs $net] && ![dict exists $::labelled $net]} {
+            # an input's first row: on to the left edge, labelled there; a phase's unused
+            # complement beside it on a metal3 stub at a level no line of the row takes
+            lappend xs $::left_edge
+            port_label $net m3 $::left_edge [expr {$y - 0.15}] [expr {$::left_edge + 1.0}] [expr {$y + 0.15}]
+            dict set ::labelled $net 1
+            set complement [dict get $::inputs $net]
+            if {$complement ne ""} {
+                set stub [expr {$base + [level 7]}]
+                m3_line $::left_edge [expr {$::left_edge + 1.0}] $stub
+                port_label $complement m3 $::left_edge [expr {$stub - 0.15}] [expr {$::left_edge + 1.0}] [expr {$stub + 0.15}]
+            }
+        }
         if {[regexp {^[A-Z]} $net] && ![dict exists $track_x $net]} {
             # a switch-control output: on to the right edge, labelled there
             lappend xs $right_edge
@@ -342,29 +357,19 @@ proc draw_row {base cells nets} {
     via1_at $vdd_x $y
 }
 
-# PORT BAND
-# The inputs enter on the left edge, below the rows: the phases from clkgen and the mode pins,
-# each on metal3 to its track. The complementary phases are ports of the schematic that no gate
-# uses; they are labelled on short metal3 stubs.
-set port_names {P1 P1_B P2 P2_B P1E P1E_B P2E P2E_B IRST MODE1 MODE0}
+# INPUTS
+# The inputs enter on the left edge, each in the first row that takes it, on metal3 to its track:
+# the phases from clkgen beside the rows they gate, so each phase's track spans only its own
+# rows, and the mode pins and IRST beside the decode and reset rows. The complementary phases
+# are ports of the schematic that no gate uses; each is labelled beside its phase on a short
+# metal3 stub, connected to nothing.
+set inputs {P1 P1_B P2 P2_B P1E P1E_B P2E P2E_B IRST {} MODE1 {} MODE0 {}}
+set labelled {}
 set base 0.0
-set index 0
-foreach name $port_names {
-    set y [expr {$base + 0.5 + $index * 0.65}]
-    if {[dict exists $track_x $name]} {
-        m3_line $left_edge [dict get $track_x $name] $y
-        via2_at [dict get $track_x $name] $y
-        dict lappend track_points $name $y
-    } else {
-        m3_line $left_edge [expr {$left_edge + 1.0}] $y
-    }
-    port_label $name m3 $left_edge [expr {$y - 0.15}] [expr {$left_edge + 1.0}] [expr {$y + 0.15}]
-    incr index
-}
-set base [expr {0.5 + [llength $port_names] * 0.65 + 1.5}]
+set low $base
 
 # DECODE
-# MODE1 and MODE0 into the mode lines, in three rows above the inputs: mode01 (01, first
+# MODE1 and MODE0 into the mode lines, in the three lowest rows: mode01 (01, first
 # integrator alone), mode10 (10, second alone), loop (00 or 11, the filter closed) and their
 # complements.
 set decode {
@@ -391,10 +396,10 @@ foreach row $decode {
 # overlap along the row.
 # The gating gates' inputs are written here from the schematic, A then B; LVS checks them.
 set slices {
-    {SEL2 x34 -   -       -}
-    {SEL1 x33 x20 mode1_b MODE0}
     {RB   x32 x19 IRST    mode01}
     {RA   x31 x18 IRST    mode10}
+    {SEL1 x33 x20 mode1_b MODE0}
+    {SEL2 x34 -   -       -}
     {K2   x22 x9  P2      VDD}
     {L2   x26 x13 P2      loop_b}
     {K1   x21 x8  P1      VDD}
@@ -432,7 +437,6 @@ dict for {name ys} $track_points {
 
 # SUPPLIES
 # The metal2 straps right of the rows join every ring; VDD and VSS are labelled at their tops.
-set low [expr {0.5 + [llength $port_names] * 0.65 + 1.5}]
 riser VSS $vss_x $low $top
 riser VDD $vdd_x $low $top
 port_label VSS m2 [expr {$vss_x - 0.14}] [expr {$top - 1.0}] [expr {$vss_x + 0.14}] $top
