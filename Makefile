@@ -57,7 +57,7 @@ layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png 700
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bias.gds doc/bias_layout.png 500
 	$(PYTHON_EXE) tools/layout_png.py build/layout/testmux.gds doc/testmux_layout.png 700
-	$(PYTHON_EXE) tools/layout_png.py build/layout/modectl.gds doc/modectl_layout.png 300
+	$(PYTHON_EXE) tools/layout_png.py build/layout/modectl.gds doc/modectl_layout.png 700
 layout-png: build/layout/modectl.gds
 
 # EXTRACTION
