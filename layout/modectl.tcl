@@ -36,7 +36,8 @@ proc instance_pins {name} { return [lindex [dict get $::instances $name] 1] }
 proc sz {cell device key} { return [dict get $::cell_sizes $cell $device $key] }
 
 # DRAWING
-# The shared procedures of layout/draw.tcl: grid, rectangles, via stacks and ports.
+# The shared procedures of layout/draw.tcl: the netlist reader, grid, rectangles, ports and tap
+# rings.
 
 drc off
 load modectl
@@ -49,7 +50,7 @@ box 0 0 0 0
 # 3.2 um, the n ring from 5.4 to 9.5 um, the pfets' bottoms at 6.4 um; joins of two diffusions
 # in metal2 bars below the nfets (0.9 um) and above the pfets (8.75 um). The nets between
 # columns run on metal3 at the levels below, reached from each diffusion or gate by a metal2
-# stub; the metal3 lines may cross any metal2 stub but their own.
+# stub; a metal3 line meets metal2 only at its own vias, and crosses the rest.
 set row_pitch 11.0
 set p_ring_top 4.2
 set n_ring_bottom 5.4
@@ -107,8 +108,8 @@ proc device {name kind w l x y} {
 # COLUMNS
 # A column is a pfet over an nfet. Each of its four diffusions names its net; a gate is either
 # shared (one net on both devices) or, in a driver's last column, the pfet's on VSS and the
-# nfet's on VDD. Nets on VDD and VSS go by metal2 straight to the ring beyond the row; a net in
-# a row's join list goes to the join bar; every other net is a terminal of a metal3 line.
+# nfet's on VDD. Nets on VDD and VSS go by metal2 straight to the ring beyond the row; every
+# other net is a terminal of a metal3 line, unless its cell joins it below or above the row.
 # Returns the terminals as {net x y_low y_high}.
 set device_count 0
 proc column {base X cell p n gate pl pr nl nr} {
@@ -344,8 +345,9 @@ proc draw_row {base cells nets} {
         m3_line [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
     }
     # TAPS
-    # The p ring is the nfets' substrate tap on VSS, the n ring their n-well's tap on VDD; each
-    # ring's right side runs on in metal1 to its metal2 supply strap.
+    # The p ring is the substrate tap of the row's nfets (their bodies, VSS); the n ring is the
+    # tap of the n-well under the row's pfets (their bodies, VDD). Each ring's right side runs on
+    # in metal1 to its metal2 supply strap.
     tap_ring p $ring_left $base $ring_right [expr {$base + $p_ring_top}]
     tap_ring n $ring_left [expr {$base + $n_ring_bottom}] $ring_right [expr {$base + $n_ring_top}]
     draw_rect nwell [expr {$ring_left - 0.6}] [expr {$base + $n_ring_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$base + $n_ring_top + 0.6}]
