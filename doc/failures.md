@@ -86,6 +86,10 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **The mirror row's gate net stood apart from the pair's mirror.** The first LVS of the op-amp found one net more: the NMOS row's mirror bar ran onto the pair's metal4 riser with no via stack where they crossed. The riser now ends in a stack at the bar.
 - **Metal1 under column vias and ring contacts.** The first drawing had Magic DRC errors: a via1 on a 0.23 um diffusion column needs metal1 0.03 um beyond it in one direction, and the tap rings' metal1 contacts run into each other at the corners. Each column via now has its own metal1 pad, and the rings' metal1 covers 90 % of each side.
 
+## Mode logic layout
+
+- **Metal1 minimum area on the unused gate contacts.** The first drawing of `layout/modectl.tcl` kept the kit generator's gate contacts at both ends of every transistor, so that each device's box is centred on its diffusion, and wires only the pair that faces the middle of the row. Magic's check then found met1.6 on every unused contact (0.29 by 0.23 um of metal1). Fixed by lengthening each unused contact's metal1 outwards to 0.29 by 0.33 um; Magic's and KLayout's DRC then find no error (`signoff run signoff/modectl.toml --only drc,lvs`).
+
 ## Clock modes, stability samples and maximum steps
 
 - **Droop read at the rows' step was the step's own error.** The corner benches at 500 kHz first printed the held outputs' droop at the step the convergence check keeps for the gain, 80 ns. At tt the worst droop read 44, -64, -142, 225 and 225 uV at 5, 10, 20, 40 and 80 ns while the gain moved by 0.0001 dB. The droop is now read by its own bench at 2.5 and 5 ns (`make droop`), and the mode rows read the gain alone.
