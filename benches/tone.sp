@@ -12,6 +12,9 @@ rin vin_source vin 1k
 * The first clock edge half a period in, 80 clocks to settle, 256 read, half a clock spare.
 * Maximum step by the convergence check (make step-check)
 .param maxstep = 10n
+* ngspice's own default; the converged reference of the step check takes it tighter (make step-check)
+.param reltol = 1e-3
+.option reltol = {reltol}
 .option klu
 .tran {maxstep} {337 * period} 0 {maxstep}
 * Only what the control block writes is kept: saving every node cost the tone bench about 6 per cent of its run at tt.

@@ -253,8 +253,11 @@ proc ::kulna::measure::average {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
-# The sample instant from which every sample stays within tolerance of target, less start.
-# An error if the last sample is still outside.
+# The instant from which every sample stays within tolerance of target, less start: the last
+# sample outside the band and the next, inside it, interpolated linearly to where they cross the
+# band's edge on the outside sample's side (not the next sample's instant, which would quantise
+# the figure to the sampling). Zero where every sample lies inside. An error if the last sample is
+# still outside.
 proc ::kulna::measure::settle_time {at samples target tolerance start} {
     if {[llength $at] != [llength $samples] || [llength $at] == 0} {
         error "measure: settle_time needs equal, non-empty lists"
@@ -263,9 +266,10 @@ proc ::kulna::measure::settle_time {at samples target tolerance start} {
         error "measure: the last sample, [lindex $samples end], is not within $tolerance of $target"
     }
     set settled [lindex $at 0]
-    foreach instant $at value $samples next [lrange $at 1 end] {
+    foreach instant $at value $samples next [lrange $at 1 end] after [lrange $samples 1 end] {
         if {abs($value - $target) > $tolerance} {
-            set settled $next
+            set edge [expr {$target + ($value > $target ? $tolerance : -$tolerance)}]
+            set settled [expr {$instant + ($next - $instant) * ($value - $edge) / ($value - $after)}]
         }
     }
     return [expr {max(0.0, $settled - $start)}]

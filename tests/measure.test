@@ -154,9 +154,17 @@ test average-2 {a window outside the run fails} -body {
     average {0 1e-9} {1.0 1.0} 0 2e-9
 } -returnCodes error -match glob -result {*outside the run*}
 
-test settle-1 {the instant after the last one outside the band} -body {
-    settle_time {1 2 3 4 5} {0.5 0.96 0.84 0.91 0.89} 0.9 0.05 1
-} -result 3
+test settle-1 {interpolated from the last sample outside the band to the band's lower edge} -body {
+    format %.6f [settle_time {1 2 3 4 5} {0.5 0.96 0.84 0.91 0.89} 0.9 0.05 1]
+} -result 2.142857
+
+test settle-1b {from above the band, to its upper edge} -body {
+    format %.4f [settle_time {0 1 2} {1.1 0.9 0.9} 0.9 0.05 0]
+} -result 0.7500
+
+test settle-1c {every sample inside gives zero} -body {
+    settle_time {1 2 3} {0.9 0.91 0.89} 0.9 0.05 1
+} -result 0.0
 
 test settle-2 {still outside at the end fails} -body {
     settle_time {1 2 3} {0.9 0.9 1.0} 0.9 0.05 0
