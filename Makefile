@@ -7,8 +7,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/kulna_biquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+# What the records say of the blocks they ran with.
+EXTRACTED_NOTE := array, op-amps, bias, test mux, clock generator and mode logic extracted
 
 .PHONY: all netlist layout extract layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
+	loop-mismatch leakage alias \
 	model-response settle-swing loop-swing closed-loop extraction-compare count-search feedthrough thd-spectrum vin-window plots clean \
 	loop-subset step-check fast-mode modes droop
 
@@ -163,12 +166,51 @@ loop-swing: netlist layout extract
 	signoff sim $(CONFIG) loop_states --corner tt,ss_cold,ff_hot --samples 0 --at level=0.5,1.3 > build/loop_swing.log 2>&1
 	tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop_states/spec/loop_states | tee doc/records/loop_swing.txt
 
-# Both loop benches under the same 20 mismatch samples at ff_hot, the worst states alone and all
-# sixteen, compared sample by sample (about 15 CPU minutes).
+# Both loop benches under the same 20 mismatch samples at each corner, the worst states alone and
+# all sixteen, compared sample by sample (about 40 CPU minutes).
 loop-subset: netlist layout extract
-	signoff sim benches/loop_subset.toml loop loop_states --samples 20 --corner ff_hot -j 2 \
+	signoff sim benches/loop_subset.toml loop loop_states --samples 20 --corner tt,ss_cold,ff_hot -j 2 \
 		--out build/signoff/loop_subset > build/loop_subset.log 2>&1
 	tclsh tcl/loop_subset.tcl build/signoff/loop_subset/spec | tee doc/records/loop_subset.txt
+
+# The stability rows' bench on the worst states under 100 fixed-seed mismatch samples at ff_hot,
+# the corner with the least margin, outside CI (review item W6, about 25 CPU minutes): every
+# sample's margin, then the least and the count under the rows' 60 degrees.
+loop-mismatch: netlist layout extract
+	signoff sim $(CONFIG) loop --samples 100 --corner ff_hot -j 2 --out build/signoff/loop_mismatch \
+		> build/loop_mismatch.log 2>&1 || true
+	{ echo "# Written by make loop-mismatch on $$(date -u +%F) (tcl/records.tcl): bench loop, 100 mismatch samples at ff_hot,"; \
+	  echo "# the worst states of each op-amp as signoff/kulna_biquad.toml lists them; $(EXTRACTED_NOTE)"; \
+	  tclsh tcl/records.tcl build/signoff/loop_mismatch/spec loop pm1_deg pm2_deg > build/loop_mismatch.txt || exit 1; \
+	  cat build/loop_mismatch.txt; \
+	  awk 'NR > 1 { n++; for (i = 2; i <= 3; i++) { if (!(i in low) || $$i < low[i]) low[i] = $$i; if ($$i < 60) miss[i]++ } } \
+	    END { printf "# %d samples; least A1 %.3f deg, A2 %.3f deg; under 60 deg: A1 %d, A2 %d\n", n, low[2], low[3], miss[2], miss[3] }' \
+		build/loop_mismatch.txt; } | tee doc/records/loop_mismatch.txt
+
+# The clock stopped in each phase at ff_hot (1.9 V, 85 C) with VIN at either end of the swing
+# (review item W1): each held output's drift and the current into each virtual ground.
+leakage: netlist layout extract
+	signoff sim $(CONFIG) leakage --corner ff_hot --samples 0 --at hold=0,1 --at level=0.5,1.3 -j 2 \
+		--out build/signoff/leakage > build/leakage.log 2>&1
+	{ echo "# Written by make leakage on $$(date -u +%F) (tcl/records.tcl): bench leakage at ff_hot; hold 0 stops the clock"; \
+	  echo "# low (P2: A1 holds V1), hold 1 high (P1: A2 holds VOUT); drifts in uV/us, currents in pA; $(EXTRACTED_NOTE)"; \
+	  tclsh tcl/records.tcl build/signoff/leakage/spec leakage v1_v vout_v v1_drift_uv_per_us vout_drift_uv_per_us \
+		i_vg1_pa i_vg2_pa c_vg1_v1_pf c_vg2_vout_pf; } | tee doc/records/leakage.txt
+
+# A blocker at fclk - 20 kHz and fclk - 50 kHz through the 1 kOhm source, read where it folds, at
+# tt and each of the three clocks (review item W7).
+alias: netlist layout extract
+	signoff sim $(CONFIG) alias --corner tt --samples 0 --at fold=20e3,50e3 -j 2 \
+		--out build/signoff/alias > build/alias.log 2>&1
+	signoff sim $(CONFIG) alias_1m --corner tt --samples 0 --at period=1e-6 --at fold=20e3,50e3 -j 2 \
+		--out build/signoff/alias >> build/alias.log 2>&1
+	signoff sim $(CONFIG) alias_500k --corner tt --samples 0 --at period=2e-6 --at fold=20e3,50e3 -j 2 \
+		--out build/signoff/alias >> build/alias.log 2>&1
+	{ echo "# Written by make alias on $$(date -u +%F) (tcl/records.tcl): gain of a 0.4 V blocker at fclk - fold into the"; \
+	  echo "# channel at the fold, VOUT read once a clock at the end of P2, tt; $(EXTRACTED_NOTE)"; \
+	  for bench in alias alias_1m alias_500k; do echo "== $$bench"; \
+		tclsh tcl/records.tcl build/signoff/alias/spec $$bench fold_khz gain_db || exit 1; done; } \
+		| tee doc/records/alias.txt
 
 # Each transient bench at tt over a ladder of maximum steps, each against the finest; the record
 # names the largest step kept for each. The slow mode's benches start their ladder at 5 ns. The

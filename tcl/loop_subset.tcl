@@ -46,8 +46,11 @@ proc compare {runs} {
     puts "# Worst phase margin of each op-amp, worst states alone (bench loop) and all sixteen states"
     puts "# (bench loop_states), on the same mismatch samples; from tcl/loop_subset.tcl (make loop-subset)"
     puts [format "%-22s %9s %9s %-14s %9s %9s %-14s" sample A1_subset A1_all A1_state A2_subset A2_all A2_state]
-    set worst {1 {} 2 {}}
+    set worst [dict create]
     foreach sample $samples {
+        if {![regexp {^(.*)_sample_} $sample -> corner]} {
+            error "loop_subset: $sample names no corner"
+        }
         set reduced [figures [file join $runs loop $sample post.log]]
         set full [figures [file join $runs loop_states $sample post.log]]
         set line [format "%-22s" $sample]
@@ -55,23 +58,26 @@ proc compare {runs} {
             set subset [dict get $reduced pm${amp}_deg]
             set all [dict get $full pm${amp}_deg]
             append line [format " %9.3f %9.3f %-14s" $subset $all [worst_state $full $amp]]
-            dict lappend worst $amp [list $subset $all]
+            dict lappend worst $corner,$amp [list $subset $all]
         }
         puts $line
     }
-    set line [format "%-22s" worst]
     set same 1
-    foreach amp {1 2} {
-        set subset [tcl::mathfunc::min {*}[lmap pair [dict get $worst $amp] {lindex $pair 0}]]
-        set all [tcl::mathfunc::min {*}[lmap pair [dict get $worst $amp] {lindex $pair 1}]]
-        append line [format " %9.3f %9.3f %-14s" $subset $all ""]
-        if {$subset != $all} {
-            set same 0
+    foreach corner [lsort -unique [lmap key [dict keys $worst] {lindex [split $key ,] 0}]] {
+        set line [format "%-22s" "worst at $corner"]
+        foreach amp {1 2} {
+            set pairs [dict get $worst $corner,$amp]
+            set subset [tcl::mathfunc::min {*}[lmap pair $pairs {lindex $pair 0}]]
+            set all [tcl::mathfunc::min {*}[lmap pair $pairs {lindex $pair 1}]]
+            append line [format " %9.3f %9.3f %-14s" $subset $all ""]
+            if {$subset != $all} {
+                set same 0
+            }
         }
+        puts $line
     }
-    puts $line
-    puts [expr {$same ? "# The subset gives the worst figure of all sixteen states for both op-amps."
-        : "# The subset and all sixteen states give different worst figures."}]
+    puts [expr {$same ? "# At every corner the subset gives the worst figure of all sixteen states for both op-amps."
+        : "# At some corner the subset and all sixteen states give different worst figures."}]
     return $same
 }
 

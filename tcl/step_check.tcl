@@ -2,7 +2,9 @@
 # a row judges, at each step, against the same figure at the finest step. A step passes when it
 # moves every figure by less than a tenth of that figure's margin to its nearest limit, and the
 # largest step that passes with all finer ones is kept, at each corner run; the bench keeps the
-# smallest of those.
+# smallest of those. The reference counts as converged on a figure when the two finest steps
+# agree, THD within 0.2 dB and any other figure within a hundredth of its margin; the record says
+# which.
 # Usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?, where RUNS/BENCH holds one run folder a
 # step, named CORNER_maxstep_STEP and any other parameters (signoff sim --at maxstep=...), each
 # with its post.log.
@@ -97,6 +99,19 @@ proc ladder {bench corner steps judged} {
         }
         if {$passing} {
             set kept $step
+        }
+    }
+    # The reference is converged on a figure when the two finest steps agree: THD within 0.2 dB,
+    # any other figure within a hundredth of its margin.
+    if {[llength $steps] >= 2} {
+        set next [figures [file join [lindex $steps 1 1] post.log]]
+        dict for {name bounds} $judged {
+            set room [tcl::mathfunc::min {*}[lmap pair $bounds {margin [dict get $reference $name] $pair}]]
+            set apart [expr {abs([dict get $next $name] - [dict get $reference $name])}]
+            set within [expr {[string match thd* $name] ? 0.2 : $room / 100.0}]
+            puts [format "  %s at the two finest steps (%g and %g s): %.3g apart, %s (within %.3g)" \
+                $name [lindex $steps 0 0] [lindex $steps 1 0] $apart \
+                [expr {$apart < $within ? "converged" : "not converged"}] $within]
         }
     }
     puts [format "  kept at %s: %g s" $corner $kept]

@@ -40,7 +40,7 @@ test loop_subset-1 {equal worst figures over the samples pass, with each sample'
     sample $folder ff_hot_sample_1 {73.1 72.7} {73.1 p1_m00_reset 72.7 p2_m10_reset}
     sample $folder ff_hot_sample_2 {72.5 71.7} {72.5 p1_m00_reset 71.7 p2_m10_reset}
     set text [exec tclsh $subset $folder]
-    list [regexp -line {^worst\s+72.500\s+72.500\s+71.700\s+71.700} $text] [regexp {gives the worst figure} $text]
+    list [regexp -line {^worst at ff_hot\s+72.500\s+72.500\s+71.700\s+71.700} $text] [regexp {gives the worst figure} $text]
 } -result {1 1}
 
 test loop_subset-2 {a state outside the subset that is worse in one sample fails} -body {

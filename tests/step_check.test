@@ -72,4 +72,18 @@ test step_check-7 {each corner has its own ladder, and the bench keeps the small
 foreach name {runs_a runs_b runs_c runs_d runs_e runs_f runs_g} {
     removeDirectory $name
 }
+test step_check-converged {the two finest steps decide whether the reference is converged} -body {
+    set folder [makeDirectory runs_converged]
+    steps $folder {1.25e-09 -0.010 -90.0 2.5e-09 -0.010 -89.9 5e-09 -0.010 -89.0}
+    set text [exec tclsh $script $folder tone]
+    list [regexp -line {^  thd_db at the two finest steps \(1.25e-09 and 2.5e-09 s\): 0.1 apart, converged} $text] \
+        [regexp -line {^  gain_db at the two finest steps .*: 0 apart, converged} $text]
+} -result {1 1}
+
+test step_check-not-converged {two finest steps 0.5 dB apart in THD are not converged} -body {
+    set folder [makeDirectory runs_not_converged]
+    steps $folder {1.25e-09 -0.010 -90.0 2.5e-09 -0.010 -89.5 5e-09 -0.010 -89.0}
+    regexp -line {^  thd_db at the two finest steps .*: 0.5 apart, not converged} [exec tclsh $script $folder tone]
+} -result 1
+
 cleanupTests
