@@ -31,25 +31,26 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 # Magic draws the array, the op-amp, the bias and the test mux from their schematic netlists;
 # the GDS is built, never committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds
+layout: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds build/layout/clkgen.gds
 
 build/layout/sc_array.gds: layout/sc_array.tcl layout/draw.tcl build/netlist/sc_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_array.tcl < /dev/null > build/layout/sc_array.log 2>&1 || { tail -20 build/layout/sc_array.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/sc_array.tcl"; exit 1; }
 
-build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds: build/layout/%.gds: layout/%.tcl layout/draw.tcl build/netlist/%.spice
+build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds build/layout/clkgen.gds: build/layout/%.gds: layout/%.tcl layout/draw.tcl build/netlist/%.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/$*.tcl"; exit 1; }
 
 # The pictures of the drawn array, op-amp, bias and test mux in doc/, from KLayout's Python module.
 PYTHON_EXE ?= python3
-layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds
+layout-png: build/layout/sc_array.gds build/layout/ota.gds build/layout/bias.gds build/layout/testmux.gds build/layout/clkgen.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/sc_array.gds doc/sc_array_layout.png 700
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png 700
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bias.gds doc/bias_layout.png 500
 	$(PYTHON_EXE) tools/layout_png.py build/layout/testmux.gds doc/testmux_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/layout/clkgen.gds doc/clkgen_layout.png 700
 
 # EXTRACTION
 # Magic's extraction of the drawn op-amp, bias and test mux (signoff extract on
