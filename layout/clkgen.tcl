@@ -41,14 +41,15 @@ foreach line [split $text \n] {
 # left and right diffusion columns ("-" where a column has one device). Rails sit on the left
 # where there is one, so each output faces the next stage. The NOR's A column has its output on
 # the nfet's left and the pfets' stack node on the right, so no column carries two nets on one
-# side. The phase driver: IN to the middle node, the middle node to OUT_B, IN to the pass node,
-# then the always-on gate from the pass node to OUT, its pfet and its nfet in columns of their own.
+# side. The phase driver: IN to the pass node and IN to the middle node side by side (their gates
+# share one riser), the middle node to OUT_B, then the always-on gate from the pass node to OUT,
+# its pfet and its nfet in columns of their own.
 set template {
     ck_input_inv    {{M1 VDD Y M2 VSS Y}}
     ck_delay_long   {{M1 VDD Y M2 VSS Y}}
     ck_delay_short  {{M1 VDD Y M2 VSS Y}}
     ck_nor2_slow    {{M1 VDD stack M3 Y VSS} {M2 stack Y M4 VSS Y}}
-    ck_phase_driver {{M1 VDD middle M2 VSS middle} {M3 VDD OUT_B M4 VSS OUT_B} {M5 VDD pass M6 VSS pass}
+    ck_phase_driver {{M5 VDD pass M6 VSS pass} {M1 VDD middle M2 VSS middle} {M3 VDD OUT_B M4 VSS OUT_B}
                      {M7 pass OUT - - -} {- - - M8 pass OUT}}
 }
 
@@ -120,11 +121,13 @@ if {[pin_net 1 inv 1 g] ne "CLK" || [pin_net -1 inv 1 g] ne [pin_net 1 inv 1 r]}
 
 # FLOOR PLAN
 # Heights are distances out from the centre line (y = side x u). From the centre out: the VSS
-# rail; the nfet row in a p tap ring; the gap with the four signal tracks A to D; the pfet row in
-# its n-well and n tap ring; then the four clock lines. Every gate faces the gap, every source the
-# ring side away from it.
-set u [dict create p_ring_in 1.0 n_diff 2.0 p_ring_out 4.4 A 5.4 B 6.2 C 7.0 D 7.8 \
-    n_ring_in 9.2 p_diff 10.9 n_ring_out 13.0 E 14.2 EB 15.0 L 15.8 LB 16.6]
+# rail; the nfet row in a p tap ring; the narrow gap between the rings; the pfet row in its n-well
+# and n tap ring; then the four clock lines. Every gate faces the gap, every source the ring side
+# away from it. The four signal tracks A to D run over the gap and the rings' near sides, between
+# the nfets' and the pfets' gate pads, so the risers that join the rows stay short: their
+# capacitance adds to the delay inverters' small loads, which set the phases' timing.
+set u [dict create p_ring_in 1.0 n_diff 2.0 A 3.12 C 3.87 p_ring_out 4.0 B 4.62 n_ring_in 4.9 D 5.37 \
+    p_diff 6.3 n_ring_out 8.2 E 9.4 EB 10.2 L 11.0 LB 11.8]
 proc y {side key} { return [expr {$side * [dict get $::u $key]}] }
 
 # Diffusion columns sit l/2 + 0.145 um from the gate's centre; a column's riser stands at least
@@ -228,9 +231,9 @@ set right [dict get $extent 1]
 # WIRING
 # Track segments of each path, as ROLE.COLUMN.TERMINAL (l and r diffusion risers, g the gate's
 # riser): metal2 risers stand in each column and meet the metal3 tracks by via. Track A carries
-# each stage to the next; B the NOR's stack node and each driver's input to its second inverter;
-# C the other path's late phase into the NOR; D the input inverter's output and the long jump from
-# the third delay inverter to the early driver. Both paths use the same segments, so each node of
+# each stage to the next; B the NOR's stack node and each driver's pass node; C the other path's
+# late phase into the NOR; D the input inverter's output and the long jump from the third delay
+# inverter to the early driver, with B between it and the long track C. Both paths use the same segments, so each node of
 # path 1 has the wiring of its partner in path 2.
 set segments {
     D {inv.1.r nor.1.g}
@@ -242,16 +245,14 @@ set segments {
     A {d4.1.r d5.1.g}
     A {d5.1.r late.1.g}
     D {d3.1.r early.1.g}
-    B {late.1.g late.3.g}
-    A {late.1.r late.2.g}
-    A {late.3.r late.4.l late.5.l}
-    B {early.1.g early.3.g}
-    A {early.1.r early.2.g}
-    A {early.3.r early.4.l early.5.l}
+    B {late.1.r late.4.l late.5.l}
+    A {late.2.r late.3.g}
+    B {early.1.r early.4.l early.5.l}
+    A {early.2.r early.3.g}
 }
 # The clock lines: each driver's OUT_B and OUT run on two tracks of equal length from the driver's
 # OUT_B column to the edge, so a phase and its complement carry the same wire.
-set lines {EB {early.2.r} E {early.4.r early.5.r} LB {late.2.r} L {late.4.r late.5.r}}
+set lines {EB {early.3.r} E {early.4.r early.5.r} LB {late.3.r} L {late.4.r late.5.r}}
 
 proc pin_x {side pin} {
     lassign [split $pin .] role column terminal
@@ -317,6 +318,15 @@ foreach side {1 -1} {
             set heights {}
             foreach kind {p n} { if {[dict exists $place gate_$kind]} { lappend heights [dict get $place gate_$kind] } }
             set gate [pin_net $side $role $index g]
+            # a column whose gate is its left neighbour's joins that one's pads in metal1
+            if {$index > 1 && $gate eq [pin_net $side $role [expr {$index - 1}] g]} {
+                set neighbour [dict get $columns [expr {$index - 1}]]
+                foreach kind {p n} {
+                    set height [expr {$side * [dict get $place gate_$kind]}]
+                    draw_rect m1 [dict get $neighbour x] [expr {$height - 0.2}] [dict get $place x] [expr {$height + 0.2}]
+                }
+                set heights {}
+            }
             if {$gate eq "VSS"} { lappend heights [dict get $u p_ring_out]; via via1 [dict get $place x] [y $side p_ring_out] }
             if {$gate eq "VDD"} { lappend heights [dict get $u n_ring_in]; via via1 [dict get $place x] [y $side n_ring_in] }
             foreach terminal {g l r} {

@@ -86,6 +86,11 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **The mirror row's gate net stood apart from the pair's mirror.** The first LVS of the op-amp found one net more: the NMOS row's mirror bar ran onto the pair's metal4 riser with no via stack where they crossed. The riser now ends in a stack at the bar.
 - **Metal1 under column vias and ring contacts.** The first drawing had Magic DRC errors: a via1 on a 0.23 um diffusion column needs metal1 0.03 um beyond it in one direction, and the tap rings' metal1 contacts run into each other at the corners. Each column via now has its own metal1 pad, and the rings' metal1 covers 90 % of each side.
 
+## Clock generator layout
+
+- **The gap-side tap ring metal stopped short of the last columns.** The first LVS of the clock generator found the always-on gates' nfet gates of the early drivers, in the last column, apart from VDD: the kit's ring puts metal1 on 90 % of each side, and the tie's via landed past its end. The script now runs metal1 along the full length of each ring's gap side.
+- **The extracted wiring stretched the early-to-late fall past 4 ns.** With the first floor plan (tracks in a 4.8 um gap between the rings), bench clkgen_tr with the clock generator extracted gave an early-to-late fall of 3.69 to 4.10 ns at tt against 1.61 to 2.03 ns on the schematic, and non-overlap of 8.4 ns against 5.5 ns (`signoff sim` of clkgen_tr on a copy of `signoff/clkgen.toml`, 2026-12-25). The second short delay inverter's output had 5.9 fF of wiring against about 3 fF of gate load, so that stage's delay more than doubled. The tracks were moved over the rings' near sides and the gap narrowed to 0.9 um, and each driver's two input gates were made to share one riser. That cut the node to 3.9 fF of wiring and the fall to 3.10 to 3.52 ns at tt, but it still read 3.71 to 4.07 ns at ss_cold, over the 1 to 4 ns budget. The layout's wiring forced a schematic change: `ck_delay_short` went from L = 1.5 to L = 1.0 um (both devices), which puts the early-to-late fall back at the schematic's old 2 ns. Extracted, it now reads 1.68 to 2.10 ns at tt, 2.04 to 2.40 ns at ss_cold and 1.23 to 1.68 ns at ff_hot, and non-overlap reads 7.8, 9.9 and 6.3 ns.
+
 ## Clock modes, stability samples and maximum steps
 
 - **Droop read at the rows' step was the step's own error.** The corner benches at 500 kHz first printed the held outputs' droop at the step the convergence check keeps for the gain, 80 ns. At tt the worst droop read 44, -64, -142, 225 and 225 uV at 5, 10, 20, 40 and 80 ns while the gain moved by 0.0001 dB. The droop is now read by its own bench at 2.5 and 5 ns (`make droop`), and the mode rows read the gain alone.
