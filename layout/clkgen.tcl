@@ -54,8 +54,13 @@ set template {
 }
 
 # PATHS
-# Path 1 (P1E, P1) above the centre line and path 2 (P2E, P2) its mirror image below, so each phase
-# and its partner see the same devices, wires and neighbours: the input inverter, the NOR latch,
+# What must match, and why: P1 against P2 and P1E against P2E, because the non-overlap each way and
+# the early-to-late fall of each phase come from its own path's NOR and delay chain, and each
+# integrator's switches take their timing from their own phase; and each phase against its
+# complement, so that each switch's nfet and pfet turn together and their opposite charges
+# partly cancel. Path 1 (P1E, P1) sits above the centre line and path 2 (P2E, P2) is its mirror
+# image below, so each phase and its partner see the same devices, wires and neighbours: the
+# input inverter, the NOR latch,
 # three long and two short delay inverters, the late phase's driver, then the early phase's driver
 # at the edge where the clock lines leave. The early phase's driver reads the third inverter.
 set roles {inv nor d1 d2 d3 d4 d5 late early}
@@ -288,7 +293,8 @@ foreach side {1 -1} {
         port_label $net m3 [expr {$edge - 1.0}] [expr {[y $side $key] - 0.2}] $edge [expr {[y $side $key] + 0.2}]
     }
     # The late phase back into the other path's NOR: a metal4 riser just past the rings, then
-    # track C. The two risers stand 1 um apart, the only difference between the paths' wires.
+    # track C. The two risers stand 1 um apart; with clock_b's drop below, they are the only
+    # wires that differ between the paths.
     set x [dict get $feedback $side]
     set other [expr {-$side}]
     via via3 $x [y $side L]
@@ -347,9 +353,10 @@ foreach side {1 -1} {
 }
 
 # TAPS AND RAILS
-# Each path's nfets sit in a p tap ring, their only body tie, whose near side is the VSS rail on
-# the centre line; each path's pfets sit in an n-well with an n tap ring, their body tie, whose
-# far side is a VDD rail. The two VDD rails meet through a metal2 strap on the left edge.
+# Each path's nfets sit in a p tap ring whose near side is the VSS rail on the centre line; the two
+# p rings are the cell's only substrate taps, and each ties its own path's nfet bodies. Each path's
+# pfets sit in an n-well closed by an n tap ring, the body tie of that path's pfets, whose far side
+# is a VDD rail. The two VDD rails meet through a metal2 strap on the left edge.
 set ring_left -1.8
 set ring_right [expr {$right + 0.8}]
 foreach side {1 -1} {
