@@ -89,7 +89,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 ## Clock generator layout
 
 - **The gap-side tap ring metal stopped short of the last columns.** The first LVS of the clock generator found the always-on gates' nfet gates of the early drivers, in the last column, apart from VDD: the kit's ring puts metal1 on 90 % of each side, and the tie's via landed past its end. The script now runs metal1 along the full length of each ring's gap side.
-- **The extracted wiring stretched the early-to-late fall past 4 ns.** With the first floor plan (tracks in a 4.8 um gap between the rings), bench clkgen_tr with the clock generator extracted gave an early-to-late fall of 3.69 to 4.10 ns at tt against 1.61 to 2.03 ns on the schematic, and non-overlap of 8.4 ns against 5.5 ns (`signoff sim` of clkgen_tr on a copy of `signoff/clkgen.toml`, 2026-12-25). The second short delay inverter's output had 5.9 fF of wiring against about 3 fF of gate load, so that stage's delay more than doubled. The tracks were moved over the rings' near sides and the gap narrowed to 0.9 um, and each driver's two input gates were made to share one riser. That cut the node to 3.9 fF of wiring and the fall to 3.10 to 3.52 ns at tt, but it still read 3.71 to 4.07 ns at ss_cold, over the 1 to 4 ns budget. The layout's wiring forced a schematic change: `ck_delay_short` went from L = 1.5 to L = 1.0 um (both devices), which puts the early-to-late fall back at the schematic's old 2 ns. Extracted, it now reads 1.68 to 2.10 ns at tt, 2.04 to 2.40 ns at ss_cold and 1.23 to 1.68 ns at ff_hot, and non-overlap reads 7.8, 9.9 and 6.3 ns.
+- **The extracted wiring stretched the early-to-late fall past 4 ns.** With the first floor plan (tracks in a 4.8 um gap between the rings), bench clkgen_tr with the clock generator extracted gave an early-to-late fall of 3.69 to 4.10 ns at tt against 1.61 to 2.03 ns on the schematic, and non-overlap of 8.4 ns against 5.5 ns (`signoff sim` of clkgen_tr on a copy of `signoff/clkgen.toml`, 2026-12-25). The second short delay inverter's output had 5.9 fF of wiring against about 3 fF of gate load, so that stage's delay more than doubled. The tracks were moved over the rings' near sides and the gap narrowed to 0.9 um, and each driver's two input gates were made to share one riser. That cut the node to 3.9 fF of wiring and the fall to 3.10 to 3.52 ns at tt, but it still read 3.71 to 4.07 ns at ss_cold, over the 1 to 4 ns budget. The layout's wiring forced a schematic change: `ck_delay_short` went from L = 1.5 to L = 1.2 um (both devices). Extracted, the fall now reads 2.25 to 2.66 ns at tt, 2.71 to 3.07 ns at ss_cold and 1.71 to 2.15 ns at ff_hot, and non-overlap reads 7.8, 10.0 and 6.4 ns. L = 1.0 um was tried too and gave 1.23 to 2.40 ns extracted over the three corners, nearer the lower bound. On its schematic, with no wiring, the clock generator at L = 1.2 um gives 1.06 to 1.48 ns at tt and 0.80 to 1.25 ns at ff_hot (bench clkgen_tr with `--schematic`), under the budget's 1 ns at ff_hot: the schematic alone no longer stands for the block's timing, and the rows should read the extracted clock generator.
 
 ## Clock modes, stability samples and maximum steps
 
