@@ -238,8 +238,8 @@ set right [dict get $extent 1]
 # riser): metal2 risers stand in each column and meet the metal3 tracks by via. Track A carries
 # each stage to the next; B the NOR's stack node and each driver's pass node; C the other path's
 # late phase into the NOR; D the input inverter's output and the long jump from the third delay
-# inverter to the early driver, with B between it and the long track C. Both paths use the same segments, so each node of
-# path 1 has the wiring of its partner in path 2.
+# inverter to the early driver, with B between it and the long track C. Both paths use the same
+# segments, so each node of path 1 has the wiring of its partner in path 2.
 set segments {
     D {inv.1.r nor.1.g}
     B {nor.1.r nor.2.l}
