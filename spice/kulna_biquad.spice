@@ -23,7 +23,8 @@ xarray VDD VSS VIN SG VB V1 VG1 VOUT VG2
 xmux VDD VSS V1 VOUT TOUT SEL1 SEL1_B SEL2 SEL2_B testmux
 xwires VSS VIN VOUT SG VB VBP V1 VG1 VG2 TOUT
 + K1 K1_B K2 K2_B K1E K1E_B K2E K2E_B L1 L1_B L2 L2_B L1E L1E_B L2E L2E_B
-+ N1 N1_B T1 T1_B RA RA_B RB RB_B SEL1 SEL1_B SEL2 SEL2_B kulna_wires
++ N1 N1_B T1 T1_B RA RA_B RB RB_B SEL1 SEL1_B SEL2 SEL2_B
++ P1 P1_B P2 P2_B P1E P1E_B P2E P2E_B kulna_wires
 .ends kulna_core
 
 .include kulna_wires.spice

@@ -2,12 +2,14 @@
 
 * These are estimates, not extraction: about 0.1 fF/um of metal 2 to 4 over field, for the
 * runs between blocks in a floorplan with the op-amps, the mux and modectl along the drawn
-* array's left edge, where its bus and clock pins are. Each value is the estimated length
-* times that figure, rounded up. Wiring inside sc_array, the op-amps and the bias comes from
-* their extraction; none of these lines lies inside them.
+* array's left edge, where its bus and clock pins are, and the clock generator beside the mode
+* logic's phase inputs. Each value is the estimated length times that figure, rounded up. Every
+* leaf block is drawn, and the wiring inside each comes from its extraction; none of these lines
+* lies inside a block.
 .subckt kulna_wires VSS VIN VOUT SG VB VBP V1 VG1 VG2 TOUT
 + K1 K1_B K2 K2_B K1E K1E_B K2E K2E_B L1 L1_B L2 L2_B L1E L1E_B L2E L2E_B
 + N1 N1_B T1 T1_B RA RA_B RB RB_B SEL1 SEL1_B SEL2 SEL2_B
++ P1 P1_B P2 P2_B P1E P1E_B P2E P2E_B
 
 * SIGNAL NETS
 cvin VIN VSS 20f
@@ -19,6 +21,19 @@ cv1 V1 VSS 20f
 cvg1 VG1 VSS 10f
 cvg2 VG2 VSS 10f
 ctout TOUT VSS 20f
+
+* PHASES
+* The clock generator's eight lines leave on its right edge (layout/clkgen.tcl) and the mode
+* logic's phase inputs enter on its left edge beside the rows they gate (layout/modectl.tcl):
+* about 50 um between them, the lines of one phase pair alike.
+cp1 P1 VSS 5f
+cp1b P1_B VSS 5f
+cp2 P2 VSS 5f
+cp2b P2_B VSS 5f
+cp1e P1E VSS 5f
+cp1eb P1E_B VSS 5f
+cp2e P2E VSS 5f
+cp2eb P2E_B VSS 5f
 
 * SWITCH CONTROLS
 * modectl to the array's clock pins; the lines across the array are extracted.

@@ -46,7 +46,8 @@ va2 vg2 vg2_a2 0
 xmux vdd 0 v1 vout tout sel1 sel1_b sel2 sel2_b testmux
 xwires 0 vin vout sg vb vbp v1 vg1 vg2 tout
 + k1 k1_b k2 k2_b k1e k1e_b k2e k2e_b l1 l1_b l2 l2_b l1e l1e_b l2e l2e_b
-+ n1 n1_b t1 t1_b ra ra_b rb rb_b sel1 sel1_b sel2 sel2_b kulna_wires
++ n1 n1_b t1 t1_b ra ra_b rb rb_b sel1 sel1_b sel2 sel2_b
++ p1 p1_b p2 p2_b p1e p1e_b p2e p2e_b kulna_wires
 .include ../../spice/kulna_wires.spice
 ctester tout 0 10p
 
