@@ -160,14 +160,16 @@ settle-swing: netlist layout extract
 # Phase margin with each op-amp's output held at 0.5 V and at 1.3 V, every state, three corners.
 loop-swing: netlist layout extract
 	signoff sim $(CONFIG) loop_states --corner tt,ss_cold,ff_hot --samples 0 --at level=0.5,1.3 > build/loop_swing.log 2>&1
-	tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop_states/spec/loop_states | tee doc/records/loop_swing.txt
+	{ echo "# Written by make loop-swing on $$(date -u +%F): bench loop_states at three corners; $(EXTRACTED_NOTE)"; \
+	  tclsh tcl/loop_swing.tcl build/signoff/kulna_biquad.sim.loop_states/spec/loop_states; } | tee doc/records/loop_swing.txt
 
 # Both loop benches under the same 20 mismatch samples at each corner, the worst states alone and
 # all sixteen, compared sample by sample (about 40 CPU minutes).
 loop-subset: netlist layout extract
 	signoff sim benches/loop_subset.toml loop loop_states --samples 20 --corner tt,ss_cold,ff_hot -j 2 \
 		--out build/signoff/loop_subset > build/loop_subset.log 2>&1
-	tclsh tcl/loop_subset.tcl build/signoff/loop_subset/spec | tee doc/records/loop_subset.txt
+	{ echo "# Written by make loop-subset on $$(date -u +%F): benches loop and loop_states, 20 samples at three corners; $(EXTRACTED_NOTE)"; \
+	  tclsh tcl/loop_subset.tcl build/signoff/loop_subset/spec; } | tee doc/records/loop_subset.txt
 
 # The stability rows' bench on the worst states under 100 fixed-seed mismatch samples at ff_hot,
 # the corner with the least margin, outside CI (review item W6, about 25 CPU minutes): every
@@ -208,32 +210,52 @@ alias: netlist layout extract
 		tclsh tcl/records.tcl build/signoff/alias/spec $$bench fold_khz gain_db || exit 1; done; } \
 		| tee doc/records/alias.txt
 
-# Each transient bench at tt over a ladder of maximum steps, each against the finest; the record
-# names the largest step kept for each. The slow mode's benches start their ladder at 5 ns. The
-# tone benches run a ladder at ss_cold too, where THD has the least margin.
-STEP_BENCHES := tone corner50 function startup supply
+# Each transient bench over a ladder of maximum steps, each against the finest; the record names
+# the largest step kept for each, and whether the two finest steps agree (review item W2).
+# - corner50, function, startup and supply at tt, and the step bench at three corners;
+# - each corner bench at its own clock at tt (80 ns and up for 1 MHz and 500 kHz);
+# - each tone bench at ss_cold and ff_hot, where THD moves most: a converged reference first, two
+#   steps at reltol 1e-5 with as many points a clock at every clock (1.25 and 2.5 ns at 2 MHz,
+#   2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which the README and datasheet quote beside
+#   CI's figure; then the ladder at ngspice's default reltol of 1e-3, as CI runs it, each step
+#   judged against the reference's finest.
+# About 10 CPU hours; each line runs two decks at once.
+STEP_BENCHES := corner50 function startup supply
 STEP_SIZES := 2.5e-9,5e-9,10e-9,20e-9,40e-9
 STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
+TONE_CORNERS := ss_cold,ff_hot
+STEP_RUNS := build/signoff
 step-check: netlist layout extract
 	signoff sim $(CONFIG) $(STEP_BENCHES) --corner tt --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
-		--out build/signoff/step_check > build/step_check.log 2>&1
-	signoff sim $(CONFIG) tone_500k --corner tt --samples 0 --at period=2e-6 --at maxstep=$(STEP_MODE_SIZES) \
-		-j 2 --out build/signoff/step_check_modes > build/step_check_modes.log 2>&1
+		--out $(STEP_RUNS)/step_check > build/step_check.log 2>&1
+	signoff sim $(CONFIG) step --corner tt,ss_cold,ff_hot --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
+		--out $(STEP_RUNS)/step_check_step > build/step_check_step.log 2>&1
+	signoff sim $(CONFIG) corner_1m --corner tt --samples 0 --at period=1e-6 --at read=40 \
+		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out $(STEP_RUNS)/step_check_corner_1m > build/step_check_corner_1m.log 2>&1
 	signoff sim $(CONFIG) corner_500k --corner tt --samples 0 --at period=2e-6 --at read=40 \
-		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out build/signoff/step_check_modes_corner \
-		> build/step_check_modes_corner.log 2>&1
-	signoff sim $(CONFIG) tone --corner ss_cold --samples 0 --at maxstep=2.5e-9,5e-9,10e-9,20e-9 -j 2 \
-		--out build/signoff/step_check_ss > build/step_check_ss.log 2>&1
-	signoff sim $(CONFIG) tone_500k --corner ss_cold --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9,20e-9 \
-		-j 2 --out build/signoff/step_check_modes_ss > build/step_check_modes_ss.log 2>&1
-	signoff sim $(CONFIG) tone_1m --corner ss_cold --samples 0 --at period=1e-6 --at maxstep=5e-9,10e-9,20e-9 \
-		-j 2 --out build/signoff/step_check_1m_ss > build/step_check_1m_ss.log 2>&1
-	{ tclsh tcl/step_check.tcl build/signoff/step_check/spec $(STEP_BENCHES) && \
-	  tclsh tcl/step_check.tcl build/signoff/step_check_ss/spec tone && \
-	  tclsh tcl/step_check.tcl build/signoff/step_check_modes/spec tone_500k && \
-	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_ss/spec tone_500k && \
-	  tclsh tcl/step_check.tcl build/signoff/step_check_1m_ss/spec tone_1m && \
-	  tclsh tcl/step_check.tcl build/signoff/step_check_modes_corner/spec corner_500k; } | tee doc/records/step_check.txt
+		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out $(STEP_RUNS)/step_check_modes_corner > build/step_check_modes_corner.log 2>&1
+	signoff sim $(CONFIG) tone --corner $(TONE_CORNERS) --samples 0 --at maxstep=2.5e-9,5e-9,10e-9,20e-9 \
+		-j 2 --out $(STEP_RUNS)/step_check_tone > build/step_check_tone.log 2>&1
+	signoff sim $(CONFIG) tone_1m --corner $(TONE_CORNERS) --samples 0 --at period=1e-6 \
+		--at maxstep=5e-9,10e-9,20e-9,40e-9 -j 2 --out $(STEP_RUNS)/step_check_tone_1m > build/step_check_tone_1m.log 2>&1
+	signoff sim $(CONFIG) tone_500k --corner $(TONE_CORNERS) --samples 0 --at period=2e-6 \
+		--at maxstep=10e-9,20e-9,40e-9,80e-9 -j 2 --out $(STEP_RUNS)/step_check_tone_500k > build/step_check_tone_500k.log 2>&1
+	signoff sim $(CONFIG) tone --corner $(TONE_CORNERS) --samples 0 --at maxstep=1.25e-9,2.5e-9 --at reltol=1e-5 \
+		-j 2 --out $(STEP_RUNS)/step_check_tone_ref > build/step_check_tone_ref.log 2>&1
+	signoff sim $(CONFIG) tone_1m --corner $(TONE_CORNERS) --samples 0 --at period=1e-6 --at maxstep=2.5e-9,5e-9 \
+		--at reltol=1e-5 -j 2 --out $(STEP_RUNS)/step_check_tone_1m_ref > build/step_check_tone_1m_ref.log 2>&1
+	signoff sim $(CONFIG) tone_500k --corner $(TONE_CORNERS) --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9 \
+		--at reltol=1e-5 -j 2 --out $(STEP_RUNS)/step_check_tone_500k_ref > build/step_check_tone_500k_ref.log 2>&1
+	{ echo "# Written by make step-check on $$(date -u +%F); $(EXTRACTED_NOTE)"; \
+	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check/spec $(STEP_BENCHES) && \
+	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_step/spec step && \
+	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_corner_1m/spec corner_1m && \
+	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_modes_corner/spec corner_500k && \
+	  echo "# The tone benches' ladders at reltol 1e-3 against their converged references at reltol 1e-5" && \
+	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_ref/spec $(STEP_RUNS)/step_check_tone/spec tone && \
+	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_1m_ref/spec $(STEP_RUNS)/step_check_tone_1m/spec tone_1m && \
+	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_500k_ref/spec \
+		$(STEP_RUNS)/step_check_tone_500k/spec tone_500k; } | tee doc/records/step_check.txt
 
 # The mode rows' benches at three corners, for the README's and datasheet's modes table.
 MODE_BENCHES := corner_1m tone_1m corner_500k tone_500k

@@ -5,7 +5,10 @@
 # smallest of those. The reference counts as converged on a figure when the two finest steps
 # agree, THD within 0.2 dB and any other figure within a hundredth of its margin; the record says
 # which.
-# Usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?, where RUNS/BENCH holds one run folder a
+# With -reference, each corner's steps are judged against the finest step of a second set of runs
+# of the same bench (a converged reference at a tighter tolerance) instead of their own finest.
+# Usage: tclsh tcl/step_check.tcl ?-reference REFERENCE_RUNS? RUNS BENCH ?BENCH ...?, where
+# RUNS/BENCH holds one run folder a
 # step, named CORNER_maxstep_STEP and any other parameters (signoff sim --at maxstep=...), each
 # with its post.log.
 
@@ -65,11 +68,21 @@ proc margin {value bounds} {
 }
 
 # One ladder: {step folder} pairs of one bench at one corner, finest first. Returns the step kept.
-proc ladder {bench corner steps judged} {
-    set reference [figures [file join [lindex $steps 0 1] post.log]]
-    set kept [lindex $steps 0 0]
+# With a converged reference (a second ladder's {step folder} pairs, finest first, run at a
+# tighter tolerance), every step is judged against the reference's finest step instead, and the
+# convergence line speaks of the reference.
+proc ladder {bench corner steps judged {converged {}}} {
+    if {[llength $converged]} {
+        set reference [figures [file join [lindex $converged 0 1] post.log]]
+        set kept ""
+        puts "== $bench at $corner, against the converged reference's finest step [format %g [lindex $converged 0 0]] s"
+    } else {
+        set reference [figures [file join [lindex $steps 0 1] post.log]]
+        set kept [lindex $steps 0 0]
+        set converged $steps
+        puts "== $bench at $corner, against the finest step [format %g [lindex $steps 0 0]] s"
+    }
     set passing 1
-    puts "== $bench at $corner, against the finest step [format %g [lindex $steps 0 0]] s"
     foreach entry $steps {
         lassign $entry step folder
         set found [figures [file join $folder post.log]]
@@ -103,28 +116,38 @@ proc ladder {bench corner steps judged} {
     }
     # The reference is converged on a figure when the two finest steps agree: THD within 0.2 dB,
     # any other figure within a hundredth of its margin.
-    if {[llength $steps] >= 2} {
-        set next [figures [file join [lindex $steps 1 1] post.log]]
+    if {[llength $converged] >= 2} {
+        set reference [figures [file join [lindex $converged 0 1] post.log]]
+        set next [figures [file join [lindex $converged 1 1] post.log]]
         dict for {name bounds} $judged {
             set room [tcl::mathfunc::min {*}[lmap pair $bounds {margin [dict get $reference $name] $pair}]]
             set apart [expr {abs([dict get $next $name] - [dict get $reference $name])}]
             set within [expr {[string match thd* $name] ? 0.2 : $room / 100.0}]
             puts [format "  %s at the two finest steps (%g and %g s): %.3g apart, %s (within %.3g)" \
-                $name [lindex $steps 0 0] [lindex $steps 1 0] $apart \
+                $name [lindex $converged 0 0] [lindex $converged 1 0] $apart \
                 [expr {$apart < $within ? "converged" : "not converged"}] $within]
         }
+    }
+    if {$kept eq ""} {
+        error "step_check: no step of $bench at $corner is within a tenth of a margin of the reference"
     }
     puts [format "  kept at %s: %g s" $corner $kept]
     return $kept
 }
 
 # Every corner's ladder of a bench; the step kept is the smallest that its corners keep.
-proc check {runs bench limits} {
+proc steps_of {runs bench} {
     set ladders [dict create]
     foreach folder [glob -nocomplain -type d [file join $runs $bench *_maxstep_*]] {
         regexp {^(.*)_maxstep_([^_]+)} [file tail $folder] -> corner step
         dict lappend ladders $corner [list [expr {double($step)}] $folder]
     }
+    return $ladders
+}
+
+proc check {runs bench limits {reference_runs ""}} {
+    set ladders [steps_of $runs $bench]
+    set references [expr {$reference_runs eq "" ? {} : [steps_of $reference_runs $bench]}]
     if {[dict size $ladders] == 0} {
         error "step_check: fewer than two steps of $bench in $runs"
     }
@@ -144,15 +167,27 @@ proc check {runs bench limits} {
         if {[llength $steps] < 2} {
             error "step_check: fewer than two steps of $bench at $corner in $runs"
         }
-        lappend kept [ladder $bench $corner $steps $judged]
+        set converged {}
+        if {$reference_runs ne ""} {
+            if {![dict exists $references $corner] || [llength [dict get $references $corner]] < 2} {
+                error "step_check: fewer than two reference steps of $bench at $corner in $reference_runs"
+            }
+            set converged [lsort -real -index 0 [dict get $references $corner]]
+        }
+        lappend kept [ladder $bench $corner $steps $judged $converged]
     }
     set least [tcl::mathfunc::min {*}$kept]
     puts [format "  kept: %g s" $least]
     return $least
 }
 
+set reference_runs ""
+if {[lindex $argv 0] eq "-reference"} {
+    set reference_runs [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh tcl/step_check.tcl RUNS BENCH ?BENCH ...?"
+    puts stderr "usage: tclsh tcl/step_check.tcl ?-reference REFERENCE_RUNS? RUNS BENCH ?BENCH ...?"
     exit 2
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -161,7 +196,7 @@ if {[catch {
     puts "# Maximum step of each transient bench: each figure that a row judges at each step, against the"
     puts "# finest step, from tcl/step_check.tcl (make step-check)"
     foreach bench [lrange $argv 1 end] {
-        check [lindex $argv 0] $bench $limits
+        check [lindex $argv 0] $bench $limits $reference_runs
     }
 } message]} {
     puts stderr "Error: $message"

@@ -86,4 +86,22 @@ test step_check-not-converged {two finest steps 0.5 dB apart in THD are not conv
     regexp -line {^  thd_db at the two finest steps .*: 0.5 apart, not converged} [exec tclsh $script $folder tone]
 } -result 1
 
+test step_check-reference {with -reference every step is judged against the reference's finest step} -body {
+    set ladder [makeDirectory runs_ladder]
+    set reference [makeDirectory runs_reference]
+    steps $ladder {2.5e-09 -0.010 -88.0 5e-09 -0.010 -89.5 1e-08 -0.010 -94.0}
+    steps $reference {1.25e-09 -0.010 -90.0 2.5e-09 -0.010 -90.1} _reltol_1e-05
+    set text [exec tclsh $script -reference $reference $ladder tone]
+    list [kept $text] [regexp -line {against the converged reference's finest step 1.25e-09 s} $text] \
+        [regexp -line {^  thd_db at the two finest steps \(1.25e-09 and 2.5e-09 s\): 0.1 apart, converged} $text]
+} -result {5e-09 1 1}
+
+test step_check-reference-missing {a corner with no reference fails} -body {
+    set ladder [makeDirectory runs_ladder_b]
+    set reference [makeDirectory runs_reference_b]
+    steps $ladder {2.5e-09 -0.010 -88.0 5e-09 -0.010 -89.5}
+    steps $reference {1.25e-09 -0.010 -90.0 2.5e-09 -0.010 -90.1} _reltol_1e-05 ss_cold
+    exec tclsh $script -reference $reference $ladder tone
+} -returnCodes error -match glob -result {*fewer than two reference steps of tone at tt*}
+
 cleanupTests

@@ -1,6 +1,6 @@
 # kulna-biquad
 
-kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. The capacitor array with its switches, the op-amp, its bias and the test mux are drawn in Magic and signed off extracted; the clock generator and the mode logic are schematics. The same filter runs at 1 MHz and 500 kHz for 25 and 12.5 kHz corners. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
+kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130, built at transistor level. It has a 50 kHz corner at a 2 MHz clock and serves as the channel-select filter after the mixer of a sub-GHz low-IF receiver, where it is judged first on distortion and noise over a 0.8 Vpp output swing. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one square 200 fF cap_mim_m3_1 unit. The counts come from a search over whole counts that includes the op-amps' finite gain and the parasitic at each virtual ground. A test mode lets a tester step each integrator alone, and a small sequencer, `kulna_seq`, runs that test from one START pin. The supply is 1.7 to 1.9 V and the temperature range -40 to 85 C. Every leaf block is drawn in Magic and signed off extracted: the capacitor array with its switches, the op-amp, its bias, the test mux, the clock generator and the mode logic. The same filter runs at 1 MHz and 500 kHz for 25 and 12.5 kHz corners. A real-number SystemVerilog model serves the receiver's simulations, and `doc/datasheet.md` describes the IP for integration and production test.
 
 ```
  Each sampling branch: input plate --[Cn]-- VG plate, with two switches on each plate.
@@ -187,6 +187,18 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 
 ![bias layout](doc/bias_layout.png)
 
+### The drawn clock generator
+
+`layout/clkgen.tcl` draws `clkgen` in Magic from its schematic netlist; the kit's generator draws each of its 64 single-finger transistors, and the script places and wires them. Path 1 (P1E, P1) lies above a central VSS rail and path 2 (P2E, P2) is its mirror image below it, so each phase and its partner see the same devices, wires and neighbours. Each path runs left to right along the signal's way: the input inverter, the NOR latch, three long and two short delay inverters, then the late phase's driver and the early phase's driver, each driver ending in its always-on transmission gate. Each path's nfets sit in a p tap ring (the two p rings are the cell's only substrate taps), and its pfets in an n-well closed by an n tap ring. CLK enters on the left; the eight clock lines leave on the right, each phase and its complement on metal3 tracks of equal length, away from the array's top-plate tracks. Its GDS bounds 49.8 um by 24.0 um. In `signoff run signoff/clkgen.toml` (2026-12-25, run by the helper that drew it, with the mode logic on its schematic), Magic's and KLayout's DRC find no error and netgen matches it; the extraction adds 173 fF of wiring: 16.2 fF on each of P1 and P2 (mostly their return to the other path's NOR), 4.9 fF on P1_B and P2_B, 3.3 fF on P1E and P2E and 3.7 fF on their complements. The drawn wiring pushed the early-to-late fall past its 4 ns budget with `ck_delay_short` at L = 1.5 um (4.07 ns at ss_cold, bench clkgen_tr), so that inverter is now L = 1.2 um (`doc/failures.md`); extracted, bench clkgen_tr gives an early-to-late fall of 1.71 to 3.07 ns and a non-overlap of 6.4 to 10.1 ns over the three corners. On its schematic alone, without wiring, the same inverter gives 0.80 to 1.25 ns at ff_hot, under the 1 ns floor: the block's timing is the extracted one, which every row simulates.
+
+![clock generator layout](doc/clkgen_layout.png)
+
+### The drawn mode logic
+
+`layout/modectl.tcl` draws the mode logic in Magic from its schematic netlist: 184 single-finger transistors from the kit's generator in 17 rows, three decode rows and then one row a switch-control pair with its gating gate and its driver. Each row has its nfets in a p tap ring on VSS and its pfets in their own n-well with an n tap ring on VDD. The phases and mode pins enter on the left, each beside the first row it gates; the 28 switch-control lines leave on metal3 on the right, toward the array's clock pins, and every driver sits at the same x, so equal drivers get identical routing. Its GDS bounds 36.6 um by 186.5 um. In `signoff run signoff/modectl.toml` (2026-12-25, run by the helper that drew it, with the clock generator on its schematic), Magic's and KLayout's DRC find no error and netgen matches it; the extraction adds 663 fF of wiring, 298 fF of it between VDD and VSS, 2.05 to 2.68 fF on each switch-control line, and 5.8 to 12.7 fF on the phase inputs. With it extracted, the switch edges at tt stay within 0.1 ns of the schematic's (1.154 to 2.079 ns, bench edges), with at least 7.49 ns of non-overlap.
+
+![mode logic layout](doc/modectl_layout.png)
+
 ### Records outside CI
 
 | record | made by | what it holds |
@@ -228,7 +240,7 @@ make test
 
 Both need the project's one outside tool, `signoff`, which judges what the project builds. Only a last line of SIGNOFF PASS is signed off. `make test` runs the tcltest cases (`tests/all.tcl`), then `signoff run` on every configuration in `signoff/` (the `*.toml` files other than the locked `*.limits.toml`): `signoff/kulna_biquad.toml` in the background beside the block configurations, which run one after another. Each ends on its own verdict line, and the logs are printed in order once all have ended; CI then prints the open items of `signoff/pending`. They also need the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, make and gnuplot. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox) and checks that the rest is there.
 
-`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the array, the op-amp, the bias and the test mux into `build/layout/`, `make extract` writes the last three's extractions with parallel fingers merged into `build/extracted/` (the netlists the configurations simulate), and `make layout-png` renews their pictures with KLayout's Python module (`$PYTHON_EXE`).
+`make sim BENCH=step CORNER=ss_cold` runs any one bench at one corner. `make layout` draws all six leaf blocks into `build/layout/`, `make extract` writes the op-amp's, the bias's and the test mux's extractions with parallel fingers merged into `build/extracted/` (the netlists the configurations simulate for those three; signoff extracts the array, the clock generator and the mode logic itself), and `make layout-png` renews the blocks' pictures with KLayout's Python module (`$PYTHON_EXE`).
 
 The model and the sequencer have commands of their own:
 
@@ -280,7 +292,7 @@ The drawn array has about 360 fF on each virtual ground, and bench ratios finds 
 | folder | contents |
 |---|---|
 | `cells/` | xschem schematics and symbols of the leaf cells (ota, bias, clkgen, modectl, sc_array, testmux) and their subcells |
-| `layout/` | the Magic Tcl scripts that draw sc_array, ota, bias and testmux |
+| `layout/` | the Magic Tcl scripts that draw every leaf block, and their shared procedures (`draw.tcl`) |
 | `spice/` | the filter `kulna_biquad` above the leaf cells, and its estimated wire loads |
 | `model/` | the real-number model `kulna_biquad.sv` |
 | `rtl/` | the test sequencer `kulna_seq.sv` |
