@@ -3,7 +3,8 @@
 
 module kulna_biquad #(
     // Defaults are the tt figures of bench model in the CI run of 2026-12-25, with the array, the
-    // op-amps, the bias and the test mux extracted; the bench passes each corner's own.
+    // op-amps, the bias and the test mux extracted, and the rails and knees from signoff sim of
+    // bench model at tt on the same views (2026-12-25); the bench passes each corner's own.
 
     // OP-AMPS
     parameter real A1_GAIN = 2266.5,      // V/V, A1 at its P1 load and 0.9 V out (bench ota_ac)
@@ -12,13 +13,18 @@ module kulna_biquad #(
     // below zero the step ends just past its settled value.
     parameter real A1_RESIDUAL = -0.00014,
     parameter real A2_RESIDUAL = -5.51e-05,
-    // V, each op-amp's usable output range closed loop, in its integrator's own network and
-    // test mode, where its step per clock falls 1 % short (deck swing, run by bench model); the
-    // model clips there.
-    parameter real A1_LOW = 0.214,
-    parameter real A1_HIGH = 1.647,
-    parameter real A2_LOW = 0.190,
-    parameter real A2_HIGH = 1.709,
+    // V, where each op-amp's output stops (bench ota_swing, open loop and overdriven by 50 mV):
+    // the model clips there, and the virtual ground takes what the output cannot.
+    parameter real OUT_LOW = 0.0284,
+    parameter real OUT_HIGH = 1.8,
+    // V, compression: the output levels at which the op-amp needs 1 mV and 10 mV more input than
+    // its gain asks, below and above SG (DC sweep of the op-amp in deck swing, run by bench model);
+    // the excess grows exponentially between them and is extended so past them. Both op-amps are
+    // the same cell with the same bias, so at DC they share one curve.
+    parameter real KNEE_LOW_1MV = 0.1446,
+    parameter real KNEE_LOW_10MV = 0.0581,
+    parameter real KNEE_HIGH_1MV = 1.7359,
+    parameter real KNEE_HIGH_10MV = 1.7968,
 
     // CAPACITORS
     // fF, each sampling branch the charge it moves a clock per volt, CA and CB each output's
@@ -56,6 +62,8 @@ module kulna_biquad #(
 
     real v1;         // A1's output
     real v2;         // A2's output, VOUT
+    real g1;         // VG1, A1's virtual ground
+    real g2;         // VG2, A2's virtual ground
     real vin_c1;     // VIN on C1 at the end of P2
     real sample_c2;  // V1, or VIN in mode 10, on C2 at the end of P1
 
@@ -69,61 +77,127 @@ module kulna_biquad #(
     assign reset_b = IRST || int1_mode;
 
     // OP-AMP
-    // A virtual ground sits 1/A of the output's swing from SG below VB.
-    function automatic real ground(input real out, input real gain);
-        return VB - (out - SG) / gain;
+    // An op-amp holds its virtual ground below VB by the input its output needs: 1/A of the
+    // output's swing from SG, and near either end an excess that grows exponentially toward the
+    // rail as the output stage leaves saturation (compression). At OUT_LOW and OUT_HIGH the output
+    // stops, and its virtual ground moves by what the output cannot take (the clip).
+    function automatic real excess(input real out);
+        real low_width, high_width;
+        low_width = (KNEE_LOW_1MV - KNEE_LOW_10MV) / $ln(10.0);
+        high_width = (KNEE_HIGH_10MV - KNEE_HIGH_1MV) / $ln(10.0);
+        return 1.0e-3 * ($exp((out - KNEE_HIGH_1MV) / high_width) - $exp((KNEE_LOW_1MV - out) / low_width));
     endfunction
 
-    // Output of an op-amp whose capacitor is shorted: out = VB - (out - SG)/A.
-    function automatic real in_reset(input real gain);
-        return (gain * VB + SG) / (gain + 1.0);
+    function automatic real need(input real out, input real gain);
+        return (out - SG) / gain + excess(out);
     endfunction
 
-    function automatic real clip(input real value, input real low, input real high);
-        if (value < low)
+    // The output of an op-amp whose virtual ground's node obeys  total VG - k out = q  (its
+    // charge), with VG = VB - need(out): the level that meets both, found by bisection since the
+    // left side falls as the output rises, or the rail where none does. The node's VG is then
+    // (q + k out) / total, away from VB by more than the op-amp's need when it clips. A charge
+    // that is no number (the charge lost to an unknown pin) gives no number.
+    function automatic real balanced(input real total, input real k, input real q, input real gain);
+        real low, high, middle;
+        if (!finite(q))
+            return nan();
+        low = OUT_LOW;
+        high = OUT_HIGH;
+        if (total * (VB - need(low, gain)) - k * low - q <= 0.0)
             return low;
-        if (value > high)
+        if (total * (VB - need(high, gain)) - k * high - q >= 0.0)
             return high;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (total * (VB - need(middle, gain)) - k * middle - q > 0.0)
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // Output of an op-amp whose capacitor is shorted: out = VG = VB - need(out).
+    function automatic real in_reset(input real gain);
+        return balanced(1.0, 1.0, 0.0, gain);
+    endfunction
+
+    function automatic real clip(input real value);
+        if (value < OUT_LOW)
+            return OUT_LOW;
+        if (value > OUT_HIGH)
+            return OUT_HIGH;
         return value;
     endfunction
 
-    // The settled output moved toward from the start, less the share the phase leaves.
-    function automatic real settle(input real start, input real settled, input real residual,
-                                   input real low, input real high);
-        return clip(start + (1.0 - residual) * (settled - start), low, high);
-    endfunction
-
     // P1: A1 TRANSFERS
-    // Charge on the VG1 node before P1 (CA, CP1, and the VG plates of C1, C3 and C4 on VB)
-    // equals the charge after, with VG1 at its finite-gain level:
-    //   V1 (CA + C4 + G/A1) = G VB + G SG/A1 - C1 SG - C3 V2 - Q,  G = CA + C4 + C1 + C3 + CP1.
-    // C3 and C4 stay in their reset phase in the test modes.
+    // Charge on the VG1 node before P1 (CA and CP1 at VG1, and the VG plates of C1, C3 and C4 on
+    // VB) equals the charge after, with VG1 where A1's output needs it:
+    //   G VG1 - (CA + C4) V1 = Q + C1 SG + C3 V2,  G = CA + C4 + C1 + C3 + CP1.
+    // The output moves toward that level less the share the phase leaves (A1_RESIDUAL), and VG1
+    // carries the rest of the charge. C3 and C4 stay in their reset phase in the test modes. When
+    // P1 ends, C1, C3 and C4 leave with their VG plates at VG1 and give that charge to VB as they
+    // reset; CA and CP1 keep theirs, which VG1 holds through P2.
     // A2 holds meanwhile: V1's step reaches VG2 through C_V1_VG2, and A2 puts its charge on CB.
     task automatic transfer_1();
         real c3, c4, total, charge, settled, start;
         c3 = filter_mode ? C3 : 0.0;
         c4 = filter_mode ? C4 : 0.0;
         total = CA + c4 + C1 + c3 + CP1;
-        charge = (CA + CP1) * ground(v1, A1_GAIN) - CA * v1 + C1 * (VB - vin_c1) + (c3 + c4) * (VB - SG);
-        settled = (total * VB + total * SG / A1_GAIN - C1 * SG - c3 * v2 - charge) / (CA + c4 + total / A1_GAIN);
+        charge = (CA + CP1) * g1 - CA * v1 + C1 * (VB - vin_c1) + (c3 + c4) * (VB - SG) + C1 * SG + c3 * v2;
+        settled = balanced(total, CA + c4, charge, A1_GAIN);
         start = v1;
-        v1 = settle(v1, settled, A1_RESIDUAL, A1_LOW, A1_HIGH);
+        v1 = clip(v1 + (1.0 - A1_RESIDUAL) * (settled - v1));
+        g1 = (charge + (CA + c4) * v1) / total;
         if (!reset_b)
-            v2 = clip(v2 - C_V1_VG2 * (v1 - start) / CB, A2_LOW, A2_HIGH);
+            hold_2(v1 - start);
     endtask
 
     // P2: A2 TRANSFERS
-    //   V2 (CB + G/A2) = G VB + G SG/A2 - C2 SG - Q,  G = CB + C2 + CP2.
+    //   G VG2 - CB V2 = Q + C2 SG,  G = CB + C2 + CP2.
     // A1 holds meanwhile: V2's step reaches VG1 through C_VG1_V2, and A1 puts its charge on CA.
     task automatic transfer_2();
         real total, charge, settled, start;
-        start = v2;
         total = CB + C2 + CP2;
-        charge = (CB + CP2) * ground(v2, A2_GAIN) - CB * v2 + C2 * (VB - sample_c2);
-        settled = (total * VB + total * SG / A2_GAIN - C2 * SG - charge) / (CB + total / A2_GAIN);
-        v2 = settle(v2, settled, A2_RESIDUAL, A2_LOW, A2_HIGH);
+        charge = (CB + CP2) * g2 - CB * v2 + C2 * (VB - sample_c2) + C2 * SG;
+        settled = balanced(total, CB, charge, A2_GAIN);
+        start = v2;
+        v2 = clip(v2 + (1.0 - A2_RESIDUAL) * (settled - v2));
+        g2 = (charge + CB * v2) / total;
         if (!reset_a)
-            v1 = clip(v1 - C_VG1_V2 * (v2 - start) / CA, A1_LOW, A1_HIGH);
+            hold_1(v2 - start);
+    endtask
+
+    // HOLD
+    // A held op-amp's virtual ground keeps the charge of CA and CP1 (CB and CP2), which a step of
+    // the other output moves through the direct coupling:
+    //   (CA + CP1 + C_VG1_V2) VG1 - CA V1 = Q + C_VG1_V2 dV2.
+    task automatic hold_1(input real step);
+        real total, charge;
+        total = CA + CP1 + C_VG1_V2;
+        charge = total * g1 - CA * v1 + C_VG1_V2 * step;
+        v1 = balanced(total, CA, charge, A1_GAIN);
+        g1 = (charge + CA * v1) / total;
+    endtask
+
+    task automatic hold_2(input real step);
+        real total, charge;
+        total = CB + CP2 + C_V1_VG2;
+        charge = total * g2 - CB * v2 + C_V1_VG2 * step;
+        v2 = balanced(total, CB, charge, A2_GAIN);
+        g2 = (charge + CB * v2) / total;
+    endtask
+
+    // RESET
+    // A shorted capacitor holds no charge, and its op-amp's output is its virtual ground.
+    task automatic reset_1();
+        v1 = in_reset(A1_GAIN);
+        g1 = v1;
+    endtask
+
+    task automatic reset_2();
+        v2 = in_reset(A2_GAIN);
+        g2 = v2;
     endtask
 
     // TEST MUX
@@ -153,6 +227,8 @@ module kulna_biquad #(
     task automatic lose();
         v1 = nan();
         v2 = nan();
+        g1 = nan();
+        g2 = nan();
         VOUT = nan();
         TOUT = nan();
     endtask
@@ -195,8 +271,8 @@ module kulna_biquad #(
     bit started = 1'b0;
 
     task automatic power_up();
-        v1 = in_reset(A1_GAIN);
-        v2 = in_reset(A2_GAIN);
+        reset_1();
+        reset_2();
         VOUT = v2;
         TOUT = 0.0;  // the tester's load, discharged; the mux drives it in the test modes
         test_out();
@@ -221,11 +297,11 @@ module kulna_biquad #(
         #(PHASE_DELAY);
         vin_c1 = VIN;
         if (reset_a)
-            v1 = in_reset(A1_GAIN);
+            reset_1();
         else
             transfer_1();
         if (reset_b)
-            v2 = in_reset(A2_GAIN);
+            reset_2();
         if (pins_unknown() || (!reset_a && !finite(vin_c1)))
             lose();
         VOUT = v2;
@@ -237,11 +313,11 @@ module kulna_biquad #(
         #(PHASE_DELAY);
         sample_c2 = int2_mode ? VIN : v1;
         if (reset_b)
-            v2 = in_reset(A2_GAIN);
+            reset_2();
         else
             transfer_2();
         if (reset_a)
-            v1 = in_reset(A1_GAIN);
+            reset_1();
         if (pins_unknown() || (int2_mode && !finite(sample_c2)))
             lose();
         VOUT = v2;

@@ -15,18 +15,33 @@ namespace eval ::kulna::model {
     variable corner50 {first 248e-9 skip 80 count 80 bin 2}
     # settle_int1 and settle_int2 as the configuration reads them
     variable settle {1 {first 248e-9 skip 4 count 15 node v(xdut.v1)} 2 {first 498e-9 skip 4 count 33 node v(vout)}}
-    # The swing deck's windows (benches/blocks/swing.sp): each integrator's reads at the end of
-    # its hold phase, by clock, from its first step up to its turn and from there to its last
-    # step down; then the overload's last clock at VDD and its last clock.
-    variable swing {
-        1 {first 248e-9 node v(xdut.v1) up 2 turn 31 down 71}
-        2 {first 498e-9 node v(vout) up 74 turn 104 down 148}
+    # The swing deck's staircases (benches/blocks/swing.sp): each integrator in its own test mode
+    # stepped a clock at a time from the reset level, up to its top and down to its bottom, by the
+    # charge of its input branch at the given VIN from SG, as the filter's transient in the
+    # configuration's swing once ran them: integrator 1 by C1 at 0.2 V (50 mV a clock), 29 steps up
+    # and 40 down; integrator 2 by C2 at 0.4 V (44 mV a clock), 30 up and 44 down.
+    variable staircase {
+        1 {input C1 feedback CA parasitic CP1 volts 0.2 start 0.6 up 29 down 40}
+        2 {input C2 feedback CB parasitic CP2 volts 0.4 start 0.6 up 30 down 44}
     }
-    variable overload {transistor 171 model 23 clocks 40}
     # the share a step may fall short, and the level about which the steps are nominal
     variable swing_error 0.01
     variable swing_middle {0.8 1.0}
-    # V from SG within which VOUT counts as recovered
+    # V, the op-amp's excess input that names each knee of its compression
+    variable knees {1MV 1e-3 10MV 1e-2}
+    # V, the outputs about SG over which the linear part of the op-amp's need is fitted
+    variable linear {0.6 1.2}
+    # The overload deck's windows (benches/model/overload.sp), by the clock in whose P1 VIN
+    # changes: the coarse case (VIN at VDD until clock 23, read to within 50 mV of SG), then each
+    # overload's return and the in-range step of the same size and direction, 80 clocks each.
+    variable overload {coarse 23 coarse_reads 36}
+    variable windows {
+        step_up 60 overload_up 180 step_down 260 overload_down 380
+    }
+    variable window 80
+    # V, the tolerances of the recovery figures, by their names
+    variable tolerances {1mv 1e-3 02mv 2e-4}
+    # V from SG within which VOUT counts as recovered in the coarse case
     variable recovered 0.05
 }
 
@@ -149,10 +164,16 @@ proc ::kulna::model::limits {root folder header netlist} {
     list [figure $figures out_low ota_swing] [figure $figures out_high ota_swing]
 }
 
-# The swing deck's table and the level VIN takes in its overload.
+# The swing deck's table: the op-amp's output against the input it needs, over its range.
 proc ::kulna::model::swing {root folder header netlist} {
-    set figures [simulate $folder swing [deck [file join $root benches blocks swing.sp] $header $netlist]]
-    list [file join $folder swing.txt] [figure $figures vin_high swing]
+    simulate $folder swing [deck [file join $root benches blocks swing.sp] $header $netlist]
+    file join $folder swing.txt
+}
+
+# The overload deck's table (benches/model/overload.sp).
+proc ::kulna::model::overload_run {root folder header netlist} {
+    simulate $folder overload [deck [file join $root benches model overload.sp] $header $netlist]
+    file join $folder overload.txt
 }
 
 # MODEL AND TRANSISTORS
@@ -219,23 +240,199 @@ proc ::kulna::model::range_of {up down} {
     return $result
 }
 
-# Each op-amp's range from the swing deck's table, as {A1_LOW .. A1_HIGH .. A2_LOW .. A2_HIGH ..}.
-proc ::kulna::model::swing_limits {path} {
-    variable swing
-    variable period
+# The op-amp's DC curve from the swing deck's table: {outputs needs}, by rising output, with the
+# points where the output stands at a rail (within 1 mV of the sweep's ends) left out, since there
+# the output no longer tells the input. In the middle the need moves by microvolts and carries
+# the operating point's own rounding, so only the outputs must rise.
+proc ::kulna::model::curve {path} {
     set table [read_table $path]
-    set times [::kulna::measure::column $table time]
-    set result {}
-    dict for {integrator reading} $swing {
-        set values [::kulna::measure::column $table [dict get $reading node]]
-        foreach part {up down} from {up turn} to {turn down} {
-            set count [expr {[dict get $reading $to] - [dict get $reading $from] + 1}]
-            set first [expr {[dict get $reading first] + [dict get $reading $from] * $period}]
-            set $part [sample $times $values [instants $first $period $count]]
+    set outputs [::kulna::measure::column $table v(out)]
+    set needs [::kulna::measure::column $table need]
+    set bottom [tcl::mathfunc::min {*}$outputs]
+    set top [tcl::mathfunc::max {*}$outputs]
+    set pairs {}
+    foreach output $outputs need $needs {
+        if {$output > $bottom + 1e-3 && $output < $top - 1e-3} {
+            lappend pairs [list $output $need]
         }
+    }
+    set pairs [lsort -real -unique -index 0 $pairs]
+    if {[llength $pairs] < 10} {
+        error "model: the swing deck's curve holds [llength $pairs] points"
+    }
+    list [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}]
+}
+
+# Linear interpolation in ascending xs; outside them, the end value's level is an error.
+proc ::kulna::model::interpolate {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "model: $x lies outside the curve ([lindex $xs 0] to [lindex $xs end])"
+    }
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} { set low $middle } else { set high $middle }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    expr {$x1 == $x0 ? $y0 : $y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+# The op-amp's need less its linear part: the line fitted by least squares to the curve between
+# the outputs of variable linear, through its value at SG (0.9 V). Returns the excess at each point.
+proc ::kulna::model::excess {outputs needs} {
+    variable linear
+    lassign $linear from to
+    set at [interpolate $outputs $needs 0.9]
+    set sxx 0.0
+    set sxy 0.0
+    foreach output $outputs need $needs {
+        if {$output >= $from && $output <= $to} {
+            set sxx [expr {$sxx + ($output - 0.9) ** 2}]
+            set sxy [expr {$sxy + ($output - 0.9) * ($need - $at)}]
+        }
+    }
+    if {$sxx <= 0.0} {
+        error "model: the curve has no points between $from and $to V"
+    }
+    set slope [expr {$sxy / $sxx}]
+    lmap output $outputs need $needs {expr {$need - $at - $slope * ($output - 0.9)}}
+}
+
+# The model's compression: the output levels, each side of SG, at which the op-amp's excess
+# input first reaches each knee of variable knees, moving out from SG. Returns
+# {KNEE_LOW_1MV .. KNEE_LOW_10MV .. KNEE_HIGH_1MV .. KNEE_HIGH_10MV ..}.
+proc ::kulna::model::knees {outputs needs} {
+    variable knees
+    set excesses [excess $outputs $needs]
+    set result [dict create]
+    foreach {name level} $knees {
+        foreach side {LOW HIGH} sign {-1 1} {
+            set found ""
+            set indices {}
+            for {set index 0} {$index < [llength $outputs]} {incr index} { lappend indices $index }
+            if {$side eq "LOW"} { set indices [lreverse $indices] }
+            set previous ""
+            foreach index $indices {
+                set output [lindex $outputs $index]
+                if {($output - 0.9) * $sign <= 0} { continue }
+                set value [expr {$sign * [lindex $excesses $index]}]
+                if {$value >= $level && $previous ne ""} {
+                    lassign $previous last_output last_value
+                    set found [expr {$last_output + ($output - $last_output) * ($level - $last_value) / ($value - $last_value)}]
+                    break
+                }
+                set previous [list $output $value]
+            }
+            if {$found eq ""} {
+                error "model: the op-amp's excess input never reaches [expr {$level * 1e3}] mV [string tolower $side] of SG"
+            }
+            dict set result KNEE_${side}_$name $found
+        }
+    }
+    return $result
+}
+
+# One integrator of the swing stepped a clock at a time on the op-amp's DC curve: each step adds
+# the same charge, so  k V + G need(V)  rises by it, k the feedback capacitor and G all the
+# capacitance on the virtual ground. From the level start, count steps of charge (fF x V).
+proc ::kulna::model::staircase {outputs needs k total charge start count} {
+    set bottom [lindex $outputs 0]
+    set top [lindex $outputs end]
+    set levels [list $start]
+    set level $start
+    for {set step 0} {$step < $count} {incr step} {
+        set target [expr {$k * $level + $total * [interpolate $outputs $needs $level] + $charge}]
+        if {$k * $top + $total * [interpolate $outputs $needs $top] <= $target} {
+            set level $top
+        } elseif {$k * $bottom + $total * [interpolate $outputs $needs $bottom] >= $target} {
+            set level $bottom
+        } else {
+            set low $bottom
+            set high $top
+            for {set round 0} {$round < 60} {incr round} {
+                set middle [expr {($low + $high) / 2.0}]
+                if {$k * $middle + $total * [interpolate $outputs $needs $middle] < $target} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            set level [expr {($low + $high) / 2.0}]
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
+# Each op-amp's usable range closed loop from its DC curve and the measured capacitors, as
+# {A1_LOW .. A1_HIGH .. A2_LOW .. A2_HIGH ..}: each integrator's staircase up and down, read by
+# range_of as the swing's transient once was.
+proc ::kulna::model::swing_limits {outputs needs capacitors} {
+    variable staircase
+    set result {}
+    dict for {integrator steps} $staircase {
+        set k [dict get $capacitors [dict get $steps feedback]]
+        set input [dict get $capacitors [dict get $steps input]]
+        set total [expr {$k + $input + [dict get $capacitors [dict get $steps parasitic]]}]
+        set charge [expr {$input * [dict get $steps volts]}]
+        set up [staircase $outputs $needs $k $total $charge [dict get $steps start] [dict get $steps up]]
+        set down [staircase $outputs $needs $k $total -$charge [lindex $up end] [dict get $steps down]]
         lassign [range_of $up $down] low high
         dict set result A${integrator}_LOW $low
         dict set result A${integrator}_HIGH $high
+    }
+    return $result
+}
+
+# RECOVERY
+
+# Clocks a window's reads take to come and stay within the tolerance of the level the window ends
+# at: the index of the last read outside it, plus one, or 0 if none is. The last two reads must
+# lie within a tenth of the tolerance of each other, or the window has not settled.
+proc ::kulna::model::settle_clocks {reads tolerance} {
+    if {[llength $reads] < 3} {
+        error "model: a window of [llength $reads] reads"
+    }
+    set final [lindex $reads end]
+    if {abs($final - [lindex $reads end-1]) > 0.1 * $tolerance} {
+        error "model: the window still moved by [format %.3g [expr {abs($final - [lindex $reads end-1])}]] V at its end"
+    }
+    set clocks 0
+    for {set index 0} {$index < [llength $reads]} {incr index} {
+        if {abs([lindex $reads $index] - $final) >= $tolerance} {
+            set clocks [expr {$index + 1}]
+        }
+    }
+    return $clocks
+}
+
+# The overload figures of one table (the deck's or the model's): for each window of variable
+# windows, the reads of VOUT 2 ns before each rising edge from the one after VIN's change (the
+# clock given) to the last before the next change, and the clocks each tolerance takes. Returns
+# {WINDOW_TOLERANCE clocks ...}, with the penalties overload_up_.. less step_down_.. (the
+# overload up returns downward) and overload_down_.. less step_up_.. as penalty_DIRECTION_TOLERANCE.
+proc ::kulna::model::recoveries {path} {
+    variable windows
+    variable window
+    variable tolerances
+    variable period
+    set table [read_table $path]
+    set times [::kulna::measure::column $table time]
+    set values [::kulna::measure::column $table v(vout)]
+    set result [dict create]
+    foreach {name clock} $windows {
+        set reads [sample $times $values [instants [expr {248e-9 + ($clock + 1) * $period}] $period $window]]
+        foreach {label tolerance} $tolerances {
+            dict set result ${name}_$label [settle_clocks $reads $tolerance]
+        }
+    }
+    foreach {label tolerance} $tolerances {
+        dict set result penalty_up_$label [expr {[dict get $result overload_up_$label] - [dict get $result step_down_$label]}]
+        dict set result penalty_down_$label [expr {[dict get $result overload_down_$label] - [dict get $result step_up_$label]}]
     }
     return $result
 }
@@ -248,7 +445,7 @@ proc ::kulna::model::recovery {path last} {
     variable recovered
     set table [read_table $path]
     set reads [sample [::kulna::measure::column $table time] [::kulna::measure::column $table v(vout)] \
-        [instants [expr {248e-9 + ($last + 1) * $period}] $period [dict get $overload clocks]]]
+        [instants [expr {248e-9 + ($last + 1) * $period}] $period [dict get $overload coarse_reads]]]
     set clocks ""
     for {set index [expr {[llength $reads] - 1}]} {$index >= 0} {incr index -1} {
         if {abs([lindex $reads $index] - 0.9) >= $recovered} {
@@ -260,7 +457,7 @@ proc ::kulna::model::recovery {path last} {
         return 1
     }
     if {$clocks > [llength $reads]} {
-        error "model: VOUT had not recovered [dict get $overload clocks] clocks after the overload"
+        error "model: VOUT had not recovered [dict get $overload coarse_reads] clocks after the overload"
     }
     return $clocks
 }
@@ -305,27 +502,39 @@ proc ::kulna::model::pin_figures {output} {
     dict create pin_failures $failures startup_us [expr {$found(startup_ns) / 1000.0}]
 }
 
-# The model's parameters at one corner, by the names of its module; the output ranges come from
-# the swing deck's table.
-proc ::kulna::model::parameters {root folder header netlist swing_table} {
+# The model's parameters at one corner, by the names of its module, and each op-amp's usable
+# range closed loop (A1_LOW .. A2_HIGH), which the model no longer takes but the bench prints.
+# The compression and the ranges come from the swing deck's DC curve, the rails from ota_swing.
+proc ::kulna::model::parameters {root folder header netlist} {
     lassign [gains $root $folder $header $netlist] a1 a2
     set r1 [residual $root $folder $header $netlist 1]
     set r2 [residual $root $folder $header $netlist 2]
     set capacitors [capacitors $root $folder $header $netlist]
-    set result [dict create A1_GAIN $a1 A2_GAIN $a2 A1_RESIDUAL $r1 A2_RESIDUAL $r2]
-    set result [dict merge $result [swing_limits $swing_table]]
+    lassign [limits $root $folder $header $netlist] rail_low rail_high
+    lassign [curve [swing $root $folder $header $netlist]] outputs needs
+    set result [dict create A1_GAIN $a1 A2_GAIN $a2 A1_RESIDUAL $r1 A2_RESIDUAL $r2 \
+        OUT_LOW $rail_low OUT_HIGH $rail_high]
+    set result [dict merge $result [knees $outputs $needs]]
     dict for {name value} $capacitors {
         dict set result [string toupper $name] $value
     }
-    return $result
+    list $result [swing_limits $outputs $needs $result]
+}
+
+# VIN's level in the overload deck's coarse case, the corner's VDD as the deck drove it, read at
+# the end of P2 of clock 13, in the middle of its 20 clocks.
+proc ::kulna::model::vin_high {path} {
+    variable period
+    set table [read_table $path]
+    lindex [sample [::kulna::measure::column $table time] [::kulna::measure::column $table v(vin_source)] \
+        [list [expr {248e-9 + 13 * $period}]]] 0
 }
 
 proc ::kulna::model::run {root folder header netlist} {
     # The bench decks call $ROOT/tools/ngspice_cpu.sh, as under signoff.
     set ::env(ROOT) $root
     spiceinit $folder
-    lassign [swing $root $folder $header $netlist] swing_table vin_high
-    set parameters [parameters $root $folder $header $netlist $swing_table]
+    lassign [parameters $root $folder $header $netlist] parameters ranges
     set stream [open [file join $folder model_parameters.txt] w]
     dict for {name value} $parameters {
         puts $stream [format "%s %.10g" $name $value]
@@ -335,12 +544,15 @@ proc ::kulna::model::run {root folder header netlist} {
     simulate $folder corner50 [deck [file join $root benches corner50.sp] $header $netlist]
     set transistor [corner50_gain [file join $folder corner50.txt]]
 
-    # the overload on the transistors (the swing deck's last window) and on the model
+    # the overloads on the transistors and on the model
     variable overload
-    set transistor_recovery [recovery $swing_table [dict get $overload transistor]]
-    set model_recovery [recovery [icarus $root $folder $parameters 0 0 model_overload overload_tb \
-        [dict create VIN_HIGH $vin_high]] [dict get $overload model]]
-    lassign [limits $root $folder $header $netlist] rail_low rail_high
+    set transistor_table [overload_run $root $folder $header $netlist]
+    set model_table [icarus $root $folder $parameters 0 0 model_overload overload_tb \
+        [dict create VIN_HIGH [vin_high $transistor_table]]]
+    set transistor_recovery [recovery $transistor_table [dict get $overload coarse]]
+    set model_recovery [recovery $model_table [dict get $overload coarse]]
+    set transistor_overload [recoveries $transistor_table]
+    set model_overload [recoveries $model_table]
     set pins [pins $root $folder]
 
     # ratio errors against the drawn counts
@@ -359,14 +571,42 @@ proc ::kulna::model::run {root folder header netlist} {
     puts [format "a2_gain_db = %.6g" [expr {20.0 * log10([dict get $parameters A2_GAIN])}]]
     puts [format "a1_residual_pct = %.6g" [expr {100.0 * [dict get $parameters A1_RESIDUAL]}]]
     puts [format "a2_residual_pct = %.6g" [expr {100.0 * [dict get $parameters A2_RESIDUAL]}]]
-    puts [format "out_low = %.6g" $rail_low]
-    puts [format "out_high = %.6g" $rail_high]
+    puts [format "out_low = %.6g" [dict get $parameters OUT_LOW]]
+    puts [format "out_high = %.6g" [dict get $parameters OUT_HIGH]]
     foreach name {A1_LOW A1_HIGH A2_LOW A2_HIGH} {
+        puts [format "%s = %.6g" [string tolower $name] [dict get $ranges $name]]
+    }
+    foreach name {KNEE_LOW_1MV KNEE_LOW_10MV KNEE_HIGH_1MV KNEE_HIGH_10MV} {
         puts [format "%s = %.6g" [string tolower $name] [dict get $parameters $name]]
     }
     puts "overload_recovery_clocks = $transistor_recovery"
     puts "model_overload_recovery_clocks = $model_recovery"
     puts "overload_recovery_difference_clocks = [expr {$model_recovery - $transistor_recovery}]"
+    # After each overload and each in-range step: clocks to within 1 mV and 0.2 mV, on the
+    # transistors and on the model; each overload's penalty over the step of the same size and
+    # direction, and the model's penalty less the transistors'.
+    variable tolerances
+    set worst 0
+    foreach direction {up down} step {down up} {
+        foreach {label tolerance} $tolerances {
+            set t_overload [dict get $transistor_overload overload_${direction}_$label]
+            set t_step [dict get $transistor_overload step_${step}_$label]
+            set m_overload [dict get $model_overload overload_${direction}_$label]
+            set m_step [dict get $model_overload step_${step}_$label]
+            set t_penalty [expr {$t_overload - $t_step}]
+            set m_penalty [expr {$m_overload - $m_step}]
+            set difference [expr {$m_penalty - $t_penalty}]
+            set worst [expr {max($worst, abs($difference))}]
+            puts "overload_${direction}_${label}_clocks = $t_overload"
+            puts "step_${step}_${label}_clocks = $t_step"
+            puts "overload_penalty_${direction}_${label}_clocks = $t_penalty"
+            puts "model_overload_${direction}_${label}_clocks = $m_overload"
+            puts "model_step_${step}_${label}_clocks = $m_step"
+            puts "model_overload_penalty_${direction}_${label}_clocks = $m_penalty"
+            puts "overload_penalty_${direction}_${label}_difference_clocks = $difference"
+        }
+    }
+    puts "overload_penalty_worst_difference_clocks = $worst"
     foreach name {C1 C2 C3 C4 CA CB CP1 CP2 C_VG1_V2 C_V1_VG2} {
         puts [format "%s_ff = %.6g" [string tolower $name] [dict get $parameters $name]]
     }

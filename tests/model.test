@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 source [file join $here .. tcl response.tcl]
 
 set scratch [file join [temporaryDirectory] model_cases]
@@ -126,7 +127,79 @@ test recovery-2 {VOUT still out at the last read fails} -body {
     set values [list 0.9 1.6]
     for {set index 0} {$index < 41} {incr index} { lappend values 1.0 }
     ::kulna::model::recovery [clock_table [file join $::scratch rec2.txt] $values] 1
-} -returnCodes error -match glob -result {*had not recovered 40 clocks*}
+} -returnCodes error -match glob -result {*had not recovered 36 clocks*}
+
+test recovery-3 {the coarse case of the overload table: 12 clocks from the last at VDD} -body {
+    ::kulna::model::recovery [file join $::cases overload_table.txt] 23
+} -result 12
+
+# OP-AMP CURVE (tests/cases/ota_curve.txt: gain 2000, knees at 0.15 and 1.7 V of widths 0.04 and 0.03 V)
+test curve-1 {the points stood at a rail are left out, the rest sorted by output} -body {
+    lassign [::kulna::model::curve [file join $::cases ota_curve.txt]] outputs needs
+    list [llength $outputs] [format %.3f [lindex $outputs 0]] [format %.3f [lindex $outputs end]]
+} -result {870 0.032 1.770}
+
+test curve-2 {a table of too few points fails} -body {
+    set path [write [file join $::scratch short_curve.txt] "v-sweep v(out) need\n0 0.5 -0.0002\n0 0.9 0\n0 1.3 0.0002\n"]
+    ::kulna::model::curve $path
+} -returnCodes error -match glob -result {*holds 1 points*}
+
+test knees-1 {each knee where the excess over the fitted line first reaches 1 mV and 10 mV} -body {
+    lassign [::kulna::model::curve [file join $::cases ota_curve.txt]] outputs needs
+    set knees [::kulna::model::knees $outputs $needs]
+    lmap name {KNEE_LOW_1MV KNEE_LOW_10MV KNEE_HIGH_1MV KNEE_HIGH_10MV} {format %.4f [dict get $knees $name]}
+} -result {0.1500 0.0579 1.7000 1.7691}
+
+test knees-2 {a curve that never reaches 10 mV above SG fails} -body {
+    lassign [::kulna::model::curve [file join $::cases ota_curve.txt]] outputs needs
+    set keep [lsearch -all -exact -not [lmap output $outputs {expr {$output > 1.74}}] 1]
+    ::kulna::model::knees [lmap index $keep {lindex $outputs $index}] [lmap index $keep {lindex $needs $index}]
+} -returnCodes error -result {model: the op-amp's excess input never reaches 10.0 mV high of SG}
+
+test staircase-1 {on a linear curve each step is the charge over the feedback and G/A} -body {
+    set outputs {0.1 1.7}
+    set needs {-0.0008 0.0008}
+    lmap level [::kulna::model::staircase $outputs $needs 1000.0 2000.0 50.0 0.6 3] {format %.6f $level}
+} -result {0.600000 0.649900 0.699800 0.749701}
+
+test staircase-2 {a staircase stops at the end of the curve} -body {
+    lmap level [::kulna::model::staircase {0.1 1.7} {-0.0008 0.0008} 1000.0 2000.0 -400.0 0.6 3] {format %.3f $level}
+} -result {0.600 0.201 0.100 0.100}
+
+test limits-1 {on the curve each range ends inside its knees, where a step falls 1 % short} -body {
+    lassign [::kulna::model::curve [file join $::cases ota_curve.txt]] outputs needs
+    set capacitors {CA 3344.0 C1 836.0 CP1 417.0 CB 7520.0 C2 836.0 CP2 415.0}
+    set ranges [::kulna::model::swing_limits $outputs $needs $capacitors]
+    lmap name {A1_LOW A1_HIGH A2_LOW A2_HIGH} {
+        set level [dict get $ranges $name]
+        expr {$level > 0.15 && $level < 0.35 || $level > 1.55 && $level < 1.7}
+    }
+} -result {1 1 1 1}
+
+# RECOVERY (tests/cases/overload_table.txt: each window settles as 0.8^i of its amplitude)
+test settle-1 {clocks to the first read after the last outside the tolerance} -body {
+    list [::kulna::model::settle_clocks {1.0 0.5 0.2 0.1 0.1001 0.1} 0.01] \
+        [::kulna::model::settle_clocks {0.1 0.1 0.1} 0.01]
+} -result {3 0}
+
+test settle-2 {a window still moving at its end fails} -body {
+    ::kulna::model::settle_clocks {1.0 0.5 0.2 0.1 0.15} 0.01
+} -returnCodes error -match glob -result {*still moved by 0.05 V*}
+
+test recoveries-1 {each window's clocks and the penalties over the step of the same direction} -body {
+    set found [::kulna::model::recoveries [file join $::cases overload_table.txt]]
+    lmap name {step_up_1mv step_up_02mv overload_up_1mv overload_up_02mv step_down_1mv step_down_02mv
+        overload_down_1mv overload_down_02mv penalty_up_1mv penalty_up_02mv penalty_down_1mv penalty_down_02mv} {
+        dict get $found $name
+    }
+} -result {27 35 29 36 27 35 32 39 2 1 5 4}
+
+test recoveries-2 {a table that ends before the last window's reads fails} -body {
+    set stream [open [file join $::cases overload_table.txt] r]
+    set lines [lrange [split [read $stream] \n] 0 400]
+    close $stream
+    ::kulna::model::recoveries [write [file join $::scratch short_overload.txt] [join $lines \n]\n]
+} -returnCodes error -match glob -result {*outside the run*}
 
 # PIN BENCH
 set pin_log "startup_ns = 9260.0

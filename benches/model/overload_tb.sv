@@ -1,12 +1,16 @@
-// Overload bench of the biquad model: the swing deck's last window (benches/blocks/swing.sp) on the
-// model, one table row a clock. Mode 00; IRST until the middle of P2 of clock 1; VIN at VIN_HIGH
-// from the middle of P1 of clock 3 to that of clock 23, then at SG to clock 63.
+// Overload bench of the biquad model: the stimulus of benches/model/overload.sp on the model, one
+// table row a clock. Mode 00; IRST until the middle of P2 of clock 1; VIN changes in the middle of
+// P1 of clock k, at 375 ns + k x 500 ns:
+//   clock   3: VDD for 20 clocks, then SG
+//   clock  60: SG + 0.4 V        clock 140: SG + 0.8 V        clock 180: SG + 0.4 V
+//   clock 260: SG                clock 340: SG - 0.8 V        clock 380: SG - 0.4 V
+// and rows from 248 ns to the read before clock 460's rise.
 `timescale 1ns / 1ps
 
 module overload_tb;
 
     parameter real VIN_HIGH = 1.8;  // V, the corner's VDD, as the deck drives it
-    localparam int CLOCKS = 63;
+    localparam int CLOCKS = 460;
 
     // MODEL PARAMETERS
     `include "parameters.svh"
@@ -17,10 +21,25 @@ module overload_tb;
 
     `include "harness.svh"
 
+    // VIN from the middle of P1 of the given clock
+    task automatic at_clock(input int clock, input real level);
+        #(375.0 + 500.0 * clock - $realtime);
+        vin = level;
+    endtask
+
     initial begin
         #1125 irst = 1'b0;
-        #(1750 - 1125 + 625) vin = VIN_HIGH;  // 1.875 us, the middle of P1 of clock 3
-        #10000 vin = SG;                       // 11.875 us, that of clock 23
+    end
+
+    initial begin
+        at_clock(3, VIN_HIGH);
+        at_clock(23, SG);
+        at_clock(60, SG + 0.4);
+        at_clock(140, SG + 0.8);
+        at_clock(180, SG + 0.4);
+        at_clock(260, SG);
+        at_clock(340, SG - 0.8);
+        at_clock(380, SG - 0.4);
     end
 
     initial begin

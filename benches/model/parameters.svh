@@ -4,10 +4,12 @@ parameter real A1_GAIN = 2266.5;
 parameter real A2_GAIN = 2240.5;
 parameter real A1_RESIDUAL = -0.00014;
 parameter real A2_RESIDUAL = -5.51e-05;
-parameter real A1_LOW = 0.214;
-parameter real A1_HIGH = 1.647;
-parameter real A2_LOW = 0.190;
-parameter real A2_HIGH = 1.709;
+parameter real OUT_LOW = 0.0284;
+parameter real OUT_HIGH = 1.8;
+parameter real KNEE_LOW_1MV = 0.1446;
+parameter real KNEE_LOW_10MV = 0.0581;
+parameter real KNEE_HIGH_1MV = 1.7359;
+parameter real KNEE_HIGH_10MV = 1.7968;
 parameter real C1 = 836.5;
 parameter real C2 = 836.2;
 parameter real C3 = 836.4;
@@ -20,6 +22,8 @@ parameter real C_VG1_V2 = 6.96;
 parameter real C_V1_VG2 = 4.57;
 
 `define KULNA_PARAMETERS .A1_GAIN(A1_GAIN), .A2_GAIN(A2_GAIN), .A1_RESIDUAL(A1_RESIDUAL), \
-    .A2_RESIDUAL(A2_RESIDUAL), .A1_LOW(A1_LOW), .A1_HIGH(A1_HIGH), .A2_LOW(A2_LOW), .A2_HIGH(A2_HIGH), \
+    .A2_RESIDUAL(A2_RESIDUAL), .OUT_LOW(OUT_LOW), .OUT_HIGH(OUT_HIGH), \
+    .KNEE_LOW_1MV(KNEE_LOW_1MV), .KNEE_LOW_10MV(KNEE_LOW_10MV), .KNEE_HIGH_1MV(KNEE_HIGH_1MV), \
+    .KNEE_HIGH_10MV(KNEE_HIGH_10MV), \
     .C1(C1), .C2(C2), .C3(C3), .C4(C4), .CA(CA), .CB(CB), .CP1(CP1), .CP2(CP2), \
     .C_VG1_V2(C_VG1_V2), .C_V1_VG2(C_V1_VG2)
