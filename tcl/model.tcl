@@ -39,6 +39,9 @@ namespace eval ::kulna::model {
         step_up 60 overload_up 180 step_down 260 overload_down 380
     }
     variable window 80
+    # the clocks over which the model's VOUT is compared read by read with the transistors': each
+    # in-range step's window, and each overload with its return
+    variable spans {steps {60 139 260 339} overloads {140 259 340 459}}
     # V, the tolerances of the recovery figures, by their names
     variable tolerances {1mv 1e-3 02mv 2e-4}
     # V from SG within which VOUT counts as recovered in the coarse case
@@ -437,6 +440,28 @@ proc ::kulna::model::recoveries {path} {
     return $result
 }
 
+# The largest difference in V between two tables' VOUT (the model's and the transistors'), read
+# 2 ns before the rising edges of the clocks in each span {first last ...}.
+proc ::kulna::model::follow {model transistor spans} {
+    variable period
+    set worst 0.0
+    foreach path [list $model $transistor] {
+        set table [read_table $path]
+        lappend columns [list [::kulna::measure::column $table time] [::kulna::measure::column $table v(vout)]]
+    }
+    foreach {first last} $spans {
+        set at [instants [expr {248e-9 + $first * $period}] $period [expr {$last - $first + 1}]]
+        set reads {}
+        foreach column $columns {
+            lappend reads [sample {*}$column $at]
+        }
+        foreach a [lindex $reads 0] b [lindex $reads 1] {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+    }
+    return $worst
+}
+
 # Clocks VOUT takes after VIN's last clock at VDD to come and stay within the allowed distance of
 # SG, read 2 ns before each rising edge; the table may be the deck's or the model's.
 proc ::kulna::model::recovery {path last} {
@@ -607,6 +632,10 @@ proc ::kulna::model::run {root folder header netlist} {
         }
     }
     puts "overload_penalty_worst_difference_clocks = $worst"
+    variable spans
+    foreach {name span} $spans {
+        puts [format "model_follow_%s_mv = %.4g" $name [expr {1e3 * [follow $model_table $transistor_table $span]}]]
+    }
     foreach name {C1 C2 C3 C4 CA CB CP1 CP2 C_VG1_V2 C_V1_VG2} {
         puts [format "%s_ff = %.6g" [string tolower $name] [dict get $parameters $name]]
     }

@@ -201,6 +201,12 @@ test recoveries-2 {a table that ends before the last window's reads fails} -body
     ::kulna::model::recoveries [write [file join $::scratch short_overload.txt] [join $lines \n]\n]
 } -returnCodes error -match glob -result {*outside the run*}
 
+test follow-1 {the largest difference read by read over the spans} -body {
+    set a [clock_table [file join $::scratch follow_a.txt] {0.9 0.9 1.0 1.2 1.3 1.3}]
+    set b [clock_table [file join $::scratch follow_b.txt] {0.9 0.95 1.0 1.21 1.3 1.0}]
+    list [format %.3f [::kulna::model::follow $a $b {2 4}]] [format %.3f [::kulna::model::follow $a $b {0 1 3 3}]]
+} -result {0.010 0.050}
+
 # PIN BENCH
 set pin_log "startup_ns = 9260.0
 ERROR: m.sv:1: kulna_biquad: unknown MODE1 at 1.000 ns; x

@@ -29,6 +29,12 @@ xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
 .include ../../spice/kulna_biquad.spice
 
 .option klu
+* Maximum steps 5 ns and 10 ns at half the rate, from a step ladder at tt (2026-12-25, array,
+* op-amps, bias and test mux extracted, run in bench model's folder): against 2 and 4 ns the
+* mean residual moved from 0.01397 to 0.01361 % (integrator 1) and from 0.00551 to 0.00578 %
+* (integrator 2), and the worst step from 0.0267 to 0.0257 % and from 0.0244 to 0.0208 %; at
+* 10 and 20 ns integrator 2's mean moved to 0.00639 %, for no further saving (CPU 23 and 37 s
+* against 22 and 40 s; 31 and 59 s at 2 and 4 ns).
 * Only what the control block reads and writes is kept: saving every node cost the tone bench about 6 per cent
 * of its run at tt.
 .save v(xdut.v1)
@@ -36,11 +42,11 @@ xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 9.8u
+tran 5n 9.8u
 wrdata settle_int1_fast.txt v(xdut.v1)
 alterparam scale = 2
 reset
-tran 4n 19.6u
+tran 10n 19.6u
 wrdata settle_int1_slow.txt v(xdut.v1)
 * the run's CPU time, for the log
 shell $ROOT/tools/ngspice_cpu.sh

@@ -80,6 +80,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Model VIN case inside the window.** The first pin case changed VIN on CLK's rise itself and expected the model to take it on that rise, which the model does; the transistors take 80 to 98 % of such a step (record `doc/records/vin_window.txt`). The cases now change VIN at the window's two ends, 80 ns before and 10 ns after the rise, where model and transistors agree.
 - **VIN window deck counted VIN's coupling as sampling.** Each VIN edge also moves V1 through VIN's coupling onto VG1 (about 0.2 % of the step), in whichever clock's reads the edge falls, and a step 40 ns ahead of the rise seemed 0.26 % short. The deck now gives each block a fourth clock, so no edge falls in the old level's clock, and the coupling, read from the block 20 ns after the rise, is taken out of each share.
 - **Model 0.02 to 0.06 dB above the transistors: closed.** With the ratio deck's branches metered as above and the two direct couplings in the model's charge equations, model_agreement reads 0.0004, 0.0026 and 0.0053 dB at tt, ss_cold and ff_hot (bench model, `signoff sim signoff/kulna_biquad.toml model` at each corner, array and test mux extracted), against 0.039, 0.023 and 0.059 dB before. The 0.05 dB aim is met, and closed.
+- **Model clipped each op-amp where its step falls 1 % short, and lost the charge past it (W3).** The transistors' op-amp does not stop there: its gain falls off over the last 100 mV or so toward each rail, and the output goes on. With VIN 0.8 V below SG for 40 clocks, VOUT reached 0.076 V on the transistors while the model stood at 0.190 V, 114 mV apart; the virtual ground VG2 moved by up to 6.4 mV, the input the op-amp needs at that output on its DC curve (one overload run at tt outside CI, VOUT, V1, VG1 and VG2 read once a clock, with the op-amp's DC curve from a closed-loop sweep). The model now takes each op-amp's need from its DC curve, 1/A of the swing plus an exponential excess through the two levels where the excess is 1 mV and 10 mV, clips only at the rails, and keeps each virtual ground as a state, so the charge the output cannot take stays on the virtual ground: CA and CP1 (CB and CP2) hold it through the hold phase, and the sampling branches take their share to VB as they reset. Over both overloads and their returns the model now follows the transistors within 0.9 mV, against 114 mV before (bench model at tt, figure model_follow_overloads_mv, and the old model on the same table). The clocks to 1 mV and 0.2 mV after each overload moved little: the old model read within 1 clock of the transistors on this bench's stimulus too, since the clocks grow with the logarithm of what is left to settle.
 
 ## Op-amp and bias layout
 
