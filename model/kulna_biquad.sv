@@ -17,14 +17,14 @@ module kulna_biquad #(
     // the model clips there, and the virtual ground takes what the output cannot.
     parameter real OUT_LOW = 0.0284,
     parameter real OUT_HIGH = 1.8,
-    // V, compression: the output levels at which the op-amp needs 1 mV and 10 mV more input than
+    // V, compression: the output levels at which the op-amp needs 1 mV and 5 mV more input than
     // its gain asks, below and above SG (DC sweep of the op-amp in deck swing, run by bench model);
     // the excess grows exponentially between them and is extended so past them. Both op-amps are
     // the same cell with the same bias, so at DC they share one curve.
     parameter real KNEE_LOW_1MV = 0.1446,
-    parameter real KNEE_LOW_10MV = 0.0581,
+    parameter real KNEE_LOW_5MV = 0.0820,
     parameter real KNEE_HIGH_1MV = 1.7359,
-    parameter real KNEE_HIGH_10MV = 1.7968,
+    parameter real KNEE_HIGH_5MV = 1.7826,
 
     // CAPACITORS
     // fF, each sampling branch the charge it moves a clock per volt, CA and CB each output's
@@ -83,8 +83,8 @@ module kulna_biquad #(
     // stops, and its virtual ground moves by what the output cannot take (the clip).
     function automatic real excess(input real out);
         real low_width, high_width;
-        low_width = (KNEE_LOW_1MV - KNEE_LOW_10MV) / $ln(10.0);
-        high_width = (KNEE_HIGH_10MV - KNEE_HIGH_1MV) / $ln(10.0);
+        low_width = (KNEE_LOW_1MV - KNEE_LOW_5MV) / $ln(5.0);
+        high_width = (KNEE_HIGH_5MV - KNEE_HIGH_1MV) / $ln(5.0);
         return 1.0e-3 * ($exp((out - KNEE_HIGH_1MV) / high_width) - $exp((KNEE_LOW_1MV - out) / low_width));
     endfunction
 

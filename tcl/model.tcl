@@ -28,7 +28,7 @@ namespace eval ::kulna::model {
     variable swing_error 0.01
     variable swing_middle {0.8 1.0}
     # V, the op-amp's excess input that names each knee of its compression
-    variable knees {1MV 1e-3 10MV 1e-2}
+    variable knees {1MV 1e-3 5MV 5e-3}
     # V, the outputs about SG over which the linear part of the op-amp's need is fitted
     variable linear {0.6 1.2}
     # The overload deck's windows (benches/model/overload.sp), by the clock in whose P1 VIN
@@ -244,8 +244,9 @@ proc ::kulna::model::range_of {up down} {
 }
 
 # The op-amp's DC curve from the swing deck's table: {outputs needs}, by rising output, with the
-# points where the output stands at a rail (within 1 mV of the sweep's ends) left out, since there
-# the output no longer tells the input. In the middle the need moves by microvolts and carries
+# points where the output stands at a rail (within 0.1 mV of the sweep's ends) left out, since
+# there the output no longer tells the input. At ss_cold the last point before the top rail, 0.17
+# mV below it, shows an excess of 9.9 mV. In the middle the need moves by microvolts and carries
 # the operating point's own rounding, so only the outputs must rise.
 proc ::kulna::model::curve {path} {
     set table [read_table $path]
@@ -255,7 +256,7 @@ proc ::kulna::model::curve {path} {
     set top [tcl::mathfunc::max {*}$outputs]
     set pairs {}
     foreach output $outputs need $needs {
-        if {$output > $bottom + 1e-3 && $output < $top - 1e-3} {
+        if {$output > $bottom + 1e-4 && $output < $top - 1e-4} {
             lappend pairs [list $output $need]
         }
     }
@@ -307,7 +308,8 @@ proc ::kulna::model::excess {outputs needs} {
 
 # The model's compression: the output levels, each side of SG, at which the op-amp's excess
 # input first reaches each knee of variable knees, moving out from SG. Returns
-# {KNEE_LOW_1MV .. KNEE_LOW_10MV .. KNEE_HIGH_1MV .. KNEE_HIGH_10MV ..}.
+# {KNEE_LOW_1MV .. KNEE_LOW_5MV .. KNEE_HIGH_1MV .. KNEE_HIGH_5MV ..}. The second knee is 5 mV,
+# since at ss_cold the output reaches its top rail at an excess of 9.9 mV.
 proc ::kulna::model::knees {outputs needs} {
     variable knees
     set excesses [excess $outputs $needs]
@@ -601,7 +603,7 @@ proc ::kulna::model::run {root folder header netlist} {
     foreach name {A1_LOW A1_HIGH A2_LOW A2_HIGH} {
         puts [format "%s = %.6g" [string tolower $name] [dict get $ranges $name]]
     }
-    foreach name {KNEE_LOW_1MV KNEE_LOW_10MV KNEE_HIGH_1MV KNEE_HIGH_10MV} {
+    foreach name {KNEE_LOW_1MV KNEE_LOW_5MV KNEE_HIGH_1MV KNEE_HIGH_5MV} {
         puts [format "%s = %.6g" [string tolower $name] [dict get $parameters $name]]
     }
     puts "overload_recovery_clocks = $transistor_recovery"

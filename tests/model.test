@@ -144,17 +144,17 @@ test curve-2 {a table of too few points fails} -body {
     ::kulna::model::curve $path
 } -returnCodes error -match glob -result {*holds 1 points*}
 
-test knees-1 {each knee where the excess over the fitted line first reaches 1 mV and 10 mV} -body {
+test knees-1 {each knee where the excess over the fitted line first reaches 1 mV and 5 mV} -body {
     lassign [::kulna::model::curve [file join $::cases ota_curve.txt]] outputs needs
     set knees [::kulna::model::knees $outputs $needs]
-    lmap name {KNEE_LOW_1MV KNEE_LOW_10MV KNEE_HIGH_1MV KNEE_HIGH_10MV} {format %.4f [dict get $knees $name]}
-} -result {0.1500 0.0579 1.7000 1.7691}
+    lmap name {KNEE_LOW_1MV KNEE_LOW_5MV KNEE_HIGH_1MV KNEE_HIGH_5MV} {format %.4f [dict get $knees $name]}
+} -result {0.1500 0.0856 1.7000 1.7483}
 
-test knees-2 {a curve that never reaches 10 mV above SG fails} -body {
+test knees-2 {a curve that never reaches 5 mV above SG fails} -body {
     lassign [::kulna::model::curve [file join $::cases ota_curve.txt]] outputs needs
     set keep [lsearch -all -exact -not [lmap output $outputs {expr {$output > 1.74}}] 1]
     ::kulna::model::knees [lmap index $keep {lindex $outputs $index}] [lmap index $keep {lindex $needs $index}]
-} -returnCodes error -result {model: the op-amp's excess input never reaches 10.0 mV high of SG}
+} -returnCodes error -result {model: the op-amp's excess input never reaches 5.0 mV high of SG}
 
 test staircase-1 {on a linear curve each step is the charge over the feedback and G/A} -body {
     set outputs {0.1 1.7}

@@ -14,8 +14,8 @@ proc write {name header lines} {
 # OP-AMP CURVE
 # A swing deck's table: an op-amp of gain 2000 whose excess input is 1 mV exp((out - 1.7)/0.03)
 # above SG and -1 mV exp((0.15 - out)/0.04) below, with its output from 0.03 to 1.8 V in 2 mV
-# steps and three points stood at each rail. Its knees: 1 mV at 0.15 and 1.7 V, 10 mV at
-# 0.15 - 0.04 ln 10 = 0.0579 V and 1.7 + 0.03 ln 10 = 1.7691 V.
+# steps and three points stood at each rail. Its knees: 1 mV at 0.15 and 1.7 V, 5 mV at
+# 0.15 - 0.04 ln 5 = 0.0856 V and 1.7 + 0.03 ln 5 = 1.7483 V.
 proc need {out} {
     expr {($out - 0.9) / 2000.0 + 1e-3 * exp(($out - 1.7) / 0.03) - 1e-3 * exp((0.15 - $out) / 0.04)}
 }
