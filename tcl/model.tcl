@@ -1,5 +1,6 @@
 # Model bench of kulna_biquad: the real-number model's parameters from block benches at one
-# corner, then the model in Icarus and the transistor filter on the same corner50 stimulus.
+# corner, then the model in Icarus and the transistor filter on the same corner50 stimulus, and
+# on the same overloads (benches/model/overload.sp and overload_tb.sv).
 #
 # Run by signoff as a command bench: tclsh tcl/model.tcl, with SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST set. Every deck runs in SIGNOFF_DIR; nothing is cached between runs.
@@ -17,9 +18,9 @@ namespace eval ::kulna::model {
     variable settle {1 {first 248e-9 skip 4 count 15 node v(xdut.v1)} 2 {first 498e-9 skip 4 count 33 node v(vout)}}
     # The swing deck's staircases (benches/blocks/swing.sp): each integrator in its own test mode
     # stepped a clock at a time from the reset level, up to its top and down to its bottom, by the
-    # charge of its input branch at the given VIN from SG, as the filter's transient in the
-    # configuration's swing once ran them: integrator 1 by C1 at 0.2 V (50 mV a clock), 29 steps up
-    # and 40 down; integrator 2 by C2 at 0.4 V (44 mV a clock), 30 up and 44 down.
+    # charge of its input branch at the given VIN from SG, as the swing deck's transient of the
+    # whole filter ran them before it became a DC sweep: integrator 1 by C1 at 0.2 V (50 mV a
+    # clock), 29 steps up and 40 down; integrator 2 by C2 at 0.4 V (44 mV a clock), 30 up and 44 down.
     variable staircase {
         1 {input C1 feedback CA parasitic CP1 volts 0.2 start 0.6 up 29 down 40}
         2 {input C2 feedback CB parasitic CP2 volts 0.4 start 0.6 up 30 down 44}
@@ -33,7 +34,8 @@ namespace eval ::kulna::model {
     variable linear {0.6 1.2}
     # The overload deck's windows (benches/model/overload.sp), by the clock in whose P1 VIN
     # changes: the coarse case (VIN at VDD until clock 23, read to within 50 mV of SG), then each
-    # overload's return and the in-range step of the same size and direction, 80 clocks each.
+    # overload's return (overload_up returns downward) and an in-range step of the same size in
+    # each direction, 80 clocks each.
     variable overload {coarse 23 coarse_reads 36}
     variable windows {
         step_up 60 overload_up 180 step_down 260 overload_down 380
