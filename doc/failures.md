@@ -114,3 +114,4 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
   - **The stability bench's operating points.** `ac dec 10`, KLU and `noopiter` made no difference. The operating point dominates: at tt it takes 547 Newton iterations through dynamic gmin stepping, 0.33 s of each 0.45 s AC analysis. A `.nodeset` of every top-level node, written by `wrnodev` from one state's operating point, brought it to 7 iterations and 0.09 s. It was not taken, for two reasons. A node set picks among the latch states of the clock generator and the mode logic. Every state's margin would then have to be compared at three corners. It would save about 5 CPU minutes, which leaves the aim missed.
 
   Reaching 90 minutes takes more than these levers. Each clock edge costs about 0.3 s of CPU and 100 time points in the whole filter, and the locked rows need the block configurations to rerun their benches.
+- **Model bench not halved with its overload runs.** The aim was half of 346 s at tt. The swing deck became a DC sweep (111 s to 4 s) and the settle decks moved to 5 and 10 ns maximum steps (90 s to 63 s), but the new overload deck, 460 clocks of the whole filter, takes 193 s: the bench reads 414 s at tt, 549 s at ss_cold and 397 s at ff_hot (`signoff sim signoff/kulna_biquad.toml model` at each corner, 2026-12-25, array, op-amps, bias and test mux extracted). Its 0.2 mV figures need windows of 80 clocks after 0.4 V steps, and four of them. Tried on 60 clocks of the same deck at tt and not taken: a 100 ns maximum step (no saving), trtol 10 (20 % less), reltol 2e-3 (30 % less) and gear (60 % more). Against reltol 1e-4, VOUT's reads at the default tolerance lie up to 0.29 mV off, 0.1 mV in quiet stretches, near the 0.2 mV tolerance already, so the tolerance was not loosened; tightening it triples the cost.
