@@ -80,6 +80,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Model VIN case inside the window.** The first pin case changed VIN on CLK's rise itself and expected the model to take it on that rise, which the model does; the transistors take 80 to 98 % of such a step (record `doc/records/vin_window.txt`). The cases now change VIN at the window's two ends, 80 ns before and 10 ns after the rise, where model and transistors agree.
 - **VIN window deck counted VIN's coupling as sampling.** Each VIN edge also moves V1 through VIN's coupling onto VG1 (about 0.2 % of the step), in whichever clock's reads the edge falls, and a step 40 ns ahead of the rise seemed 0.26 % short. The deck now gives each block a fourth clock, so no edge falls in the old level's clock, and the coupling, read from the block 20 ns after the rise, is taken out of each share.
 - **Model 0.02 to 0.06 dB above the transistors: closed.** With the ratio deck's branches metered as above and the two direct couplings in the model's charge equations, model_agreement reads 0.0004, 0.0026 and 0.0053 dB at tt, ss_cold and ff_hot (bench model, `signoff sim signoff/kulna_biquad.toml model` at each corner, array and test mux extracted), against 0.039, 0.023 and 0.059 dB before. The 0.05 dB aim is met, and closed.
+- **Model clipped each op-amp where its step falls 1 % short, and lost the charge past it (W3).** The transistors' op-amp does not stop there: its gain falls off over the last 100 mV or so toward each rail, and the output goes on. With VIN 0.8 V below SG for 40 clocks, VOUT reached 0.076 V on the transistors while the model stood at 0.190 V, 114 mV apart; the virtual ground VG2 moved by up to 6.4 mV, the input the op-amp needs at that output on its DC curve (one overload run at tt outside CI, VOUT, V1, VG1 and VG2 read once a clock, with the op-amp's DC curve from a closed-loop sweep). The model now takes each op-amp's need from its DC curve, 1/A of the swing plus an exponential excess through the two levels where the excess is 1 mV and 10 mV, clips only at the rails, and keeps each virtual ground as a state, so the charge the output cannot take stays on the virtual ground: CA and CP1 (CB and CP2) hold it through the hold phase, and the sampling branches take their share to VB as they reset. Over both overloads and their returns the model now follows the transistors within 0.9 mV, against 114 mV before (bench model at tt, figure model_follow_overloads_mv, and the old model on the same table). The clocks to 1 mV and 0.2 mV after each overload moved little: the old model read within 1 clock of the transistors on this bench's stimulus too, since the clocks grow with the logarithm of what is left to settle.
 
 ## Op-amp and bias layout
 
@@ -122,3 +123,4 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
   - **The stability bench's operating points.** `ac dec 10`, KLU and `noopiter` made no difference. The operating point dominates: at tt it takes 547 Newton iterations through dynamic gmin stepping, 0.33 s of each 0.45 s AC analysis. A `.nodeset` of every top-level node, written by `wrnodev` from one state's operating point, brought it to 7 iterations and 0.09 s. It was not taken, for two reasons. A node set picks among the latch states of the clock generator and the mode logic. Every state's margin would then have to be compared at three corners. It would save about 5 CPU minutes, which leaves the aim missed.
 
   Reaching 90 minutes takes more than these levers. Each clock edge costs about 0.3 s of CPU and 100 time points in the whole filter, and the locked rows need the block configurations to rerun their benches.
+- **Model bench not halved with its overload runs.** The aim was half of 346 s at tt. The swing deck became a DC sweep (111 s to 4 s) and the settle decks moved to 5 and 10 ns maximum steps (90 s to 63 s), but the new overload deck, 460 clocks of the whole filter, takes 193 s: the bench reads 414 s at tt, 549 s at ss_cold and 397 s at ff_hot (`signoff sim signoff/kulna_biquad.toml model` at each corner, 2026-12-25, array, op-amps, bias and test mux extracted). Its 0.2 mV figures need windows of 80 clocks after 0.4 V steps, and four of them. Tried on 60 clocks of the same deck at tt and not taken: a 100 ns maximum step (no saving), trtol 10 (20 % less), reltol 2e-3 (30 % less) and gear (60 % more). Against reltol 1e-4, VOUT's reads at the default tolerance lie up to 0.29 mV off, 0.1 mV in quiet stretches, near the 0.2 mV tolerance already, so the tolerance was not loosened; tightening it triples the cost.
