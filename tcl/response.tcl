@@ -33,7 +33,7 @@ proc ::kulna::response::read_parameters {path} {
         dict set parameters $name $value
     }
     close $stream
-    foreach name {A1_GAIN A2_GAIN A1_RESIDUAL A2_RESIDUAL A1_LOW A1_HIGH A2_LOW A2_HIGH C1 C2 C3 C4 CA CB CP1 CP2 C_VG1_V2 C_V1_VG2} {
+    foreach name {A1_GAIN A2_GAIN A1_RESIDUAL A2_RESIDUAL OUT_LOW OUT_HIGH KNEE_LOW_1MV KNEE_LOW_5MV KNEE_HIGH_1MV KNEE_HIGH_5MV C1 C2 C3 C4 CA CB CP1 CP2 C_VG1_V2 C_V1_VG2} {
         if {![dict exists $parameters $name]} {
             error "response: $path has no $name"
         }

@@ -69,12 +69,12 @@ test corner50-3 {a record that ends before the last read fails} -body {
 } -returnCodes error -match glob -result {*outside the run*}
 
 # PARAMETER FILES
-set good "A1_GAIN 2249\nA2_GAIN 2226\nA1_RESIDUAL -8.4e-5\nA2_RESIDUAL -2.8e-5\nA1_LOW 0.2\nA1_HIGH 1.6\nA2_LOW 0.2\nA2_HIGH 1.6\nC1 833.9\nC2 832\nC3 833.8\nC4 834.1\nCA 3344.2\nCB 7520.3\nCP1 439.2\nCP2 430.7\nC_VG1_V2 7.0\nC_V1_VG2 3.3\n"
+set good "A1_GAIN 2249\nA2_GAIN 2226\nA1_RESIDUAL -8.4e-5\nA2_RESIDUAL -2.8e-5\nOUT_LOW 0.028\nOUT_HIGH 1.8\nKNEE_LOW_1MV 0.145\nKNEE_LOW_5MV 0.082\nKNEE_HIGH_1MV 1.736\nKNEE_HIGH_5MV 1.783\nC1 833.9\nC2 832\nC3 833.8\nC4 834.1\nCA 3344.2\nCB 7520.3\nCP1 439.2\nCP2 430.7\nC_VG1_V2 7.0\nC_V1_VG2 3.3\n"
 
 test parameters-1 {a whole file reads by name} -body {
     set parameters [::kulna::response::read_parameters [write [file join $::scratch p1.txt] $good]]
     list [dict get $parameters CA] [dict get $parameters A2_RESIDUAL] [dict size $parameters]
-} -result {3344.2 -2.8e-5 18}
+} -result {3344.2 -2.8e-5 20}
 
 test parameters-2 {a missing parameter fails} -body {
     ::kulna::response::read_parameters [write [file join $::scratch p2.txt] [string map {"CP2 430.7\n" ""} $good]]
