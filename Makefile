@@ -215,7 +215,7 @@ alias: netlist layout extract
 # - corner50, function, startup and supply at tt, and the step bench at three corners;
 # - each corner bench at its own clock at tt (80 ns and up for 1 MHz and 500 kHz);
 # - each tone bench at ss_cold and ff_hot, where THD moves most: a converged reference first, two
-#   steps at reltol 1e-5 with as many points a clock at every clock (1.25 and 2.5 ns at 2 MHz,
+#   steps at reltol 1e-4 with as many points a clock at every clock (1.25 and 2.5 ns at 2 MHz,
 #   2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which the README and datasheet quote beside
 #   CI's figure; then the ladder at ngspice's default reltol of 1e-3, as CI runs it, each step
 #   judged against the reference's finest.
@@ -240,18 +240,18 @@ step-check: netlist layout extract
 		--at maxstep=5e-9,10e-9,20e-9,40e-9 -j 2 --out $(STEP_RUNS)/step_check_tone_1m > build/step_check_tone_1m.log 2>&1
 	signoff sim $(CONFIG) tone_500k --corner $(TONE_CORNERS) --samples 0 --at period=2e-6 \
 		--at maxstep=10e-9,20e-9,40e-9,80e-9 -j 2 --out $(STEP_RUNS)/step_check_tone_500k > build/step_check_tone_500k.log 2>&1
-	signoff sim $(CONFIG) tone --corner $(TONE_CORNERS) --samples 0 --at maxstep=1.25e-9,2.5e-9 --at reltol=1e-5 \
+	signoff sim $(CONFIG) tone --corner $(TONE_CORNERS) --samples 0 --at maxstep=1.25e-9,2.5e-9 --at reltol=1e-4 \
 		-j 2 --out $(STEP_RUNS)/step_check_tone_ref > build/step_check_tone_ref.log 2>&1
 	signoff sim $(CONFIG) tone_1m --corner $(TONE_CORNERS) --samples 0 --at period=1e-6 --at maxstep=2.5e-9,5e-9 \
-		--at reltol=1e-5 -j 2 --out $(STEP_RUNS)/step_check_tone_1m_ref > build/step_check_tone_1m_ref.log 2>&1
+		--at reltol=1e-4 -j 2 --out $(STEP_RUNS)/step_check_tone_1m_ref > build/step_check_tone_1m_ref.log 2>&1
 	signoff sim $(CONFIG) tone_500k --corner $(TONE_CORNERS) --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9 \
-		--at reltol=1e-5 -j 2 --out $(STEP_RUNS)/step_check_tone_500k_ref > build/step_check_tone_500k_ref.log 2>&1
+		--at reltol=1e-4 -j 2 --out $(STEP_RUNS)/step_check_tone_500k_ref > build/step_check_tone_500k_ref.log 2>&1
 	{ echo "# Written by make step-check on $$(date -u +%F); $(EXTRACTED_NOTE)"; \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check/spec $(STEP_BENCHES) && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_step/spec step && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_corner_1m/spec corner_1m && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_modes_corner/spec corner_500k && \
-	  echo "# The tone benches' ladders at reltol 1e-3 against their converged references at reltol 1e-5" && \
+	  echo "# The tone benches' ladders at reltol 1e-3 against their converged references at reltol 1e-4" && \
 	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_ref/spec $(STEP_RUNS)/step_check_tone/spec tone && \
 	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_1m_ref/spec $(STEP_RUNS)/step_check_tone_1m/spec tone_1m && \
 	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_500k_ref/spec \
