@@ -131,7 +131,7 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 
 The gain at 2 MHz is read over two periods of the tone and at the other clocks over one, which moves the 2 MHz figure by 0.0004 dB at tt. The noise estimate changes little with the clock because the sampled white noise folds into the same share of the band at any rate, and only the in-band flicker shrinks with the band.
 
-At 500 kHz each hold lasts 1 us. At ff_hot, V1 and VOUT move by 105 uV at most and 4.1 uV or less on average between 200 ns into their hold phase and its end, with averages that move by a factor of 3 to 27 between 2.5 and 5 ns maximum steps, so the off switches' leakage stays below what the transient resolves; the part that follows the held level cannot be told from each op-amp's settling tail in this run. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock at the same corner and step, a difference of 0.0003 dB or less (`make droop`, record `doc/records/droop.txt`, array, op-amps, bias and test mux extracted).
+At 500 kHz each hold lasts 1 us. The off switches' leakage comes from bench leakage (`make leakage`, record `doc/records/leakage.txt`, ff_hot at 1.9 V and 85 C, all six blocks extracted): the clock is stopped in each phase after 100 clocks, and a known 1 nA stepped into each virtual ground in turn calibrates each held output's drift into the current that flows there. With P2 held, 2.44 pA flow into VG1 and 2.39 pA into VG2 (V1 drifts by -0.83 uV/us); with P1 held, 5.85 to 5.94 pA into VG1 and 1.22 pA into VG2 (VOUT drifts by -0.18 uV/us); VOUT at 0.5 or 1.3 V changes them by 0.09 pA at most. Averaged over a clock, that is 4.2 pA into VG1: a DC offset at VOUT of 5.7 x T V for a clock period T (11 uV at 500 kHz), and a level-dependent part that moves the loop's coefficients by 0.075 x T. From leakage alone the gain rows would lose a tenth of their margin only below a 21 to 27 Hz clock, its distortion reaches -80 dB below 750 Hz and the offset 10 mV at 570 Hz, so leakage limits no row above about 1 kHz; the earlier droop record could not resolve it (about 100 uV of step error). No row was run below 500 kHz, the lowest characterised clock. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (`make droop`, record `doc/records/droop.txt`, run with the array, op-amps, bias and test mux extracted).
 
 The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With the array, op-amps, bias and test mux extracted, the same 20 samples at ff_hot give 70.54 degrees for A1 and 70.43 degrees for A2 on both the full set of states and the reduced one, with the worst state the same in every sample: A1 in P1 in mode 00 under IRST, and A2 in P2 in mode 10 under IRST (`make loop-subset`, record `doc/records/loop_subset.txt`, 2026-12-25).
 

@@ -99,7 +99,7 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 
 The output noise to the corner is 97.0, 89.1 and 105.8 uV at 500 kHz and 98.6, 90.4 and 107.5 uV at 1 MHz against 100.4, 92.0 and 109.4 uV at 2 MHz (tt, ss_cold, ff_hot; bench noise, CI run): the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band. `make modes` (record `doc/records/modes.txt`) ran the same benches earlier on 2026-12-25 with the op-amps, bias and test mux on their schematics.
 
-At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. At ff_hot, where the off switches leak most, V1 and VOUT move by 105 uV at most between 200 ns into their hold phase and its end, and by 4.1 uV or less on average (`make droop`, record `doc/records/droop.txt`, at 2.5 and 5 ns maximum steps, array, op-amps, bias and test mux extracted). The average moves by a factor of 3 on V1 and 27 on VOUT between the two steps, so the leakage through the off switches is below what the transient resolves, about 4 uV over 0.8 us. The part that follows the held level is -171 to -174 ppm per volt on V1 and +240 to +270 ppm per volt on VOUT at both steps; this run cannot tell leakage from the tail of each op-amp's settling after the kick that starts its hold phase (C3 draws its charge from VOUT at the start of P1). Either way, the gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (read over one and two periods of the tone), so the longer holds move the gain at the corner by 0.0003 dB or less.
+At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. The off switches' leakage is measured with the clock stopped (bench leakage, `make leakage`, record `doc/records/leakage.txt`, ff_hot at 1.9 V and 85 C, all six blocks extracted): after 100 clocks at 2 MHz the clock is held in one phase for 54 us, and a known 1 nA, stepped into each virtual ground in turn, calibrates each held output's drift into the current that flows there on its own. With P2 held (A1 holding V1) 2.44 pA flow into VG1 and 2.39 pA into VG2, and V1 drifts by -0.83 uV/us; with P1 held (A2 holding VOUT) 5.85 to 5.94 pA flow into VG1 and 1.22 pA into VG2, and VOUT drifts by -0.18 uV/us. VOUT at 0.5 V or 1.3 V moves the currents by 0.09 pA at most. Averaged over a clock that is 4.2 pA into VG1 and 1.8 pA into VG2: a DC offset at VOUT of 2.8 uV at 2 MHz, 11 uV at 500 kHz and 5.7 x T V at a clock period T, and a level-dependent part of 0.055 pA/V, which moves the loop's coefficients by 0.075 x T (T in seconds). From leakage alone, the gain rows would use a tenth of their margin only below a 21 Hz (corner) and 27 Hz (passband) clock, the distortion it could cause reaches -80 dB below a 750 Hz clock, and the offset reaches 10 mV at 570 Hz: leakage limits no row above about 1 kHz. The rows were run at 2 MHz, 1 MHz and 500 kHz only, so 500 kHz is the lowest characterised clock. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (`make droop`, record `doc/records/droop.txt`, run before the clock generator and the mode logic were drawn).
 
 A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.004 to -3.030 dB, but each integrator falls 0.10 to 0.39 % short of its settled step on average (`make fast-mode`, record `doc/records/fast_mode.txt`, array, op-amps, bias and test mux extracted); 20 uA brings that to 0.09 % or less at 1.04 to 1.07 mA of supply current, over the 1 mA limit.
 
