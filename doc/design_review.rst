@@ -197,3 +197,53 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
      - Medium
      - The ratio deck has a 0 V source between each virtual ground and its op-amp's input, and each branch is the charge from the array, the held source's and the op-amp input's together; the model's charge equations carry the two direct couplings, VG1 to V2 and V1 to VG2, each measured in P2 by the same deck (V1 to VG2 taken in P1 read 6.09 fF, where C2's input plate sits on V1 and returns its charge within the clock).
      - Bench ratios at tt: C4 839.6 fF (835.6 fF before), VG1 to V2 6.98 fF, V1 to VG2 4.58 fF (the review's estimate was about 3.3 fF). Bench model, ``signoff sim`` at each corner on 2026-12-25 with the op-amps on their schematics: model_agreement 0.0004, 0.0026 and 0.0053 dB at tt, ss_cold and ff_hot (0.039, 0.023 and 0.059 dB before); with the drawn op-amps extracted, 0.0027 dB at tt. The 0.05 dB aim in ``doc/failures.md`` is closed.
+
+Review of the drawn op-amp, bias and test mux, the clock modes and the model's repairs (W1 to W7)
+-------------------------------------------------------------------------------------------------
+
+The landed design with the array, op-amps, bias and test mux drawn was read apart by its layout scripts, extractions, records and model, beside a clean-clone CI run; no row was broken, and seven findings came out. They were repaired in the same issue that drew the clock generator and the mode logic, so every run below has all six leaf blocks extracted unless the row says otherwise. Each repair and its run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - W1
+     - The off switches' leakage was claimed, not measured: the droop record resolves about 100 uV and cannot tell leakage from settling, and the lowest working clock was not known.
+     - Medium
+     - Bench leakage (``benches/leakage.sp``, ``tcl/leakage.tcl``): 100 clocks at 2 MHz with VIN at 0.5 or 1.3 V, then the clock stopped in P1 or P2 for 54 us; a known 1 nA stepped into VG1 and then VG2 calibrates each held output's drift into the current that flows into each virtual ground on its own. The README's and datasheet's droop paragraphs are worded from it.
+     - ``make leakage``, record ``doc/records/leakage.txt``, ff_hot (1.9 V, 85 C): P2 held, 2.44 pA into VG1 and 2.39 pA into VG2, V1 drifts by -0.83 uV/us; P1 held, 5.85 to 5.94 pA into VG1 and 1.22 pA into VG2, VOUT drifts by -0.18 uV/us; VOUT at 0.5 or 1.3 V moves them by 0.09 pA at most. The calibration reads the feedback capacitances back (2.94 pF, 3.69 pF with C4, 6.61 pF). From leakage alone, an offset of 5.7 x T V at VOUT (11 uV at 500 kHz) and a coefficient change of 0.075 x T: no row is limited above about 1 kHz (gain rows at a tenth of their margin below 21 to 27 Hz, distortion -80 dB below 750 Hz, offset 10 mV at 570 Hz). Rows were run down to 500 kHz only.
+   * - W2
+     - The maximum-step check was loose and uneven: a tenth of THD's margin allows 2 to 3 dB of step error, the finest step was not itself converged, no tone ladder ran at ff_hot, corner_1m took its step from the 500 kHz ladder, and start-up was quantised to a clock.
+     - Medium
+     - ``make step-check`` runs each tone bench at ss_cold and ff_hot against a converged reference (its two finest steps at reltol 1e-4, with equal points a clock at each clock), each corner bench at its own clock, the step bench at three corners, and reads start-up at the interpolated crossing of the band's edge (``settle_time`` in ``tcl/measure.tcl``, tcltest cases settle-1 to settle-1c). The README and datasheet print the converged THD beside CI's figure and its step error.
+     - @@FILL W2@@
+   * - W3
+     - The model recovered from overload 10 clocks late at tt and ff_hot, and the model bench compared recovery only to 50 mV.
+     - Medium
+     - Each op-amp in the model now follows its DC curve (1/A and an exponential compression through the levels where the excess reaches 1 mV and 5 mV, from a DC sweep of the op-amp with its bias, ``benches/blocks/swing.sp``) and clips only at its rails; the charge the output cannot take stays on the virtual ground, which is a state of the model. Bench model runs ``benches/model/overload.sp`` on both model and transistors: VOUT driven to either end of its range for 40 clocks, then back in range, against an in-range step of the same size each way, read to 1 mV and 0.2 mV. New rows model_overload (penalty difference at most 1 clock) and model_overload_follow (VOUT within 5 mV through both overloads).
+     - Bench model (``signoff sim`` at each corner, 2026-12-25, with the array, op-amps, bias and test mux extracted, run by the helper that made the repair): the transistors' penalty is 0 clocks at every corner; the model's differs by 1, 0 and 0 clocks at tt, ss_cold and ff_hot; through the overloads the model's VOUT stays within 0.88, 1.49 and 1.35 mV of the transistors' against 114, 79 and 140 mV for the old model on the same tables. The review's 13 against 3 clocks was not reproduced on this stimulus, where the old model's penalty was also within 1 clock; the follow figure is the one that separates the two models. The CI run's figures are in the README.
+   * - W4
+     - loop_swing and loop_subset predated the drawn op-amps, and loop_subset ran at ff_hot alone.
+     - Low
+     - Both rerun with every block extracted; loop-subset at three corners, its record giving the worst figure at each corner.
+     - ``make loop-swing`` (``doc/records/loop_swing.txt``): worst states under IRST 70.86 and 70.77 degrees at ff_hot, 77.13 and 78.09 at tt, 87.42 and 90.01 at ss_cold; with the outputs held at 0.5 and 1.3 V and IRST low, 78.40 and 74.81 degrees at ff_hot at worst. ``make loop-subset`` (``doc/records/loop_subset.txt``): on the same 20 samples at each corner the worst states alone give the worst figure of all sixteen states for both op-amps: 70.54 and 70.43 degrees at ff_hot, 86.91 and 89.21 at ss_cold, 76.80 and 77.64 at tt.
+   * - W5
+     - Small errors in the drawn blocks' text: a tap called the cell's only substrate tap, no reason given for the missing ring between the input pair's well and the NMOS ring, and the README's account of ``make test``.
+     - Low
+     - ``layout/ota.tcl`` names Rz's VSS ring as the cell's other substrate tap and gives the reason no further p+ ring is drawn: the NMOS ring's own p+ side, on VSS, faces the pair's well across the gap where a second ring would sit, the well carries the pair's sources, a common-mode node, and the 12 fF from INN to the mirror bar is wiring capacitance between metal layers, which a substrate ring does not cut (Magic extracts no substrate resistance). ``layout/bias.tcl`` says RI's ring is its only p tap. The README says ``make test`` runs the tcltest cases and every configuration. ``signoff/pending`` lists kulna-fd4 under a key with no colon.
+     - The layout scripts, README and ``signoff/pending``; the drawn GDS is unchanged (comments only).
+   * - W6
+     - 20 mismatch samples show about 2 sigma; no run showed the worst states further out.
+     - Medium
+     - ``make loop-mismatch``: bench loop on the worst states under 100 fixed-seed samples at ff_hot, the corner with the least margin, every sample's margin listed with the least and the count under 60 degrees. The review asked for 200 samples of the stability and step rows at three corners; the issue that carried it out asked for 100 samples of the stability rows at ff_hot, which is what was run.
+     - @@FILL W6@@
+   * - W7
+     - The datasheet said nothing of aliasing, though the filter samples VIN at the clock.
+     - Medium
+     - Bench alias (``benches/alias.sp``, reader ``alias`` in ``tcl/figures.tcl``): a 0.4 V blocker at fclk - 20 kHz and fclk - 50 kHz through the 1 kOhm source, VOUT and the source sampled once a clock as the ADC samples VOUT, read on the bin of the fold; the datasheet's alias table for each clock, and the prefilter attenuation a stated blocker rejection needs.
+     - @@FILL W7@@
