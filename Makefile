@@ -199,15 +199,16 @@ leakage: netlist layout extract
 # tt and each of the three clocks (review item W7).
 alias: netlist layout extract
 	signoff sim $(CONFIG) alias --corner tt --samples 0 --at fold=20e3,50e3 -j 2 \
-		--out build/signoff/alias > build/alias.log 2>&1
+		--out build/signoff/alias_2m > build/alias.log 2>&1
 	signoff sim $(CONFIG) alias_1m --corner tt --samples 0 --at period=1e-6 --at fold=20e3,50e3 -j 2 \
-		--out build/signoff/alias >> build/alias.log 2>&1
+		--out build/signoff/alias_1m >> build/alias.log 2>&1
 	signoff sim $(CONFIG) alias_500k --corner tt --samples 0 --at period=2e-6 --at fold=20e3,50e3 -j 2 \
-		--out build/signoff/alias >> build/alias.log 2>&1
+		--out build/signoff/alias_500k >> build/alias.log 2>&1
 	{ echo "# Written by make alias on $$(date -u +%F) (tcl/records.tcl): gain of a 0.4 V blocker at fclk - fold into the"; \
 	  echo "# channel at the fold, VOUT read once a clock at the end of P2, tt; $(EXTRACTED_NOTE)"; \
-	  for bench in alias alias_1m alias_500k; do echo "== $$bench"; \
-		tclsh tcl/records.tcl build/signoff/alias/spec $$bench fold_khz gain_db || exit 1; done; } \
+	  echo "== alias (2 MHz)"; tclsh tcl/records.tcl build/signoff/alias_2m/spec alias fold_khz gain_db && \
+	  echo "== alias_1m" && tclsh tcl/records.tcl build/signoff/alias_1m/spec alias_1m fold_khz gain_db && \
+	  echo "== alias_500k" && tclsh tcl/records.tcl build/signoff/alias_500k/spec alias_500k fold_khz gain_db; } \
 		| tee doc/records/alias.txt
 
 # Each transient bench over a ladder of maximum steps, each against the finest; the record names
