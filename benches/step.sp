@@ -16,7 +16,7 @@ vin vin_source 0 pwl(0 0.9 5.0u 0.9 5.001u 1.1 7.0u 1.1 7.001u 0.7 9.0u 0.7 9.00
 rin vin_source vin 1k
 
 * Maximum step by the convergence check (make step-check)
-.param maxstep = 5n
+.param maxstep = 40n
 .option klu
 .tran {maxstep} 17.55u 0 {maxstep}
 * Only what the control block writes is kept: saving every node cost the tone bench about 6 per cent of its run at tt.

@@ -210,10 +210,14 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 | `doc/records/count_search_parasitic.txt` | `make count-search` | the count search at 60, 360 and 440 fF on each virtual ground |
 | `doc/records/settle_swing.txt` | `make settle-swing` | each integrator's settling over its output range, three corners |
 | `doc/records/loop_swing.txt` | `make loop-swing` | phase margin with the outputs held at 0.5 V and 1.3 V, three corners |
-| `doc/records/loop_subset.txt` | `make loop-subset` | worst phase margin from the worst states alone and from all sixteen, on the same 20 samples at ff_hot |
+| `doc/records/loop_subset.txt` | `make loop-subset` | worst phase margin from the worst states alone and from all sixteen, on the same 20 samples at each corner |
 | `doc/records/step_check.txt` | `make step-check` | each transient bench's figures over a ladder of maximum steps, and the step kept |
 | `doc/records/modes.txt` | `make modes` | the clock modes' benches and noise estimate at three corners |
 | `doc/records/droop.txt` | `make droop` | the held outputs' droop at a 500 kHz clock, ff_hot |
+| `doc/records/leakage.txt` | `make leakage` | the clock stopped in each phase at ff_hot: each held output's drift and the current into each virtual ground |
+| `doc/records/alias.txt` | `make alias` | a blocker at fclk - 20 kHz and fclk - 50 kHz read where it folds, at each clock, tt |
+| `doc/records/loop_mismatch.txt` | `make loop-mismatch` | each op-amp's worst-state phase margin under 100 mismatch samples at ff_hot |
+| `doc/records/loop_nodeset.txt` | two runs of bench loop_states, with and without the loop decks' starting guess | every state's margin at three corners, and the CPU time |
 | `doc/records/fast_mode.txt` | `make fast-mode` | a 4 MHz clock with IREF at 10 and 20 uA, three corners |
 | `doc/records/feedthrough.txt` | `make feedthrough` | VIN to VOUT with the clock held, three corners |
 | `doc/records/closed_loop.txt` | `make closed-loop` | the tester's third window on the transistors with the sequencer in the loop: gain at 7.8125 and 50 kHz, three corners |
