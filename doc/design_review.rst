@@ -241,7 +241,7 @@ The landed design with the array, op-amps, bias and test mux drawn was read apar
      - 20 mismatch samples show about 2 sigma; no run showed the worst states further out.
      - Medium
      - ``make loop-mismatch``: bench loop on the worst states under 100 fixed-seed samples at ff_hot, the corner with the least margin, every sample's margin listed with the least and the count under 60 degrees. The review asked for 200 samples of the stability and step rows at three corners; the issue that carried it out asked for 100 samples of the stability rows at ff_hot, which is what was run.
-     - @@FILL W6@@
+     - ``make loop-mismatch``, record ``doc/records/loop_mismatch.txt``: 100 samples at ff_hot, no sample under 60 degrees; least A1 70.37 degrees and A2 70.08 degrees, means 70.87 and 70.75 degrees with standard deviations of 0.24 and 0.22 degrees, so the rows' 60 degrees lies over 40 standard deviations below the mean. Not run: the step rows and the other corners under 100 or 200 samples (the step bench's 20 samples at three corners are in ``doc/records/step_mismatch.log``, made before the op-amps were drawn).
    * - W7
      - The datasheet said nothing of aliasing, though the filter samples VIN at the clock.
      - Medium
