@@ -246,4 +246,4 @@ The landed design with the array, op-amps, bias and test mux drawn was read apar
      - The datasheet said nothing of aliasing, though the filter samples VIN at the clock.
      - Medium
      - Bench alias (``benches/alias.sp``, reader ``alias`` in ``tcl/figures.tcl``): a 0.4 V blocker at fclk - 20 kHz and fclk - 50 kHz through the 1 kOhm source, VOUT and the source sampled once a clock as the ADC samples VOUT, read on the bin of the fold; the datasheet's alias table for each clock, and the prefilter attenuation a stated blocker rejection needs.
-     - @@FILL W7@@
+     - ``make alias``, record ``doc/records/alias.txt``, tt: a blocker at fclk - 20 kHz comes into the channel at -0.11 dB (2 MHz), -1.50 dB (1 MHz) and -8.72 dB (500 kHz); at fclk - 50 kHz at -3.01, -12.19 and -23.74 dB, the filter's own gain at the fold. The datasheet's section Aliasing gives the table and the prefilter's attenuation, R + G dB at the blocker for a rejection of R dB, with Butterworth examples worked by formula.

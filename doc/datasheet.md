@@ -103,6 +103,21 @@ At 500 kHz each hold lasts 1 us, four times as long as at 2 MHz. The off switche
 
 A 4 MHz clock is outside the specification. At the 10 uA IREF the gain at 100 kHz still reads -3.004 to -3.030 dB, but each integrator falls 0.10 to 0.39 % short of its settled step on average (`make fast-mode`, record `doc/records/fast_mode.txt`, array, op-amps, bias and test mux extracted); 20 uA brings that to 0.09 % or less at 1.04 to 1.07 mA of supply current, over the 1 mA limit.
 
+## Aliasing
+
+The filter samples VIN once a clock (C1 takes VIN at the end of P2), so a tone near the clock folds into the channel: a blocker at fclk - f lands at f with about the filter's gain at f. Neither the mixer's 1 kOhm nor C1 (about 0.8 ns together) attenuates it. Bench alias drives a 0.4 V peak blocker through the 1 kOhm source and reads VOUT once a clock, as the ADC does, on the bin of the fold (`make alias`, record `doc/records/alias.txt`, tt, all six blocks extracted):
+
+| clock | blocker | folds to | gain into the channel |
+|---|---|---|---|
+| 2 MHz | 1.98 MHz | 20 kHz | -0.11 dB |
+| 2 MHz | 1.95 MHz | 50 kHz | -3.01 dB |
+| 1 MHz | 980 kHz | 20 kHz | -1.50 dB |
+| 1 MHz | 950 kHz | 50 kHz | -12.19 dB |
+| 500 kHz | 480 kHz | 20 kHz | -8.72 dB |
+| 500 kHz | 450 kHz | 50 kHz | -23.74 dB |
+
+The same holds about every multiple of the clock (k fclk +/- f). For a blocker at fclk - f to reach VOUT at least R dB below its level at the mixer's output, the mixer's output needs a prefilter of at least R + G dB at fclk - f, where G is the gain above (negative). At 2 MHz, a blocker at 1.98 MHz rejected by 40 dB needs 39.9 dB of prefilter there, and by 60 dB needs 59.9 dB. An n-th order Butterworth prefilter with its corner at 200 kHz (four times the channel's corner) gives 20.0, 39.8 and 59.7 dB at 1.98 MHz for n = 1, 2 and 3, and takes 0.017 dB (n = 2) or 0.001 dB (n = 3) off the gain at 50 kHz (10 log10(1 + (f/fc)^2n)). The ratio of blocker to prefilter corner is the same at the other clocks when the prefilter's corner scales with the clock (100 kHz at 1 MHz, 50 kHz at 500 kHz). These prefilter figures are arithmetic on the formula, not a simulation.
+
 ## Typical curves
 
 ![Gain of the model at each corner, with the transistor benches' tones](response.png)
