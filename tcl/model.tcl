@@ -35,15 +35,15 @@ namespace eval ::kulna::model {
     # The overload deck's windows (benches/model/overload.sp), by the clock in whose P1 VIN
     # changes: the coarse case (VIN at VDD until clock 23, read to within 50 mV of SG), then each
     # overload's return (overload_up returns downward) and an in-range step of the same size in
-    # each direction, 80 clocks each.
+    # each direction, 100 clocks each.
     variable overload {coarse 23 coarse_reads 36}
     variable windows {
-        step_up 60 overload_up 180 step_down 260 overload_down 380
+        step_up 60 overload_up 200 step_down 300 overload_down 440
     }
-    variable window 80
+    variable window 100
     # the clocks over which the model's VOUT is compared read by read with the transistors': each
     # in-range step's window, and each overload with its return
-    variable spans {steps {60 139 260 339} overloads {140 259 340 459}}
+    variable spans {steps {60 159 300 399} overloads {160 299 400 539}}
     # V, the tolerances of the recovery figures, by their names
     variable tolerances {1mv 1e-3 02mv 2e-4}
     # V from SG within which VOUT counts as recovered in the coarse case

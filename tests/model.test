@@ -196,7 +196,7 @@ test recoveries-1 {each window's clocks and the penalties over the step of the s
 
 test recoveries-2 {a table that ends before the last window's reads fails} -body {
     set stream [open [file join $::cases overload_table.txt] r]
-    set lines [lrange [split [read $stream] \n] 0 400]
+    set lines [lrange [split [read $stream] \n] 0 480]
     close $stream
     ::kulna::model::recoveries [write [file join $::scratch short_overload.txt] [join $lines \n]\n]
 } -returnCodes error -match glob -result {*outside the run*}

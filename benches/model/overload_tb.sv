@@ -2,15 +2,15 @@
 // table row a clock. Mode 00; IRST until the middle of P2 of clock 1; VIN changes in the middle of
 // P1 of clock k, at 375 ns + k x 500 ns:
 //   clock   3: VDD for 20 clocks, then SG
-//   clock  60: SG + 0.4 V        clock 140: SG + 0.8 V        clock 180: SG + 0.4 V
-//   clock 260: SG                clock 340: SG - 0.8 V        clock 380: SG - 0.4 V
-// and rows from 248 ns to the read before clock 460's rise.
+//   clock  60: SG + 0.4 V        clock 160: SG + 0.8 V        clock 200: SG + 0.4 V
+//   clock 300: SG                clock 400: SG - 0.8 V        clock 440: SG - 0.4 V
+// and rows from 248 ns to the read before clock 540's rise.
 `timescale 1ns / 1ps
 
 module overload_tb;
 
     parameter real VIN_HIGH = 1.8;  // V, the corner's VDD, as the deck drives it
-    localparam int CLOCKS = 460;
+    localparam int CLOCKS = 540;
 
     // MODEL PARAMETERS
     `include "parameters.svh"
@@ -35,11 +35,11 @@ module overload_tb;
         at_clock(3, VIN_HIGH);
         at_clock(23, SG);
         at_clock(60, SG + 0.4);
-        at_clock(140, SG + 0.8);
-        at_clock(180, SG + 0.4);
-        at_clock(260, SG);
-        at_clock(340, SG - 0.8);
-        at_clock(380, SG - 0.4);
+        at_clock(160, SG + 0.8);
+        at_clock(200, SG + 0.4);
+        at_clock(300, SG);
+        at_clock(400, SG - 0.8);
+        at_clock(440, SG - 0.4);
     end
 
     initial begin

@@ -33,20 +33,20 @@ foreach extra {0.20 0.25 0.30} {
 write ota_curve.txt "v-sweep v(out) need" $lines
 
 # OVERLOAD TABLE
-# The overload deck's reads, 2 ns before each rising edge from 248 ns to clock 460. After VIN's
+# The overload deck's reads, 2 ns before each rising edge from 248 ns to clock 540. After VIN's
 # change in clock c, the read of clock c + 1 + i is final + amplitude x 0.8^i, so a window takes
 # the first whole i past ln(amplitude / tolerance) / ln(1.25) to settle:
 #   coarse, from clock 23: 0.9 + 0.5 x 0.8^i; the last read 50 mV or more from SG is i = 10,
 #     which the coarse reading counts as 12 clocks from the last at VDD
 #   step_up        clock  60: 1.3, -0.4:  1 mV 27, 0.2 mV 35
-#   overload_up    clock 180: 1.3,  0.6:  1 mV 29, 0.2 mV 36
-#   step_down      clock 260: 0.9,  0.4:  1 mV 27, 0.2 mV 35
-#   overload_down  clock 380: 0.5, -1.2:  1 mV 32, 0.2 mV 39
+#   overload_up    clock 200: 1.3,  0.6:  1 mV 29, 0.2 mV 36
+#   step_down      clock 300: 0.9,  0.4:  1 mV 27, 0.2 mV 35
+#   overload_down  clock 440: 0.5, -1.2:  1 mV 32, 0.2 mV 39
 # so the penalties are 2 and 1 clocks up, and 5 and 4 clocks down. Between windows (the 40 clocks
 # of each overload) the reads stand at 1.75 and 0.08 V.
-set windows {-1 0.9 0.0 23 0.9 0.5 60 1.3 -0.4 140 1.75 0.0 180 1.3 0.6 260 0.9 0.4 340 0.08 0.0 380 0.5 -1.2}
+set windows {-1 0.9 0.0 23 0.9 0.5 60 1.3 -0.4 160 1.75 0.0 200 1.3 0.6 300 0.9 0.4 400 0.08 0.0 440 0.5 -1.2}
 set lines {}
-for {set clock 0} {$clock <= 460} {incr clock} {
+for {set clock 0} {$clock <= 540} {incr clock} {
     foreach {start final amplitude} $windows {
         if {$clock >= $start + 1} {
             set value [expr {$final + $amplitude * 0.8 ** ($clock - $start - 1)}]
