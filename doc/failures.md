@@ -111,6 +111,10 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **The schematic-against-extracted record stopped on a row missed on the schematic.** `signoff sim --schematic` exits non-zero when a row is missed. On the schematic, phase_margin_subset_2 reads 1 at ss_cold, because the stability subset is chosen for the extracted op-amps. make therefore stopped the record after half its benches. The rule now accepts that run's exit only when its last line is signoff's "Not a sign-off" and every row line reads met or missed on the schematic. Any other end stops the record, as does any miss with the blocks extracted.
 - **Two record targets rebuilt one extraction at once.** `make loop-subset` and `make closed-loop`, started together after a layout script changed, both remade the op-amp's extraction. signoff refused the second ("another run is using build/signoff/extract.extract.ota"), and loop-subset failed. The merged netlists were compared equal to those of an earlier run, and loop-subset was run again alone. Record targets that share `netlist layout extract` are run after one `make extract`.
 
+## Model overload windows
+
+- **The model bench's windows too short to settle.** `make extraction-compare` stopped on bench model at tt with every block on its schematic: "the window still moved by 2.49e-05 V at its end". With the loop's envelope falling as exp(-0.707 x 2 pi x fclk/40 x t), a 0.4 V step still moves by tens of microvolts a clock after 80 clocks, against the reader's tenth of the 0.2 mV tolerance. Each window of `benches/model/overload.sp` is now 100 clocks (about 34 CPU s more a corner).
+
 ## CI's cost
 
 - **CI over its aim of 90 CPU minutes.** The aim is 90 CPU minutes and 20 minutes of wall time on 8 cores. Two clean-clone runs were measured with `/usr/bin/time -v` on 2026-12-25:
