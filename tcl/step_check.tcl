@@ -129,7 +129,8 @@ proc ladder {bench corner steps judged {converged {}}} {
         }
     }
     if {$kept eq ""} {
-        error "step_check: no step of $bench at $corner is within a tenth of a margin of the reference"
+        puts "  kept at $corner: none, no step is within a tenth of a margin of the reference"
+        return ""
     }
     puts [format "  kept at %s: %g s" $corner $kept]
     return $kept
@@ -176,6 +177,11 @@ proc check {runs bench limits {reference_runs ""}} {
         }
         lappend kept [ladder $bench $corner $steps $judged $converged]
     }
+    if {"" in $kept} {
+        puts "  kept: none"
+        incr ::unkept
+        return ""
+    }
     set least [tcl::mathfunc::min {*}$kept]
     puts [format "  kept: %g s" $least]
     return $least
@@ -191,6 +197,7 @@ if {[llength $argv] < 2} {
     exit 2
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
+set unkept 0
 if {[catch {
     set limits [limits [list [file join $root signoff kulna_biquad.limits.toml] [file join $root signoff kulna_biquad.toml]]]
     puts "# Maximum step of each transient bench: each figure that a row judges at each step, against the"
@@ -200,5 +207,9 @@ if {[catch {
     }
 } message]} {
     puts stderr "Error: $message"
+    exit 1
+}
+if {$unkept > 0} {
+    puts stderr "Error: $unkept bench(es) kept no step"
     exit 1
 }

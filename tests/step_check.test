@@ -104,4 +104,13 @@ test step_check-reference-missing {a corner with no reference fails} -body {
     exec tclsh $script -reference $reference $ladder tone
 } -returnCodes error -match glob -result {*fewer than two reference steps of tone at tt*}
 
+test step_check-reference-none {no step within a tenth of the reference is printed, and fails} -body {
+    set ladder [makeDirectory runs_ladder_c]
+    set reference [makeDirectory runs_reference_c]
+    steps $ladder {1e-08 -0.010 -94.0 2e-08 -0.010 -93.5}
+    steps $reference {5e-09 -0.010 -90.0 1e-08 -0.010 -90.1} _reltol_1e-04
+    list [catch {exec tclsh $script -reference $reference $ladder tone} text] \
+        [regexp -line {^  kept at tt: none} $text] [regexp {kept no step} $text]
+} -result {1 1 1}
+
 cleanupTests
