@@ -221,7 +221,7 @@ The landed design with the array, op-amps, bias and test mux drawn was read apar
      - The maximum-step check was loose and uneven: a tenth of THD's margin allows 2 to 3 dB of step error, the finest step was not itself converged, no tone ladder ran at ff_hot, corner_1m took its step from the 500 kHz ladder, and start-up was quantised to a clock.
      - Medium
      - ``make step-check`` runs each tone bench at ss_cold and ff_hot against a converged reference (its two finest steps at reltol 1e-4, with equal points a clock at each clock), each corner bench at its own clock, the step bench at three corners, and reads start-up at the interpolated crossing of the band's edge (``settle_time`` in ``tcl/measure.tcl``, tcltest cases settle-1 to settle-1c). The README and datasheet print the converged THD beside CI's figure and its step error.
-     - @@FILL W2@@
+     - ``make step-check``, record ``doc/records/step_check.txt``: every reference converged, its two finest steps 0.035 and 0.14 dB apart at 2 MHz (ss_cold, ff_hot), 0.024 and 0.002 dB at 1 MHz, 0.020 and 0.098 dB at 500 kHz; converged THD -82.80, -89.07, -86.92, -91.05, -88.88 and -91.61 dB. Kept: 10 ns at 2 MHz, 10 ns at 1 MHz (was 20 ns: 20 ns moves THD at ff_hot by 4.1 dB against 3.1 dB), 40 ns for the step bench (was 5 ns), 40 and 80 ns for the corner benches at their own clocks. Not met: at 500 kHz no step at the default reltol comes within a tenth of the margin at ss_cold (10 ns 4.2 dB, 20 ns 3.2 dB off, against 2.9 dB); 20 ns stays and ``signoff/pending`` lists it. The review's 0.5 dB was not taken as the rule; the issue's tenth of the margin was, with the step error printed beside CI's figure in the README.
    * - W3
      - The model recovered from overload 10 clocks late at tt and ff_hot, and the model bench compared recovery only to 50 mV.
      - Medium

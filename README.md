@@ -135,7 +135,18 @@ At 500 kHz each hold lasts 1 us. The off switches' leakage comes from bench leak
 
 The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With the array, op-amps, bias and test mux extracted, the same 20 samples at ff_hot give 70.54 degrees for A1 and 70.43 degrees for A2 on both the full set of states and the reduced one, with the worst state the same in every sample: A1 in P1 in mode 00 under IRST, and A2 in P2 in mode 10 under IRST (`make loop-subset`, record `doc/records/loop_subset.txt`, 2026-12-25).
 
-Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, against the finest step of a ladder at tt (`make step-check`, record `doc/records/step_check.txt`, rerun on 2026-12-25 with the array, op-amps, bias and test mux extracted). A tone bench's THD is the figure that moves first, most at ss_cold, so the tone benches run a second ladder there. They keep 10 ns at 2 MHz, where 20 ns moves THD at ss_cold by 6.9 dB against a tenth of the margin of 2.35 dB, and 20 ns at 1 MHz and 500 kHz. At 1 MHz, 20 ns moves THD at ss_cold by 1.5 dB against 3.0 dB. With the op-amps, bias and test mux on their schematics it had moved THD by 3.02 dB, just over a tenth, so 1 MHz had kept 10 ns until the rerun. corner50, function, startup and supply keep the largest step tried, 40 ns (80 ns for the corner at 500 kHz); at ss_cold and ff_hot their figures at 40 ns lie within 0.002 dB (gain), 0.004 dB (selectivity) and 0.05 us (start-up) of the CI run's at 5 ns (`signoff sim` of those benches at both corners, 2026-12-25). The step bench keeps its 5 ns, outside this check, and the edges bench, whose edge times no row judges, its 0.1 ns.
+Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin (`make step-check`, record `doc/records/step_check.txt`, 2026-12-25, all six blocks extracted). The tone benches run at ss_cold and ff_hot, where THD moves most, against a converged reference: the two finest steps at reltol 1e-4 with as many points a clock at each clock (1.25 and 2.5 ns at 2 MHz, 2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which agree within 0.002 to 0.14 dB. They keep 10 ns at 2 MHz (20 ns moves THD at ss_cold by 8.7 dB against a tenth of the margin of 2.3 dB) and 10 ns at 1 MHz (20 ns moves it at ff_hot by 4.1 dB against 3.1 dB). At 500 kHz no step meets the rule at ss_cold: 10 ns reads 4.2 dB and 20 ns 3.2 dB from the reference, against 2.9 dB, so the error comes from ngspice's default tolerance more than from the step; the rows keep 20 ns and `signoff/pending` lists the miss. The corner benches, each at its own clock, and function, startup and supply at tt keep the largest step tried, 40 ns (80 ns at 1 MHz and 500 kHz); the step bench keeps 40 ns at all three corners (its step errors move by 0.006 % at most against a tenth of the margin of about 0.1 %). Start-up is read at the interpolated crossing of the 50 mV band, not at the next clock. The edges bench, whose edge times no row judges, keeps its 0.1 ns.
+
+The THD figures the datasheet quotes are the converged references, each beside CI's figure at its kept step:
+
+| clock | corner | converged THD (reltol 1e-4) | CI's figure | CI's step error |
+|---|---|---|---|---|
+| 2 MHz | ss_cold | -82.80 dB | @@CI tone ss@@ | @@E1@@ |
+| 2 MHz | ff_hot | -89.07 dB | @@CI tone ff@@ | @@E2@@ |
+| 1 MHz | ss_cold | -86.92 dB | @@CI 1m ss@@ | @@E3@@ |
+| 1 MHz | ff_hot | -91.05 dB | @@CI 1m ff@@ | @@E4@@ |
+| 500 kHz | ss_cold | -88.88 dB | @@CI 500k ss@@ | @@E5@@ |
+| 500 kHz | ff_hot | -91.61 dB | @@CI 500k ff@@ | @@E6@@ |
 
 A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, array, op-amps, bias and test mux extracted). The gain at 100 kHz stays within the corner's limits, -3.004 to -3.030 dB at 10 uA and -3.017 to -3.046 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.15 to 0.39 % on average (0.54 % at worst, ff_hot), against 0.013 to 0.014 % at 2 MHz (bench model, the same method against a clock at half the rate), and integrator 2 by 0.10 to 0.17 %. At 20 uA the shortfall is 0.06 to 0.09 % (0.14 % at worst) and 0.03 % (0.09 % at worst), but the supply current is 1.04 to 1.07 mA, over the 1 mA limit, against 0.53 to 0.54 mA at 10 uA. No row covers this clock.
 
