@@ -100,15 +100,15 @@ What remains is mostly the cost of each clock edge (about 0.3 s of CPU and 100 t
 
 ### Schematic against extracted
 
-`make extraction-compare` (record `doc/records/schematic_vs_extracted.txt`, 2026-12-25) runs each row's bench nominally at the three corners twice: with every block on its schematic (`signoff sim --schematic`), and with the array, op-amps, bias and test mux extracted as in CI. It marks each figure that moved by more than a tenth of the row's margin. The causes below come from the same benches with one block extracted at a time, run outside CI on copies of the configuration that extract that block alone (2026-12-25).
+`make extraction-compare` (record `doc/records/schematic_vs_extracted.txt`, 2026-12-25) runs each row's bench nominally at the three corners twice: with every block on its schematic (`signoff sim --schematic`), and with all six leaf blocks extracted as in CI. It marks each figure that moved by more than a tenth of the row's margin. The causes below come from the same benches with one block extracted at a time, run outside CI on copies of the configuration that extract that block alone: for the array, op-amps, bias and test mux in the earlier round (2026-12-25, with the clock generator and the mode logic on their schematics), and for the clock generator and the mode logic, and the four earlier blocks together, in this round (bench tone at tt and ff_hot).
 
-- **Dynamic range, at every clock: up by 0.85 to 1.28 dB.** The extracted capacitance on the virtual grounds lowers each op-amp's feedback factor (beta1 from 0.703 to 0.666 and beta2 from 0.891 to 0.857 at tt, bench noise). With it, the loop's bandwidth falls: A1's crossover in its worst state is 11.35 MHz against 12.15 MHz at tt (bench loop_states). The noise estimate therefore samples less of the op-amps' broadband noise. A1's sampled noise in P1 falls from 152 to 129 uV and A2's from 128 to 113 uV at tt. With one block extracted at a time at tt, the dynamic range rises by 0.62 dB for the array (beta1 0.668), 0.38 dB for the op-amp (beta1 0.701) and 0.07 dB for the test mux.
-- **Phase margins over all sixteen states: down 3.3 to 5.5 degrees.** At ff_hot, A1's worst margin falls from 75.6 to 70.9 degrees. With one block extracted it reads 72.6 degrees for the array, 74.0 for the op-amp and 75.3 for the test mux. A2's falls from 74.1 to 70.8 degrees, and reads 72.1, 72.6 and 74.1 degrees for the same three blocks. The array's wiring and plate capacitance on the op-amps' outputs and virtual grounds takes the larger share, and the op-amp's own layout the rest. Every nominal margin stays above 70 degrees, against the limit of 60.
-- **phase_margin_subset_2 at ss_cold: 1 on the schematic, 0 extracted.** The loop deck's states were chosen with the op-amps extracted (see Clock modes). With every block on its schematic, one more of A2's states comes within 3 degrees of its worst at ss_cold.
-- **step_int2 at ss_cold: from -0.048 % to +0.077 %, 13 % of its margin.** The array alone gives the move: +0.077 % with only the array extracted, against -0.048 % with only the test mux and -0.042 % with only the op-amp. Its extracted capacitance moves the branch ratios by about 0.1 %. Against the drawn counts, C1/CA and C3/CA read -0.112 and -0.142 % on the schematic and -0.013 and -0.042 % extracted at ss_cold (bench model).
-- **thd_stretch at ss_cold: from -85.2 to -83.4 dB.** This is 12 % of the stretch's margin and 7 % of the thd row's. Each block adds distortion, and the array adds the most: THD reads -83.4 dB with only the array extracted, -84.0 dB with only the op-amp and -84.7 dB with only the test mux. The cause within the array was not run down. The thd row keeps 23.4 dB of margin.
+- **THD at tt: from -90.1 to -86.9 dB (11 % of the thd row's margin, 16 % of the stretch's), and the stretch at ff_hot from -89.9 to -87.7 dB (11 %).** At tt, with one block extracted, THD reads -88.6 dB for the mode logic alone, -89.2 dB for the clock generator alone and -89.4 dB for the array, op-amps, bias and test mux together; at ff_hot -87.9 dB for the mode logic alone and -88.4 dB for the four blocks. The mode logic's extraction takes the largest share; its switch-control lines carry 2.4 to 2.7 fF of wiring on the true lines and 2.1 to 2.2 fF on the complements, so each switch's halves turn at slightly different moments, but the cause inside the mode logic was not run down. With the clock generator alone extracted, THD at ff_hot read -76.2 dB; in that configuration the array's lines carry only their 10 fF estimates and the switch edges fall to 0.31 ns (bench edges), so it speaks of the unloaded schematic array more than of the clock generator. With all six blocks extracted the switch edges are 1.11 to 2.79 ns, the non-overlap at least 8.5 ns and the early-to-late delay 1.91 to 3.09 ns over the three corners (bench edges), and the thd row keeps 23 dB of margin.
+- **Dynamic range, at every clock: up by 0.85 to 1.29 dB.** As in the earlier round: the extracted capacitance on the virtual grounds lowers each op-amp's feedback factor, and with it the loop's bandwidth, so the estimate samples less of the op-amps' broadband noise. The clock generator and the mode logic do not enter the noise estimate's per-phase .noise, and the figures equal the earlier round's.
+- **Phase margins over all sixteen states: down 3.3 to 5.5 degrees.** As in the earlier round (the array takes the larger share, the op-amp the rest); the loop bench holds the clock, and A1 and A2 read 70.86 and 70.77 degrees at ff_hot as before.
+- **phase_margin_subset_2 at ss_cold: 1 on the schematic, 0 extracted.** The loop deck's states were chosen with the op-amps extracted.
+- **model_overload_follow at ff_hot: from 0.49 to 1.33 mV (18 % of its margin), and model_overload at tt: from 1 to 0 clocks.** The model takes every parameter from decks on the same view, so both sides move; the cause was not run down with one block extracted at a time (six runs of the model bench at about 500 CPU s each were not made).
 
-Every other figure moved by less than a tenth of its margin; the largest move is gain_50k, by 9.96 % of its margin at ff_hot. The mismatch rows phase_margin_1 and _2 give no figure without samples, so the record leaves them out. Bench loop_states stands for them nominally.
+Every other figure moved by less than a tenth of its margin; the largest moves are gain_50k at ff_hot (9.7 %) and step_int2 at ss_cold (9.4 %). The mismatch rows phase_margin_1 and _2 give no figure without samples, so the record leaves them out; bench loop_states stands for them nominally.
 
 ### Clock modes
 
@@ -152,7 +152,7 @@ A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF
 
 ### The model
 
-`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, the capacitors as measured on the extracted array, and the direct couplings VG1 to V2 and V1 to VG2, which move each held output in the other integrator's phase. It clips each op-amp at its usable range closed loop, starts in the transistors' power-up state, and gives an `$error` and NaN outputs on an unknown logic pin or a VIN that is not finite. Bench `model` takes every parameter at the corner from decks (`ota_ac`, `settle_int1`, `settle_int2`, `ratios` and `benches/blocks/swing.sp`), runs the model in Icarus on the corner50 stimulus and the transistor filter on the same deck, compares the two on an overload (VIN at VDD for 20 clocks and back: 20 to 21 clocks to recover on the transistors, 21 to 22 on the model), runs the model's pin bench (`benches/model/pins_tb.sv`), and prints both gains, their difference and the parameters; the datasheet lists them. In the CI run, with the array, op-amps, bias and test mux extracted, the model's gain at 50 kHz differs from the transistors' by 0.0027, 0.0030 and 0.0061 dB at tt, ss_cold and ff_hot (model_agreement); with the op-amps and bias on their schematics it read 0.0004, 0.0026 and 0.0053 dB (`signoff sim signoff/kulna_biquad.toml model` at each corner, earlier on 2026-12-25). The aim of 0.05 dB is met; the earlier 0.039 to 0.059 dB came from the ratio deck's reading of C4 and from the two couplings left out (`doc/failures.md`).
+`model/kulna_biquad.sv` steps once a clock phase by the charge equations of the two integrators, with each op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, the settling residual of each transfer, the capacitors as measured on the extracted array, and the direct couplings VG1 to V2 and V1 to VG2, which move each held output in the other integrator's phase. Each op-amp takes the input its output needs: 1/A of the output's swing from SG, plus a compression that grows exponentially through the output levels where that excess reaches 1 mV and 5 mV (`KNEE_*`), both from a DC sweep of the op-amp with its bias in a loop of bench resistors (`benches/blocks/swing.sp`). The output clips only at the op-amp's rails (`OUT_LOW`, `OUT_HIGH`, from `ota_swing`), each virtual ground is a state of the model, and the charge the output cannot take stays on it, to go with the next transfers as on the transistors. The model starts in the transistors' power-up state and gives an `$error` and NaN outputs on an unknown logic pin or a VIN that is not finite. Bench `model` takes every parameter at the corner from decks (`ota_ac`, `settle_int1`, `settle_int2`, `ratios` and `swing.sp`), runs the model in Icarus and the transistor filter on the corner50 stimulus, runs both on the overload deck `benches/model/overload.sp` (VOUT driven to each end of its range for 40 clocks by VIN 0.8 V from SG, then VIN back by 0.4 V, against an in-range 0.4 V step each way, each window 100 clocks, read to 1 mV and 0.2 mV), runs the model's pin bench (`benches/model/pins_tb.sv`), and prints the gains, the recovery clocks and every parameter; the datasheet lists them. In `signoff sim signoff/kulna_biquad.toml model` at each corner with all six blocks extracted (2026-12-25, the same code as the CI run below), the model's gain at 50 kHz differs from the transistors' by 0.0027, 0.0024 and 0.0033 dB at tt, ss_cold and ff_hot (model_agreement); the overload costs the transistors 0 clocks to 1 mV at every corner and at most 1 clock to 0.2 mV, and the model's penalty is the same but for one clock at ss_cold (row model_overload); through both overloads and their returns the model's VOUT stays within 0.75, 1.49 and 1.33 mV of the transistors' (row model_overload_follow, at most 5 mV), where the model that clipped at its closed-loop range read 79 to 140 mV (review item W3). The coarse case kept from before, VIN at VDD for 20 clocks, recovers to within 50 mV of SG in 20, 20 and 21 clocks on both.
 
 The model is linear up to each op-amp's range and leaves out what follows, with its size on the transistors:
 

@@ -182,17 +182,18 @@ Share of a 200 mV VIN step that C1 takes on a clock, by the step's time from the
 
 ## The model
 
-`model/kulna_biquad.sv` is a real-number SystemVerilog model for receiver simulations. It has the IP's signal pins (VIN, SG, VB, VOUT and TOUT as `real`; CLK, MODE1, MODE0 and IRST as logic) and steps once a clock phase. Each phase's charge transfer is solved from charge balance on the virtual ground, with the op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, and then left short of its settled value by the settling residual; the held output of the other integrator moves by the direct coupling between them (VG1 to V2, V1 to VG2). It covers every mode and IRST, clips each op-amp at its usable range closed loop, holds VOUT through P1, starts at the power-up state and reports unknown pins (see "Power-up, reset and VIN timing").
+`model/kulna_biquad.sv` is a real-number SystemVerilog model for receiver simulations. It has the IP's signal pins (VIN, SG, VB, VOUT and TOUT as `real`; CLK, MODE1, MODE0 and IRST as logic) and steps once a clock phase. Each phase's charge transfer is solved from charge balance on the virtual ground, with the op-amp's finite gain at its own feedback factor and the virtual ground's parasitic, and then left short of its settled value by the settling residual; the held output of the other integrator moves by the direct coupling between them (VG1 to V2, V1 to VG2). Each op-amp takes the input its output needs, 1/A of the swing plus a compression near its rails from the op-amp's DC curve, and clips at its rails; the charge it cannot take stays on its virtual ground. It covers every mode and IRST, holds VOUT through P1, starts at the power-up state and reports unknown pins (see "Power-up, reset and VIN timing").
 
 Instantiate it with the parameters of the corner you want (defaults are tt):
 
 ```systemverilog
 // ss_cold, from the table below
 kulna_biquad #(
-    .A1_GAIN(3302.3), .A2_GAIN(3265.3), .A1_RESIDUAL(-0.000141), .A2_RESIDUAL(-6.53e-05),
-    .A1_LOW(0.185), .A1_HIGH(1.598), .A2_LOW(0.131), .A2_HIGH(1.621),
-    .C1(945.0), .C2(944.7), .C3(944.7), .C4(947.9), .CA(3780.5), .CB(8501.7),
-    .CP1(409.6), .CP2(406.1), .C_VG1_V2(6.97), .C_V1_VG2(4.57)
+    .A1_GAIN(3302.3), .A2_GAIN(3265.3), .A1_RESIDUAL(-0.000162), .A2_RESIDUAL(-7.30e-05),
+    .OUT_LOW(0.016), .OUT_HIGH(1.700), .KNEE_LOW_1MV(0.101), .KNEE_LOW_5MV(0.050),
+    .KNEE_HIGH_1MV(1.657), .KNEE_HIGH_5MV(1.695),
+    .C1(944.9), .C2(944.8), .C3(944.7), .C4(947.9), .CA(3780.5), .CB(8501.7),
+    .CP1(409.7), .CP2(406.0), .C_VG1_V2(6.97), .C_V1_VG2(4.57)
 ) filter (
     .VIN(mixer_out), .SG(0.9), .VB(0.6), .CLK(clk_2m), .MODE1(1'b0), .MODE0(1'b0), .IRST(1'b0),
     .VOUT(adc_in), .TOUT(test_out));
@@ -202,37 +203,38 @@ Compile with `iverilog -g2012` (Icarus 13). The model reads VIN and the mode pin
 
 ### Parameters at each corner
 
-From bench `model` in the CI run of 2026-12-25, with the array, the op-amps, the bias and the test mux extracted. Each comes from a deck at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), each op-amp's usable range from `benches/blocks/swing.sp` (the whole filter in each test mode, each integrator stepped a clock at a time to the top of its range and to the bottom; the range ends at the first step past 0.9 V that falls more than 1 % short of the steps between 0.8 and 1.0 V), and the capacitors and couplings from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running, as the held virtual ground's and the op-amp input's charge together.
+From bench `model` (`signoff sim signoff/kulna_biquad.toml model` at each corner, 2026-12-25, all six blocks extracted, the code of the CI run). Each comes from a deck at that corner: the op-amps' DC gain from `ota_ac` (loop gain at 1 kHz over the feedback factor, at the active-phase network and load), the settling residual from `settle_int1` and `settle_int2` (each integrator stepped over its whole output range at the largest input step, against a clock at half the rate), each op-amp's rails from `ota_swing` and its compression from `benches/blocks/swing.sp` (a DC sweep of one op-amp with its bias in a loop of bench resistors, from rail to rail; each knee is the output level at which the input the op-amp needs exceeds the linear part fitted between 0.6 and 1.2 V by 1 mV or 5 mV), and the capacitors and couplings from `ratios`, a deck on the extracted array that measures the charge each branch moves a clock with the clock running, as the held virtual ground's and the op-amp input's charge together.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | A1_GAIN (V/V) | 2266 (67.1 dB) | 3302 (70.4 dB) | 1460 (63.3 dB) |
 | A2_GAIN (V/V) | 2241 (67.0 dB) | 3265 (70.3 dB) | 1442 (63.2 dB) |
-| A1_RESIDUAL | -0.00014 | -0.00014 | -0.00013 |
-| A2_RESIDUAL | -5.5e-05 | -6.5e-05 | -5.7e-05 |
-| A1_LOW, A1_HIGH (V) | 0.214, 1.647 | 0.185, 1.598 | 0.271, 1.695 |
-| A2_LOW, A2_HIGH (V) | 0.190, 1.709 | 0.131, 1.621 | 0.224, 1.753 |
-| C1, C2, C3, C4 (fF) | 836.5, 836.2, 836.4, 839.6 | 945.0, 944.7, 944.7, 947.9 | 735.2, 734.9, 735.2, 738.4 |
+| A1_RESIDUAL | -0.00014 | -0.00016 | -0.00013 |
+| A2_RESIDUAL | -5.2e-05 | -7.3e-05 | -7.4e-05 |
+| OUT_LOW, OUT_HIGH (V) | 0.028, 1.800 | 0.016, 1.700 | 0.047, 1.900 |
+| KNEE_LOW_1MV, KNEE_LOW_5MV (V) | 0.145, 0.082 | 0.101, 0.050 | 0.191, 0.119 |
+| KNEE_HIGH_1MV, KNEE_HIGH_5MV (V) | 1.736, 1.783 | 1.657, 1.695 | 1.812, 1.864 |
+| C1, C2, C3, C4 (fF) | 836.5, 836.2, 836.5, 839.5 | 944.9, 944.8, 944.7, 947.9 | 735.2, 734.9, 735.2, 738.4 |
 | CA, CB (fF) | 3344.3, 7520.4 | 3780.5, 8501.7 | 2938.3, 6607.0 |
-| CP1, CP2 (fF) | 417.0, 415.0 | 409.6, 406.1 | 430.6, 428.9 |
+| CP1, CP2 (fF) | 417.0, 415.0 | 409.7, 406.0 | 430.7, 429.0 |
 | C_VG1_V2, C_V1_VG2 (fF) | 6.96, 4.57 | 6.97, 4.57 | 6.96, 4.56 |
-| C1/CA, C3/CA, C4/CA against 4/16 | +0.05, +0.05, +0.42 % | -0.01, -0.04, +0.30 % | +0.09, +0.09, +0.52 % |
-| C2/CB against 4/36 | +0.07 % | +0.01 % | +0.11 % |
+| C1/CA, C3/CA, C4/CA against 4/16 | +0.06, +0.05, +0.41 % | -0.02, -0.04, +0.30 % | +0.08, +0.09, +0.52 % |
+| C2/CB against 4/36 | +0.07 % | +0.02 % | +0.10 % |
 
 A negative residual means the step ends a little past its settled value. The parasitics include the op-amps' inputs and the wire estimates.
 
-The op-amps' open-loop rails from `ota_swing` (0.029 to 1.80 V at tt, 0.016 to 1.70 V at ss_cold, 0.047 to 1.90 V at ff_hot) are no longer the model's limits: each op-amp compresses well before them in its own network, and the model clips where the step falls 1 % short. On an overload, VIN driven to VDD for 20 clocks and back to SG in mode 00, the transistors' VOUT comes and stays within 50 mV of SG 21, 20 and 21 clocks after VIN's last clock at VDD (tt, ss_cold, ff_hot) and the model's 21, 21 and 22 (bench model, same run).
+The model's output clips only at the op-amp's own rails from `ota_swing`; inside them each op-amp compresses as its DC curve does. Bench model compares model and transistors on an overload in each direction (`benches/model/overload.sp`: VIN 0.8 V from SG for 40 clocks drives VOUT to the end of its range, then VIN steps back by 0.4 V; against an in-range 0.4 V step the same way), read once a clock to 1 mV and 0.2 mV of where each window ends. The overload costs the transistors 0 clocks to 1 mV at every corner, and to 0.2 mV between -1 and +1 clock; the model's cost is within 1 clock of theirs at every corner (row model_overload), and its VOUT stays within 0.75, 1.49 and 1.33 mV of the transistors' through both overloads and returns at tt, ss_cold and ff_hot (row model_overload_follow, at most 5 mV). A 0.4 V step takes 47 clocks to 1 mV and 69 to 70 clocks to 0.2 mV on both. On the coarse case, VIN at VDD for 20 clocks and back to SG, both come and stay within 50 mV of SG 20, 20 and 21 clocks after VIN's last clock at VDD (same runs).
 
 ### What the model leaves out
 
 - Noise. The estimate above gives 92 to 109 uV rms at VOUT to 50 kHz.
 - Slewing. Settling is one linear residual a phase; the residuals above are 0.01 % of a step or less, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
 - Charge injection and offset. In test mode they add 0.12 to 0.13 mV a clock to integrator 1 and 0.027 to 0.034 mV to integrator 2 (step bench with the sequencer in the loop, the part both halves share); in the filter they show as a DC offset of a few millivolts.
-- Distortion other than clipping at each op-amp's range; the transistors give -83.4 dB THD or better at 0.8 Vpp, and their steps shrink gradually (by 0.6 % from 0.9 V to 1.6 V at tt, deck swing) where the model's stay whole up to the clip.
+- Distortion other than the op-amps' static compression: the model compresses near the rails as each op-amp's DC curve does, but leaves out the transient's extra shortfall near the rails (A1's step falls 1 % short at 1.647 V in the earlier transient swing deck against 1.699 V on the DC curve at tt) and the switches' signal-dependent charge injection; the transistors give THD of -82.8 dB or better at 0.8 Vpp (converged, see the README's step check).
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
-With these left out, the model's gain at 50 kHz differs from the transistors' by 0.0027, 0.0030 and 0.0061 dB at tt, ss_cold and ff_hot (model_agreement, bench model, CI run, op-amps, bias and test mux extracted); with those three on their schematics it read 0.0004 dB above at tt, 0.0026 dB below at ss_cold and 0.0053 dB above at ff_hot (`signoff sim` of bench model, earlier on 2026-12-25). The earlier gap of 0.039 to 0.059 dB came from the ratio deck, which counted the slow charge of A1's input after each step of V1 into C4, and from the two direct couplings that the model left out (`doc/failures.md`).
+With these left out, the model's gain at 50 kHz differs from the transistors' by 0.0027, 0.0024 and 0.0033 dB at tt, ss_cold and ff_hot (model_agreement, bench model, all six blocks extracted, the runs above). The earlier gap of 0.039 to 0.059 dB came from the ratio deck, which counted the slow charge of A1's input after each step of V1 into C4, and from the two direct couplings that the model left out (`doc/failures.md`).
 
 ## Production test
 
