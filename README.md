@@ -29,31 +29,34 @@ The loop obeys (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] and CB V2
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`). In every row the capacitor array `sc_array`, the op-amps `ota`, their bias `bias` and the test mux `testmux` are their layouts extracted by Magic; the last three are simulated from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The clock generator and the mode logic are their xschem netlists with junction areas, and the wires between blocks are the estimates of `spice/kulna_wires.spice`; signoff labels such rows "on the schematic", since those two blocks are not drawn. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
+The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`) of 98498fe. In every row all six leaf blocks are their layouts extracted by Magic: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The wires between blocks are the estimates of `spice/kulna_wires.spice`. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
 
 | row | limit | figure | status | run |
 |---|---|---|---|---|
 | function_tt: selectivity 15.625 vs 125 kHz, tt | at least 14 dB | 15.83 dB | met | bench function |
-| function: the same at every corner | at least 14 dB | 15.82 dB (ss_cold) | met | bench function |
+| function: the same at every corner | at least 14 dB | 15.83 dB (tt) | met | bench function |
 | gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | bench tone |
-| gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.036 dB (ff_hot) | met | bench corner50 |
-| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.036 dB (ff_hot), -3.009 to -3.020 dB elsewhere | met, SIGNOFF PASS | bench corner50 |
-| model_agreement | at most 0.2 dB | 0.0061 dB (ff_hot); 0.0027 dB at tt, 0.0030 dB at ss_cold | met | bench model |
-| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.4 dB (ss_cold) | met | bench tone |
-| thd (ota, with DRC 0 and LVS match) | at most -60 dB | -83.4 dB (ss_cold) | met, SIGNOFF PASS | bench tone |
-| thd_stretch | at most -70 dB | -83.4 dB (ss_cold) | met (stretch) | bench tone |
+| gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.035 dB (ff_hot) | met | bench corner50 |
+| gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.035 dB (ff_hot), -3.010 to -3.020 dB elsewhere | met, SIGNOFF PASS | bench corner50 |
+| model_agreement | at most 0.2 dB | 0.0033 dB (ff_hot); 0.0027 dB at tt, 0.0024 dB at ss_cold | met | bench model |
+| model_overload: the model's overload penalty less the transistors' | at most 1 clock | 1 clock (ss_cold), 0 elsewhere | met | bench model |
+| model_overload_follow: VOUT, model against transistors, through both overloads | at most 5 mV | 1.49 mV (ss_cold) | met | bench model |
+| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.6 dB (ss_cold; -82.8 dB converged) | met | bench tone |
+| thd_stretch | at most -70 dB | -83.6 dB (ss_cold) | met (stretch) | bench tone |
 | dynamic_range (estimate) | at least 66 dB | 68.25 dB (ff_hot) | met | bench noise |
 | dynamic_range_stretch (estimate) | at least 72 dB | 68.25 dB (ff_hot) | missed (stretch, gates nothing; in `signoff/pending`) | bench noise |
 | phase_margin_1, 20 mismatch samples a corner on the worst states | at least 60 deg | 70.5 deg (ff_hot) | met | bench loop |
 | phase_margin_2, 20 mismatch samples a corner on the worst states | at least 60 deg | 70.4 deg (ff_hot) | met | bench loop |
 | phase_margin_states_1 and _2: all sixteen states, nominal | at least 60 deg | 70.9 and 70.8 deg (ff_hot) | met | bench loop_states |
+| phase_margin_ota_1 and _2 (ota, with DRC 0 and LVS match): the same, op-amps extracted | at least 60 deg | 70.9 and 70.8 deg (ff_hot) | met, SIGNOFF PASS | bench loop_states |
 | phase_margin_subset_1 and _2: near-worst states the samples leave out | none | none | met | bench loop_states |
-| startup | at most 40 us | 7.25 us (ss_cold) | met | bench startup |
-| startup (bias, with DRC 0 and LVS match) | at most 40 us | 7.25 us (ss_cold) | met, SIGNOFF PASS | bench startup |
-| step_int1 | -1 to 1 % | +0.058 % (ss_cold) | met | bench step, sequencer in the loop |
-| step_int1 (testmux, with DRC 0 and LVS match) | -1 to 1 % | +0.058 % (ss_cold) | met, SIGNOFF PASS | bench step, sequencer in the loop |
-| step_int2 | -1 to 1 % | +0.077 % (ss_cold) | met | bench step, sequencer in the loop |
-| supply_current at tt | at most 1 mA | 0.529 mA | met | bench supply |
+| startup | at most 40 us | 7.26 us (ss_cold) | met | bench startup |
+| startup (bias, with DRC 0 and LVS match) | at most 40 us | 7.26 us (ss_cold) | met, SIGNOFF PASS | bench startup |
+| step_int1 | -1 to 1 % | -0.037 % (ff_hot) | met | bench step, sequencer in the loop |
+| step_int1 (testmux and clkgen, each with DRC 0 and LVS match) | -1 to 1 % | -0.037 % (ff_hot) | met, SIGNOFF PASS | bench step, sequencer in the loop |
+| step_int2 | -1 to 1 % | +0.040 % (ss_cold) | met | bench step, sequencer in the loop |
+| step_int2 (modectl, with DRC 0 and LVS match) | -1 to 1 % | +0.040 % (ss_cold) | met, SIGNOFF PASS | bench step, sequencer in the loop |
+| supply_current at tt | at most 1 mA | 0.531 mA | met | bench supply |
 | mode rows at 1 MHz and 500 kHz (see Clock modes) | as the 2 MHz rows | all met | met | benches corner_1m, tone_1m, corner_500k, tone_500k, noise |
 | sequencer_bench: failures of the self-checking bench | at most 0 | 0 of 13 checks | met | bench logic (model) |
 | sequencer_reset: output bits unknown after reset | at most 0 | 0 | met | bench logic (RTL) |
@@ -61,42 +64,38 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | sequencer_setup: worst slack, 5 % derate | at least 0 ns | 11.18 ns | met | bench flow |
 | sequencer_hold: worst slack, 5 % derate | at least 0 ns | 0.097 ns | met | bench flow |
 
-All five configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml` and `signoff/testmux.toml`, each of the last four with DRC clean in Magic and KLayout and LVS matched. `signoff/pending` holds one item, the dynamic-range stretch, which gates nothing. Seven planted faults are caught:
+All seven configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml`, `signoff/testmux.toml`, `signoff/clkgen.toml` and `signoff/modectl.toml`, each of the last six with DRC clean in Magic and KLayout and LVS matched on every drawn block. `signoff/pending` holds three items that gate nothing: the dynamic-range stretch, the fully differential version kulna-fd4 not yet built, and the maximum-step check of the 500 kHz tone (see Clock modes). Nine planted faults are caught:
 
 - a CA one unit short (`tests/faults/array_ca_short.patch`), by step_int1;
-- the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`), by gain_50k (about -1.07 dB); the model, built from the block benches, does not follow this fault, so its comparison at 50 kHz is off by about 1 dB too, which CI no longer reruns (see CI's cost below);
+- the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`), by gain_50k (about -1.07 dB); the model, built from the block benches, does not follow this fault, so its comparison at 50 kHz is off by about 1 dB too, which CI does not rerun;
 - IRST released a clock early by the sequencer (`tests/faults/seq_irst_early.patch`), by sequencer_bench;
 - a common-centroid slip in the array's layout script (`tests/faults/layout_mirror_row.patch`), by LVS in `signoff/sc_array.toml`;
 - an m1 strap across Rz in the op-amp's layout script (`tests/faults/layout_rz_strap.patch`), by LVS in `signoff/ota.toml`;
 - a missing via that leaves the bias diode's gate open (`tests/faults/layout_diode_open.patch`), by LVS in `signoff/bias.toml`;
-- TOUT's metal2 bar cut short between each leg's nfet and pfet of the test mux (`tests/faults/testmux_tout_open.patch`), by LVS in `signoff/testmux.toml`.
+- TOUT's metal2 bar cut short between each leg's nfet and pfet of the test mux (`tests/faults/testmux_tout_open.patch`), by LVS in `signoff/testmux.toml`;
+- clock_b's link into the clock generator's second path landed on the wrong track, which bypasses that path's input inverter (`tests/faults/clkgen_input_bypass.patch`), by LVS in `signoff/clkgen.toml`;
+- one gating gate of the mode logic strapped to the wrong mode line (`tests/faults/modectl_n1_mode_line.patch`), by LVS in `signoff/modectl.toml`.
 
 ### CI's cost
 
-One `.ci/run` on a clean clone of commit 106ee8e, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), took 7384.0 s of user and 96.9 s of system time. That is 124.7 CPU minutes, with 20:07 minutes of wall time. The run before it, of e6eea8f, took 120.5 CPU minutes and 19:00 minutes of wall time. It differed only in the 1 MHz tone's maximum step, and that bench took 610 s against 594 s. Runs on this machine therefore spread by about 4 %.
+One `.ci/run` on a clean clone of commit 98498fe with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25, 23:19 to 23:42 UTC), exited 0 with all seven configurations at SIGNOFF PASS. It took 8441.3 s of user and 107.9 s of system time: **142.5 CPU minutes, with 23:13 minutes of wall time.** The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 42.5 CPU minutes and 3:13 of wall time, and issue 16 stays open on this point. Three of the record runs outside CI (three ngspice decks) were still running in the run's first five minutes. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of about 93 minutes; no 2-core run was made.
 
-The aim for CI on 8 cores is 90 CPU minutes and 20 minutes of wall time. The CPU time misses it by 31 to 35 minutes. The wall time sits at the limit: 19:00 in one run, 20:07 in the other. On a 2-core machine, where CI has 120 minutes, about 0.65 times the 8-core CPU minutes gives an estimate of 81 minutes of wall time. That ratio comes from the earlier run pinned to 2 cores (106.8 minutes for 164 CPU minutes); no 2-core run was made of this commit.
-
-Each bench prints its own CPU time (`cpu_s`, from ngspice through `tools/ngspice_cpu.sh`, or from the command bench itself). Their sums over the last run's folders, in CPU seconds:
+Each bench prints its own CPU time (`cpu_s`); their sums over the run's folders, in CPU seconds:
 
 | part | benches (CPU s) | total |
 |---|---|---|
-| `signoff/kulna_biquad.toml`, its benches | model 1254, loop 804 (60 runs), tone_500k 704, tone_1m 594, tone 572, function 305, corner50 243, corner_1m 221, corner_500k 207, startup 165, step 147, loop_states 135, noise 135 (three clocks), flow 100, supply 23, logic under 1 | 5609 s (93.5 min) |
-| its planted faults | loop_phase_swap (corner50) 276, array_ca_short (step) 166, seq_irst_early (logic) under 1 | 442 s (7.4 min) |
-| the four block configurations | ota (tone) 555, sc_array (corner50) 235, testmux (step) 165, bias (startup) 165 | 1120 s (18.7 min) |
-| the rest | netlists, layout, extraction, DRC, LVS, tcltest and signoff's own work, by difference | 310 s (5.2 min) |
+| `signoff/kulna_biquad.toml`, its benches | model 1857, tone_1m 755, tone_500k 731, tone 689, loop 587 (60 runs), function 398, corner50 318, corner_1m 268, startup 218, corner_500k 218, step 185, noise 144 (three clocks), flow 93, loop_states 80, supply 21, logic 1 | 6563 s (109.4 min) |
+| its planted faults | loop_phase_swap (corner50), array_ca_short (step), seq_irst_early (logic) | 422 s (7.0 min) |
+| the six block configurations | sc_array (corner50) 315, bias (startup) 216, testmux (step) 176, clkgen (step) 169, modectl (step) 165, ota (loop_states) 72; their layout faults are caught by LVS | 1113 s (18.6 min) |
+| the rest | netlists, layout, extraction, DRC and LVS in seven configurations, tcltest and signoff's own work, by difference | 451 s (7.5 min) |
 
-The block configurations rerun the filter's benches on the same extracted views, because signoff reuses nothing between configurations. The filter's benches alone take more than the aim.
+Against the earlier run of 106ee8e (124.7 CPU minutes):
 
-Cuts already made:
-- The planted model fault now aims at gain_50k, not the model bench.
-- The stability samples run on the worst states only.
-- Each transient's maximum step comes from a convergence check (`make step-check`).
-- The drawn blocks' parallel fingers are merged.
-- The configurations run side by side.
-- Each deck saves only the vectors it reads.
+- Cut: the ota configuration's rows now read bench loop_states (72 s) where it reran bench tone (555 s); the loop decks start each operating point at VG1 = VG2 = 0.6 V, which brought loop from 804 to 587 s and loop_states from 135 to 80 s (tt 42 to 12 s and ff_hot 35 to 18 s a run, ss_cold unchanged; every state's margin within 0.003 degree, `doc/records/loop_nodeset.txt`); the step bench runs at 40 ns (about 10 % less a run); the model bench's output range now comes from a DC sweep (4 s against 111 s at tt) and its settle decks from a ladder (63 s against 90 s at tt).
+- Added: the clkgen and modectl configurations (334 s and their drawing, extraction, DRC and LVS); the model bench's overload deck in both directions with windows of 100 clocks (W3), about 230 s a corner at tt (540 clocks at about 0.42 s a clock), which with the cuts above leaves the model at 1857 s against 1254 s; tone_1m at 10 ns instead of 20 ns (755 s against 594 s), as the step check now keeps.
+- Not explained: the benches that this issue did not change took 21 to 32 % more CPU than in the run of 106ee8e (function 398 against 305 s, corner50 318 against 243 s, startup 218 against 165 s, tone 689 against 572 s). On this machine today a step run at tt took 57 s with the clock generator and the mode logic extracted and 61 s with them on their schematics, so their extraction is not the cause; the machine's speed against the earlier run's was not measured.
 
-What remains is mostly the cost of each clock edge (about 0.3 s of CPU and 100 time points per clock in the whole filter), the block configurations, the mode tones and the model bench. `doc/failures.md` gives the levers tried and not taken.
+`doc/failures.md` lists the levers tried and not taken. The largest single cost is the model bench (31 CPU minutes over three corners), then the three tone benches (36 CPU minutes).
 
 ### Schematic against extracted
 
@@ -141,12 +140,14 @@ The THD figures the datasheet quotes are the converged references, each beside C
 
 | clock | corner | converged THD (reltol 1e-4) | CI's figure | CI's step error |
 |---|---|---|---|---|
-| 2 MHz | ss_cold | -82.80 dB | @@CI tone ss@@ | @@E1@@ |
-| 2 MHz | ff_hot | -89.07 dB | @@CI tone ff@@ | @@E2@@ |
-| 1 MHz | ss_cold | -86.92 dB | @@CI 1m ss@@ | @@E3@@ |
-| 1 MHz | ff_hot | -91.05 dB | @@CI 1m ff@@ | @@E4@@ |
-| 500 kHz | ss_cold | -88.88 dB | @@CI 500k ss@@ | @@E5@@ |
-| 500 kHz | ff_hot | -91.61 dB | @@CI 500k ff@@ | @@E6@@ |
+| 2 MHz | ss_cold | -82.80 dB | -83.55 dB (10 ns) | -0.75 dB |
+| 2 MHz | ff_hot | -89.07 dB | -87.74 dB (10 ns) | +1.33 dB |
+| 1 MHz | ss_cold | -86.92 dB | -88.65 dB (10 ns) | -1.73 dB |
+| 1 MHz | ff_hot | -91.05 dB | -88.16 dB (10 ns) | +2.89 dB |
+| 500 kHz | ss_cold | -88.88 dB | -92.05 dB (20 ns) | -3.17 dB |
+| 500 kHz | ff_hot | -91.61 dB | -92.26 dB (20 ns) | -0.65 dB |
+
+A step error is CI's figure less the converged one; CI's figures are from the CI run below, at the kept steps and ngspice's default reltol. No tt reference was run.
 
 A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, array, op-amps, bias and test mux extracted). The gain at 100 kHz stays within the corner's limits, -3.004 to -3.030 dB at 10 uA and -3.017 to -3.046 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.15 to 0.39 % on average (0.54 % at worst, ff_hot), against 0.013 to 0.014 % at 2 MHz (bench model, the same method against a clock at half the rate), and integrator 2 by 0.10 to 0.17 %. At 20 uA the shortfall is 0.06 to 0.09 % (0.14 % at worst) and 0.03 % (0.09 % at worst), but the supply current is 1.04 to 1.07 mA, over the 1 mA limit, against 0.53 to 0.54 mA at 10 uA. No row covers this clock.
 
