@@ -115,18 +115,18 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 
 | clock | corner | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| 2 MHz | 50 kHz | gain at 50 kHz | -3.020 dB | -3.009 dB | -3.036 dB | -3.0 +/- 0.35 dB |
-| 1 MHz | 25 kHz | gain at 25 kHz | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 2 MHz | 50 kHz | gain at 50 kHz | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB |
+| 1 MHz | 25 kHz | gain at 25 kHz | -3.020 dB | -3.008 dB | -3.035 dB | -3.0 +/- 0.35 dB |
 | 500 kHz | 12.5 kHz | gain at 12.5 kHz | -3.020 dB | -3.009 dB | -3.035 dB | -3.0 +/- 0.35 dB |
-| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.008 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
-| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB |
-| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -91.9 dB | -88.4 dB | -89.8 dB | at most -60 dB |
-| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -94.3 dB | -92.5 dB | -89.8 dB | at most -60 dB |
+| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -86.9 dB | -83.6 dB | -87.7 dB | at most -60 dB |
+| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -90.4 dB | -88.6 dB | -88.2 dB | at most -60 dB |
+| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -91.0 dB | -92.1 dB | -92.3 dB | at most -60 dB |
 | 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB |
-| 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 69.16 dB | 69.90 dB | 68.41 dB | at least 66 dB |
-| 500 kHz | 12.5 kHz | dynamic range to 12.5 kHz (estimate) | 69.30 dB | 70.03 dB | 68.54 dB | at least 66 dB |
+| 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 69.16 dB | 69.91 dB | 68.41 dB | at least 66 dB |
+| 500 kHz | 12.5 kHz | dynamic range to 12.5 kHz (estimate) | 69.30 dB | 70.04 dB | 68.54 dB | at least 66 dB |
 
 The gain at 2 MHz is read over two periods of the tone and at the other clocks over one, which moves the 2 MHz figure by 0.0004 dB at tt. The noise estimate changes little with the clock because the sampled white noise folds into the same share of the band at any rate, and only the in-band flicker shrinks with the band.
 

@@ -2,7 +2,7 @@
 
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
 
-Every figure is given with the run that made it and with what was simulated: "extracted" means the capacitor array `sc_array`, the op-amps `ota`, their bias `bias` and the test mux `testmux` as drawn in Magic and extracted (the last three with parallel fingers merged, `make extract`), with the clock generator and mode logic on their schematics with junction areas and estimated wire loads. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `make test`).
+Every figure is given with the run that made it and with what was simulated: "extracted" means all six leaf blocks as drawn in Magic and extracted: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` with parallel fingers merged (`make extract`), with the estimated wire loads between blocks. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone of 98498fe, which runs `make test`). THD is quoted converged where a line says so: a reference at two fine steps and a tight tolerance, within 0.2 dB of each other (`make step-check`); CI's own figure, at its kept step, differs from it by up to 3.2 dB.
 
 ## Views
 
@@ -18,6 +18,8 @@ Every figure is given with the run that made it and with what was simulated: "ex
 | extracted `testmux` | `build/extracted/testmux.spice` | `signoff extract signoff/testmux.toml testmux` after `make layout` |
 | layouts of `ota` and `bias` | `build/layout/ota.gds`, `build/layout/bias.gds` | `make layout` from `layout/ota.tcl` and `layout/bias.tcl` (Magic, with the kit's device generators) |
 | extracted `ota` and `bias` | `build/extracted/ota.spice`, `build/extracted/bias.spice` | `signoff extract signoff/ota.toml ota bias` after `make layout` |
+| layouts of `clkgen` and `modectl` | `build/layout/clkgen.gds`, `build/layout/modectl.gds` | `make layout` from `layout/clkgen.tcl` and `layout/modectl.tcl` (Magic, with the kit's device generators) |
+| extracted `clkgen` and `modectl` | in each configuration's run folder | signoff's own extraction of their layouts in `signoff run` |
 | real-number model | `model/kulna_biquad.sv` | hand |
 | test sequencer RTL | `rtl/kulna_seq.sv` | hand |
 | sequencer flow set-up | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.tcl` | hand; `make flow` runs it |
@@ -54,29 +56,31 @@ The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R an
 
 ## Electrical characteristics
 
-Transistor figures, stability included, are with the array, the op-amps, the bias and the test mux extracted (the last three with parallel fingers merged, `make extract`), from the CI run of 2026-12-25. Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states). With the op-amps on their schematics, the same samples on all sixteen states gave the same worst figure at ff_hot as the reduced set (record `doc/records/loop_subset.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
+Transistor figures, stability included, are with all six blocks extracted, from the CI run of 2026-12-25. Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states). On the same 20 samples at each corner all sixteen states gave the same worst figure as the reduced set, and 100 samples at ff_hot gave 70.37 and 70.08 degrees at worst (records `doc/records/loop_subset.txt` and `doc/records/loop_mismatch.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| gain at 7.8125 kHz | 0.8 Vpp out | -0.008 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, extracted |
-| gain at 50 kHz | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.036 dB | -3.0 +/- 0.35 dB | corner50, extracted |
-| selectivity, 15.625 against 125 kHz | | 15.83 dB | 15.82 dB | 15.83 dB | at least 14 dB | function, extracted |
-| THD | 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB (-70 dB stretch) | tone, extracted |
+| gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, extracted |
+| gain at 50 kHz | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, extracted |
+| selectivity, 15.625 against 125 kHz | | 15.83 dB | 15.84 dB | 15.83 dB | at least 14 dB | function, extracted |
+| THD | 0.8 Vpp out, 7.8125 kHz | -86.9 dB | -83.6 dB (-82.8 dB converged) | -87.7 dB (-89.1 dB converged) | at most -60 dB (-70 dB stretch) | tone, extracted; converged: step check |
 | output noise to 50 kHz | estimate | 100.4 uV | 92.0 uV | 109.4 uV | | noise, extracted |
 | dynamic range, 0.8 Vpp | estimate | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB (72 dB stretch, missed) | noise, extracted |
 | phase margin, A1 | worst state, 20 samples | 76.8 deg | 86.9 deg | 70.5 deg | at least 60 deg | loop, extracted |
 | phase margin, A2 | worst state, 20 samples | 77.6 deg | 89.2 deg | 70.4 deg | at least 60 deg | loop, extracted |
-| start-up | to within 50 mV of SG after a 10 us supply ramp | 6.25 us | 7.25 us | 6.25 us | at most 40 us | startup, extracted |
-| integrator 1 step against C1/CA | tester procedure, sequencer in the loop | -0.001 % | +0.058 % | -0.034 % | within 1 % | step, extracted |
-| integrator 2 step against C2/CB | tester procedure, sequencer in the loop | +0.003 % | +0.077 % | -0.054 % | within 1 % | step, extracted |
-| supply current | clock running, 1.8 V | 0.529 mA | | | at most 1 mA | supply, extracted |
-| model against transistors at 50 kHz | magnitude of the difference | 0.0027 dB | 0.0030 dB | 0.0061 dB | at most 0.2 dB | model, model and extracted |
+| start-up | to within 50 mV of SG after a 10 us supply ramp, at the interpolated crossing | 6.27 us | 7.26 us | 5.65 us | at most 40 us | startup, extracted |
+| integrator 1 step against C1/CA | tester procedure, sequencer in the loop | -0.011 % | +0.012 % | -0.037 % | within 1 % | step, extracted |
+| integrator 2 step against C2/CB | tester procedure, sequencer in the loop | +0.023 % | +0.040 % | -0.018 % | within 1 % | step, extracted |
+| supply current | clock running, 1.8 V | 0.531 mA | | | at most 1 mA | supply, extracted |
+| model against transistors at 50 kHz | magnitude of the difference | 0.0027 dB | 0.0024 dB | 0.0033 dB | at most 0.2 dB | model, model and extracted |
+| model against transistors after an overload | penalty to 1 mV and 0.2 mV, model less transistors, worst of four | 0 clocks | 1 clock | 0 clocks | at most 1 clock | model, model and extracted |
+| model against transistors through both overloads | largest difference in VOUT | 0.75 mV | 1.49 mV | 1.33 mV | at most 5 mV | model, model and extracted |
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so `tcl/noise.tcl` takes each op-amp's .noise in each phase, folds its broadband part into the band and adds each sampling capacitor's kT/C. A transient cross-check with seeded white sources read 0.5 to 0.9 dB under the estimate (`doc/records/noise_check.txt`).
 
-The drawn array alone, in its own configuration (`signoff/sc_array.toml`, DRC clean in Magic and KLayout, LVS matched), gives the same gain at 50 kHz: -3.020, -3.010 and -3.035 dB.
+The drawn array alone, in its own configuration (`signoff/sc_array.toml`, DRC clean in Magic and KLayout, LVS matched), gives the same gain at 50 kHz: -3.020, -3.010 and -3.035 dB. Each block configuration runs its own row with every block extracted, in the same CI run: `signoff/ota.toml` phase margins of 77.1, 87.4 and 70.9 degrees (A1) and 78.1, 90.0 and 70.8 degrees (A2) over all sixteen states, nominal; `signoff/bias.toml` start-up of 6.27, 7.26 and 5.65 us; `signoff/testmux.toml` and `signoff/clkgen.toml` integrator 1's step of -0.011, +0.012 and -0.037 %; `signoff/modectl.toml` integrator 2's step of +0.023, +0.040 and -0.018 % (tt, ss_cold, ff_hot). Each ends SIGNOFF PASS with DRC clean in both tools and LVS matched, and catches its planted layout fault.
 
-The drawn test mux, in its own configuration (`signoff/testmux.toml`: DRC clean in Magic and KLayout, LVS matched, SIGNOFF PASS in `signoff run -j 1 signoff/testmux.toml` on 2026-12-25), gives integrator 1's step against C1/CA of -0.092 % at tt and -0.066 to -0.136 % over the three corners with the mux and the array extracted (step, extracted array and test mux), against -0.07 to -0.14 % with the mux on its schematic.
+The clock generator's and the mode logic's layouts moved step_int1 at ss_cold from +0.062 % with the clock generator on its schematic to +0.019 % extracted, and step_int2 by 0.005 % at most (runs of the helpers that drew them, with the other block on its schematic, 2026-12-25).
 
 ## Clock modes
 
@@ -84,18 +88,18 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 
 | clock | corner | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|---|---|
-| 2 MHz | 50 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.036 dB | -3.0 +/- 0.35 dB | corner50, CI run, extracted |
-| 1 MHz | 25 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_1m, CI run, extracted |
+| 2 MHz | 50 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, CI run, extracted |
+| 1 MHz | 25 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.008 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_1m, CI run, extracted |
 | 500 kHz | 12.5 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_500k, CI run, extracted |
-| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.008 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
 | 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, CI run, extracted |
 | 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, CI run, extracted |
-| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -89.7 dB | -83.4 dB | -87.1 dB | at most -60 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -91.9 dB | -88.4 dB | -89.8 dB | at most -60 dB | tone_1m, CI run, extracted |
-| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -94.3 dB | -92.5 dB | -89.8 dB | at most -60 dB | tone_500k, CI run, extracted |
+| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -86.9 dB | -83.6 dB | -87.7 dB | at most -60 dB | tone, CI run, extracted |
+| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -90.4 dB | -88.6 dB | -88.2 dB | at most -60 dB | tone_1m, CI run, extracted |
+| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -91.0 dB | -92.1 dB | -92.3 dB | at most -60 dB | tone_500k, CI run, extracted |
 | 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB | noise, CI run, extracted |
-| 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.16 dB | 69.90 dB | 68.41 dB | at least 66 dB | noise, CI run, extracted |
-| 500 kHz | 12.5 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.30 dB | 70.03 dB | 68.54 dB | at least 66 dB | noise, CI run, extracted |
+| 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.16 dB | 69.91 dB | 68.41 dB | at least 66 dB | noise, CI run, extracted |
+| 500 kHz | 12.5 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.30 dB | 70.04 dB | 68.54 dB | at least 66 dB | noise, CI run, extracted |
 
 The output noise to the corner is 97.0, 89.1 and 105.8 uV at 500 kHz and 98.6, 90.4 and 107.5 uV at 1 MHz against 100.4, 92.0 and 109.4 uV at 2 MHz (tt, ss_cold, ff_hot; bench noise, CI run): the sampled white noise folds into the same share of the band at any clock, and only the in-band flicker shrinks with the band. `make modes` (record `doc/records/modes.txt`) ran the same benches earlier on 2026-12-25 with the op-amps, bias and test mux on their schematics.
 
