@@ -111,7 +111,7 @@ Every other figure moved by less than a tenth of its margin; the largest moves a
 
 ### Clock modes
 
-The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The figures below are from the CI run above, with the array, op-amps, bias and test mux extracted; `make modes` (record `doc/records/modes.txt`, 2026-12-25) ran the same benches again outside CI with the same blocks extracted and gave the same figures.
+The corner is a 40th of the clock, so a slower clock narrows the channel with no other change: 1 MHz gives a 25 kHz corner and 500 kHz gives 12.5 kHz. The mode rows (`mode25_*` and `mode12_*` in `signoff/kulna_biquad.toml`) run the 2 MHz decks at the mode's clock period, at the three corners, against the limits of the 2 MHz rows. The figures below are from the CI run above, with all six blocks extracted; `make modes` (record `doc/records/modes.txt`) ran the same benches earlier on 2026-12-25 with the array, op-amps, bias and test mux extracted and the clock generator and mode logic on their schematics, and was not rerun.
 
 | clock | corner | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The gain at 2 MHz is read over two periods of the tone and at the other clocks o
 
 At 500 kHz each hold lasts 1 us. The off switches' leakage comes from bench leakage (`make leakage`, record `doc/records/leakage.txt`, ff_hot at 1.9 V and 85 C, all six blocks extracted): the clock is stopped in each phase after 100 clocks, and a known 1 nA stepped into each virtual ground in turn calibrates each held output's drift into the current that flows there. With P2 held, 2.44 pA flow into VG1 and 2.39 pA into VG2 (V1 drifts by -0.83 uV/us); with P1 held, 5.85 to 5.94 pA into VG1 and 1.22 pA into VG2 (VOUT drifts by -0.18 uV/us); VOUT at 0.5 or 1.3 V changes them by 0.09 pA at most. Averaged over a clock, that is 4.2 pA into VG1: a DC offset at VOUT of 5.7 x T V for a clock period T (11 uV at 500 kHz), and a level-dependent part that moves the loop's coefficients by 0.075 x T. From leakage alone the gain rows would lose a tenth of their margin only below a 21 to 27 Hz clock, its distortion reaches -80 dB below 750 Hz and the offset 10 mV at 570 Hz, so leakage limits no row above about 1 kHz; the earlier droop record could not resolve it (about 100 uV of step error). No row was run below 500 kHz, the lowest characterised clock. The gain at 12.5 kHz with a 500 kHz clock is -3.0348 dB against -3.0351 dB at 50 kHz with a 2 MHz clock, at ff_hot and the same 5 ns step (`make droop`, record `doc/records/droop.txt`, run with the array, op-amps, bias and test mux extracted).
 
-The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With the array, op-amps, bias and test mux extracted, the same 20 samples at ff_hot give 70.54 degrees for A1 and 70.43 degrees for A2 on both the full set of states and the reduced one, with the worst state the same in every sample: A1 in P1 in mode 00 under IRST, and A2 in P2 in mode 10 under IRST (`make loop-subset`, record `doc/records/loop_subset.txt`, 2026-12-25).
+The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With all six blocks extracted, the same 20 samples at each corner give the same worst figure on the full set of states and on the reduced one: 70.54 and 70.43 degrees for A1 and A2 at ff_hot, 86.91 and 89.21 at ss_cold and 76.80 and 77.64 at tt, with the worst state A1 in P1 in mode 00 under IRST and A2 in P2 in mode 10 under IRST (`make loop-subset`, record `doc/records/loop_subset.txt`, 2026-12-25). Under 100 samples at ff_hot the reduced set gives 70.37 degrees for A1 and 70.08 degrees for A2 at worst, with standard deviations of 0.24 and 0.22 degrees (`make loop-mismatch`, record `doc/records/loop_mismatch.txt`).
 
 Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin (`make step-check`, record `doc/records/step_check.txt`, 2026-12-25, all six blocks extracted). The tone benches run at ss_cold and ff_hot, where THD moves most, against a converged reference: the two finest steps at reltol 1e-4 with as many points a clock at each clock (1.25 and 2.5 ns at 2 MHz, 2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which agree within 0.002 to 0.14 dB. They keep 10 ns at 2 MHz (20 ns moves THD at ss_cold by 8.7 dB against a tenth of the margin of 2.3 dB) and 10 ns at 1 MHz (20 ns moves it at ff_hot by 4.1 dB against 3.1 dB). At 500 kHz no step meets the rule at ss_cold: 10 ns reads 4.2 dB and 20 ns 3.2 dB from the reference, against 2.9 dB, so the error comes from ngspice's default tolerance more than from the step; the rows keep 20 ns and `signoff/pending` lists the miss. The corner benches, each at its own clock, and function, startup and supply at tt keep the largest step tried, 40 ns (80 ns at 1 MHz and 500 kHz); the step bench keeps 40 ns at all three corners (its step errors move by 0.006 % at most against a tenth of the margin of about 0.1 %). Start-up is read at the interpolated crossing of the 50 mV band, not at the next clock. The edges bench, whose edge times no row judges, keeps its 0.1 ns.
 
@@ -170,7 +170,7 @@ The model is linear up to each op-amp's range and leaves out what follows, with 
 
 ### Noise
 
-The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the same CI run, with the array, op-amps, bias and test mux extracted:
+The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the run of e6eea8f with the array, op-amps, bias and test mux extracted; the CI run above, with all six extracted, gave the same totals (100.4, 92.0 and 109.4 uV), since the clock generator and the mode logic do not enter the per-phase .noise:
 
 | contributor | tt | ss_cold | ff_hot |
 |---|---|---|---|
