@@ -170,7 +170,7 @@ The model is linear up to each op-amp's range and leaves out what follows, with 
 
 ### Noise
 
-The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the run of e6eea8f with the array, op-amps, bias and test mux extracted; the CI run above, with all six extracted, gave the same totals (100.4, 92.0 and 109.4 uV), since the clock generator and the mode logic do not enter the per-phase .noise:
+The dynamic range is an estimate, because ngspice has no periodic noise analysis (`tcl/noise.tcl` gives the method). Its contributors at VOUT, in-band rms from bench noise in the earlier CI run of 106ee8e with the array, op-amps, bias and test mux extracted; the CI run above, with all six extracted, gave the same totals (100.4, 92.0 and 109.4 uV), since the clock generator and the mode logic do not enter the per-phase .noise:
 
 | contributor | tt | ss_cold | ff_hot |
 |---|---|---|---|
