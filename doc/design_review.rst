@@ -201,7 +201,7 @@ The finished IP was read apart by its netlists, benches, model and RTL, and used
 Review of the drawn op-amp, bias and test mux, the clock modes and the model's repairs (W1 to W7)
 -------------------------------------------------------------------------------------------------
 
-The landed design with the array, op-amps, bias and test mux drawn was read apart by its layout scripts, extractions, records and model, beside a clean-clone CI run; no row was broken, and seven findings came out. They were repaired in the same issue that drew the clock generator and the mode logic, so every run below has all six leaf blocks extracted unless the row says otherwise. Each repair and its run:
+The landed design with the array, op-amps, bias and test mux drawn was read apart by its layout scripts, extractions, records and model, beside a clean-clone CI run; no row was broken, and seven findings came out. They were repaired in the same issue that drew the clock generator and the mode logic, so every run below has all six leaf blocks extracted unless the row says otherwise; CI's figures are from the clean-clone run of 98498fe. Each repair and its run:
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ The landed design with the array, op-amps, bias and test mux drawn was read apar
      - The model recovered from overload 10 clocks late at tt and ff_hot, and the model bench compared recovery only to 50 mV.
      - Medium
      - Each op-amp in the model now follows its DC curve (1/A and an exponential compression through the levels where the excess reaches 1 mV and 5 mV, from a DC sweep of the op-amp with its bias, ``benches/blocks/swing.sp``) and clips only at its rails; the charge the output cannot take stays on the virtual ground, which is a state of the model. Bench model runs ``benches/model/overload.sp`` on both model and transistors: VOUT driven to either end of its range for 40 clocks, then back in range, against an in-range step of the same size each way, read to 1 mV and 0.2 mV. New rows model_overload (penalty difference at most 1 clock) and model_overload_follow (VOUT within 5 mV through both overloads).
-     - Bench model (``signoff sim`` at each corner, 2026-12-25, with the array, op-amps, bias and test mux extracted, run by the helper that made the repair): the transistors' penalty is 0 clocks at every corner; the model's differs by 1, 0 and 0 clocks at tt, ss_cold and ff_hot; through the overloads the model's VOUT stays within 0.88, 1.49 and 1.35 mV of the transistors' against 114, 79 and 140 mV for the old model on the same tables. The review's 13 against 3 clocks was not reproduced on this stimulus, where the old model's penalty was also within 1 clock; the follow figure is the one that separates the two models. The CI run's figures are in the README.
+     - Bench model (``signoff sim`` at each corner, 2026-12-25, with the array, op-amps, bias and test mux extracted, run by the helper that made the repair): the transistors' penalty is 0 clocks at every corner; the model's differs by 1, 0 and 0 clocks at tt, ss_cold and ff_hot; through the overloads the model's VOUT stays within 0.88, 1.49 and 1.35 mV of the transistors' against 114, 79 and 140 mV for the old model on the same tables. The review's 13 against 3 clocks was not reproduced on this stimulus, where the old model's penalty was also within 1 clock; the follow figure is the one that separates the two models. In the clean-clone CI run of 98498fe, with all six blocks extracted and windows of 100 clocks (80 clocks left a 0.4 V step still moving by 25 uV a clock on the schematic at tt, ``doc/failures.md``): model_overload 0, 1 and 0 clocks and model_overload_follow 0.75, 1.49 and 1.33 mV at tt, ss_cold and ff_hot; model_agreement 0.0027, 0.0024 and 0.0033 dB.
    * - W4
      - loop_swing and loop_subset predated the drawn op-amps, and loop_subset ran at ff_hot alone.
      - Low
