@@ -79,14 +79,6 @@ port_label VBP m3 [expr {$vbp_x - 0.3}] [expr {$vbp_y - 0.3}] [expr {$vbp_x + 0.
 port_label VDD m3 $left [expr {$vdd_rail - 0.5}] $right [expr {$vdd_rail + 0.5}]
 port_label VSS m3 $left [expr {$vss_rail - 0.5}] $right [expr {$vss_rail + 0.5}]
 
-file mkdir [file dirname $gds]
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-puts "bias: Magic DRC [expr {[llength $errors] / 2}] rule groups"
-foreach {why boxes} $errors { puts "  $why: [llength $boxes] ([lindex $boxes 0])" }
-gds write $gds
+check_and_write bias $gds
 puts "bias: written $gds"
 quit -noprompt

@@ -374,14 +374,6 @@ draw_rect m2 [expr {$ring_left - 1.35}] [y -1 n_ring_out] [expr {$ring_left - 1.
 port_label VDD m1 [expr {$ring_left - 1.5}] [expr {[y 1 n_ring_out] - 0.3}] [expr {$ring_left + 0.5}] [expr {[y 1 n_ring_out] + 0.3}]
 port_label VSS m1 [expr {$ring_left + 0.515}] [y -1 p_ring_in] [expr {$ring_right - 0.515}] [y 1 p_ring_in]
 
-file mkdir [file dirname $gds]
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-puts "clkgen: Magic DRC [expr {[llength $errors] / 2}] rule groups"
-foreach {why boxes} $errors { puts "  $why: [llength $boxes] ([lindex $boxes 0])" }
-gds write $gds
+check_and_write clkgen $gds
 puts "clkgen: written $gds, [expr {$right - $ring_left + 5.0}] um wide"
 quit -noprompt

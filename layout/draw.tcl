@@ -1,4 +1,5 @@
-# Procedures shared by the layout scripts (layout/sc_array.tcl, ota.tcl, bias.tcl and testmux.tcl),
+# Procedures shared by the layout scripts (layout/sc_array.tcl, ota.tcl, bias.tcl, testmux.tcl,
+# clkgen.tcl and modectl.tcl),
 # which source this file from the checkout's top (make layout runs Magic there).
 
 # SCHEMATIC
@@ -159,4 +160,19 @@ proc striped_resistor {name x y} {
     }
     tap_ring p [expr {$x - $ring_half}] [expr {$y - $half - 2.5}] [expr {$x + $ring_half}] [expr {$y + $half + 2.5}]
     return [list $half $head $ring_half]
+}
+
+# OUTPUT
+# Magic's DRC over the top cell, each rule group it finds printed with its count and first box
+# under the cell's name, then the GDS written.
+proc check_and_write {name gds} {
+    file mkdir [file dirname $gds]
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    puts "$name: Magic DRC [expr {[llength $errors] / 2}] rule groups"
+    foreach {why boxes} $errors { puts "  $why: [llength $boxes] ([lindex $boxes 0])" }
+    gds write $gds
 }

@@ -458,14 +458,6 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-file mkdir [file dirname $gds]
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-puts "modectl: Magic DRC [expr {[llength $errors] / 2}] rule groups"
-foreach {why boxes} $errors { puts "  $why: [llength $boxes] ([lindex $boxes 0])" }
-gds write $gds
+check_and_write modectl $gds
 puts "modectl: $device_count devices, written $gds"
 quit -noprompt

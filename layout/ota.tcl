@@ -338,14 +338,6 @@ draw_rect m3 [expr {$n_out - 0.3}] [expr {[track_y OUT] - 0.3}] $right [expr {[t
 port_label OUT m3 [expr {$right - 1.0}] [expr {[track_y OUT] - 0.3}] $right [expr {[track_y OUT] + 0.3}]
 port_label VSS m3 $left 0.0 $right 2.0
 
-file mkdir [file dirname $gds]
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-puts "ota: Magic DRC [expr {[llength $errors] / 2}] rule groups"
-foreach {why boxes} $errors { puts "  $why: [llength $boxes] ([lindex $boxes 0])" }
-gds write $gds
+check_and_write ota $gds
 puts "ota: written $gds"
 quit -noprompt
