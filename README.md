@@ -78,7 +78,7 @@ All seven configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sig
 
 ### CI's cost
 
-One `.ci/run` on a clean clone of commit 98498fe with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25, 23:19 to 23:42 UTC), exited 0 with all seven configurations at SIGNOFF PASS. It took 8441.3 s of user and 107.9 s of system time: **142.5 CPU minutes, with 23:13 minutes of wall time.** The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 42.5 CPU minutes and 3:13 of wall time, and issue 16 stays open on this point. Three of the record runs outside CI (three ngspice decks) were still running in the run's first five minutes. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of about 93 minutes; no 2-core run was made.
+One `.ci/run` on a clean clone of commit 98498fe with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25, 23:19 to 23:42 UTC), exited 0 with all seven configurations at SIGNOFF PASS. It took 8441.3 s of user and 107.9 s of system time: **142.5 CPU minutes, with 23:13 minutes of wall time.** The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 42.5 CPU minutes and 3:13 of wall time, and issue 16 stays open on this point. Three of the record runs outside CI (three ngspice decks) were still running in the run's first five minutes. The commits after 98498fe change docs, records and the layout scripts' last lines (Magic's DRC and the GDS write moved into one shared procedure; every GDS compared identical by KLayout's LayoutDiff). On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of about 93 minutes; no 2-core run was made.
 
 Each bench prints its own CPU time (`cpu_s`); their sums over the run's folders, in CPU seconds:
 
@@ -107,7 +107,7 @@ Against the earlier run of 106ee8e (124.7 CPU minutes):
 - **phase_margin_subset_2 at ss_cold: 1 on the schematic, 0 extracted.** The loop deck's states were chosen with the op-amps extracted.
 - **model_overload_follow at ff_hot: from 0.49 to 1.33 mV (18 % of its margin), and model_overload at tt: from 1 to 0 clocks.** The model takes every parameter from decks on the same view, so both sides move; the cause was not run down with one block extracted at a time (six runs of the model bench at about 500 CPU s each were not made).
 
-Every other figure moved by less than a tenth of its margin; the largest moves are gain_50k at ff_hot (9.7 %) and step_int2 at ss_cold (9.4 %). The mismatch rows phase_margin_1 and _2 give no figure without samples, so the record leaves them out; bench loop_states stands for them nominally.
+Every other figure moved by less than a tenth of its margin; the largest moves are gain_50k at ff_hot (9.7 %), the 25 kHz corner's gain at ff_hot (9.5 %), step_int2 at ss_cold (9.4 %) and the 1 MHz THD at ff_hot (9.2 %). The step bench's pair ran at its earlier 5 ns step, before the step check moved it to 40 ns, which moves its errors by 0.006 % at most. The mismatch rows phase_margin_1 and _2 give no figure without samples, so the record leaves them out; bench loop_states stands for them nominally.
 
 ### Clock modes
 
