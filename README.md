@@ -238,7 +238,7 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 | `doc/records/model_response.txt` | `make model-response` | the model's gain from 1 kHz to 995 kHz at each corner's parameters |
 | `doc/records/thd_spectrum_ss_cold.txt` | `make thd-spectrum` | the THD bench's spectrum at ss_cold |
 
-`make model-response`, `make thd-spectrum` and the datasheet's curves (`make plots`, gnuplot) read the run folders of the last `make test`. Records made before the op-amps, bias and test mux were drawn (each says its run) were not all rerun with them extracted. The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
+`make model-response`, `make thd-spectrum` and the datasheet's curves (`make plots`, gnuplot) read the run folders of the last `make test`. Each record says its run and which blocks were extracted. Rerun in this round with all six blocks extracted: leakage, alias, loop-mismatch, loop-swing, loop-subset, loop_nodeset, step-check and schematic-against-extracted. Not rerun since the clock generator and the mode logic were drawn: modes, droop, fast-mode, closed-loop, vin-window, feedthrough, settle-swing, step-mismatch, crossings, noise-check, gain-budget, count-search, model-response and thd-spectrum (the last two, and the datasheet's curves, read the run folders of a `make test` and were not renewed). The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
 
 ## Use
 
