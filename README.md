@@ -29,7 +29,7 @@ The loop obeys (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] and CB V2
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`) of 98498fe. In every row all six leaf blocks are their layouts extracted by Magic: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The wires between blocks are the estimates of `spice/kulna_wires.spice`. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
+The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`) of 98498fe; the run of a64371b (below) gave the same figures. In every row all six leaf blocks are their layouts extracted by Magic: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The wires between blocks are the estimates of `spice/kulna_wires.spice`. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
 
 | row | limit | figure | status | run |
 |---|---|---|---|---|
@@ -78,24 +78,29 @@ All seven configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sig
 
 ### CI's cost
 
-One `.ci/run` on a clean clone of commit 98498fe with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25, 23:19 to 23:42 UTC), exited 0 with all seven configurations at SIGNOFF PASS. It took 8441.3 s of user and 107.9 s of system time: **142.5 CPU minutes, with 23:13 minutes of wall time.** The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 42.5 CPU minutes and 3:13 of wall time, and issue 16 stays open on this point. Three of the record runs outside CI (three ngspice decks) were still running in the run's first five minutes. The commits after 98498fe change docs, records and the layout scripts' last lines (Magic's DRC and the GDS write moved into one shared procedure; every GDS compared identical by KLayout's LayoutDiff). On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of about 93 minutes; no 2-core run was made.
+Two `.ci/run`s on a clean clone with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), each exited 0 with all seven configurations at SIGNOFF PASS:
 
-Each bench prints its own CPU time (`cpu_s`); their sums over the run's folders, in CPU seconds:
+- a64371b, with nothing else running on the machine (23:53 to 00:15 UTC): 7794.4 s of user and 103.3 s of system time, **131.6 CPU minutes, with 21:06 of wall time**;
+- 98498fe, with three record decks outside CI still running in its first five minutes: 142.5 CPU minutes, with 23:13 of wall time.
+
+The two differ in docs, records and the layout scripts' last lines only (Magic's DRC and the GDS write moved into one shared procedure; every GDS compared identical by KLayout's LayoutDiff); the commit after a64371b changes docs only. The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 31.6 CPU minutes and 1:06 of wall time in the cleaner run, and issue 16 stays open on this point. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of about 86 minutes; no 2-core run was made.
+
+Each bench prints its own CPU time (`cpu_s`); their sums over the folders of the run of a64371b, in CPU seconds:
 
 | part | benches (CPU s) | total |
 |---|---|---|
-| `signoff/kulna_biquad.toml`, its benches | model 1857, tone_1m 755, tone_500k 731, tone 689, loop 587 (60 runs), function 398, corner50 318, corner_1m 268, startup 218, corner_500k 218, step 185, noise 144 (three clocks), flow 93, loop_states 80, supply 21, logic 1 | 6563 s (109.4 min) |
-| its planted faults | loop_phase_swap (corner50), array_ca_short (step), seq_irst_early (logic) | 422 s (7.0 min) |
-| the six block configurations | sc_array (corner50) 315, bias (startup) 216, testmux (step) 176, clkgen (step) 169, modectl (step) 165, ota (loop_states) 72; their layout faults are caught by LVS | 1113 s (18.6 min) |
-| the rest | netlists, layout, extraction, DRC and LVS in seven configurations, tcltest and signoff's own work, by difference | 451 s (7.5 min) |
+| `signoff/kulna_biquad.toml`, its benches | model 1693, tone_500k 726, tone_1m 710, tone 652, loop 559 (60 runs), function 370, corner50 290, corner_1m 211, corner_500k 208, startup 188, step 145, noise 140 (three clocks), flow 80, loop_states 70, supply 19, logic 1 | 6062 s (101.0 min) |
+| its planted faults | loop_phase_swap (corner50), array_ca_short (step), seq_irst_early (logic) | 403 s (6.7 min) |
+| the six block configurations | sc_array (corner50) 272, bias (startup) 203, modectl (step) 161, clkgen (step) 150, testmux (step) 144, ota (loop_states) 75; their layout faults are caught by LVS | 1005 s (16.8 min) |
+| the rest | netlists, layout, extraction, DRC and LVS in seven configurations, tcltest and signoff's own work, by difference | 428 s (7.1 min) |
 
 Against the earlier run of 106ee8e (124.7 CPU minutes):
 
-- Cut: the ota configuration's rows now read bench loop_states (72 s) where it reran bench tone (555 s); the loop decks start each operating point at VG1 = VG2 = 0.6 V, which brought loop from 804 to 587 s and loop_states from 135 to 80 s (tt 42 to 12 s and ff_hot 35 to 18 s a run, ss_cold unchanged; every state's margin within 0.003 degree, `doc/records/loop_nodeset.txt`); the step bench runs at 40 ns (about 10 % less a run); the model bench's output range now comes from a DC sweep (4 s against 111 s at tt) and its settle decks from a ladder (63 s against 90 s at tt).
-- Added: the clkgen and modectl configurations (334 s and their drawing, extraction, DRC and LVS); the model bench's overload deck in both directions with windows of 100 clocks (W3), about 230 s a corner at tt (540 clocks at about 0.42 s a clock), which with the cuts above leaves the model at 1857 s against 1254 s; tone_1m at 10 ns instead of 20 ns (755 s against 594 s), as the step check now keeps.
-- Not explained: the benches that this issue did not change took 21 to 32 % more CPU than in the run of 106ee8e (function 398 against 305 s, corner50 318 against 243 s, startup 218 against 165 s, tone 689 against 572 s). On this machine today a step run at tt took 57 s with the clock generator and the mode logic extracted and 61 s with them on their schematics, so their extraction is not the cause; the machine's speed against the earlier run's was not measured.
+- Cut: the ota configuration's rows now read bench loop_states (75 s) where it reran bench tone (555 s); the loop decks start each operating point at VG1 = VG2 = 0.6 V, which brought loop from 804 to 559 s and loop_states from 135 to 70 s (tt 42 to 12 s and ff_hot 35 to 18 s a run, ss_cold unchanged; every state's margin within 0.003 degree, `doc/records/loop_nodeset.txt`); the step bench runs at 40 ns (about 10 % less a run); the model bench's output range now comes from a DC sweep (4 s against 111 s at tt) and its settle decks from a ladder (63 s against 90 s at tt).
+- Added: the clkgen and modectl configurations (311 s and their drawing, extraction, DRC and LVS); the model bench's overload deck in both directions with windows of 100 clocks (W3), about 230 s a corner at tt (540 clocks at about 0.42 s a clock), which with the cuts above leaves the model at 1693 s against 1254 s; tone_1m at 10 ns instead of 20 ns (710 s against 594 s), as the step check now keeps.
+- Not explained: benches that this issue did not change took 14 to 21 % more CPU than in the run of 106ee8e (function 370 against 305 s, corner50 290 against 243 s, startup 188 against 165 s, tone 652 against 572 s). On this machine today a step run at tt took 57 s with the clock generator and the mode logic extracted and 61 s with them on their schematics, so their extraction is not the cause; the machine's speed against the earlier run's was not measured.
 
-`doc/failures.md` lists the levers tried and not taken. The largest single cost is the model bench (31 CPU minutes over three corners), then the three tone benches (36 CPU minutes).
+`doc/failures.md` lists the levers tried and not taken. The largest single cost is the model bench (28 CPU minutes over three corners), then the three tone benches (35 CPU minutes together).
 
 ### Schematic against extracted
 

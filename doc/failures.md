@@ -129,4 +129,4 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
   Reaching 90 minutes takes more than these levers. Each clock edge costs about 0.3 s of CPU and 100 time points in the whole filter, and the locked rows need the block configurations to rerun their benches.
 - **Model bench not halved with its overload runs.** The aim was half of 346 s at tt. The swing deck became a DC sweep (111 s to 4 s) and the settle decks moved to 5 and 10 ns maximum steps (90 s to 63 s), but the new overload deck, 460 clocks of the whole filter, takes 193 s: the bench reads 414 s at tt, 549 s at ss_cold and 397 s at ff_hot (`signoff sim signoff/kulna_biquad.toml model` at each corner, 2026-12-25, array, op-amps, bias and test mux extracted). Its 0.2 mV figures need windows of 80 clocks after 0.4 V steps, and four of them. Tried on 60 clocks of the same deck at tt and not taken: a 100 ns maximum step (no saving), trtol 10 (20 % less), reltol 2e-3 (30 % less) and gear (60 % more). Against reltol 1e-4, VOUT's reads at the default tolerance lie up to 0.29 mV off, 0.1 mV in quiet stretches, near the 0.2 mV tolerance already, so the tolerance was not loosened; tightening it triples the cost.
 
-- **CI over its aim of 100 CPU minutes and 20 minutes of wall time, with all six blocks drawn (issue 16).** The clean-clone run of 98498fe (2026-12-25, `/usr/bin/time -v`, empty HOME) took 142.5 CPU minutes and 23:13 of wall time on 8 cores, every configuration at SIGNOFF PASS. Cuts made, each with its figures in the README's CI's cost: the ota configuration on loop_states instead of tone (555 to 72 s); the loop decks' starting guess at the virtual grounds (loop 804 to 587 s, loop_states 135 to 80 s); the step bench at 40 ns; the model bench's range from a DC sweep and its settle decks from a ladder. What outweighed them: the two new configurations (334 s), the model's overload deck in both directions (W3; the model bench 1254 to 1857 s), tone_1m at 10 ns as the step check against its converged reference keeps (594 to 755 s), and 21 to 32 % more CPU in benches this issue did not change, whose cause was not found (the extraction of the clock generator and the mode logic is not it: 57 s against 61 s for a step run at tt). Levers tried and not taken in this round: at ss_cold the loop decks' operating point still takes 663 iterations of gmin stepping with the virtual grounds set, and `rshunt`, `noopiter`, `itl1` and a smaller gmin saved at most 15 % of it (rshunt 1e10: 542 iterations) or cost more; a node set of the clock generator's and mode logic's nodes reaches 22 iterations but picks their states, which differ from state to state, and was not taken; reltol 1e-4 in the tone benches would close the 500 kHz step check but costs about three times the CPU. Not met; the issue stays open on it.
+- **CI over its aim of 100 CPU minutes and 20 minutes of wall time, with all six blocks drawn (issue 16).** The clean-clone run of a64371b with nothing else running (2026-12-25, `/usr/bin/time -v`, empty HOME) took 131.6 CPU minutes and 21:06 of wall time on 8 cores, every configuration at SIGNOFF PASS (an earlier run of 98498fe, with record decks running beside it for five minutes, took 142.5 minutes and 23:13). Cuts made, each with its figures in the README's CI's cost: the ota configuration on loop_states instead of tone (555 to 72 s); the loop decks' starting guess at the virtual grounds (loop 804 to 559 s, loop_states 135 to 70 s); the step bench at 40 ns; the model bench's range from a DC sweep and its settle decks from a ladder. What outweighed them: the two new configurations (311 s), the model's overload deck in both directions (W3; the model bench 1254 to 1693 s), tone_1m at 10 ns as the step check against its converged reference keeps (594 to 710 s), and 14 to 21 % more CPU in benches this issue did not change, whose cause was not found (the extraction of the clock generator and the mode logic is not it: 57 s against 61 s for a step run at tt). Levers tried and not taken in this round: at ss_cold the loop decks' operating point still takes 663 iterations of gmin stepping with the virtual grounds set, and `rshunt`, `noopiter`, `itl1` and a smaller gmin saved at most 15 % of it (rshunt 1e10: 542 iterations) or cost more; a node set of the clock generator's and mode logic's nodes reaches 22 iterations but picks their states, which differ from state to state, and was not taken; reltol 1e-4 in the tone benches would close the 500 kHz step check but costs about three times the CPU. Not met; the issue stays open on it.
