@@ -95,7 +95,7 @@ proc corner50 {options} {
     }
 }
 
-# Mean, worst by size and least-squares slope against the held level less signal ground.
+# Mean, worst by size and least-squares slope against the held level (measure::slope).
 proc droop_fit {levels droops} {
     set count [llength $droops]
     set mean [expr {[tcl::mathop::+ {*}$droops] / double($count)}]
@@ -105,18 +105,8 @@ proc droop_fit {levels droops} {
             set worst $droop
         }
     }
-    set offsets [lmap level $levels {expr {$level - 0.9}}]
-    set centre [expr {[tcl::mathop::+ {*}$offsets] / double($count)}]
-    set spread 0.0
-    set product 0.0
-    foreach offset $offsets droop $droops {
-        set spread [expr {$spread + ($offset - $centre) ** 2}]
-        set product [expr {$product + ($offset - $centre) * ($droop - $mean)}]
-    }
-    if {$spread <= 0.0} {
-        error "figures: the held output does not move, so the droop has no slope"
-    }
-    list $mean $worst [expr {$product / $spread}]
+    # an error where the held output does not move: the droop then has no slope
+    list $mean $worst [slope $levels $droops]
 }
 
 # The tester counts its clocks from BUSY's rise, so the reads hold only if BUSY rose on the clock

@@ -18,27 +18,6 @@ namespace eval ::kulna::leakage {
     variable spacing 50e-9
 }
 
-# Least-squares slope of values against times.
-proc ::kulna::leakage::slope {times values} {
-    set count [llength $times]
-    if {$count < 3 || $count != [llength $values]} {
-        error "leakage: a slope needs three or more equal-length samples"
-    }
-    set mean_t 0.0
-    set mean_v 0.0
-    foreach t $times v $values {
-        set mean_t [expr {$mean_t + $t / $count}]
-        set mean_v [expr {$mean_v + $v / $count}]
-    }
-    set num 0.0
-    set den 0.0
-    foreach t $times v $values {
-        set num [expr {$num + ($t - $mean_t) * ($v - $mean_v)}]
-        set den [expr {$den + ($t - $mean_t) ** 2}]
-    }
-    return [expr {$num / $den}]
-}
-
 # Drift of each column in one window, from samples every $spacing.
 proc ::kulna::leakage::drifts {table names from to} {
     variable spacing

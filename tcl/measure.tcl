@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::kulna::measure {
     namespace export read_table column instants sample tone thd gain_db selectivity_db step_common \
-        step_per_clock average settle_time first_rise read_rows read_complex loop_gain phase_margin residuals
+        step_per_clock average slope settle_time first_rise read_rows read_complex loop_gain phase_margin residuals
 }
 
 # TABLES
@@ -251,6 +251,26 @@ proc ::kulna::measure::average {times values start stop} {
     lassign [sample $times $values [list $stop]] last
     set area [expr {$area + 0.5 * ($last + $previous) * ($stop - $before)}]
     return [expr {$area / ($stop - $start)}]
+}
+
+# Least-squares slope of values against their abscissae.
+proc ::kulna::measure::slope {abscissae values} {
+    set count [llength $abscissae]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: slope needs two or more abscissae and as many values"
+    }
+    set centre [expr {[tcl::mathop::+ {*}$abscissae] / double($count)}]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set spread 0.0
+    set product 0.0
+    foreach x $abscissae value $values {
+        set spread [expr {$spread + ($x - $centre) ** 2}]
+        set product [expr {$product + ($x - $centre) * ($value - $mean)}]
+    }
+    if {$spread <= 0.0} {
+        error "measure: the abscissa does not move, so there is no slope"
+    }
+    return [expr {$product / $spread}]
 }
 
 # The instant from which every sample stays within tolerance of target, less start: the last

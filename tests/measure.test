@@ -154,6 +154,18 @@ test average-2 {a window outside the run fails} -body {
     average {0 1e-9} {1.0 1.0} 0 2e-9
 } -returnCodes error -match glob -result {*outside the run*}
 
+test slope-1 {the least-squares slope of a line with a symmetric wobble} -body {
+    format %.6f [slope {0 1 2 3 4} {1.0 3.1 4.9 7.1 9.0}]
+} -result 2.000000
+
+test slope-2 {an abscissa that does not move has no slope} -body {
+    slope {2 2 2} {1 2 3}
+} -returnCodes error -match glob -result {*does not move*}
+
+test slope-3 {one point has no slope} -body {
+    slope {1} {1}
+} -returnCodes error -match glob -result {*two or more*}
+
 test settle-1 {interpolated from the last sample outside the band to the band's lower edge} -body {
     format %.6f [settle_time {1 2 3 4 5} {0.5 0.96 0.84 0.91 0.89} 0.9 0.05 1]
 } -result 2.142857
