@@ -14,7 +14,6 @@ set text [string map [list "\n+" " "] [read $stream]]
 close $stream
 set ports {}
 set devices {}
-set instances {}
 set current ""
 foreach line [split $text \n] {
     set words [regexp -all -inline {\S+} $line]
@@ -33,9 +32,9 @@ foreach line [split $text \n] {
             if {[dict get $device nf] != 1} { error "clkgen: [lindex $words 0] of $current has [dict get $device nf] fingers, not one" }
             dict set devices $current [string range [lindex $words 0] 1 end] $device
         }
-        x* { if {$current eq "clkgen"} { dict set instances [lindex $words 0] [lrange $words 1 end] } }
     }
 }
+set instances [read_instances $netlist clkgen]
 
 # Each subcircuit's columns from the left: the pfet above the nfet, each given with the nets on its
 # left and right diffusion columns ("-" where a column has one device). Rails sit on the left

@@ -24,6 +24,24 @@ proc read_sizes {netlist cell} {
     close $stream
     return $sizes
 }
+# The subcircuit instances x<n> of one cell in a netlist, continuation lines joined, as a
+# dictionary by instance name of the words after the name: its nets, then its subcircuit.
+proc read_instances {netlist cell} {
+    set stream [open $netlist]
+    set text [string map [list "\n+" " "] [read $stream]]
+    close $stream
+    set instances {}
+    set current ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt { set current [lindex $words 1] }
+            .ends   { set current "" }
+            x* { if {$current eq $cell} { dict set instances [lindex $words 0] [lrange $words 1 end] } }
+        }
+    }
+    return $instances
+}
 proc size {device key} { return [dict get $::sizes $device $key] }
 proc finger {device} { return [expr {[size $device W] / [size $device nf]}] }
 

@@ -15,22 +15,10 @@ foreach cell {ck_inv ck_nand2 ck_nor2 ck_drive1 ck_drive2 ck_drive3} {
         if {[dict get $values nf] != 1} { error "modectl: $cell $device has [dict get $values nf] fingers, not one" }
     }
 }
-set instances {}
-set current ""
-set stream [open $netlist]
-foreach line [split [read $stream] \n] {
-    set words [regexp -all -inline {\S+} $line]
-    switch -glob -- [lindex $words 0] {
-        .subckt { set current [lindex $words 1] }
-        .ends   { set current "" }
-        x* {
-            if {$current ne "modectl"} { continue }
-            # x<n> VDD VSS pins... type
-            dict set instances [lindex $words 0] [list [lindex $words end] [lrange $words 3 end-1]]
-        }
-    }
-}
-close $stream
+# each instance as {type {pins}}: x<n> VDD VSS pins... type
+set instances [dict map {name words} [read_instances $netlist modectl] {
+    list [lindex $words end] [lrange $words 2 end-1]
+}]
 proc instance_type {name} { return [lindex [dict get $::instances $name] 0] }
 proc instance_pins {name} { return [lindex [dict get $::instances $name] 1] }
 proc sz {cell device key} { return [dict get $::cell_sizes $cell $device $key] }
