@@ -115,6 +115,13 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 
 - **The model bench's windows too short to settle.** `make extraction-compare` stopped on bench model at tt with every block on its schematic: "the window still moved by 2.49e-05 V at its end". With the loop's envelope falling as exp(-0.707 x 2 pi x fclk/40 x t), a 0.4 V step still moves by tens of microvolts a clock after 80 clocks, against the reader's tenth of the 0.2 mV tolerance. Each window of `benches/model/overload.sp` is now 100 clocks (about 34 CPU s more a corner).
 
+## Records of this round
+
+- **The step check's references stopped after 30 minutes.** The tone benches at reltol 1e-5 and 1.25 ns ran past signoff's default time-out of 30 minutes on a loaded machine and were ended with no figure. The references now run at reltol 1e-4, where the two finest steps already agree within 0.002 to 0.14 dB, and the tone benches carry `minutes = 90`.
+- **The 500 kHz tone meets no step against its converged reference.** At ss_cold its ladder at ngspice's default reltol reads 4.2 dB (10 ns) and 3.2 dB (20 ns) from the reference, against a tenth of the margin of 2.9 dB, and a finer step is no nearer, so the tolerance, not the step, sets the error. Not mended: meeting it needs reltol 1e-4 at about three times the bench's CPU; it stays in `signoff/pending`.
+- **make alias kept one clock's runs only.** Its three `signoff sim` calls shared one `--out` folder, which each call empties first, so the record found only the last clock's runs. Each clock now has a folder of its own.
+- **A stopped extraction-compare reruns every bench.** Its rules depend on the phony targets netlist, layout and extract, so after the model bench stopped it (see Model overload windows) a second `make extraction-compare` began again from the first bench. The remaining benches were run by naming their files as targets.
+
 ## CI's cost
 
 - **CI over its aim of 90 CPU minutes.** The aim is 90 CPU minutes and 20 minutes of wall time on 8 cores. Two clean-clone runs were measured with `/usr/bin/time -v` on 2026-12-25:
