@@ -82,8 +82,9 @@ Two `.ci/run`s on a clean clone with a copy of the shared folder beside it, on t
 
 - a64371b, with nothing else running on the machine (23:53 to 00:15 UTC): 7794.4 s of user and 103.3 s of system time, **131.6 CPU minutes, with 21:06 of wall time**;
 - 98498fe, with three record decks outside CI still running in its first five minutes: 142.5 CPU minutes, with 23:13 of wall time.
+- 4b237b9, again with nothing else running (00:21 to 00:43 UTC): 8268.1 s of user and 108.3 s of system time, 139.6 CPU minutes, with 22:21 of wall time.
 
-The two differ in docs, records and the layout scripts' last lines only (Magic's DRC and the GDS write moved into one shared procedure; every GDS compared identical by KLayout's LayoutDiff); the commit after a64371b changes docs only. The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 31.6 CPU minutes and 1:06 of wall time in the cleaner run, and issue 16 stays open on this point. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of about 86 minutes; no 2-core run was made.
+The three differ in docs, records and code that gives the same output: Magic's DRC, the GDS write and the netlist's instance reader moved into shared procedures (every GDS compared identical by KLayout's LayoutDiff), and one least-squares slope for the leakage and droop figures. Every configuration ended SIGNOFF PASS each time, with the same figures in every row compared (gain, THD, start-up, steps, the model's rows), and the two idle runs differ by 6 % in CPU time, which is how far runs spread on this machine. The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 31.6 to 39.6 CPU minutes and 1:06 to 2:21 of wall time in the idle runs, and issue 16 stays open on this point. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of 86 to 91 minutes; no 2-core run was made.
 
 Each bench prints its own CPU time (`cpu_s`); their sums over the folders of the run of a64371b, in CPU seconds:
 
