@@ -78,7 +78,7 @@ All seven configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sig
 
 ### CI's cost
 
-Two `.ci/run`s on a clean clone with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), each exited 0 with all seven configurations at SIGNOFF PASS:
+Three `.ci/run`s on a clean clone with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), each exited 0 with all seven configurations at SIGNOFF PASS:
 
 - a64371b, with nothing else running on the machine (23:53 to 00:15 UTC): 7794.4 s of user and 103.3 s of system time, **131.6 CPU minutes, with 21:06 of wall time**;
 - 98498fe, with three record decks outside CI still running in its first five minutes: 142.5 CPU minutes, with 23:13 of wall time.
