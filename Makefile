@@ -10,10 +10,10 @@ CORNER ?= tt
 # What the records say of the blocks they ran with.
 EXTRACTED_NOTE := array, op-amps, bias, test mux, clock generator and mode logic extracted
 
-.PHONY: all netlist layout extract layout-png test tone sim logic flow crossings step-mismatch noise-check gain-budget \
+.PHONY: all netlist layout extract layout-png test tone sim logic flow adc-connect crossings step-mismatch noise-check gain-budget \
 	loop-mismatch leakage alias \
 	model-response settle-swing loop-swing closed-loop extraction-compare count-search feedthrough thd-spectrum vin-window plots clean \
-	loop-subset step-check fast-mode modes droop
+	loop-subset step-check step-check-record fast-mode modes droop
 
 all: netlist layout extract
 
@@ -195,6 +195,23 @@ leakage: netlist layout extract
 	  tclsh tcl/records.tcl build/signoff/leakage/spec leakage v1_v vout_v v1_drift_uv_per_us vout_drift_uv_per_us \
 		i_vg1_pa i_vg2_pa c_vg1_v1_pf c_vg2_vout_pf; } | tee doc/records/leakage.txt
 
+# When the ADC's sampling capacitor may connect to VOUT: C3's VG1-side switch opening after CLK's
+# fall at three corners (bench edges), and the tone bench at tt with the capacitor held at VSS
+# while open, connecting at CLK's fall (the failing case) and 25 ns after it (as the rows run it).
+adc-connect: netlist layout extract
+	signoff sim $(CONFIG) edges --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+		--out build/signoff/adc_connect_edges > build/adc_connect.log 2>&1
+	# signoff sim exits 1 when a row is missed, as the case at CLK's fall is; a run that printed no
+	# figure fails records.tcl below.
+	-signoff sim $(CONFIG) tone --corner tt --samples 0 --at adc_connect=0,25e-9 -j 2 \
+		--out build/signoff/adc_connect_tone >> build/adc_connect.log 2>&1
+	{ echo "# Written by make adc-connect on $$(date -u +%F) (tcl/records.tcl): C3 leaves VOUT when L1E falls and L1E_B"; \
+	  echo "# rises, in ns from CLK's fall at half swing (bench edges); THD and gain at 7.8125 kHz with VOUT's 2 pF"; \
+	  echo "# held at VSS while open and connected adc_connect s after CLK's fall (bench tone, tt); $(EXTRACTED_NOTE)"; \
+	  echo "== edges"; tclsh tcl/records.tcl build/signoff/adc_connect_edges/spec edges c3_off_l1e_ns c3_off_l1e_b_ns && \
+	  echo "== tone" && tclsh tcl/records.tcl build/signoff/adc_connect_tone/spec tone thd_db gain_db; } \
+		| tee doc/records/adc_connect.txt
+
 # A blocker at fclk - 20 kHz and fclk - 50 kHz through the 1 kOhm source, read where it folds, at
 # tt and each of the three clocks (review item W7).
 alias: netlist layout extract
@@ -218,45 +235,62 @@ alias: netlist layout extract
 # - each tone bench at ss_cold and ff_hot, where THD moves most: a converged reference first, two
 #   steps at reltol 1e-4 with as many points a clock at every clock (1.25 and 2.5 ns at 2 MHz,
 #   2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which the README and datasheet quote beside
-#   CI's figure; then the ladder at ngspice's default reltol of 1e-3, as CI runs it, each step
+#   CI's figure; then the ladder at the tone deck's reltol of 3e-4, as CI runs it, each step
 #   judged against the reference's finest.
-# About 10 CPU hours; each line runs two decks at once.
+# About 10 CPU hours. Each run target runs two decks at once, and `make -j4 step-check` runs four
+# targets at once; step-check-record writes the record from their run folders.
 STEP_BENCHES := corner50 function startup supply
 STEP_SIZES := 2.5e-9,5e-9,10e-9,20e-9,40e-9
 STEP_MODE_SIZES := 5e-9,10e-9,20e-9,40e-9,80e-9
 TONE_CORNERS := ss_cold,ff_hot
 STEP_RUNS := build/signoff
-step-check: netlist layout extract
+STEP_CHECK_RUNS := step-check-benches step-check-step step-check-corner-1m step-check-corner-500k \
+	step-check-tone step-check-tone-1m step-check-tone-500k step-check-tone-ref step-check-tone-1m-ref \
+	step-check-tone-500k-ref
+.PHONY: $(STEP_CHECK_RUNS)
+step-check: $(STEP_CHECK_RUNS)
+	$(MAKE) step-check-record
+step-check-benches: netlist layout extract
 	signoff sim $(CONFIG) $(STEP_BENCHES) --corner tt --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
 		--out $(STEP_RUNS)/step_check > build/step_check.log 2>&1
+step-check-step: netlist layout extract
 	signoff sim $(CONFIG) step --corner tt,ss_cold,ff_hot --samples 0 --at maxstep=$(STEP_SIZES) -j 2 \
 		--out $(STEP_RUNS)/step_check_step > build/step_check_step.log 2>&1
+step-check-corner-1m: netlist layout extract
 	signoff sim $(CONFIG) corner_1m --corner tt --samples 0 --at period=1e-6 --at read=40 \
 		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out $(STEP_RUNS)/step_check_corner_1m > build/step_check_corner_1m.log 2>&1
+step-check-corner-500k: netlist layout extract
 	signoff sim $(CONFIG) corner_500k --corner tt --samples 0 --at period=2e-6 --at read=40 \
 		--at maxstep=$(STEP_MODE_SIZES) -j 2 --out $(STEP_RUNS)/step_check_modes_corner > build/step_check_modes_corner.log 2>&1
+step-check-tone: netlist layout extract
 	signoff sim $(CONFIG) tone --corner $(TONE_CORNERS) --samples 0 --at maxstep=2.5e-9,5e-9,10e-9,20e-9 \
 		-j 2 --out $(STEP_RUNS)/step_check_tone > build/step_check_tone.log 2>&1
+step-check-tone-1m: netlist layout extract
 	signoff sim $(CONFIG) tone_1m --corner $(TONE_CORNERS) --samples 0 --at period=1e-6 \
 		--at maxstep=5e-9,10e-9,20e-9,40e-9 -j 2 --out $(STEP_RUNS)/step_check_tone_1m > build/step_check_tone_1m.log 2>&1
+step-check-tone-500k: netlist layout extract
 	signoff sim $(CONFIG) tone_500k --corner $(TONE_CORNERS) --samples 0 --at period=2e-6 \
 		--at maxstep=10e-9,20e-9,40e-9,80e-9 -j 2 --out $(STEP_RUNS)/step_check_tone_500k > build/step_check_tone_500k.log 2>&1
+step-check-tone-ref: netlist layout extract
 	signoff sim $(CONFIG) tone --corner $(TONE_CORNERS) --samples 0 --at maxstep=1.25e-9,2.5e-9 --at reltol=1e-4 \
 		-j 2 --out $(STEP_RUNS)/step_check_tone_ref > build/step_check_tone_ref.log 2>&1
+step-check-tone-1m-ref: netlist layout extract
 	signoff sim $(CONFIG) tone_1m --corner $(TONE_CORNERS) --samples 0 --at period=1e-6 --at maxstep=2.5e-9,5e-9 \
 		--at reltol=1e-4 -j 2 --out $(STEP_RUNS)/step_check_tone_1m_ref > build/step_check_tone_1m_ref.log 2>&1
+step-check-tone-500k-ref: netlist layout extract
 	signoff sim $(CONFIG) tone_500k --corner $(TONE_CORNERS) --samples 0 --at period=2e-6 --at maxstep=5e-9,10e-9 \
 		--at reltol=1e-4 -j 2 --out $(STEP_RUNS)/step_check_tone_500k_ref > build/step_check_tone_500k_ref.log 2>&1
+step-check-record:
 	{ echo "# Written by make step-check on $$(date -u +%F); $(EXTRACTED_NOTE)"; \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check/spec $(STEP_BENCHES) && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_step/spec step && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_corner_1m/spec corner_1m && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_modes_corner/spec corner_500k && \
-	  echo "# The tone benches' ladders at reltol 1e-3 against their converged references at reltol 1e-4" && \
-	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_ref/spec $(STEP_RUNS)/step_check_tone/spec tone && \
-	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_1m_ref/spec $(STEP_RUNS)/step_check_tone_1m/spec tone_1m && \
+	  echo "# The tone benches' ladders at the deck's reltol of 3e-4 against their converged references at reltol 1e-4" && \
+	  { tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_ref/spec $(STEP_RUNS)/step_check_tone/spec tone; \
+	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_1m_ref/spec $(STEP_RUNS)/step_check_tone_1m/spec tone_1m; \
 	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_500k_ref/spec \
-		$(STEP_RUNS)/step_check_tone_500k/spec tone_500k; } | tee doc/records/step_check.txt
+		$(STEP_RUNS)/step_check_tone_500k/spec tone_500k; }; } | tee doc/records/step_check.txt
 
 # The mode rows' benches at three corners, for the README's and datasheet's modes table.
 MODE_BENCHES := corner_1m tone_1m corner_500k tone_500k

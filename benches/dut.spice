@@ -1,15 +1,8 @@
 * kulna_biquad with its clock, its ADC load and the tester load on TOUT
 
-* CLOCK
-* 2 MHz unless a bench sets the period, 1 ns edges, first rising edge half a period in, from a
-* 50 Ohm driver.
-.param period = 500n
-vclk clk_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
-rclk clk_source clk 50
+.include filter.spice
 
-* LOADS
+* ADC LOAD
+* The ADC's 2 pF as a fixed capacitor on VOUT. The tone benches switch it as a sampling ADC does
+* (adc_sampler.spice), which kicks VOUT each clock.
 cadc vout 0 2p
-ctester tout 0 10p
-
-xdut vdd 0 vin vout sg vb iref clk mode1 mode0 irst tout kulna_biquad
-.include ../spice/kulna_biquad.spice

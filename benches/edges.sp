@@ -78,6 +78,18 @@ let early_min = vecmin(leads)
 let early_max = vecmax(leads)
 echo "early_to_late_min_ns = $&early_min"
 echo "early_to_late_max_ns = $&early_max"
+
+* C3 joins VOUT to VG1 through P1 and leaves it when its VG1-side switch opens: L1E falls and
+* L1E_B rises, each read at half swing from CLK's fall at the pin (2.5 us). The ADC's sampling
+* capacitor may connect to VOUT only after this (datasheet, "Connecting the filter").
+let clk_level = v(clk) / v(vdd)
+meas tran down_clk when clk_level=0.5 fall=1 td=2.0u
+let l1e_b_level = v(xdut.xcore.l1e_b) / v(vdd)
+meas tran up_l1e_b when l1e_b_level=0.5 rise=1 td=2.0u
+let c3_off_l1e = 1e9 * (down_l1e - down_clk)
+let c3_off_l1e_b = 1e9 * (up_l1e_b - down_clk)
+echo "c3_off_l1e_ns = $&c3_off_l1e"
+echo "c3_off_l1e_b_ns = $&c3_off_l1e_b"
 * the run's CPU time, for the log
 shell $ROOT/tools/ngspice_cpu.sh
 .endc

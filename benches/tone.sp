@@ -1,7 +1,9 @@
 * kulna-biquad tone: gain and THD at a 256th of the clock (7.8125 kHz) and 0.8 Vpp output
 
 .include supplies.spice
-.include dut.spice
+.include filter.spice
+* VOUT's load is the ADC's sampling capacitor, switched each clock (datasheet, "Connecting the filter").
+.include adc_sampler.spice
 
 * SIGNAL
 * 0.4 V peak on signal ground from the mixer's 1 kOhm.
@@ -10,10 +12,15 @@ rin vin_source vin 1k
 .include mode00.spice
 
 * The first clock edge half a period in, 80 clocks to settle, 256 read, half a clock spare.
-* Maximum step by the convergence check (make step-check)
+* Maximum step: the step check (make step-check) keeps 2.5 ns at 2 MHz, since 5 ns reads THD at
+* ff_hot 2.82 dB from the converged reference against a tenth of the margin of 2.75 dB; 10 ns
+* reads 2.0 dB from it and 1 MHz and 500 kHz keep 20 ns, so the rows keep 10 ns and
+* signoff/pending lists the miss.
 .param maxstep = 10n
-* ngspice's own default; the converged reference of the step check takes it tighter (make step-check)
-.param reltol = 1e-3
+* Three times tighter than ngspice's default of 1e-3: with the ADC's kick on VOUT each clock, THD at
+* 1e-3 read 3 to 13 dB worse than the converged reference at every clock (doc/failures.md); the
+* converged reference of the step check takes it tighter still (make step-check)
+.param reltol = 3e-4
 .option reltol = {reltol}
 .option klu
 .tran {maxstep} {337 * period} 0 {maxstep}

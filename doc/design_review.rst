@@ -247,3 +247,21 @@ The landed design with the array, op-amps, bias and test mux drawn was read apar
      - Medium
      - Bench alias (``benches/alias.sp``, reader ``alias`` in ``tcl/figures.tcl``): a 0.4 V blocker at fclk - 20 kHz and fclk - 50 kHz through the 1 kOhm source, VOUT and the source sampled once a clock as the ADC samples VOUT, read on the bin of the fold; the datasheet's alias table for each clock, and the prefilter attenuation a stated blocker rejection needs.
      - ``make alias``, record ``doc/records/alias.txt``, tt: a blocker at fclk - 20 kHz comes into the channel at -0.11 dB (2 MHz), -1.50 dB (1 MHz) and -8.72 dB (500 kHz); at fclk - 50 kHz at -3.01, -12.19 and -23.74 dB, the filter's own gain at the fold. The datasheet's section Aliasing gives the table and the prefilter's attenuation, R + G dB at the blocker for a rejection of R dB, with Butterworth examples worked by formula.
+
+Found after the W review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - X1
+     - No bench kicked VOUT like a sampling ADC.
+     - High
+     - Datasheet: connect 25 ns or more after CLK's fall. Tone benches switch the 2 pF.
+     - ``make adc-connect``, tt: THD -30.4 dB connected at CLK's fall, -84.9 dB at 25 ns.

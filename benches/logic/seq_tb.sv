@@ -333,7 +333,7 @@ module seq_tb;
         #2;
         check_run(first, "run 2");
 
-        // reset during a run: every pin drops at once and stays so until a new START rise
+        // reset during a run, with START low: every pin drops at once and stays so until a new START rise
         start = 1'b1;
         @(posedge busy);
         start = 1'b0;

@@ -140,20 +140,20 @@ At 500 kHz each hold lasts 1 us. The off switches' leakage comes from bench leak
 
 The stability bench holds the clock in each phase, so its margins hold for every clock rate. Its 20 mismatch samples a corner run on each op-amp's states within 3 degrees of its worst nominal state at any corner, with the drawn op-amps extracted: A1 in P1 under IRST in modes 00, 01 and 11; A2 under IRST in P1 in modes 00 and 11 and in P2 in every mode, and in P2 in mode 01 without IRST (ten states in all). Bench `loop_states` runs all sixteen states nominally at each corner and counts any state near the worst that the samples leave out (rows `phase_margin_states_*` and `phase_margin_subset_*`): A1 77.1, 87.4 and 70.9 degrees and A2 78.1, 90.0 and 70.8 degrees at tt, ss_cold and ff_hot, with no near state left out (CI run). With all six blocks extracted, the same 20 samples at each corner give the same worst figure on the full set of states and on the reduced one: 70.54 and 70.43 degrees for A1 and A2 at ff_hot, 86.91 and 89.21 at ss_cold and 76.80 and 77.64 at tt, with the worst state A1 in P1 in mode 00 under IRST and A2 in P2 in mode 10 under IRST (`make loop-subset`, record `doc/records/loop_subset.txt`, 2026-12-25). Under 100 samples at ff_hot the reduced set gives 70.37 degrees for A1 and 70.08 degrees for A2 at worst, with standard deviations of 0.24 and 0.22 degrees (`make loop-mismatch`, record `doc/records/loop_mismatch.txt`).
 
-Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin (`make step-check`, record `doc/records/step_check.txt`, 2026-12-25, all six blocks extracted). The tone benches run at ss_cold and ff_hot, where THD moves most, against a converged reference: the two finest steps at reltol 1e-4 with as many points a clock at each clock (1.25 and 2.5 ns at 2 MHz, 2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which agree within 0.002 to 0.14 dB. They keep 10 ns at 2 MHz (20 ns moves THD at ss_cold by 8.7 dB against a tenth of the margin of 2.3 dB) and 10 ns at 1 MHz (20 ns moves it at ff_hot by 4.1 dB against 3.1 dB). At 500 kHz no step meets the rule at ss_cold: 10 ns reads 4.2 dB and 20 ns 3.2 dB from the reference, against 2.9 dB, so the error comes from ngspice's default tolerance more than from the step; the rows keep 20 ns and `signoff/pending` lists the miss. The corner benches, each at its own clock, and function, startup and supply at tt keep the largest step tried, 40 ns (80 ns at 1 MHz and 500 kHz); the step bench keeps 40 ns at all three corners (its step errors move by 0.006 % at most against a tenth of the margin of about 0.1 %). Start-up is read at the interpolated crossing of the 50 mV band, not at the next clock. The edges bench, whose edge times no row judges, keeps its 0.1 ns.
+Each transient bench's maximum step is the largest that moves every figure a row judges by less than a tenth of its margin, with every finer step doing the same (`make step-check`, record `doc/records/step_check.txt`, 2026-12-26, all six blocks extracted). The tone benches, which switch VOUT's 2 pF as the ADC does and run at reltol 3e-4, run at ss_cold and ff_hot, where THD moves most, against a converged reference: the two finest steps at reltol 1e-4 with as many points a clock at each clock (1.25 and 2.5 ns at 2 MHz, 2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which agree within 0.04 to 0.19 dB but for the 2 MHz reference at ff_hot, 0.35 dB apart against the 0.2 dB of a converged one. At ngspice's default reltol of 1e-3 the ADC's kick took THD 2.9 to 12.8 dB away from these references at the rows' steps, hence 3e-4 (`doc/failures.md`). The 1 MHz and 500 kHz tones keep 20 ns (40 ns moves THD at ss_cold by 11.4 and 5.0 dB). At 2 MHz the rule keeps 2.5 ns: 5 ns reads THD at ff_hot 2.82 dB from the reference against a tenth of the margin of 2.75 dB, though 10 ns reads 2.0 dB from it; the rows keep 10 ns and `signoff/pending` lists the miss. The corner benches, each at its own clock, and function, startup and supply at tt keep the largest step tried, 40 ns (80 ns at 1 MHz and 500 kHz); the step bench keeps 40 ns at all three corners (its step errors move by 0.006 % at most against a tenth of the margin of about 0.1 %). Start-up is read at the interpolated crossing of the 50 mV band, not at the next clock. The edges bench, whose edge times no row judges, keeps its 0.1 ns.
 
 The THD figures the datasheet quotes are the converged references, each beside CI's figure at its kept step:
 
 | clock | corner | converged THD (reltol 1e-4) | CI's figure | CI's step error |
 |---|---|---|---|---|
-| 2 MHz | ss_cold | -82.80 dB | -83.55 dB (10 ns) | -0.75 dB |
-| 2 MHz | ff_hot | -89.07 dB | -87.74 dB (10 ns) | +1.33 dB |
-| 1 MHz | ss_cold | -86.92 dB | -88.65 dB (10 ns) | -1.73 dB |
-| 1 MHz | ff_hot | -91.05 dB | -88.16 dB (10 ns) | +2.89 dB |
-| 500 kHz | ss_cold | -88.88 dB | -92.05 dB (20 ns) | -3.17 dB |
-| 500 kHz | ff_hot | -91.61 dB | -92.26 dB (20 ns) | -0.65 dB |
+| 2 MHz | ss_cold | -83.23 dB | -83.29 dB (10 ns) | -0.06 dB |
+| 2 MHz | ff_hot | -87.45 dB | -89.45 dB (10 ns) | -2.00 dB |
+| 1 MHz | ss_cold | -87.61 dB | -87.26 dB (20 ns) | +0.35 dB |
+| 1 MHz | ff_hot | -88.74 dB | -90.10 dB (20 ns) | -1.36 dB |
+| 500 kHz | ss_cold | -90.04 dB | -89.44 dB (20 ns) | +0.60 dB |
+| 500 kHz | ff_hot | -88.99 dB | -91.35 dB (20 ns) | -2.36 dB |
 
-A step error is CI's figure less the converged one; CI's figures are from the CI run below, at the kept steps and ngspice's default reltol. No tt reference was run.
+A step error is CI's figure less the converged one; CI's figures are from the CI run below, at the kept steps and the tone deck's reltol of 3e-4. No tt reference was run.
 
 A 4 MHz clock (100 kHz corner) was explored outside the specification, with IREF at 10 and 20 uA (`make fast-mode`, record `doc/records/fast_mode.txt`, 2026-12-25, array, op-amps, bias and test mux extracted). The gain at 100 kHz stays within the corner's limits, -3.004 to -3.030 dB at 10 uA and -3.017 to -3.046 dB at 20 uA over the three corners. Each integrator's settling falls behind. Against a 1 MHz clock, at 10 uA integrator 1 falls short by 0.15 to 0.39 % on average (0.54 % at worst, ff_hot), against 0.013 to 0.014 % at 2 MHz (bench model, the same method against a clock at half the rate), and integrator 2 by 0.10 to 0.17 %. At 20 uA the shortfall is 0.06 to 0.09 % (0.14 % at worst) and 0.03 % (0.09 % at worst), but the supply current is 1.04 to 1.07 mA, over the 1 mA limit, against 0.53 to 0.54 mA at 10 uA. No row covers this clock.
 
@@ -233,6 +233,7 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 | `doc/records/modes.txt` | `make modes` | the clock modes' benches and noise estimate at three corners |
 | `doc/records/droop.txt` | `make droop` | the held outputs' droop at a 500 kHz clock, ff_hot |
 | `doc/records/leakage.txt` | `make leakage` | the clock stopped in each phase at ff_hot: each held output's drift and the current into each virtual ground |
+| `doc/records/adc_connect.txt` | `make adc-connect` | when C3 leaves VOUT after CLK's fall at three corners, and the tone bench at tt with VOUT's sampling capacitor connecting at CLK's fall and 25 ns after it |
 | `doc/records/alias.txt` | `make alias` | a blocker at fclk - 20 kHz and fclk - 50 kHz read where it folds, at each clock, tt |
 | `doc/records/loop_mismatch.txt` | `make loop-mismatch` | each op-amp's worst-state phase margin under 100 mismatch samples at ff_hot |
 | `doc/records/loop_nodeset.txt` | two runs of bench loop_states, with and without the loop decks' starting guess | every state's margin at three corners, and the CPU time |
@@ -276,7 +277,7 @@ The model and the sequencer have commands of their own:
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VIN | input | from the mixer's 1 kOhm output, centred on SG |
-| VOUT | output | to the ADC, 2 pF |
+| VOUT | output | to the ADC's 2 pF sampling capacitor, which connects 25 ns or more after CLK's fall |
 | SG | input | 0.9 V signal ground |
 | VB | input | 0.6 V op-amp input bias |
 | IREF | input | 10 uA drawn out of the pin |
@@ -285,7 +286,7 @@ The model and the sequencer have commands of their own:
 | IRST | input | shorts CA and CB while high |
 | TOUT | output | test pin, 10 pF tester load |
 
-VOUT is valid at the end of P2 (the clock's rising edge) and held through P1.
+VOUT is valid at the end of P2 (the clock's rising edge) and held through P1. The ADC's sampling capacitor may connect to VOUT only 25 ns or more after CLK's falling edge: C3 joins VOUT to VG1 through P1 and leaves it 10.1 to 16.2 ns after the fall (bench edges, ff_hot to ss_cold), and a kick on VOUT before then goes into the first integrator. The tone benches switch VOUT's 2 pF that way, held at VSS while open; connected at CLK's fall instead, it fails the THD row at tt (-30.4 dB, `make adc-connect`, record `doc/records/adc_connect.txt`). The other benches load VOUT with a fixed 2 pF.
 
 ## Capacitor counts
 

@@ -30,7 +30,7 @@ Every figure is given with the run that made it and with what was simulated: "ex
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, and ground |
 | VIN | input | mixer output, about 1 kOhm, centred on SG, up to 0.8 Vpp |
-| VOUT | output | ADC sampling capacitor, 2 pF; valid at the end of P2 (CLK's rising edge) and held through P1 |
+| VOUT | output | ADC sampling capacitor, 2 pF, connected 25 ns or more after CLK's falling edge (see Connecting the filter); valid at the end of P2 (CLK's rising edge) and held through P1 |
 | SG | input | 0.9 V signal ground from a reference buffer |
 | VB | input | 0.6 V op-amp input bias from a reference buffer |
 | IREF | input | 10 uA drawn out of the pin |
@@ -49,7 +49,7 @@ The sequencer's pins are CLK, RST_N (asynchronous, active low) and START in, and
 | temperature | -40 to 85 C |
 | clock | 2 MHz, 1 MHz or 500 kHz (see Clock modes), 50 % duty |
 | input | 0.8 Vpp at most, centred on SG, from 1 kOhm |
-| output load | 2 pF on VOUT, 10 pF on TOUT |
+| output load | an ADC's 2 pF sampling capacitor on VOUT, connected from 25 ns after CLK's fall to its rise; 10 pF on TOUT |
 | references | SG 0.9 V, VB 0.6 V, IREF 10 uA |
 
 The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
@@ -149,7 +149,7 @@ The op-amp as drawn by `layout/ota.tcl` (`make layout-png`): the source bank of 
 ## Connecting the filter
 
 - Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2, and a VIN step is taken to 0.1 % when it comes 40 ns before CLK's rise at tt and ff_hot and 80 ns at ss_cold (see "VIN timing"). VIN should stay within 0.8 Vpp of SG.
-- Load VOUT with the ADC's sampling capacitor (2 pF in every bench). Sample VOUT at the end of P2, at CLK's rising edge; during P1 C3 draws a short kick from it.
+- Load VOUT with the ADC's 2 pF sampling capacitor and sample VOUT at the end of P2, at CLK's rising edge. The ADC's capacitor may connect to VOUT only 25 ns or more after CLK's falling edge, once C3 has left VOUT. C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold, all six blocks extracted); a kick on VOUT before then goes into the first integrator through C3, which keeps it. The tone benches load VOUT this way, with the largest kick: the 2 pF held at VSS while open, connected through a transmission gate 25 ns after CLK's fall and opened at CLK's rise; their gain and THD rows above are with that load. A capacitor held at VSS that connects at CLK's fall fails the THD and gain rows: -30.4 dB of THD and +2.41 dB of gain at 7.8125 kHz at tt, against -84.9 dB and -0.011 dB when it connects 25 ns after the fall (`make adc-connect`, record `doc/records/adc_connect.txt`, all six blocks extracted). The other benches load VOUT with a fixed 2 pF, which never kicks it.
 - SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
 - IREF takes 10 uA out of the pin. After a supply ramp the output settles within 50 mV of SG in 7.2 us or less.
 - CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. A 1 MHz or 500 kHz clock moves the corner to 25 or 12.5 kHz (Clock modes).
@@ -235,6 +235,7 @@ The model's output clips only at the op-amp's own rails from `ota_swing`; inside
 - Slewing. Settling is one linear residual a phase; the residuals above are 0.01 % of a step or less, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
 - Charge injection and offset. In test mode they add 0.12 to 0.13 mV a clock to integrator 1 and 0.027 to 0.034 mV to integrator 2 (step bench with the sequencer in the loop, the part both halves share); in the filter they show as a DC offset of a few millivolts.
 - Distortion other than the op-amps' static compression: the model compresses near the rails as each op-amp's DC curve does, but leaves out the transient's extra shortfall near the rails (A1's step falls 1 % short at 1.647 V in the earlier transient swing deck against 1.699 V on the DC curve at tt) and the switches' signal-dependent charge injection; the transistors give THD of -82.8 dB or better at 0.8 Vpp (converged, see the README's step check).
+- The ADC's kick on VOUT: the model's VOUT takes no load, so an ADC capacitor that connects before C3 has left VOUT, which fails the THD row on the transistors (Connecting the filter), does not show on the model.
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 
@@ -253,7 +254,7 @@ One START rise runs the test; BUSY is high from the first window's first clock t
 | filter on TOUT | 32 to 543 | 11 | low |
 | idle | 544 on | 00 | low, BUSY low |
 
-START passes two flip-flops, so BUSY rises on the third rising edge of CLK after START rises. A START rise during a run is ignored, and START held high past the end of a run starts nothing; the next run needs a new rise. RST_N low clears every output at once, whatever the state, and the sequencer stays idle until a new START rise after RST_N returns high. The self-checking bench (`benches/logic/seq_tb.sv`) shows each of these on the model.
+START passes two flip-flops, so BUSY rises on the third rising edge of CLK after START rises. A START rise during a run is ignored, and START held high past the end of a run starts nothing; the next run needs a new rise. RST_N low clears every output at once, whatever the state. A START that is still high when RST_N returns high counts as a rise and starts a run, so hold START low through a reset to keep the sequencer idle. The self-checking bench (`benches/logic/seq_tb.sv`) shows each of these on the model but the last: it lowers START before its reset case, so it never holds START through a reset. That case is read from the RTL (`rtl/kulna_seq.sv`), whose reset clears START's synchroniser to 0.
 
 Through the stock OpenROAD flow on sky130hd at a 20 ns clock, with Liberty at ss, -40 C, 1.60 V (slow), ss, 100 C, 1.60 V (slowhot, the kit's hot ss view; the block runs to 85 C) and ff, -40 C, 1.95 V (fast), and a 5 % derate on every delay, the sequencer routes with no violation, 112 cells (20 flip-flops and 30 tap cells) with 1099 um2 of cell area in a 50 by 50 um core. Each corner timed alone on the routed block with its parasitics (`flow/corners.tcl` in OpenROAD) gives:
 

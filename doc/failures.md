@@ -137,3 +137,9 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **Model bench not halved with its overload runs.** The aim was half of 346 s at tt. The swing deck became a DC sweep (111 s to 4 s) and the settle decks moved to 5 and 10 ns maximum steps (90 s to 63 s), but the new overload deck, 460 clocks of the whole filter, takes 193 s: the bench reads 414 s at tt, 549 s at ss_cold and 397 s at ff_hot (`signoff sim signoff/kulna_biquad.toml model` at each corner, 2026-12-25, array, op-amps, bias and test mux extracted). Its 0.2 mV figures need windows of 80 clocks after 0.4 V steps, and four of them. Tried on 60 clocks of the same deck at tt and not taken: a 100 ns maximum step (no saving), trtol 10 (20 % less), reltol 2e-3 (30 % less) and gear (60 % more). Against reltol 1e-4, VOUT's reads at the default tolerance lie up to 0.29 mV off, 0.1 mV in quiet stretches, near the 0.2 mV tolerance already, so the tolerance was not loosened; tightening it triples the cost.
 
 - **CI over its aim of 100 CPU minutes and 20 minutes of wall time, with all six blocks drawn (issue 16).** The clean-clone run of a64371b with nothing else running (2026-12-25, `/usr/bin/time -v`, empty HOME) took 131.6 CPU minutes and 21:06 of wall time on 8 cores, every configuration at SIGNOFF PASS (an earlier run of 98498fe, with record decks running beside it for five minutes, took 142.5 minutes and 23:13). Cuts made, each with its figures in the README's CI's cost: the ota configuration on loop_states instead of tone (555 to 72 s); the loop decks' starting guess at the virtual grounds (loop 804 to 559 s, loop_states 135 to 70 s); the step bench at 40 ns; the model bench's range from a DC sweep and its settle decks from a ladder. What outweighed them: the two new configurations (311 s), the model's overload deck in both directions (W3; the model bench 1254 to 1693 s), tone_1m at 10 ns as the step check against its converged reference keeps (594 to 710 s), and 14 to 21 % more CPU in benches this issue did not change, whose cause was not found (the extraction of the clock generator and the mode logic is not it: 57 s against 61 s for a step run at tt). Levers tried and not taken in this round: at ss_cold the loop decks' operating point still takes 663 iterations of gmin stepping with the virtual grounds set, and `rshunt`, `noopiter`, `itl1` and a smaller gmin saved at most 15 % of it (rshunt 1e10: 542 iterations) or cost more; a node set of the clock generator's and mode logic's nodes reaches 22 iterations but picks their states, which differ from state to state, and was not taken; reltol 1e-4 in the tone benches would close the 500 kHz step check but costs about three times the CPU. Not met; the issue stays open on it.
+
+## VOUT's ADC load and the sequencer's reset (issue 21)
+
+- **No bench kicked VOUT as a sampling ADC does.** The datasheet said to sample VOUT at CLK's rising edge but gave no time before which the ADC's sampling capacitor must stay off VOUT. C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold); a kick on VOUT before then goes through C3 into the first integrator, which keeps it. Cause: every bench loaded VOUT with a fixed 2 pF, which never kicks it, so none could show the fault. Fix: the tone benches switch the 2 pF as a sampling ADC does (`benches/adc_sampler.spice`: held at VSS while open, the largest kick, connected through a kit transmission gate 25 ns after CLK's fall, opened at CLK's rise), and the datasheet and README state the window. Connected at CLK's fall at tt, the same capacitor gives -30.4 dB of THD and +2.41 dB of gain at 7.8125 kHz, against -84.9 dB and -0.011 dB at 25 ns (`make adc-connect`, record `doc/records/adc_connect.txt`). The `make adc-connect` rule first stopped at the failing case's run, since `signoff sim` exits 1 when a row is missed; the rule now goes on past that run, and the record's reader fails on any figure not printed. The switched capacitor costs the tone bench 283 s of CPU against 232 s with the fixed one at tt (`signoff sim` at tt, the two runs and the failing case at once on 8 cores).
+- **The ADC's kick took the tone benches' THD away from the converged figure.** At ngspice's default reltol of 1e-3, THD with the switched capacitor read worse than the converged reference (reltol 1e-4, `make step-check`) at every step of every ladder at ss_cold and ff_hot: at 10 ns at 2 MHz, -80.3 dB against -83.2 dB at ss_cold and -76.8 dB against -87.5 dB at ff_hot; at 500 kHz at ff_hot, -76.4 dB against -89.0 dB. With the fixed capacitor, CI's figures at the rows' steps had been 0.65 to 3.17 dB from the references of that load. The likely cause, not isolated by a run: each kick draws milliamperes from A2 for a few nanoseconds, and ngspice's current tolerance scales with the largest current, so its iterations stop further from the solution in those steps. Tried on the 2 MHz tone at 10 ns, each run beside others on 8 cores: the trapezoidal rule's damping (xmu 0.4, 0.25 and 0.1: -81.8, -78.6 and -78.1 dB at ff_hot) did not close the gap; Gear integration did (-88.0 dB at ff_hot, -83.5 dB at ss_cold) for 1.7 times the CPU of the default at ff_hot; reltol 3e-4 did (-89.5 and -83.3 dB) for 1.45 times at ss_cold, and at 1 MHz and 500 kHz as well. Fix: the tone deck's reltol is 3e-4, and the step check's ladders run at it.
+- **The sequencer's reset was described wrongly.** The datasheet said the sequencer stays idle after RST_N until a new START rise. RST_N clears START's synchroniser to 0, so a START still high when RST_N returns reads as a rise and starts a run. The self-checking bench lowers START before its reset case, so it never showed this. Fix: the datasheet says so, and tells the user to hold START low through a reset; the RTL is unchanged.
