@@ -235,7 +235,7 @@ alias: netlist layout extract
 # - each tone bench at ss_cold and ff_hot, where THD moves most: a converged reference first, two
 #   steps at reltol 1e-4 with as many points a clock at every clock (1.25 and 2.5 ns at 2 MHz,
 #   2.5 and 5 ns at 1 MHz, 5 and 10 ns at 500 kHz), which the README and datasheet quote beside
-#   CI's figure; then the ladder at the tone deck's reltol of 3e-4, as CI runs it, each step
+#   CI's figure; then the ladder at ngspice's default reltol of 1e-3, as CI runs it, each step
 #   judged against the reference's finest.
 # About 10 CPU hours. Each run target runs two decks at once, and `make -j4 step-check` runs four
 # targets at once; step-check-record writes the record from their run folders.
@@ -286,7 +286,7 @@ step-check-record:
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_step/spec step && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_corner_1m/spec corner_1m && \
 	  tclsh tcl/step_check.tcl $(STEP_RUNS)/step_check_modes_corner/spec corner_500k && \
-	  echo "# The tone benches' ladders at the deck's reltol of 3e-4 against their converged references at reltol 1e-4" && \
+	  echo "# The tone benches' ladders at reltol 1e-3 against their converged references at reltol 1e-4" && \
 	  { tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_ref/spec $(STEP_RUNS)/step_check_tone/spec tone; \
 	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_1m_ref/spec $(STEP_RUNS)/step_check_tone_1m/spec tone_1m; \
 	  tclsh tcl/step_check.tcl -reference $(STEP_RUNS)/step_check_tone_500k_ref/spec \

@@ -12,15 +12,14 @@ rin vin_source vin 1k
 .include mode00.spice
 
 * The first clock edge half a period in, 80 clocks to settle, 256 read, half a clock spare.
-* Maximum step: the step check (make step-check) keeps 2.5 ns at 2 MHz, since 5 ns reads THD at
-* ff_hot 2.82 dB from the converged reference against a tenth of the margin of 2.75 dB; 10 ns
-* reads 2.0 dB from it and 1 MHz and 500 kHz keep 20 ns, so the rows keep 10 ns and
-* signoff/pending lists the miss.
+* Maximum step: 10 ns at 2 MHz and 1 MHz and 20 ns at 500 kHz. With the ADC's kick on VOUT, no
+* step of the step check's ladders at ngspice's default reltol brings THD within a tenth of its
+* margin of the converged reference, since the tolerance, not the step, sets the error: THD reads
+* 3 to 13 dB worse (make step-check, signoff/pending). Reltol 3e-4 met the rule at 1 MHz and
+* 500 kHz but took CI from about 140 to 238 CPU minutes (doc/failures.md).
 .param maxstep = 10n
-* Three times tighter than ngspice's default of 1e-3: with the ADC's kick on VOUT each clock, THD at
-* 1e-3 read 3 to 13 dB worse than the converged reference at every clock (doc/failures.md); the
-* converged reference of the step check takes it tighter still (make step-check)
-.param reltol = 3e-4
+* ngspice's own default; the converged reference of the step check takes it tighter (make step-check)
+.param reltol = 1e-3
 .option reltol = {reltol}
 .option klu
 .tran {maxstep} {337 * period} 0 {maxstep}

@@ -264,4 +264,4 @@ Found after the W review
      - No bench kicked VOUT like a sampling ADC.
      - High
      - Datasheet: connect 25 ns or more after CLK's fall. Tone benches switch the 2 pF.
-     - ``make adc-connect``, tt: THD -30.4 dB connected at CLK's fall, -84.9 dB at 25 ns.
+     - ``make adc-connect``, tt: THD -31.1 dB connected at CLK's fall, -80.6 dB at 25 ns.

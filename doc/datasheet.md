@@ -2,7 +2,7 @@
 
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
 
-Every figure is given with the run that made it and with what was simulated: "extracted" means all six leaf blocks as drawn in Magic and extracted: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` with parallel fingers merged (`make extract`), with the estimated wire loads between blocks. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone of 98498fe, which runs `make test`). THD is quoted converged where a line says so: a reference at two fine steps and a tight tolerance, within 0.2 dB of each other (`make step-check`); CI's own figure, at its kept step, differs from it by up to 3.2 dB.
+Every figure is given with the run that made it and with what was simulated: "extracted" means all six leaf blocks as drawn in Magic and extracted: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` with parallel fingers merged (`make extract`), with the estimated wire loads between blocks. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone of 98498fe, which runs `make test`). THD is quoted converged where a line says so: a reference at two fine steps and a tight tolerance (reltol 1e-4), within 0.2 dB of each other but for 2 MHz at ff_hot, 0.35 dB (`make step-check`). CI's own figure, at ngspice's default tolerance with the ADC's kick on VOUT, reads 2.9 to 12.8 dB worse than the reference, so the rows judge THD on the pessimistic side.
 
 ## Views
 
@@ -149,7 +149,7 @@ The op-amp as drawn by `layout/ota.tcl` (`make layout-png`): the source bank of 
 ## Connecting the filter
 
 - Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2, and a VIN step is taken to 0.1 % when it comes 40 ns before CLK's rise at tt and ff_hot and 80 ns at ss_cold (see "VIN timing"). VIN should stay within 0.8 Vpp of SG.
-- Load VOUT with the ADC's 2 pF sampling capacitor and sample VOUT at the end of P2, at CLK's rising edge. The ADC's capacitor may connect to VOUT only 25 ns or more after CLK's falling edge, once C3 has left VOUT. C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold, all six blocks extracted); a kick on VOUT before then goes into the first integrator through C3, which keeps it. The tone benches load VOUT this way, with the largest kick: the 2 pF held at VSS while open, connected through a transmission gate 25 ns after CLK's fall and opened at CLK's rise; their gain and THD rows above are with that load. A capacitor held at VSS that connects at CLK's fall fails the THD and gain rows: -30.4 dB of THD and +2.41 dB of gain at 7.8125 kHz at tt, against -84.9 dB and -0.011 dB when it connects 25 ns after the fall (`make adc-connect`, record `doc/records/adc_connect.txt`, all six blocks extracted). The other benches load VOUT with a fixed 2 pF, which never kicks it.
+- Load VOUT with the ADC's 2 pF sampling capacitor and sample VOUT at the end of P2, at CLK's rising edge. The ADC's capacitor may connect to VOUT only 25 ns or more after CLK's falling edge, once C3 has left VOUT. C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold, all six blocks extracted); a kick on VOUT before then goes into the first integrator through C3, which keeps it. The tone benches load VOUT this way, with the largest kick: the 2 pF held at VSS while open, connected through a transmission gate 25 ns after CLK's fall and opened at CLK's rise; their gain and THD rows above are with that load. A capacitor held at VSS that connects at CLK's fall fails the THD and gain rows: -31.1 dB of THD and +2.41 dB of gain at 7.8125 kHz at tt, against -80.6 dB and -0.011 dB when it connects 25 ns after the fall (`make adc-connect`, record `doc/records/adc_connect.txt`, all six blocks extracted). The other benches load VOUT with a fixed 2 pF, which never kicks it.
 - SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
 - IREF takes 10 uA out of the pin. After a supply ramp the output settles within 50 mV of SG in 7.2 us or less.
 - CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. A 1 MHz or 500 kHz clock moves the corner to 25 or 12.5 kHz (Clock modes).
