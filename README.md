@@ -35,14 +35,14 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 |---|---|---|---|---|
 | function_tt: selectivity 15.625 vs 125 kHz, tt | at least 14 dB | 15.83 dB | met | bench function |
 | function: the same at every corner | at least 14 dB | 15.83 dB (tt) | met | bench function |
-| gain_7k8 | -0.25 to 0.25 dB | -0.011 dB (ff_hot) | met | bench tone |
+| gain_7k8, the ADC's 2 pF switched | -0.25 to 0.25 dB | -0.016 dB (ff_hot) | met | bench tone |
 | gain_50k (kulna_biquad) | -3.35 to -2.65 dB | -3.035 dB (ff_hot) | met | bench corner50 |
 | gain_50k (sc_array, with DRC 0 and LVS match) | -3.35 to -2.65 dB | -3.035 dB (ff_hot), -3.010 to -3.020 dB elsewhere | met, SIGNOFF PASS | bench corner50 |
 | model_agreement | at most 0.2 dB | 0.0033 dB (ff_hot); 0.0027 dB at tt, 0.0024 dB at ss_cold | met | bench model |
 | model_overload: the model's overload penalty less the transistors' | at most 1 clock | 1 clock (ss_cold), 0 elsewhere | met | bench model |
 | model_overload_follow: VOUT, model against transistors, through both overloads | at most 5 mV | 1.49 mV (ss_cold) | met | bench model |
-| thd at 0.8 Vpp, 7.8125 kHz | at most -60 dB | -83.6 dB (ss_cold; -82.8 dB converged) | met | bench tone |
-| thd_stretch | at most -70 dB | -83.6 dB (ss_cold) | met (stretch) | bench tone |
+| thd at 0.8 Vpp, 7.8125 kHz, the ADC's 2 pF switched | at most -60 dB | -76.8 dB (ff_hot; -87.5 dB converged) | met | bench tone |
+| thd_stretch | at most -70 dB | -76.8 dB (ff_hot) | met (stretch) | bench tone |
 | dynamic_range (estimate) | at least 66 dB | 68.25 dB (ff_hot) | met | bench noise |
 | dynamic_range_stretch (estimate) | at least 72 dB | 68.25 dB (ff_hot) | missed (stretch, gates nothing; in `signoff/pending`) | bench noise |
 | phase_margin_1, 20 mismatch samples a corner on the worst states | at least 60 deg | 70.5 deg (ff_hot) | met | bench loop |
@@ -245,7 +245,7 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 | `doc/records/model_response.txt` | `make model-response` | the model's gain from 1 kHz to 995 kHz at each corner's parameters |
 | `doc/records/thd_spectrum_ss_cold.txt` | `make thd-spectrum` | the THD bench's spectrum at ss_cold |
 
-`make model-response`, `make thd-spectrum` and the datasheet's curves (`make plots`, gnuplot) read the run folders of the last `make test`. Each record says its run and which blocks were extracted. Run with all six blocks extracted and the tone benches' switched ADC capacitor (2026-12-26): step-check, adc-connect and thd-spectrum, with the datasheet's curves. Run with all six blocks extracted before the tone benches switched VOUT's capacitor (2026-12-25; any tone figure in them is with a fixed 2 pF at reltol 1e-3): leakage, alias, loop-mismatch, loop-swing, loop-subset, loop_nodeset and schematic-against-extracted. Not rerun since the clock generator and the mode logic were drawn: modes, droop, fast-mode, closed-loop, vin-window, feedthrough, settle-swing, step-mismatch, crossings, noise-check, gain-budget, count-search and model-response (which reads the run folders of a `make test` and was not renewed). The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
+`make model-response`, `make thd-spectrum` and the datasheet's curves (`make plots`, gnuplot) read the run folders of the last `make test`. Each record says its run and which blocks were extracted. Run with all six blocks extracted and the tone benches' switched ADC capacitor (2026-12-26): step-check and adc-connect. Run with all six blocks extracted before the tone benches switched VOUT's capacitor (2026-12-25; any tone figure in them is with a fixed 2 pF): leakage, alias, loop-mismatch, loop-swing, loop-subset, loop_nodeset and schematic-against-extracted. Not rerun since the clock generator and the mode logic were drawn: modes, droop, fast-mode, closed-loop, vin-window, feedthrough, settle-swing, step-mismatch, crossings, noise-check, gain-budget, count-search, model-response and thd-spectrum (the last two, and the datasheet's curves, read the run folders of a `make test` and were not renewed; the THD spectrum is with a fixed 2 pF on VOUT). The design review, with the run that covers each finding, is `doc/design_review.rst`; design failures and their fixes are in `doc/failures.md`.
 
 ## Use
 

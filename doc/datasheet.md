@@ -60,10 +60,10 @@ Transistor figures, stability included, are with all six blocks extracted, from 
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, extracted |
+| gain at 7.8125 kHz | 0.8 Vpp out, the ADC's 2 pF switched (Connecting the filter) | -0.011 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB | tone, extracted |
 | gain at 50 kHz | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, extracted |
 | selectivity, 15.625 against 125 kHz | | 15.83 dB | 15.84 dB | 15.83 dB | at least 14 dB | function, extracted |
-| THD | 0.8 Vpp out, 7.8125 kHz | -86.9 dB | -83.6 dB (-82.8 dB converged) | -87.7 dB (-89.1 dB converged) | at most -60 dB (-70 dB stretch) | tone, extracted; converged: step check |
+| THD | 0.8 Vpp out, 7.8125 kHz, the ADC's 2 pF switched | -80.6 dB | -80.3 dB (-83.2 dB converged) | -76.8 dB (-87.5 dB converged) | at most -60 dB (-70 dB stretch) | tone, extracted; converged: step check |
 | output noise to 50 kHz | estimate | 100.4 uV | 92.0 uV | 109.4 uV | | noise, extracted |
 | dynamic range, 0.8 Vpp | estimate | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB (72 dB stretch, missed) | noise, extracted |
 | phase margin, A1 | worst state, 20 samples | 76.8 deg | 86.9 deg | 70.5 deg | at least 60 deg | loop, extracted |
@@ -130,7 +130,7 @@ The lines are the model from 1 kHz to 995 kHz at each corner's parameters (`make
 
 ![Output spectrum at 0.8 Vpp, ss_cold](thd_spectrum.png)
 
-The THD bench's output at ss_cold, its worst corner: 256 samples once a clock over one coherent period, each bin against the fundamental (`make thd-spectrum`, record `doc/records/thd_spectrum_ss_cold.txt`, extracted). The largest harmonic is the second, at -89.7 dB.
+The THD bench's output at ss_cold: 256 samples once a clock over one coherent period, each bin against the fundamental (`make thd-spectrum`, record `doc/records/thd_spectrum_ss_cold.txt`, extracted, from an earlier `make test` with a fixed 2 pF on VOUT, before the tone bench switched it as the ADC does; not renewed). The largest harmonic is the second, at -89.7 dB.
 
 ![TOUT through one tester sequence](tester_sequence.png)
 
