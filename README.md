@@ -29,7 +29,7 @@ The loop obeys (CA + C4) V1[k] = CA V1[k-1] + C1 VIN[k-1] - C3 V2[k-1] and CB V2
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`) of 98498fe; the run of a64371b (below) gave the same figures. In every row all six leaf blocks are their layouts extracted by Magic: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The wires between blocks are the estimates of `spice/kulna_wires.spice`. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
+The figures below are from `signoff run` on each configuration in `signoff/`, in the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs `make test`) of 98498fe; the run of a64371b (below) gave the same figures. The tone rows (gain_7k8, thd, thd_stretch and the mode rows' tones) are from the clean-clone CI run of 2026-12-26 of a487262, with the tone benches' switched ADC capacitor; in that run the gain at 50 kHz, the selectivity, both steps, start-up, the supply current and the nominal phase margins over all sixteen states read as below. In every row all six leaf blocks are their layouts extracted by Magic: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` from that extraction with each group of parallel fingers merged into one device (`make extract`, `tools/merge_fingers.tcl`), which keeps every extracted capacitance and junction area. The wires between blocks are the estimates of `spice/kulna_wires.spice`. Where a row runs at every corner, the worst value over tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C) is given, with its corner.
 
 | row | limit | figure | status | run |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | sequencer_setup: worst slack, 5 % derate | at least 0 ns | 11.18 ns | met | bench flow |
 | sequencer_hold: worst slack, 5 % derate | at least 0 ns | 0.097 ns | met | bench flow |
 
-All seven configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml`, `signoff/testmux.toml`, `signoff/clkgen.toml` and `signoff/modectl.toml`, each of the last six with DRC clean in Magic and KLayout and LVS matched on every drawn block. `signoff/pending` holds three items that gate nothing: the dynamic-range stretch, the fully differential version kulna-fd4 not yet built, and the maximum-step check of the 2 MHz tone (see Clock modes). Nine planted faults are caught:
+All seven configurations end SIGNOFF PASS in the clean-clone runs of 2026-12-25 and of 2b819ce (in that of a487262 bench model ran out of time under a load beside it; see CI's cost): `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml`, `signoff/testmux.toml`, `signoff/clkgen.toml` and `signoff/modectl.toml`, each of the last six with DRC clean in Magic and KLayout and LVS matched on every drawn block. `signoff/pending` holds three items that gate nothing: the dynamic-range stretch, the fully differential version kulna-fd4 not yet built, and the maximum-step check of the 2 MHz tone (see Clock modes). Nine planted faults are caught:
 
 - a CA one unit short (`tests/faults/array_ca_short.patch`), by step_int1;
 - the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`), by gain_50k (about -1.07 dB); the model, built from the block benches, does not follow this fault, so its comparison at 50 kHz is off by about 1 dB too, which CI does not rerun;
@@ -78,13 +78,22 @@ All seven configurations end SIGNOFF PASS: `signoff/kulna_biquad.toml`, and `sig
 
 ### CI's cost
 
-Three `.ci/run`s on a clean clone with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v` (2026-12-25), each exited 0 with all seven configurations at SIGNOFF PASS:
+Two clean-clone `.ci/run`s of issue 21 (2026-12-26, this 8-core machine, empty HOME, `/usr/bin/time -v`):
+
+- 2b819ce, the tone benches with the ADC's switched capacitor at reltol 3e-4, with nothing else running; it exited 0 with all seven configurations at SIGNOFF PASS: 14130.3 s of user and 153.3 s of system time, **238.1 CPU minutes, with 36:42 of wall time**. The three tone benches took 5634 CPU s against 2088 s in the run of a64371b below; the benches it did not change took about 1.5 times as long as in that run (function 601 against 370 s, corner50 462 against 290 s, model 2564 against 1693 s, loop 838 against 559 s), which the change does not explain: side by side on this machine, function at tt took 122 s on this tree and 139 s on 3ff5b3f. Over the whole CI's budget of 170 CPU minutes, reltol 3e-4 was reverted (`doc/failures.md`).
+- a487262, the tone benches at ngspice's default reltol, with the step check's tone ladders (six decks) running beside it for its first 40 minutes (sixteen decks on 8 cores): 13833.6 s of user and 155.0 s of system time, 233.1 CPU minutes, with 52:53 of wall time. It exited 2: six configurations ended SIGNOFF PASS, and in `signoff/kulna_biquad.toml` 29 of 32 rows passed, the tone rows at all three corners among them, and its three planted faults were caught, but bench model did not finish within signoff's 30 minutes at tt under that load, so its three rows gave no value and the configuration ended SIGNOFF FAIL. Bench model was then run alone on the same clone at the three corners (`signoff sim ... model`): it finished in about 20 minutes of wall time, and the three rows were met: model_agreement 0.0033 dB at worst (ff_hot), model_overload 1 clock (ss_cold) and model_overload_follow 1.49 mV (ss_cold), as in the runs of 2026-12-25. The CPU figures of this run speak of the load, not of the design.
+
+Side by side at tt, the switched capacitor takes the tone bench from 232 to 283 CPU s (22 %). The whole CI's budget is 170 CPU minutes, 100 of them kulna-biquad's; the runs of 2026-12-25 below already missed that share, and issue 16 ended with it missed.
+
+The runs of 2026-12-25:
+
+Three `.ci/run`s on a clean clone with a copy of the shared folder beside it, on this 8-core machine with an empty HOME, measured by `/usr/bin/time -v`, each exited 0 with all seven configurations at SIGNOFF PASS:
 
 - a64371b, with nothing else running on the machine (23:53 to 00:15 UTC): 7794.4 s of user and 103.3 s of system time, **131.6 CPU minutes, with 21:06 of wall time**;
 - 98498fe, with three record decks outside CI still running in its first five minutes: 142.5 CPU minutes, with 23:13 of wall time.
 - 4b237b9, again with nothing else running (00:21 to 00:43 UTC): 8268.1 s of user and 108.3 s of system time, 139.6 CPU minutes, with 22:21 of wall time.
 
-The three differ in docs, records and code that gives the same output: Magic's DRC, the GDS write and the netlist's instance reader moved into shared procedures (every GDS compared identical by KLayout's LayoutDiff), and one least-squares slope for the leakage and droop figures. Every configuration ended SIGNOFF PASS each time, with the same figures in every row compared (gain, THD, start-up, steps, the model's rows), and the two idle runs differ by 6 % in CPU time, which is how far runs spread on this machine. The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both are missed, by 31.6 to 39.6 CPU minutes and 1:06 to 2:21 of wall time in the idle runs, and issue 16 stays open on this point. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of 86 to 91 minutes; no 2-core run was made.
+The three differ in docs, records and code that gives the same output: Magic's DRC, the GDS write and the netlist's instance reader moved into shared procedures (every GDS compared identical by KLayout's LayoutDiff), and one least-squares slope for the leakage and droop figures. Every configuration ended SIGNOFF PASS each time, with the same figures in every row compared (gain, THD, start-up, steps, the model's rows), and the two idle runs differ by 6 % in CPU time, which is how far runs spread on this machine. The aims were at most 100 CPU minutes and 20 minutes of wall time for kulna-biquad's whole part; both were missed, by 31.6 to 39.6 CPU minutes and 1:06 to 2:21 of wall time in the idle runs. On a 2-core machine, where CI has 120 minutes, the ratio of an earlier run pinned to 2 cores (0.65 minutes of wall time a CPU minute) gives an estimate of 86 to 91 minutes; no 2-core run was made.
 
 Each bench prints its own CPU time (`cpu_s`); their sums over the folders of the run of a64371b, in CPU seconds:
 
@@ -124,12 +133,12 @@ The corner is a 40th of the clock, so a slower clock narrows the channel with no
 | 2 MHz | 50 kHz | gain at 50 kHz | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB |
 | 1 MHz | 25 kHz | gain at 25 kHz | -3.020 dB | -3.008 dB | -3.035 dB | -3.0 +/- 0.35 dB |
 | 500 kHz | 12.5 kHz | gain at 12.5 kHz | -3.020 dB | -3.009 dB | -3.035 dB | -3.0 +/- 0.35 dB |
-| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
-| 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
-| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB |
-| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -86.9 dB | -83.6 dB | -87.7 dB | at most -60 dB |
-| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -90.4 dB | -88.6 dB | -88.2 dB | at most -60 dB |
-| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -91.0 dB | -92.1 dB | -92.3 dB | at most -60 dB |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | -0.011 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB |
+| 1 MHz | 25 kHz | gain at 3.90625 kHz | -0.012 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB |
+| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | -0.012 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB |
+| 2 MHz | 50 kHz | THD, 0.8 Vpp out, 7.8125 kHz | -80.6 dB | -80.3 dB (-83.2 dB converged) | -76.8 dB (-87.5 dB converged) | at most -60 dB |
+| 1 MHz | 25 kHz | THD, 0.8 Vpp out, 3.90625 kHz | -81.1 dB | -80.9 dB (-87.6 dB converged) | -76.5 dB (-88.7 dB converged) | at most -60 dB |
+| 500 kHz | 12.5 kHz | THD, 0.8 Vpp out, 1.953125 kHz | -81.0 dB | -81.9 dB (-90.0 dB converged) | -76.2 dB (-89.0 dB converged) | at most -60 dB |
 | 2 MHz | 50 kHz | dynamic range to 50 kHz (estimate) | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB |
 | 1 MHz | 25 kHz | dynamic range to 25 kHz (estimate) | 69.16 dB | 69.91 dB | 68.41 dB | at least 66 dB |
 | 500 kHz | 12.5 kHz | dynamic range to 12.5 kHz (estimate) | 69.30 dB | 70.04 dB | 68.54 dB | at least 66 dB |

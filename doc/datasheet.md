@@ -2,7 +2,7 @@
 
 kulna-biquad is a second-order Butterworth switched-capacitor low-pass filter for SKY130 (sky130A, 1.8 V devices). It has a 50 kHz corner at a 2 MHz clock and is meant as the channel-select filter between the mixer and the ADC of a sub-GHz low-IF receiver. Two stray-insensitive integrators run in a loop, and every capacitor is a whole number of one 200 fF cap_mim_m3_1 unit (C1 = C2 = C3 = C4 = 4, CA = 16, CB = 36). The filter has no trim. A test mode steps each integrator alone onto a test pin, and a small synthesised sequencer, `kulna_seq`, runs the production test from one START pin.
 
-Every figure is given with the run that made it and with what was simulated: "extracted" means all six leaf blocks as drawn in Magic and extracted: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` with parallel fingers merged (`make extract`), with the estimated wire loads between blocks. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone of 98498fe, which runs `make test`). THD is quoted converged where a line says so: a reference at two fine steps and a tight tolerance (reltol 1e-4), within 0.2 dB of each other but for 2 MHz at ff_hot, 0.35 dB (`make step-check`). CI's own figure, at ngspice's default tolerance with the ADC's kick on VOUT, reads 2.9 to 12.8 dB worse than the reference, so the rows judge THD on the pessimistic side.
+Every figure is given with the run that made it and with what was simulated: "extracted" means all six leaf blocks as drawn in Magic and extracted: the capacitor array `sc_array`, the clock generator `clkgen` and the mode logic `modectl` from signoff's own extraction, and the op-amps `ota`, their bias `bias` and the test mux `testmux` with parallel fingers merged (`make extract`), with the estimated wire loads between blocks. "Model" means the real-number model. Unless a line says otherwise, figures come from `signoff run signoff/kulna_biquad.toml` in the CI run of 2026-12-25 (`.ci/run` on a clean clone of 98498fe, which runs `make test`); the gain at the tones and THD, with VOUT's 2 pF switched as the ADC does, come from the CI run of 2026-12-26 of a487262, in which the other transistor figures checked (gain at the corner, selectivity, steps, start-up, supply current, phase margins) read the same. THD is quoted converged where a line says so: a reference at two fine steps and a tight tolerance (reltol 1e-4), within 0.2 dB of each other but for 2 MHz at ff_hot, 0.35 dB (`make step-check`). CI's own figure, at ngspice's default tolerance with the ADC's kick on VOUT, reads 2.9 to 12.8 dB worse than the reference, so the rows judge THD on the pessimistic side.
 
 ## Views
 
@@ -56,7 +56,7 @@ The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R an
 
 ## Electrical characteristics
 
-Transistor figures, stability included, are with all six blocks extracted, from the CI run of 2026-12-25. Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states). On the same 20 samples at each corner all sixteen states gave the same worst figure as the reduced set, and 100 samples at ff_hot gave 70.37 and 70.08 degrees at worst (records `doc/records/loop_subset.txt` and `doc/records/loop_mismatch.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
+Transistor figures, stability included, are with all six blocks extracted, from the CI run of 2026-12-25, but for the tone rows, from that of 2026-12-26 (a487262). Stability is the worst of 20 fixed-seed mismatch samples at each corner, taken on each op-amp's states within 3 degrees of its worst nominal state; every state runs nominally at each corner as well (bench loop_states). On the same 20 samples at each corner all sixteen states gave the same worst figure as the reduced set, and 100 samples at ff_hot gave 70.37 and 70.08 degrees at worst (records `doc/records/loop_subset.txt` and `doc/records/loop_mismatch.txt`). The clock is held in the stability bench, so its margins hold at every clock rate.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
@@ -91,12 +91,12 @@ The corner is a 40th of the clock and every coefficient a ratio of unit counts, 
 | 2 MHz | 50 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.010 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner50, CI run, extracted |
 | 1 MHz | 25 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.008 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_1m, CI run, extracted |
 | 500 kHz | 12.5 kHz | gain at the corner | 0.8 Vpp in | -3.020 dB | -3.009 dB | -3.035 dB | -3.0 +/- 0.35 dB | corner_500k, CI run, extracted |
-| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_1m, CI run, extracted |
-| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.007 dB | -0.006 dB | -0.011 dB | 0 +/- 0.25 dB | tone_500k, CI run, extracted |
-| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -86.9 dB | -83.6 dB | -87.7 dB | at most -60 dB | tone, CI run, extracted |
-| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -90.4 dB | -88.6 dB | -88.2 dB | at most -60 dB | tone_1m, CI run, extracted |
-| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -91.0 dB | -92.1 dB | -92.3 dB | at most -60 dB | tone_500k, CI run, extracted |
+| 2 MHz | 50 kHz | gain at 7.8125 kHz | 0.8 Vpp out | -0.011 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB | tone, CI run, extracted |
+| 1 MHz | 25 kHz | gain at 3.90625 kHz | 0.8 Vpp out | -0.012 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB | tone_1m, CI run, extracted |
+| 500 kHz | 12.5 kHz | gain at 1.953125 kHz | 0.8 Vpp out | -0.012 dB | -0.005 dB | -0.016 dB | 0 +/- 0.25 dB | tone_500k, CI run, extracted |
+| 2 MHz | 50 kHz | THD | 0.8 Vpp out, 7.8125 kHz | -80.6 dB | -80.3 dB (-83.2 dB converged) | -76.8 dB (-87.5 dB converged) | at most -60 dB | tone, CI run, extracted; converged: step check |
+| 1 MHz | 25 kHz | THD | 0.8 Vpp out, 3.90625 kHz | -81.1 dB | -80.9 dB (-87.6 dB converged) | -76.5 dB (-88.7 dB converged) | at most -60 dB | tone_1m, CI run, extracted; converged: step check |
+| 500 kHz | 12.5 kHz | THD | 0.8 Vpp out, 1.953125 kHz | -81.0 dB | -81.9 dB (-90.0 dB converged) | -76.2 dB (-89.0 dB converged) | at most -60 dB | tone_500k, CI run, extracted; converged: step check |
 | 2 MHz | 50 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.00 dB | 69.76 dB | 68.25 dB | at least 66 dB | noise, CI run, extracted |
 | 1 MHz | 25 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.16 dB | 69.91 dB | 68.41 dB | at least 66 dB | noise, CI run, extracted |
 | 500 kHz | 12.5 kHz | dynamic range to the corner | estimate, 0.8 Vpp | 69.30 dB | 70.04 dB | 68.54 dB | at least 66 dB | noise, CI run, extracted |
