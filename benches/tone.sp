@@ -16,7 +16,8 @@ rin vin_source vin 1k
 * step of the step check's ladders at ngspice's default reltol brings THD within a tenth of its
 * margin of the converged reference, since the tolerance, not the step, sets the error: THD reads
 * 3 to 13 dB worse (make step-check, signoff/pending). Reltol 3e-4 met the rule at 1 MHz and
-* 500 kHz but took CI from about 140 to 238 CPU minutes (doc/failures.md).
+* 500 kHz, but its CI run took 238 CPU minutes, the tone benches 94 of them against 35 before
+* (doc/failures.md).
 .param maxstep = 10n
 * ngspice's own default; the converged reference of the step check takes it tighter (make step-check)
 .param reltol = 1e-3
