@@ -196,21 +196,32 @@ leakage: netlist layout extract
 		i_vg1_pa i_vg2_pa c_vg1_v1_pf c_vg2_vout_pf; } | tee doc/records/leakage.txt
 
 # When the ADC's sampling capacitor may connect to VOUT: C3's VG1-side switch opening after CLK's
-# fall at three corners (bench edges), and the tone bench at tt with the capacitor held at VSS
-# while open, connecting at CLK's fall (the failing case) and 25 ns after it (as the rows run it).
+# fall at three corners (bench edges); the tone bench at tt with the capacitor held at VSS while
+# open, connecting at CLK's fall (the early failing case), 25 ns after it (as the rows run it) and
+# 25 ns before CLK's rise (the late failing case); and the tone bench at three corners connecting
+# 75 ns after the fall (175 ns before the rise, the latest time the datasheet allows) and at three
+# later times, 100 to 150 ns after the fall, for the margin.
 adc-connect: netlist layout extract
 	signoff sim $(CONFIG) edges --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
 		--out build/signoff/adc_connect_edges > build/adc_connect.log 2>&1
-	# signoff sim exits 1 when a row is missed, as the case at CLK's fall is; a run that printed no
+	# signoff sim exits 1 when a row is missed, as the failing cases are; a run that printed no
 	# figure fails records.tcl below.
-	-signoff sim $(CONFIG) tone --corner tt --samples 0 --at adc_connect=0,25e-9 -j 2 \
+	-signoff sim $(CONFIG) tone --corner tt --samples 0 --at adc_connect=0,25e-9,225e-9 -j 3 \
 		--out build/signoff/adc_connect_tone >> build/adc_connect.log 2>&1
+	-signoff sim $(CONFIG) tone --corner tt,ss_cold,ff_hot --samples 0 \
+		--at adc_connect=75e-9,100e-9,125e-9,150e-9 -j 8 \
+		--out build/signoff/adc_connect_late >> build/adc_connect.log 2>&1
+	# Written to the file and then shown, so a table that failed fails the rule.
 	{ echo "# Written by make adc-connect on $$(date -u +%F) (tcl/records.tcl): C3 leaves VOUT when L1E falls and L1E_B"; \
 	  echo "# rises, in ns from CLK's fall at half swing (bench edges); THD and gain at 7.8125 kHz with VOUT's 2 pF"; \
-	  echo "# held at VSS while open and connected adc_connect s after CLK's fall (bench tone, tt); $(EXTRACTED_NOTE)"; \
+	  echo "# held at VSS while open, connected adc_connect s after CLK's fall and opened at its rise, 2 MHz clock,"; \
+	  echo "# so connected 250 ns - adc_connect before the rise (bench tone); $(EXTRACTED_NOTE)"; \
 	  echo "== edges"; tclsh tcl/records.tcl build/signoff/adc_connect_edges/spec edges c3_off_l1e_ns c3_off_l1e_b_ns && \
-	  echo "== tone" && tclsh tcl/records.tcl build/signoff/adc_connect_tone/spec tone thd_db gain_db; } \
-		| tee doc/records/adc_connect.txt
+	  echo "== tone at tt: at CLK's fall, 25 ns after it and 25 ns before its rise" && \
+	  tclsh tcl/records.tcl build/signoff/adc_connect_tone/spec tone thd_db gain_db && \
+	  echo "== tone at three corners: 75 ns after CLK's fall (the latest allowed) and later" && \
+	  tclsh tcl/records.tcl build/signoff/adc_connect_late/spec tone thd_db gain_db; } \
+		> doc/records/adc_connect.txt; status=$$?; cat doc/records/adc_connect.txt; exit $$status
 
 # A blocker at fclk - 20 kHz and fclk - 50 kHz through the 1 kOhm source, read where it folds, at
 # tt and each of the three clocks (review item W7).

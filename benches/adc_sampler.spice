@@ -2,8 +2,9 @@
 * through a transmission gate from adc_connect after CLK's fall to CLK's rise, where the ADC takes
 * its sample, and cleared to VSS while open, so each connection kicks VOUT with the largest step
 * an ADC can give it. C3 leaves VOUT 10.1 to 16.2 ns after CLK's fall (bench edges, half swing,
-* L1E and L1E_B); the datasheet asks for 25 ns or more, and a tone run with adc_connect = 0 is the
-* failing case (make adc-connect).
+* L1E and L1E_B), and A2 must take back each kick before CLK's rise: the datasheet asks for
+* 25 ns after the fall to 175 ns before the rise, and tone runs with adc_connect = 0 and 225 ns are
+* the failing cases (make adc-connect).
 .param adc_connect = 25n
 
 * SWITCH CONTROLS

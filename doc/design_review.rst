@@ -263,5 +263,5 @@ Found after the W review
    * - X1
      - No bench kicked VOUT like a sampling ADC.
      - High
-     - Datasheet: connect 25 ns or more after CLK's fall. Tone benches switch the 2 pF.
-     - ``make adc-connect``, tt: THD -31.1 dB connected at CLK's fall, -80.6 dB at 25 ns.
+     - Window: 25 ns after CLK's fall to 175 ns before its rise.
+     - ``make adc-connect``: THD at most -76.5 dB at 175 ns, three corners; -31.1 and -39.1 dB outside (tt).

@@ -242,7 +242,7 @@ With the op-amps on their schematics the same bench gave 104.6, 97.0 and 113.6 u
 | `doc/records/modes.txt` | `make modes` | the clock modes' benches and noise estimate at three corners |
 | `doc/records/droop.txt` | `make droop` | the held outputs' droop at a 500 kHz clock, ff_hot |
 | `doc/records/leakage.txt` | `make leakage` | the clock stopped in each phase at ff_hot: each held output's drift and the current into each virtual ground |
-| `doc/records/adc_connect.txt` | `make adc-connect` | when C3 leaves VOUT after CLK's fall at three corners, and the tone bench at tt with VOUT's sampling capacitor connecting at CLK's fall and 25 ns after it |
+| `doc/records/adc_connect.txt` | `make adc-connect` | when C3 leaves VOUT after CLK's fall at three corners; the tone bench with VOUT's sampling capacitor connecting at CLK's fall, 25 ns after it and 25 ns before its rise at tt, and 75 to 150 ns after the fall at three corners |
 | `doc/records/alias.txt` | `make alias` | a blocker at fclk - 20 kHz and fclk - 50 kHz read where it folds, at each clock, tt |
 | `doc/records/loop_mismatch.txt` | `make loop-mismatch` | each op-amp's worst-state phase margin under 100 mismatch samples at ff_hot |
 | `doc/records/loop_nodeset.txt` | two runs of bench loop_states, with and without the loop decks' starting guess | every state's margin at three corners, and the CPU time |
@@ -286,7 +286,7 @@ The model and the sequencer have commands of their own:
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VIN | input | from the mixer's 1 kOhm output, centred on SG |
-| VOUT | output | to the ADC's 2 pF sampling capacitor, which connects 25 ns or more after CLK's fall |
+| VOUT | output | to the ADC's 2 pF sampling capacitor, which connects between 25 ns after CLK's fall and 175 ns before its rise and stays on until the rise |
 | SG | input | 0.9 V signal ground |
 | VB | input | 0.6 V op-amp input bias |
 | IREF | input | 10 uA drawn out of the pin |
@@ -295,7 +295,7 @@ The model and the sequencer have commands of their own:
 | IRST | input | shorts CA and CB while high |
 | TOUT | output | test pin, 10 pF tester load |
 
-VOUT is valid at the end of P2 (the clock's rising edge) and held through P1. The ADC's sampling capacitor may connect to VOUT only 25 ns or more after CLK's falling edge: C3 joins VOUT to VG1 through P1 and leaves it 10.1 to 16.2 ns after the fall (bench edges, ff_hot to ss_cold), and a kick on VOUT before then goes into the first integrator. The tone benches switch VOUT's 2 pF that way, held at VSS while open; connected at CLK's fall instead, it fails the THD row at tt (-31.1 dB, `make adc-connect`, record `doc/records/adc_connect.txt`). The other benches load VOUT with a fixed 2 pF.
+VOUT is valid at the end of P2 (the clock's rising edge) and held through P1. The ADC's sampling capacitor must connect to VOUT between 25 ns after CLK's falling edge and 175 ns before its rising edge (25 to 75 ns after the fall at 2 MHz), and stay connected until the rise. C3 joins VOUT to VG1 through P1 and leaves it 10.1 to 16.2 ns after the fall (bench edges, ff_hot to ss_cold), and a kick on VOUT before then goes into the first integrator; a kick late in P2 leaves A2 too little time to bring VG2 back to VB before the rise. The tone benches switch VOUT's 2 pF 25 ns after the fall, held at VSS while open. The same capacitor fails the THD and gain rows at tt when it connects at CLK's fall (-31.1 dB, +2.41 dB) or 25 ns before its rise (-39.1 dB, +1.29 dB), and meets them at tt, ss_cold and ff_hot when it connects 175 ns before the rise (-76.5 dB of THD at worst, ff_hot) (`make adc-connect`, record `doc/records/adc_connect.txt`, mode 00, all six blocks extracted). The other benches load VOUT with a fixed 2 pF.
 
 ## Capacitor counts
 

@@ -30,7 +30,7 @@ Every figure is given with the run that made it and with what was simulated: "ex
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, and ground |
 | VIN | input | mixer output, about 1 kOhm, centred on SG, up to 0.8 Vpp |
-| VOUT | output | ADC sampling capacitor, 2 pF, connected 25 ns or more after CLK's falling edge (see Connecting the filter); valid at the end of P2 (CLK's rising edge) and held through P1 |
+| VOUT | output | ADC sampling capacitor, 2 pF, connecting between 25 ns after CLK's falling edge and 175 ns before its rising edge and staying on until the rise (see Connecting the filter); valid at the end of P2 (CLK's rising edge) and held through P1 |
 | SG | input | 0.9 V signal ground from a reference buffer |
 | VB | input | 0.6 V op-amp input bias from a reference buffer |
 | IREF | input | 10 uA drawn out of the pin |
@@ -49,7 +49,7 @@ The sequencer's pins are CLK, RST_N (asynchronous, active low) and START in, and
 | temperature | -40 to 85 C |
 | clock | 2 MHz, 1 MHz or 500 kHz (see Clock modes), 50 % duty |
 | input | 0.8 Vpp at most, centred on SG, from 1 kOhm |
-| output load | an ADC's 2 pF sampling capacitor on VOUT, connected from 25 ns after CLK's fall to its rise; 10 pF on TOUT |
+| output load | an ADC's 2 pF sampling capacitor on VOUT, connecting between 25 ns after CLK's fall and 175 ns before its rise and staying on until the rise; 10 pF on TOUT |
 | references | SG 0.9 V, VB 0.6 V, IREF 10 uA |
 
 The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C).
@@ -149,7 +149,10 @@ The op-amp as drawn by `layout/ota.tcl` (`make layout-png`): the source bank of 
 ## Connecting the filter
 
 - Drive VIN from the mixer's output. The benches use 1 kOhm; C1 samples VIN through it during P2, and a VIN step is taken to 0.1 % when it comes 40 ns before CLK's rise at tt and ff_hot and 80 ns at ss_cold (see "VIN timing"). VIN should stay within 0.8 Vpp of SG.
-- Load VOUT with the ADC's 2 pF sampling capacitor and sample VOUT at the end of P2, at CLK's rising edge. The ADC's capacitor may connect to VOUT only 25 ns or more after CLK's falling edge, once C3 has left VOUT. C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold, all six blocks extracted); a kick on VOUT before then goes into the first integrator through C3, which keeps it. The tone benches load VOUT this way, with the largest kick: the 2 pF held at VSS while open, connected through a transmission gate 25 ns after CLK's fall and opened at CLK's rise; their gain and THD rows above are with that load. A capacitor held at VSS that connects at CLK's fall fails the THD and gain rows: -31.1 dB of THD and +2.41 dB of gain at 7.8125 kHz at tt, against -80.6 dB and -0.011 dB when it connects 25 ns after the fall (`make adc-connect`, record `doc/records/adc_connect.txt`, all six blocks extracted). The other benches load VOUT with a fixed 2 pF, which never kicks it.
+- Load VOUT with the ADC's 2 pF sampling capacitor and sample VOUT at the end of P2, at CLK's rising edge. The ADC's capacitor must connect to VOUT between 25 ns after CLK's falling edge and 175 ns before its rising edge, and stay connected until the rise; at 2 MHz that is 25 to 75 ns after the fall. The tone benches load VOUT this way, with the largest kick: the 2 pF held at VSS while open, connected through a transmission gate 25 ns after CLK's fall and opened at CLK's rise; their gain and THD rows above are with that load. The other benches load VOUT with a fixed 2 pF, which never kicks it. Figures below are from `make adc-connect` (record `doc/records/adc_connect.txt`, tone bench in mode 00, all six blocks extracted).
+  - Early end: C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold); a kick on VOUT before then goes into the first integrator through C3, which keeps it. A capacitor held at VSS that connects at CLK's fall fails the THD and gain rows: -31.1 dB of THD and +2.41 dB of gain at 7.8125 kHz at tt, against -80.6 dB and -0.011 dB when it connects 25 ns after the fall.
+  - Late end: each connection kicks VOUT, A2's output, while integrator 2 is still taking its charge in P2, so A2 must bring VG2 back to VB before CLK's rise ends the transfer. Connected 175 ns before the rise, THD is -79.0, -78.9 and -76.5 dB at tt, ss_cold and ff_hot, and the gain is within 0.017 dB of 0. Later connections were run for the margin: 150 and 125 ns before the rise still meet both THD rows at every corner (-77.0 and -72.5 dB at worst, ss_cold); at 100 ns before the rise the THD row still holds at every corner (-65.5 dB at worst, ss_cold) but the stretch does not. A capacitor held at VSS that connects 25 ns before the rise fails the THD and gain rows: -39.1 dB of THD and +1.29 dB of gain at tt.
+  - The window is stated for the 1 MHz and 500 kHz modes by the same times from CLK's edges; those modes' tone benches connect 25 ns after the fall, and no later connection was run in them.
 - SG and VB must come from low-impedance reference buffers (10 Ohm in the benches). SG carries the sampling capacitors' input plates, and VB every virtual-ground plate in its reset phase, so a soft reference adds charge errors.
 - IREF takes 10 uA out of the pin. After a supply ramp the output settles within 50 mV of SG in 7.2 us or less.
 - CLK is a 2 MHz full-swing clock with 50 % duty; the clock generator makes the four non-overlapping phases. A 1 MHz or 500 kHz clock moves the corner to 25 or 12.5 kHz (Clock modes).
@@ -235,7 +238,7 @@ The model's output clips only at the op-amp's own rails from `ota_swing`; inside
 - Slewing. Settling is one linear residual a phase; the residuals above are 0.01 % of a step or less, and the op-amp slews at 22 V/us into its bench load (ota_ac, tt).
 - Charge injection and offset. In test mode they add 0.12 to 0.13 mV a clock to integrator 1 and 0.027 to 0.034 mV to integrator 2 (step bench with the sequencer in the loop, the part both halves share); in the filter they show as a DC offset of a few millivolts.
 - Distortion other than the op-amps' static compression: the model compresses near the rails as each op-amp's DC curve does, but leaves out the transient's extra shortfall near the rails (A1's step falls 1 % short at 1.647 V in the earlier transient swing deck against 1.699 V on the DC curve at tt) and the switches' signal-dependent charge injection; the transistors give THD of -82.8 dB or better at 0.8 Vpp (converged, see the README's step check).
-- The ADC's kick on VOUT: the model's VOUT takes no load, so an ADC capacitor that connects before C3 has left VOUT, which fails the THD row on the transistors (Connecting the filter), does not show on the model.
+- The ADC's kick on VOUT: the model's VOUT takes no load, so an ADC capacitor that connects before C3 has left VOUT or too late in P2, which fails the THD row on the transistors (Connecting the filter), does not show on the model.
 - The waveform inside a phase: each output jumps to its end-of-phase value when the phase starts, and TOUT follows at once, where the mux and 10 pF take up to 236 ns at ss_cold.
 - Couplings from a switched plate's node onto a virtual ground, which return their charge within the clock, and the VG1 to VG2 coupling.
 

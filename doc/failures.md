@@ -143,3 +143,7 @@ None reaches 72 dB, so the kept design is the one with the most settling margin 
 - **No bench kicked VOUT as a sampling ADC does.** The datasheet said to sample VOUT at CLK's rising edge but gave no time before which the ADC's sampling capacitor must stay off VOUT. C3 joins VOUT to VG1 through P1 and leaves it when L1E and L1E_B open, 10.1 to 16.2 ns after CLK's fall (bench edges, half swing, ff_hot to ss_cold); a kick on VOUT before then goes through C3 into the first integrator, which keeps it. Cause: every bench loaded VOUT with a fixed 2 pF, which never kicks it, so none could show the fault. Fix: the tone benches switch the 2 pF as a sampling ADC does (`benches/adc_sampler.spice`: held at VSS while open, the largest kick, connected through a kit transmission gate 25 ns after CLK's fall, opened at CLK's rise), and the datasheet and README state the window. Connected at CLK's fall at tt, the same capacitor gives -31.1 dB of THD and +2.41 dB of gain at 7.8125 kHz, against -80.6 dB and -0.011 dB at 25 ns (`make adc-connect`, record `doc/records/adc_connect.txt`). The `make adc-connect` rule first stopped at the failing case's run, since `signoff sim` exits 1 when a row is missed; the rule now goes on past that run, and the record's reader fails on any figure not printed. The switched capacitor costs the tone bench 283 s of CPU against 232 s with the fixed one at tt (`signoff sim` at tt, the two runs and the failing case at once on 8 cores).
 - **The ADC's kick took the tone benches' THD away from the converged figure.** At ngspice's default reltol of 1e-3, THD with the switched capacitor read worse than the converged reference (reltol 1e-4, `make step-check`) at every step of every ladder at ss_cold and ff_hot: at 10 ns at 2 MHz, -80.3 dB against -83.2 dB at ss_cold and -76.8 dB against -87.5 dB at ff_hot; at 500 kHz at ff_hot, -76.4 dB against -89.0 dB. With the fixed capacitor, CI's figures at the rows' steps had been 0.65 to 3.17 dB from the references of that load. The likely cause, not isolated by a run: each kick draws milliamperes from A2 for a few nanoseconds, and ngspice's current tolerance scales with the largest current, so its iterations stop further from the solution in those steps. Tried on the 2 MHz tone at 10 ns, each run beside others on 8 cores: the trapezoidal rule's damping (xmu 0.4, 0.25 and 0.1: -81.8, -78.6 and -78.1 dB at ff_hot) did not close the gap; Gear integration did (-88.0 dB at ff_hot, -83.5 dB at ss_cold) for 1.7 times the CPU of the default at ff_hot; reltol 3e-4 did (-89.5 and -83.3 dB) for 1.45 times at ss_cold. With the tone deck at 3e-4, the rerun step check kept 20 ns at 1 MHz and 500 kHz, and missed the rule at 2 MHz only by 0.07 dB (5 ns at ff_hot, 2.82 dB from the reference against 2.75 dB). But the clean-clone CI run of 2b819ce took 238 CPU minutes and 36:42 of wall time: the three tone benches 94 CPU minutes against 35 in the run of a64371b, and the benches it did not change 1.5 times as long as then, so the machine was slower as well. Over the whole CI's budget of 170 CPU minutes, that was reverted: the tone deck runs at the default 1e-3, the rows judge THD on the pessimistic side (2.9 to 12.8 dB worse than the references at their steps), the datasheet quotes the references, and `signoff/pending` lists the step check as unmet (row step_check_tone).
 - **The sequencer's reset was described wrongly.** The datasheet said the sequencer stays idle after RST_N until a new START rise. RST_N clears START's synchroniser to 0, so a START still high when RST_N returns reads as a rise and starts a run. The self-checking bench lowers START before its reset case, so it never showed this. Fix: the datasheet says so, and tells the user to hold START low through a reset; the RTL is unchanged.
+
+## The ADC's window on VOUT had no late end (issue 24)
+
+- **The window allowed a capacitor that connects late in P2.** The datasheet and README said the ADC's sampling capacitor may connect 25 ns or more after CLK's fall, so an ADC that converts through most of the clock and tracks only briefly before the rise was allowed. Each connection kicks VOUT, A2's output, while integrator 2 is still taking its charge in P2, and A2 must bring VG2 back to VB before the rise ends the transfer. Cause: every run connected the capacitor at CLK's fall or 25 ns after it, so none reached the window's late end. Connected 25 ns before the rise at tt, the tone bench's sampler gives -39.1 dB of THD and +1.29 dB of gain at 7.8125 kHz (`make adc-connect`, record `doc/records/adc_connect.txt`, all six blocks extracted). Fix: the window now has a late end, 175 ns before the rise, where THD is -79.0, -78.9 and -76.5 dB at tt, ss_cold and ff_hot. Connections 25 and 50 ns later still meet both THD rows at every corner (-72.5 dB at worst, ss_cold); 100 ns before the rise meets the THD row but not the stretch (-65.5 dB at ss_cold). No circuit was changed. The rule's record is now written to its file before it is shown, so a table that fails fails the rule; through `tee` its status had been `tee`'s.
