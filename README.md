@@ -64,7 +64,7 @@ The figures below are from `signoff run` on each configuration in `signoff/`, in
 | sequencer_setup: worst slack, 5 % derate | at least 0 ns | 11.18 ns | met | bench flow |
 | sequencer_hold: worst slack, 5 % derate | at least 0 ns | 0.097 ns | met | bench flow |
 
-All seven configurations end SIGNOFF PASS in the clean-clone runs of 2026-12-25 and of 2b819ce (in that of a487262 bench model ran out of time under a load beside it; see CI's cost): `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml`, `signoff/testmux.toml`, `signoff/clkgen.toml` and `signoff/modectl.toml`, each of the last six with DRC clean in Magic and KLayout and LVS matched on every drawn block. `signoff/pending` holds three items that gate nothing: the dynamic-range stretch, the fully differential version kulna-fd4 not yet built, and the maximum-step check of the 2 MHz tone (see Clock modes). Nine planted faults are caught:
+All seven configurations end SIGNOFF PASS in the clean-clone runs of 2026-12-25, of 2b819ce and of ed65269 (in that of a487262 bench model ran out of time under a load beside it; see CI's cost): `signoff/kulna_biquad.toml`, and `signoff/sc_array.toml`, `signoff/ota.toml`, `signoff/bias.toml`, `signoff/testmux.toml`, `signoff/clkgen.toml` and `signoff/modectl.toml`, each of the last six with DRC clean in Magic and KLayout and LVS matched on every drawn block. `signoff/pending` holds three items that gate nothing: the dynamic-range stretch, the fully differential version kulna-fd4 not yet built, and the maximum-step check of the tone benches (see Clock modes). Nine planted faults are caught:
 
 - a CA one unit short (`tests/faults/array_ca_short.patch`), by step_int1;
 - the loop branches' phase pairs swapped on the array's line (`tests/faults/loop_phase_swap.patch`), by gain_50k (about -1.07 dB); the model, built from the block benches, does not follow this fault, so its comparison at 50 kHz is off by about 1 dB too, which CI does not rerun;
@@ -77,6 +77,18 @@ All seven configurations end SIGNOFF PASS in the clean-clone runs of 2026-12-25 
 - one gating gate of the mode logic strapped to the wrong mode line (`tests/faults/modectl_n1_mode_line.patch`), by LVS in `signoff/modectl.toml`.
 
 ### CI's cost
+
+The clean-clone `.ci/run` of ed65269 (issue 24, 2026-12-26, this 8-core machine, empty HOME, `/usr/bin/time -v`, nothing else running) exited 0 with all seven configurations at SIGNOFF PASS: 9815.5 s of user and 143.1 s of system time, **166.0 CPU minutes, with 26:22 of wall time**. Summed from each bench's `cpu_s` (the model bench by its command's total):
+- `signoff/kulna_biquad.toml`'s benches took 7822 s:
+  - the three tone benches 2958 s;
+  - model 2143 s;
+  - loop 610 s, function 454 s and corner50 375 s;
+  - the rest 1282 s.
+- Its planted faults took 422 s, so kulna-biquad's part was 8244 s (137.4 CPU minutes) against its 100.
+- The six block configurations took 1227 s.
+- The rest, by difference, 488 s.
+
+The whole run is under the whole CI's 170 CPU minutes only because kulna-fd4 has none yet. On a 2-core machine, where CI has 120 minutes, the ratio of the earlier 2-core run (0.65 minutes of wall time a CPU minute, below) gives an estimate of 108 minutes; no 2-core run was made.
 
 Two clean-clone `.ci/run`s of issue 21 (2026-12-26, this 8-core machine, empty HOME, `/usr/bin/time -v`):
 
